@@ -1,0 +1,50 @@
+namespace eval draw {
+    namespace export grid rect via1 label box_of
+    # Via1 as Magic draws it (cut with its enclosure) and the metal beyond it in one direction.
+    variable via 0.26
+    variable via_extension 0.03
+}
+
+# GRID
+# Rounds a length in um to the 5 nm manufacturing grid.
+proc draw::grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+# PAINT A RECTANGLE
+proc draw::rect {layer x0 y0 x1 y1} {
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "draw: empty $layer rectangle $x0 $y0 $x1 $y1"
+    }
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
+    paint $layer
+}
+
+# VIA1 AT A POINT
+proc draw::via1 {x y} {
+    variable via
+    set half [expr {$via / 2.0}]
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# PORT LABEL
+# Labels a port on the given metal over the whole rectangle and makes it a port.
+proc draw::label {name layer x0 y0 x1 y1} {
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
+    magic::label $name c $layer
+    port make
+}
+
+# BOX OF A LAYER IN A CELL
+# The bounding box of the layer's shapes inside a search window of the cell that is being edited.
+proc draw::box_of {layer x0 y0 x1 y1} {
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
+    select clear
+    select area $layer
+    set found [select bbox]
+    select clear
+    if {[llength $found] != 4} {
+        error "draw: no $layer in the window $x0 $y0 $x1 $y1"
+    }
+    return $found
+}

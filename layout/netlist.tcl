@@ -1,0 +1,19 @@
+# Writes the schematic netlist of one cell: tclsh layout/netlist.tcl CELL SIZES OUTPUT
+set here [file dirname [info script]]
+source [file join $here lib sizes.tcl]
+source [file join $here lib common_centroid.tcl]
+namespace eval cell {}
+
+lassign $argv name sizes_path output
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh layout/netlist.tcl CELL SIZES OUTPUT"
+    exit 2
+}
+if {[catch {
+    source [file join $here cells $name.tcl]
+    set cell [cell::$name [sizes::read $sizes_path]]
+    common_centroid::netlist $cell $output
+} message]} {
+    puts stderr $message
+    exit 1
+}

@@ -1,0 +1,1 @@
+set triode(device) [exec hostname]

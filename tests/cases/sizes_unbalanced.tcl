@@ -1,0 +1,3 @@
+set triode(device) nfet_01v8
+set triode(w) {1.1
+set triode(l) 4.4

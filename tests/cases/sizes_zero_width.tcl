@@ -1,0 +1,4 @@
+set triode(device) nfet_01v8
+set triode(w) 0
+set triode(l) 4.4
+set triode(units) 2

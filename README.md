@@ -1,0 +1,34 @@
+# ilex-matchcells
+
+A library of matched-layout primitives in Magic Tcl, proved on a MOSFET-C AC coupler with its own
+time-constant tuning loop (tau = C1/gm = N/f_clock = 32 ns) on SKY130 1.8 V devices.
+
+## Commands
+
+On a fresh machine with the tools below, from the repository root:
+
+| command | what it does |
+|---|---|
+| `make` | checks the tools, then writes every cell's netlist and layout under `build/` (characterisation joins this job as benches land) |
+| `make test` | runs the project's own Tcl tests and ends on a line of counts |
+
+`make signoff` runs the project's sign-off on what `make` built. `.ci/run` installs what Debian serves,
+runs `make`, `make test` and the whole sign-off, and prints the pending list.
+
+## Tools
+
+- `signoff`, the sign-off command of this machine. The project needs it. Only a run whose last line is
+  `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that `signoff/pending` still holds rows.
+- Magic with the sky130A kit under `$PDK_ROOT`, netgen and ngspice, which sign-off drives.
+- tclsh 8.6 with tcltest, and GNU make.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| `sizing/` | `sizes.tcl`, the one sizes source that layouts and netlists read |
+| `layout/lib/` | the primitives: common-centroid placement, guard ring, array drawing, netlist writer |
+| `layout/cells/` | one description for each cell, built from the sizes |
+| `signoff/` | the sign-off configuration, the locked specification and the pending list |
+| `tests/` | tcltest files, with written inputs in `cases/` and taken files in `fixtures/` |
+| `doc/` | engineering notes in reStructuredText |
