@@ -7,8 +7,9 @@ set triode(l) 4.4
 set triode(units) 2
 
 # MATCHED PAIR TEST CELL
-# A Gm-cell PMOS source pair at W/L 4 and L 2 um, two units per device.
+# A unit of the OTA's PMOS input pair at the short length the headroom plan needs, two units a device,
+# until the OTA is sized.
 set pair(device) pfet_01v8
-set pair(w) 4.0
-set pair(l) 2.0
+set pair(w) 5.0
+set pair(l) 0.15
 set pair(units) 2

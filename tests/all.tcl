@@ -3,8 +3,8 @@ package require tcltest
 
 set here [file dirname [file normalize [info script]]]
 set log [file join [file dirname $here] build tests tcltest.log]
+file delete -force [file dirname $log]
 file mkdir [file dirname $log]
-file delete $log
 tcltest::configure -testdir $here -singleproc 1 -outfile $log -tmpdir [file dirname $log]
 set failed [tcltest::runAllTests]
 

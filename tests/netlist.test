@@ -81,13 +81,19 @@ test netlist-2.7 {a track order that repeats a port other than the body} -body {
     common_centroid::check $cell
 } -returnCodes error -result {common centroid: small: the track order D G G S VSS does not list each port once}
 
-test netlist-2.8 {a track order with two body shields} -body {
+test netlist-2.8 {a track order that leaves out the body net} -body {
+    set cell [small_cell]
+    dict set cell order {D G S}
+    common_centroid::check $cell
+} -returnCodes error -result {common centroid: small: the track order D G S does not list each port once}
+
+test netlist-2.9 {a track order with two body shields} -body {
     set cell [small_cell]
     dict set cell order {VSS D VSS G VSS S}
     dict get [common_centroid::check $cell] columns
 } -result 2
 
-test netlist-2.9 {a right-hand spine for the body net} -body {
+test netlist-2.10 {a right-hand spine for the body net} -body {
     set cell [small_cell]
     dict set cell right {VSS}
     common_centroid::check $cell

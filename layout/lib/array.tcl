@@ -29,10 +29,14 @@ proc array_layout::unit {cell} {
     select top cell
     lassign [box values] x0 y0 x1 y1
     set half [expr {[dict get $cell l] / 2.0}]
+    set gate [draw::box_of metal1 [expr {-$half + 0.01}] $y0 [expr {$half - 0.01}] $y1]
+
+    # Under L 0.29 um the gate pad is wider than the gate, so the source and drain windows stop below it.
+    set below [expr {[lindex $gate 1] - 0.01}]
     set geometry [dict create name $unit box [list $x0 $y0 $x1 $y1] \
-        s [draw::box_of metal1 $x0 $y0 [expr {-$half}] $y1] \
-        d [draw::box_of metal1 $half $y0 $x1 $y1] \
-        g [draw::box_of metal1 [expr {-$half + 0.01}] $y0 [expr {$half - 0.01}] $y1]]
+        s [draw::box_of metal1 $x0 $y0 [expr {-$half}] $below] \
+        d [draw::box_of metal1 $half $y0 $x1 $below] \
+        g $gate]
     load $edit
     return $geometry
 }
@@ -40,7 +44,7 @@ proc array_layout::unit {cell} {
 # DRAW THE ARRAY
 # Draws the cell in a new Magic cell of its name: units in the common-centroid placement with a dummy at
 # each row end, a channel of metal2 tracks above each row for gates and below it for sources and drains,
-# a metal1 spine for each port at the left that joins its tracks, and the guard ring around all.
+# a metal1 spine for each port beside the array that joins its tracks, and the guard ring around all.
 # The body net (dummies, ring) has no spine; its tracks, and the shield tracks where the track order
 # repeats it, run onto the ring at both ends.
 proc array_layout::draw {cell} {
@@ -120,7 +124,8 @@ proc array_layout::draw {cell} {
     # UNITS AND STRAPS
     # Every unit is placed in the same orientation; straps are metal1 from each terminal to its track.
     set spans {}
-    set half_via [expr {$draw::via / 2.0 + $draw::via_extension}]
+    # Straps and tracks reach this far past the centre of their via.
+    set via_reach [expr {$draw::via / 2.0 + $draw::via_extension}]
     set half_strap [expr {$draw::via / 2.0}]
     set row 0
     foreach slots $rows {
@@ -128,7 +133,6 @@ proc array_layout::draw {cell} {
         set column 0
         foreach device $slots {
             set xc [expr {$column * $pitch - $ux0}]
-            box values [draw::grid $xc] [draw::grid $yc] [draw::grid $xc] [draw::grid $yc]
             getcell [dict get $unit name] child 0 0 parent [draw::grid $xc] [draw::grid $yc]
             identify [expr {$device eq "" ? "DUMMY" : $device}]_r${row}_c$column
             if {$device eq ""} {
@@ -143,10 +147,10 @@ proc array_layout::draw {cell} {
                 if {$terminal eq "g"} {
                     set track [dict get $tracks gate,$row,$net]
                     draw::rect metal1 [expr {$x - $half_strap}] [expr {$yc + $ty0}] \
-                        [expr {$x + $half_strap}] [expr {$track + $half_via}]
+                        [expr {$x + $half_strap}] [expr {$track + $via_reach}]
                 } else {
                     set track [dict get $tracks sd,$row,$net]
-                    draw::rect metal1 [expr {$x - $half_strap}] [expr {$track - $half_via}] \
+                    draw::rect metal1 [expr {$x - $half_strap}] [expr {$track - $via_reach}] \
                         [expr {$x + $half_strap}] [expr {$yc + $ty1}]
                 }
                 draw::via1 $x $track
@@ -213,8 +217,8 @@ proc array_layout::draw {cell} {
             set right [dict get $spine_x $net]
             draw::via1 $right $centre
         }
-        draw::rect metal2 [expr {$left - $half_via}] [expr {$centre - $half_track}] \
-            [expr {$right + $half_via}] [expr {$centre + $half_track}]
+        draw::rect metal2 [expr {$left - $via_reach}] [expr {$centre - $half_track}] \
+            [expr {$right + $via_reach}] [expr {$centre + $half_track}]
     }
     dict for {net x} $spine_x {
         set centres {}
@@ -224,8 +228,8 @@ proc array_layout::draw {cell} {
             }
         }
         set centres [lsort -real $centres]
-        set y0 [expr {[lindex $centres 0] - $half_via}]
-        set y1 [expr {[lindex $centres end] + $half_via}]
+        set y0 [expr {[lindex $centres 0] - $via_reach}]
+        set y1 [expr {[lindex $centres end] + $via_reach}]
         draw::rect metal1 [expr {$x - $half_strap}] $y0 [expr {$x + $half_strap}] $y1
         draw::label $net metal1 [expr {$x - $half_strap}] $y0 [expr {$x + $half_strap}] $y1
     }

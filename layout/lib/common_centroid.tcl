@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] placement.tcl]
 
 namespace eval common_centroid {
     namespace export check netlist rows
-    variable devices {nfet_01v8 nmos pfet_01v8 pmos}
+    variable devices {nfet_01v8 pfet_01v8}
 }
 
 # CHECK A CELL DESCRIPTION
@@ -20,8 +20,8 @@ proc common_centroid::check {cell} {
         }
     }
     set name [dict get $cell name]
-    if {![dict exists $devices [dict get $cell device]]} {
-        error "common centroid: $name: device [dict get $cell device] is not one of [dict keys $devices]"
+    if {[dict get $cell device] ni $devices} {
+        error "common centroid: $name: device [dict get $cell device] is not one of $devices"
     }
     foreach key {w l} {
         set value [dict get $cell $key]
@@ -59,8 +59,9 @@ proc common_centroid::check {cell} {
     }
     if {[dict exists $cell order]} {
         set order [dict get $cell order]
-        set once [list [dict get $cell body] {*}[lsearch -all -inline -exact -not $order [dict get $cell body]]]
-        if {[lsort $once] ne [lsort $ports]} {
+        set body [dict get $cell body]
+        set once [list $body {*}[lsearch -all -inline -exact -not $order $body]]
+        if {$body ni $order || [lsort $once] ne [lsort $ports]} {
             error "common centroid: $name: the track order $order does not list each port once"
         }
     }
@@ -86,7 +87,6 @@ proc common_centroid::rows {placement} {
 # Writes the cell's own SPICE netlist from its description, never from the layout: one kit device
 # instance for each unit, in the order drawn, and each dummy with drain, gate and source on the body.
 proc common_centroid::netlist {cell path} {
-    variable devices
     set placement [check $cell]
     set model sky130_fd_pr__[dict get $cell device]
     set size "w=[dict get $cell w] l=[dict get $cell l]"

@@ -46,6 +46,7 @@ proc placement::common_centroid {devices rows} {
         error "placement: device [lindex $odd 0] has an odd number of units, so its units cannot share\
             one centre on a $rows x $columns grid, which has no centre slot"
     }
+
     # PAIRS FROM THE CENTRE OUTWARD
     set centre_row [expr {($rows - 1) / 2.0}]
     set centre_column [expr {($columns - 1) / 2.0}]
