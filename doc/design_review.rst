@@ -89,7 +89,8 @@ pending list.
        amplifier must be chopped or auto-zeroed, and its residual offset gets a line in the error
        budget.
      - Not built yet (todo:cell:sc_integrator). The offset charge C1*Vos stands against the swing
-       2*I_R/gm = 53 mV at I_R = 0.5 uA, so 2.2 mV of offset moves tau by 4.1 %.
+       2*I_R/gm = 53 mV at I_R = 0.5 uA, so an offset sigma of 2.2 mV gives a sigma of 4.1 % in
+       tau, where the spread row allows 1.67 % in all.
    * - S2
      - CMRR and PSRR of a perfectly matched circuit pass whatever the chip does. Both benches also
        run on fixed-seed mismatch samples at the same 50 dB and 40 dB limits, and the datasheet

@@ -75,13 +75,13 @@ VSS           substrate, p-tap ring and dummies
 Results
 -------
 
-The figures below come from ``signoff run signoff/accoupler.toml`` on the commit that added this
-note. Both cells pass drc (KLayout deck and Magic's full rules), lvs and pex there.
+The figures below come from ``signoff run signoff/accoupler.toml`` in ``.ci/run`` on the commit
+that added this note. Both cells pass drc (KLayout deck and Magic's full rules), lvs and pex there.
 
 ==============  ================  ===========  ============  ===========
 cell            size (um)         area (um2)   devices       wiring (fF)
 ==============  ================  ===========  ============  ===========
-cc_pair         18.28 x 19.44     355.4        4 + 4 dummy   72.4
+cc_pair         10.88 x 21.44     233.3        4 + 4 dummy   54.1
 triode_array    66.45 x 22.01     1462.6       18 + 4 dummy  179.1
 ==============  ================  ===========  ============  ===========
 

@@ -99,4 +99,10 @@ test netlist-2.10 {a right-hand spine for the body net} -body {
     common_centroid::check $cell
 } -returnCodes error -result {common centroid: small: VSS is listed at the right but is not a port with a spine}
 
+test netlist-2.11 {a port named twice} -body {
+    set cell [small_cell]
+    dict set cell ports {D G S D VSS}
+    common_centroid::check $cell
+} -returnCodes error -result {common centroid: small: the ports D G S D VSS repeat a name}
+
 cleanupTests

@@ -30,10 +30,14 @@ proc common_centroid::check {cell} {
         }
     }
     set ports [dict get $cell ports]
-    if {[dict get $cell body] ni $ports} {
-        error "common centroid: $name: the body net [dict get $cell body] is not a port"
+    set body [dict get $cell body]
+    if {[llength [lsort -unique $ports]] != [llength $ports]} {
+        error "common centroid: $name: the ports $ports repeat a name"
     }
-    set used [list [dict get $cell body]]
+    if {$body ni $ports} {
+        error "common centroid: $name: the body net $body is not a port"
+    }
+    set used [list $body]
     set counts {}
     dict for {device terminals} [dict get $cell devices] {
         foreach key {units d g s} {
@@ -52,14 +56,13 @@ proc common_centroid::check {cell} {
     }
     if {[dict exists $cell right]} {
         foreach port [dict get $cell right] {
-            if {$port ni $ports || $port eq [dict get $cell body]} {
+            if {$port ni $ports || $port eq $body} {
                 error "common centroid: $name: $port is listed at the right but is not a port with a spine"
             }
         }
     }
     if {[dict exists $cell order]} {
         set order [dict get $cell order]
-        set body [dict get $cell body]
         set once [list $body {*}[lsearch -all -inline -exact -not $order $body]]
         if {$body ni $order || [lsort $once] ne [lsort $ports]} {
             error "common centroid: $name: the track order $order does not list each port once"
