@@ -1,11 +1,11 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 
 # Builds a cell with Magic from a sizes file into a scratch folder and returns that folder.
 proc build_layout {name sizes} {
     set build [file join [temporaryDirectory] layout_$name]
     file delete -force $build
-    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    if {[catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $::project layout build.tcl] \
+    if {[catch {exec magic -dnull -noconsole -rcfile $::magicrc [file join $::project layout build.tcl] \
             $name $sizes $build < /dev/null 2>@1} output]} {
         error "magic failed on $name: $output"
     }
@@ -32,10 +32,9 @@ proc unit_geometry {device w l} {
     set folder [file join [temporaryDirectory] unit_geometry]
     file delete -force $folder
     file mkdir $folder
-    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set here [pwd]
     cd $folder
-    set failed [catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $::cases unit_geometry.tcl] \
+    set failed [catch {exec magic -dnull -noconsole -rcfile $::magicrc [file join $::cases unit_geometry.tcl] \
         $::project $device $w $l < /dev/null 2>@1} output]
     cd $here
     file delete -force $folder

@@ -63,8 +63,8 @@ proc common_centroid::check {cell} {
     }
     if {[dict exists $cell order]} {
         set order [dict get $cell order]
-        set once [list $body {*}[lsearch -all -inline -exact -not $order $body]]
-        if {$body ni $order || [lsort $once] ne [lsort $ports]} {
+        set others [lsearch -all -inline -exact -not $order $body]
+        if {[lsort -unique $order] ne [lsort $ports] || [llength $others] != [llength $ports] - 1} {
             error "common centroid: $name: the track order $order does not list each port once"
         }
     }
