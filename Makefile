@@ -1,32 +1,56 @@
-# Netlists and layouts of the cells, the project's own tests, and sign-off.
+# Hand sizing, netlists and layouts of the cells, the project's own tests, and sign-off.
 
 CELLS := cc_pair triode_array
 SIZES := sizing/sizes.tcl
+PLAN := sizing/plan.tcl
+LIMITS := signoff/accoupler.limits.toml
+CORNERS := $(shell tclsh sizing/characterise.tcl --names $(LIMITS))
+TABLES := $(CORNERS:%=build/sizing/%/done)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIBRARY := $(wildcard layout/lib/*.tcl)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all tools netlists layouts test signoff clean
+# The corner runs of hand sizing are independent, one folder each, so two go at once.
+MAKEFLAGS += --jobs=2
+
+.PHONY: all tools sizing sizes netlists layouts test signoff clean
 .DELETE_ON_ERROR:
 
-all: tools netlists layouts
+all: tools sizing netlists layouts
 
 tools:
-	@for tool in tclsh magic; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in tclsh magic ngspice; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f $(MAGICRC) || { echo "missing process kit: $(MAGICRC)"; exit 1; }
+	@test -n "$(CORNERS)" || { echo "no corners in $(LIMITS)"; exit 1; }
+
+# HAND SIZING
+# The sizes source is committed; make checks it against what hand sizing writes now, and make sizes
+# takes the new one.
+build/sizing/%/done: sizing/characterise.tcl sizing/deck.tcl sizing/limits.tcl $(PLAN) $(LIMITS) | tools
+	tclsh sizing/characterise.tcl $* $(LIMITS) $(PLAN) build/sizing/$*
+
+build/sizing/sizes.tcl: $(TABLES) sizing/size.tcl sizing/hand.tcl sizing/tables.tcl
+	tclsh sizing/size.tcl $(LIMITS) $(PLAN) build/sizing $@ build/sizing/report.txt
+
+sizing: build/sizing/sizes.tcl
+	@cmp -s $< $(SIZES) || { diff $(SIZES) $<; echo "sizing: $(SIZES) differs from what hand sizing writes; make sizes takes the new one"; exit 1; }
+	@echo "sizing: $(SIZES) equals what hand sizing writes; report in build/sizing/report.txt"
+
+sizes: build/sizing/sizes.tcl
+	cp $< $(SIZES)
 
 netlists: tools $(NETLISTS)
 
 layouts: tools $(LAYOUTS)
 
-build/netlist/%.spice: layout/cells/%.tcl layout/netlist.tcl $(LIBRARY) $(SIZES)
+build/netlist/%.spice: layout/cells/%.tcl layout/netlist.tcl $(LIBRARY) $(SIZES) | sizing
 	@mkdir -p $(@D)
 	tclsh layout/netlist.tcl $* $(SIZES) $@
 
 # The rule also checks for the GDS, since a Magic command can fail without failing the script.
-build/gds/%.gds: layout/cells/%.tcl layout/build.tcl $(LIBRARY) $(SIZES)
+build/gds/%.gds: layout/cells/%.tcl layout/build.tcl $(LIBRARY) $(SIZES) | sizing
 	@mkdir -p $(@D) build/log
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl $* $(SIZES) build \

@@ -19,18 +19,24 @@ First review
    * - R1
      - N*I_R is sunk on the M1 side and sourced on the M2 side, so that the charge balance is
        2*C1*I_R/gm = 2*N*I_R*T.
-     - Open. Hand sizing (step 1) checks the factor against a simulation, and the lock bench
-       (step 4) runs at every corner.
+     - Hand sizing checks the balance by hand and in an ngspice run of an ideal switched-capacitor
+       model of both sides: tests sizing-6.1 to 6.7, where two sinks fail to balance. The lock
+       bench at every corner is open (step 4).
    * - R2
      - Matched source followers drive C1, with C1/gm_follower of 2 ns or less.
-     - Open. A hand-sizing test of the settled fraction (step 1) and the lock bench (step 4).
+     - Hand sizing biases the followers for C1/gm of 2 ns or less at every corner (1.7 ns at
+       most) and finds that their body must sit on their source, since a body on VSS gives a gain
+       of 0.84 and tau 18 % long. Tests sizing-7.1 to 7.5 (settled fraction at 2 ns and without
+       followers) and sizing-9.7 (follower gain). The lock bench is open (step 4).
    * - R3
      - AC benches hold the loop by a DC solve, the lock starts from a preset, and the lock bench
        is timed before the CI budget is trusted.
      - Open. Lock bench timing on the schematic (step 4) and on the extracted top (step 5).
    * - R4
      - A gain-boosted folded cascode with a PMOS input pair of L 0.15 to 0.18 um.
-     - Open. OTA bench at every corner (step 3).
+     - Hand sizing finds the pair's VSG at ss, -40 C, 1.62 V to be 0.892 V at 88 uA for a pair of
+       W 200 um and L 0.15 um, which leaves the tail 0.258 V. Test sizing-9.8 compares it with
+       ngspice. The OTA bench at every corner is open (step 3).
    * - R5
      - One common centroid for all triode devices with a unit device near 10 um2, and chopping
        from the start.
@@ -42,21 +48,28 @@ First review
      - Open. The cfsweep bench and its own test (step 5).
    * - R7
      - The triode unit has W/L of 0.45 to 0.55 at L of 3 um or more.
-     - Open. Hand sizing (step 1). The array holds the review's starting device, W 2.2 um and
-       L 4.4 um, as two units.
+     - Hand sizing picks W 2.4 um and L 4.8 um (W/L 0.50, 11.52 um2) and reruns the three-point
+       sweep at every corner in ``make``, 0.735 % at tt. Tests sizing-3.1 to 3.7 hold the window.
+       The triode array is rebuilt from this unit. spec:tau_cf_change is open (step 5).
    * - R8
      - Settling is measured against the fitted exponential decay.
      - Open. The settle bench (step 5).
    * - R9
      - make sweep flags every point that cannot lock, and hand sizing computes the range that can.
-     - Open. Hand sizing (step 1) and make sweep (step 6).
+     - Hand sizing finds that C1 from 0.339 to 1.460 pF can lock at I_R = 1 uA and from 0.886 to
+       1.107 pF at 5 uA, at tt (the note Hand sizing, section Lockable range of C1). Tests
+       sizing-8.1 to 8.5. make sweep is open (step 6).
    * - R10
      - One amplifier drives VTUNE and holds the drain of M101, so its offset lands on a VDS.
-     - Open. The buffer-offset case in the hand-sizing tests (step 1) and the lock bench at
-       ss_cold (step 4).
+     - Hand sizing finds 0.35 to 0.99 % of tau per mV on the VGS of M1', and 0.0017 to 0.0043 %
+       per mV of amplifier offset with M101's drain held. Tests sizing-9.5 and 9.6 compare both
+       with ngspice. The lock bench at ss_cold is open (step 4).
    * - R11
      - tau is centred at tt, and the Gm-cell PMOS sources have W/L of 4 or more at L 2 um.
-     - Open. The seven-corner table of the sizing note (step 1).
+     - The seven-corner table of the note Hand sizing (section Seven corners and centring) puts
+       the systematic tau at 30.21 to 33.89 ns with M101's source at 20 of 20 units, and the
+       PMOS sources have W/L 8 at L 2 um. Tests sizing-10.1 and 10.2 compare tau with one ngspice
+       run of the loop's operating point. spec:tau and spec:tau_cf_change are open (step 5).
    * - R12
      - The M1' fault widens M1' alone in the sizes source.
      - Open. The fault entry on spec:tau (step 5).

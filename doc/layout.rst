@@ -52,7 +52,8 @@ VDD           n-well, ring and dummies (VSS for an nfet pair)
 ============  ==============================================================
 
 ``triode_array`` holds the nine matched triode devices of the coupler and its tuning loop, each of
-two units of W 1.1 um and L 4.4 um, which make the review's starting device of W 2.2 um and L 4.4 um.
+two units of W 1.2 um and L 4.8 um, which make the device of W 2.4 um and L 4.8 um that hand sizing
+chose (see the note Hand sizing, section Triode unit).
 The placement puts M101 in the centre column with M1'p and M1'n beside it, then M1 and M2, then the
 recovery devices. Each P-side device sits at the mirror image of its N-side twin, so the N-side
 ports take their spines at the right. A VSS shield runs between each output track and its summing
@@ -75,14 +76,15 @@ VSS           substrate, p-tap ring and dummies
 Results
 -------
 
-The figures below come from ``signoff run signoff/accoupler.toml`` in ``.ci/run`` on the commit
-that added this note. Both cells pass drc (KLayout deck and Magic's full rules), lvs and pex there.
+The figures below come from ``signoff run signoff/accoupler.toml`` on the commit that rebuilt the
+triode array from the hand-sized unit. Both cells pass drc (KLayout deck and Magic's full rules),
+lvs and pex there.
 
 ==============  ================  ===========  ============  ===========
 cell            size (um)         area (um2)   devices       wiring (fF)
 ==============  ================  ===========  ============  ===========
 cc_pair         10.88 x 21.44     233.3        4 + 4 dummy   54.1
-triode_array    66.45 x 22.01     1462.6       18 + 4 dummy  179.1
+triode_array    70.85 x 22.21     1573.6       18 + 4 dummy  190.1
 ==============  ================  ===========  ============  ===========
 
 In the extracted netlist of the triode array from that run, the wiring capacitance between each

@@ -29,8 +29,15 @@ test netlist-1.1 {one instance a unit and one a dummy, with no multiplier} -body
 
 test netlist-1.2 {each device has its units on its own nets} -body {
     set lines [triode_netlist]
-    list [lsearch -all -inline $lines XMFP_*] [lsearch -all -inline $lines XM1_*]
-} -result {{{XMFP_0 OUTP VTUNE SUMP VSS sky130_fd_pr__nfet_01v8 w=1.1 l=4.4} {XMFP_1 OUTP VTUNE SUMP VSS sky130_fd_pr__nfet_01v8 w=1.1 l=4.4}} {{XM1_0 D1 D1 VS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=4.4} {XM1_1 D1 D1 VS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=4.4}}}
+    list [lmap line [lsearch -all -inline $lines XMFP_*] {lrange $line 0 5}] \
+        [lmap line [lsearch -all -inline $lines XM1_*] {lrange $line 0 5}]
+} -result {{{XMFP_0 OUTP VTUNE SUMP VSS sky130_fd_pr__nfet_01v8} {XMFP_1 OUTP VTUNE SUMP VSS sky130_fd_pr__nfet_01v8}} {{XM1_0 D1 D1 VS VSS sky130_fd_pr__nfet_01v8} {XM1_1 D1 D1 VS VSS sky130_fd_pr__nfet_01v8}}}
+
+test netlist-1.5 {every unit has the size of the sizes source} -body {
+    set triode [dict get [sizes::read [file join $project sizing sizes.tcl]] triode]
+    set size [list w=[dict get $triode w] l=[dict get $triode l]]
+    list [lsort -unique [lmap line [lsearch -all -inline [triode_netlist] X*] {lrange $line 6 7}]] $size
+} -match glob -result {{{w=* l=*}} {w=* l=*}}
 
 test netlist-1.3 {every dummy has drain, gate, source and body on the body net} -body {
     lsort -unique [lmap line [lsearch -all -inline [triode_netlist] XDUMMY*] {lrange $line 1 4}]

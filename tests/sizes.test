@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 test sizes-1.1 {the sizes source gives the triode unit} -body {
     set triode [sizes::require [sizes::read [file join $project sizing sizes.tcl]] triode {w l} units device]
     list [dict get $triode device] [dict get $triode w] [dict get $triode l] [dict get $triode units]
-} -result {nfet_01v8 1.1 4.4 2}
+} -result {nfet_01v8 1.2 4.8 2}
 
 test sizes-1.2 {both cells accept the sizes source} -body {
     set sizes [sizes::read [file join $project sizing sizes.tcl]]

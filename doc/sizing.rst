@@ -1,0 +1,259 @@
+Hand sizing
+===========
+
+Hand sizing sets the operating point of the coupler and its tuning loop at 1.8 V, chooses the triode
+unit, and writes ``sizing/sizes.tcl``, the one sizes source that the layouts and netlists read. It
+works from device tables that ngspice measures on the kit's models at the seven corners of the
+specification, not from square law.
+
+How it runs
+-----------
+
+- ``sizing/plan.tcl`` holds the targets, the choices made by hand, the limits of the headroom plan
+  and the candidate triode units.
+- ``sizing/characterise.tcl`` runs one ngspice deck for one corner in its own folder under
+  ``build/sizing``, with one thread. The deck sweeps each candidate unit as a diode and as a triode
+  device at VDS = +1 mV and -1 mV, the source follower with its body on VSS and on its source, one
+  finger of the OTA input pair, one unit of the Gm-cell PMOS source over VSG and VSD, and a 10 um
+  square MiM capacitor. ``make`` runs two corners at a time.
+- ``sizing/size.tcl`` reads the seven tables, solves the loop at every corner, picks the unit and
+  the centring, checks the headroom plan and writes ``build/sizing/sizes.tcl``, a report and the
+  hand figures of every corner for the tests.
+- ``make`` fails when the committed ``sizing/sizes.tcl`` differs from what hand sizing writes.
+  ``make sizes`` takes the new one.
+
+The whole sizing took 76.5 s on two workers in the run that made the figures below. One corner takes
+about 11 s and the solve 25 s. All figures in this note come from ``make`` on the commit that added
+it, read from ``build/sizing/report.txt`` and ``build/sizing/points.tcl``.
+
+The loop model
+--------------
+
+The loop forces C1 times the sampled swing to carry the charge that N*I_R brings in one period. M1
+carries Ip + I_R and M2 carries Ip - I_R, so the loop sets the chord conductance of the diodes,
+plus the g_ds of their PMOS sources, to ::
+
+    g = sampled * C1 / (N * T)
+
+where ``sampled`` is the follower gain times the settled fraction of C1. At tt this is 18.75 uA/V
+before the follower's loss. M101 carries its source's copy of Ip at the M1/M2 common-mode drain
+voltage, and M1' sits at M101's VGS with VDS = 0. So ::
+
+    tau = (Cf - C_channel/6) / g_ds0(M1')
+
+with C1 = Cf scaled by the corner's MiM capacitance. C_channel/6 is the first-order effect of the
+distributed channel of M1'. We take C_channel as the whole Cgg of M1' in triode, which overstates
+the term slightly because Cgg includes the overlaps.
+
+The hand model leaves out the OTA's finite gain and bandwidth, the sampling switches, the wiring
+and switch capacitance on C1 and Cf, the output conductance of the IREF mirror, and mismatch. The
+review put the OTA bandwidth at 1.6 % short on tau.
+
+Operating point at tt
+---------------------
+
+=============================  ==============  ==================================================
+quantity                       value           how it is set
+=============================  ==============  ==================================================
+C1 = Cf = Cin                  0.6 pF          plan
+N, f_clock                     0.2, 6.25 MHz   specification
+g target C1/(N*T)              18.75 uA/V      18.50 uA/V after the follower gain of 0.987
+VREF                           0.47 V          by hand, see below
+I_R, N*I_R                     0.45 uA, 90 nA  largest 50 nA step with the M1 drain swing in 30 mV
+Ip                             1.734 uA        loop solve
+Gm-cell tail current           3.47 uA         2*Ip
+VGS(M1) at Ip + I_R            0.844 V         loop solve
+VTUNE                          1.292 V         VREF + VGS(M101)
+overdrive of M1' (VGS - VT)    0.170 V         loop solve
+follower bias                  34 uA each      C1/gm of 2 ns at 0.7 pF on the high MiM corner
+OTA pair bias                  88 uA a device  gm for 250 MHz into 0.65 pF at every corner
+=============================  ==============  ==================================================
+
+We lowered VREF from the plan's 0.50 V to 0.47 V. In a run of the same sizing with VREF at 0.50 V,
+every candidate unit with a sweep change of 1 % or less left its PMOS sources 0.185 to 0.189 V at
+ss, 125 C, under the 0.20 V limit. At 0.47 V the OTA output keeps 0.37 V at the bottom of a 0.1 V
+swing, against its limit of 0.35 V.
+
+I_R follows from the swing limit. The swing I_R/g is largest where the MiM capacitance is low, and
+0.5 uA would give 31 mV at ff. The study below shows that 0.45 uA also gives the flattest sweep of
+the three currents tried.
+
+=========  ======================  ============  ==================  ========================
+I_R        differential swing      chord factor  sweep change at tt  worst sweep change
+=========  ======================  ============  ==================  ========================
+0.225 uA   24.4 mV                 0.9971        1.262 %             4.200 % at tt_hot
+0.45 uA    48.7 mV                 0.9886        0.735 %             5.937 % at ff_cold
+0.9 uA     97.5 mV                 0.9571        4.638 %             14.937 % at ff_cold
+=========  ======================  ============  ==================  ========================
+
+Device choices
+--------------
+
+- The Gm-cell PMOS sources are 20 units of W 0.8 um and L 2 um, W/L 8, twice the plan's least
+  W/L. The lower current density lowers VDSAT at ss, 125 C, where the source keeps 0.219 V of VSD,
+  0.071 V over its VDSAT.
+- The source followers are nfet_01v8 of W 10 um (two fingers of 5 um) and L 0.5 um in an isolated
+  p-well with the body on the source. With the body on VSS the follower gain is 0.834 to 0.849, so
+  tau would read 18 % long. With the body on the source it is 0.986 to 0.987.
+- The OTA input pair is 40 units of W 5 um and L 0.15 um a device, with its n-well on the tail.
+  The cc_pair test cell keeps two such units a device.
+
+Triode unit
+-----------
+
+Each candidate is two fingers, so that every device can share the array's centre. The window of
+the review is W/L from 0.45 to 0.55, L of 3 um or more, and an area from 8 to 12 um2. We choose,
+among the units that meet the headroom plan at every corner and keep their sweep change at tt
+within 1 % (half of the 2 % row), the one with the greatest gate area, since mismatch falls with
+area. The other half of the row stays for the terms that the hand model leaves out.
+
+==========  =========  ==========  ===============  ==================  ====================
+unit W/L    area       M101 units  worst tau error  sweep change at tt  PMOS source VSD
+==========  =========  ==========  ===============  ==================  ====================
+2.0/4.0     8.00 um2   21          6.72 %           0.772 %             meets 0.20 V
+2.2/4.0     8.80 um2   21          7.62 %           1.379 %             meets 0.20 V
+2.0/4.4     8.80 um2   20          6.74 %           1.466 %             0.187 V at ss_hot
+2.2/4.4     9.68 um2   20          6.94 %           0.760 %             meets 0.20 V
+2.4/4.4     10.56 um2  20          6.73 %           1.303 %             meets 0.20 V
+2.2/4.8     10.56 um2  20          5.74 %           1.239 %             0.191 V at ss_hot
+2.4/4.8     11.52 um2  20          5.92 %           0.735 %             meets 0.20 V
+2.3/4.6     10.58 um2  20          6.42 %           0.724 %             meets 0.20 V
+==========  =========  ==========  ===============  ==================  ====================
+
+The worst tau error is the largest distance of the seven corners from 32 ns, with the candidate's
+own M101 source count. Four units meet both conditions, and 2.4/4.8 has the greatest area.
+
+A candidate of 2.6/4.8 is outside the area window. The chosen unit is W 2.4 um and L 4.8 um, two
+fingers of 1.2 um, W/L 0.50 and 11.52 um2. The triode array is rebuilt from it, and its layout note
+gives the new size.
+
+Seven corners and centring
+--------------------------
+
+The M101 source takes the unit count, out of 18 to 23 against 20 for M1 and M2, that brings the
+worst corner closest to 32 ns. For the chosen unit that is 20, a ratio of 1, so no centring offset
+is needed. One unit more would move tau by about 3 %.
+
+==========  =====  ==========  =====  =======  =======  =======  ========  ===========
+corner      MiM    g (uA/V)    Ip     VTUNE    g0/gd    chord    tau       sweep change
+==========  =====  ==========  =====  =======  =======  =======  ========  ===========
+tt          1.000  18.50       1.734  1.292    0.980    0.989    32.06 ns  0.735 %
+tt_cold     1.000  18.51       1.376  1.302    1.014    0.980    30.69 ns  2.821 %
+tt_hot      1.000  18.50       2.320  1.291    0.948    0.994    33.39 ns  3.389 %
+ss_cold     1.132  20.95       1.802  1.354    1.032    0.990    30.67 ns  0.773 %
+ss_hot      1.132  20.93       3.248  1.379    0.997    0.998    32.65 ns  3.068 %
+ff_cold     0.870  16.09       1.064  1.254    1.006    0.962    30.21 ns  5.937 %
+ff_hot      0.870  16.09       1.661  1.217    0.921    0.987    33.89 ns  1.548 %
+==========  =====  ==========  =====  =======  =======  =======  ========  ===========
+
+``g0/gd`` is g_ds0 of M1' over the small-signal conductance of the diode at Ip, and ``chord`` the
+chord conductance over that same diode conductance. Ip is in uA and VTUNE in V.
+
+The systematic tau spans 30.21 to 33.89 ns, inside the limits of 28.8 and 35.2 ns with 1.4 ns
+below and 1.3 ns above for the terms left out. The sweep of C1 = Cf from 0.5 to 0.7 pF changes tau
+by 0.735 % at tt, where the specification holds the row. At ff_cold the chord error at the low Ip
+of that corner grows to 3.8 % and the change reaches 5.9 %, and at tt_hot and ss_hot it passes 3 %.
+No row holds these corners, but they show how narrow the flat point is.
+
+Terms of the error budget
+-------------------------
+
+==========  =============  =============  ======  ==========  =========  ===============  ===============
+corner      follower gain  gain, body on  C1/gm   C_channel   g_ds of    tau per mV on    tau per mV on
+            (body source)  VSS            (ns)    (fF)        sources    VGS of M1'       amplifier offset
+==========  =============  =============  ======  ==========  =========  ===============  ===============
+tt          0.987          0.842          1.20    79.6        36.8 nS    0.639 %          0.0027 %
+tt_cold     0.987          0.844          1.04    81.0        30.7 nS    0.836 %          0.0036 %
+tt_hot      0.986          0.839          1.44    78.6        49.1 nS    0.461 %          0.0021 %
+ss_cold     0.987          0.839          1.21    76.8        106 nS     0.694 %          0.0030 %
+ss_hot      0.986          0.834          1.68    75.3        506 nS     0.353 %          0.0017 %
+ff_cold     0.987          0.848          0.88    85.6        17.6 nS    0.986 %          0.0043 %
+ff_hot      0.986          0.843          1.21    82.0        23.1 nS    0.584 %          0.0025 %
+==========  =============  =============  ======  ==========  =========  ===============  ===============
+
+- Settling of C1 (review finding R2). The sampling window is the half period less two 2 ns
+  non-overlap gaps and a 1 ns bottom-plate advance, 75 ns. With C1/gm of the follower at 1.7 ns or
+  less, C1 settles to within 1e-19 of its final charge. Without followers C1 settles through the
+  32 ns of 1/gm and samples 90.4 % of the swing, which puts tau at 35.4 ns. The follower's gain,
+  not its settling, is what remains, and it is 1.3 % at every corner.
+- The VTUNE amplifier's offset (R10). On the VGS of M1', 1 mV moves tau by 0.35 to 0.99 %. With
+  the amplifier holding M101's drain, its offset lands on M101's VDS and reaches VGS through
+  g_ds/g_m of M101, which is 0.43 % at tt. Then 1 mV moves tau by 0.0017 to 0.0043 %.
+- The g_ds of the PMOS sources adds to what the loop tunes. It is 0.2 % of g at tt and 2.4 % at
+  ss, 125 C.
+
+Headroom
+--------
+
+The rows of the plan's operating-point table, at 1.80 V (tt corners), 1.62 V (ss corners) and
+1.98 V (ff corners). Every row meets its limit.
+
+========================  ===========  ============  ==========  ===========
+row                       limit        worst value   corner      VDD
+========================  ===========  ============  ==========  ===========
+PMOS source VSD           0.20 V min   0.219 V       ss_hot      1.62 V
+same, over its VDSAT      0 V min      0.071 V       ss_hot      1.62 V
+M1 drain swing I_R/g      30 mV max    28.0 mV       ff_hot      1.98 V
+OTA tail VSD              0.17 V min   0.258 V       ss_cold     1.62 V
+OTA output low            0.35 V min   0.370 V       all         all
+========================  ===========  ============  ==========  ===========
+
+At 1.80 V the PMOS sources keep 0.476 V or more and the OTA tail 0.521 V or more. VTUNE lies
+between 1.217 V at ff_hot and 1.379 V at ss_hot. The OTA pair's
+VSG at ss, -40 C, 1.62 V is 0.892 V at 88 uA (review finding R4), and its tail keeps 0.258 V. The
+OTA output row is only VREF less the swing. The OTA's own bench will hold the output stage once it
+is drawn.
+
+Lockable range of C1
+--------------------
+
+The paper's sweep runs C1 = Cf from 0.25 to 1.1 pF at I_R of 1 and 5 uA (review finding R9). The
+loop can hold Ip between a floor that leaves M2 a tenth of I_R and the Ip at which the PMOS source
+falls to 0.20 V. At tt this gives:
+
+=====  =================  =========================================================
+I_R    C1 that can lock   paper points
+=====  =================  =========================================================
+1 uA   0.339 to 1.460 pF  0.5, 0.6, 0.75, 1.0 and 1.1 pF lock; 0.25 pF cannot
+5 uA   0.886 to 1.107 pF  1.0 and 1.1 pF lock; 0.25, 0.5, 0.6 and 0.75 pF cannot
+=====  =================  =========================================================
+
+Charge balance
+--------------
+
+N*I_R is sunk from the M1-side summing node and sourced into the M2-side node (review finding R1).
+Per period the differential charge is 2*C1*I_R/g - 2*N*I_R*T, which vanishes at g = C1/(N*T).
+Injections of one sign on both sides cancel in the difference and cannot balance. Test sizing-6.5
+runs an ideal switched-capacitor model of both sides in ngspice at 0.9 times the balance
+conductance. The integrators part by 1.600 mV a period against 1.600 mV by hand. At the balance
+conductance they hold within 0.2 uV a period (sizing-6.6), and with two sinks they ramp by the whole
+14.4 mV of C1's differential charge over 2 pF (sizing-6.7).
+
+Hand figures against ngspice
+----------------------------
+
+The tests compare each hand figure that later steps use with an ngspice operating point of the
+devices at the hand operating point (sizing-9.1 to 9.8), and the resulting tau with one simulation
+of the loop's operating point, in which bench servos set the PMOS source gate and VTUNE
+(sizing-10.1 and 10.2).
+
+=====================================  ===========  =============  ==========
+figure                                 hand         ngspice        difference
+=====================================  ===========  =============  ==========
+VGS of M1 at Ip + I_R, tt              0.84429 V    0.84429 V      0.0002 %
+diode gm + g_ds at Ip, tt              18.679 uA/V  18.679 uA/V    0.001 %
+g_ds0 of M1' at VTUNE, tt              18.304 uA/V  18.289 uA/V    0.08 %
+VSG of the PMOS source at Ip, tt       0.98582 V    0.98538 V      0.05 %
+tau per volt on VGS of M1', tt         6.393 /V     6.400 /V       0.1 %
+g_ds/g_m of M101, tt                   0.4284 %     0.4286 %       0.05 %
+follower gain, body on source, tt      0.9868       0.9865         0.04 %
+follower gain, body on VSS, tt         0.8416       0.8402         0.2 %
+VSG of the OTA pair, ss_cold           0.89167 V    0.89167 V      0.0004 %
+tau, tt                                32.06 ns     32.08 ns       0.08 %
+tau, ss_hot                            32.65 ns     32.66 ns       0.05 %
+=====================================  ===========  =============  ==========
+
+The hand figures interpolate tables of the same models, so they agree closely. The comparison is
+there to catch a lost finger count, a swapped sign or an offset by VREF, each of which would show
+as a factor of 2 or more. The VSG of the PMOS source differs by 0.44 mV because the test's diode
+connection puts the device at a VSD of 0.99 V rather than 0.49 V.

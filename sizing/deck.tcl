@@ -1,0 +1,120 @@
+namespace eval sizing {}
+
+# MODEL HEADER
+# The kit's own corner files, included as its model library does for each section, so that any process
+# can be paired with any res and cap corner.
+proc sizing::model_header {kit corner} {
+    if {$kit ne "sky130"} {
+        error "sizing: kit $kit is not on this machine"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "sizing: PDK_ROOT is not set"
+    }
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech ngspice]
+    set process [dict get $corner process]
+    set passives [format {res_%s__cap_%s} [dict get $corner res] [dict get $corner cap]]
+    set files [list \
+        [file join $models corners $process.spice] \
+        [file join $models r+c $passives.spice] \
+        [file join $models r+c ${passives}__lin.spice] \
+        [file join $models corners $process specialized_cells.spice]]
+    foreach path $files {
+        if {![file isfile $path]} {
+            error "sizing: the kit file $path is missing"
+        }
+    }
+    set text ".param mc_mm_switch=0\n.param mc_pr_switch=0\n"
+    foreach path $files {
+        append text ".include \"$path\"\n"
+    }
+    return $text
+}
+
+# Instances of one device, one line a unit.
+proc sizing::instances {name device units w l d g s b} {
+    set text ""
+    for {set unit 1} {$unit <= $units} {incr unit} {
+        append text "x${name}_$unit $d $g $s $b sky130_fd_pr__$device w=$w l=$l\n"
+    }
+    return $text
+}
+
+# The saved operating-point value of a unit.
+proc sizing::parameter {name device key} {
+    return "@m.x${name}_1.msky130_fd_pr__$device\[$key\]"
+}
+
+# DEVICE TABLE DECK
+# One run for a corner, in three analyses.
+# First, a gate sweep from VREF to VDD with the sources at VREF: each triode candidate as a diode and as a
+# triode device at VDS = +1 mV and -1 mV, the source follower with its body on VSS and on its source, and
+# one finger of the OTA input pair with its source on the sweep and its gate at VREF.
+# Second, one unit of the Gm-cell PMOS source over VSG and VSD.
+# Third, the capacitance of a 10 um square MiM capacitor at 1 MHz.
+proc sizing::deck {kit corner plan} {
+    set vdd [dict get $corner vdd]
+    set vref [dict get $plan choice vref]
+    set triode [dict get $plan triode]
+    set units [dict get $triode units]
+    set nfet [dict get $triode device]
+
+    set text "* device tables of corner [dict get $corner name]\n"
+    append text [sizing::model_header $kit $corner]
+    append text ".temp [dict get $corner temp]\n"
+    append text "vs s 0 $vref\nvg g 0 $vref\nvsup sup 0 $vdd\n"
+
+    set saves {}
+    set index 0
+    foreach {w l} [dict get $triode candidates] {
+        incr index
+        append text "vd$index d$index g 0\n"
+        append text [sizing::instances d$index $nfet $units $w $l d$index g s 0]
+        append text "vp$index p$index s 0.001\n"
+        append text [sizing::instances p$index $nfet $units $w $l p$index g s 0]
+        append text "vn$index n$index s -0.001\n"
+        append text [sizing::instances n$index $nfet $units $w $l n$index g s 0]
+        lappend saves i(vd$index) i(vp$index) i(vn$index)
+        foreach key {gm gds vth} {
+            lappend saves [sizing::parameter d$index $nfet $key]
+        }
+        lappend saves [sizing::parameter p$index $nfet cgg]
+    }
+
+    set follower [dict get $plan follower]
+    set device [dict get $follower device]
+    foreach {name body} {fa 0 fb s} {
+        append text [sizing::instances $name $device [dict get $follower units] \
+            [dict get $follower w] [dict get $follower l] sup g s $body]
+        foreach key {id gm gmbs gds} {
+            lappend saves [sizing::parameter $name $device $key]
+        }
+    }
+
+    set pair [dict get $plan pair]
+    set device [dict get $pair device]
+    append text "vfold fold 0 [dict get $plan choice fold_node]\n"
+    append text [sizing::instances pair $device 1 [dict get $pair w] [dict get $pair l] fold s g g]
+    foreach key {id gm gds vdsat} {
+        lappend saves [sizing::parameter pair $device $key]
+    }
+
+    set source [dict get $plan source]
+    set device [dict get $source device]
+    append text "vsg sup sg 0.5\nvsd sup sd 0.3\n"
+    append text [sizing::instances src $device 1 [dict get $source w] [dict get $source l] sd sg sup sup]
+    set source_saves [list v(sg) v(sd)]
+    foreach key {id gds vdsat} {
+        lappend source_saves [sizing::parameter src $device $key]
+    }
+
+    append text "xcap cap 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10\nvcap cap 0 dc 0 ac 1\n"
+
+    append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    append text "save [join [concat $saves $source_saves] " "] i(vcap)\n"
+    append text "dc vg $vref $vdd 0.001\nwrdata gate.txt [join $saves " "]\n"
+    append text "dc vsg 0.3 [format %.3f [expr {$vdd - 0.1}]] 0.004 vsd 0.05 [format %.2f [expr {$vdd - 0.6}]] 0.02\n"
+    append text "wrdata source.txt [join $source_saves " "]\n"
+    append text "ac lin 1 1e6 1e6\nlet mim = abs(imag(vcap#branch))/(2*pi*1e6)\necho \"mim = \$&mim\" > mim.txt\n"
+    append text ".endc\n.end\n"
+    return $text
+}

@@ -1,0 +1,410 @@
+namespace eval sizing {}
+
+# DEVICE TABLES OF A CORNER
+# Gathers the three outputs of a corner's run into per-device tables, scaled from one unit to the
+# device. Voltages are gate or source voltages against VREF, currents and conductances positive.
+proc sizing::device_tables {folder plan corner} {
+    set vref [dict get $plan choice vref]
+    set vdd [dict get $corner vdd]
+    set triode [dict get $plan triode]
+    set units [dict get $triode units]
+    set nfet sky130_fd_pr__[dict get $triode device]
+
+    set columns {}
+    set count [expr {[llength [dict get $triode candidates]] / 2}]
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend columns i(vd$index) i(vp$index) i(vn$index)
+    }
+    set gate [sizing::read_table [file join $folder gate.txt] $columns]
+    set overdrive {}
+    foreach value [dict get $gate v-sweep] {
+        lappend overdrive [expr {$value - $vref}]
+    }
+
+    set tables [dict create corner [dict get $corner name] vdd $vdd]
+    set index 0
+    foreach {w l} [dict get $triode candidates] {
+        incr index
+        set unit [dict create w $w l $l vgs $overdrive]
+        dict set unit id [sizing::scale [dict get $gate i(vd$index)] -1]
+        set g0 {}
+        foreach plus [dict get $gate i(vp$index)] minus [dict get $gate i(vn$index)] {
+            lappend g0 [expr {($minus - $plus) / 0.002}]
+        }
+        dict set unit g0 $g0
+        foreach key {gm gds vth} {
+            set column "@m.xd${index}_1.m$nfet\[$key\]"
+            sizing::require_column $gate $column $folder
+            dict set unit $key [expr {$key eq "vth" ? [dict get $gate $column] : [sizing::scale [dict get $gate $column] $units]}]
+        }
+        set column "@m.xp${index}_1.m$nfet\[cgg\]"
+        sizing::require_column $gate $column $folder
+        dict set unit cgg [sizing::scale [dict get $gate $column] $units]
+        lassign [sizing::rising [dict get $unit id] $overdrive] currents voltages
+        dict set unit rising_id $currents
+        dict set unit rising_vgs $voltages
+        dict lappend tables candidates $unit
+    }
+
+    set follower [dict get $plan follower]
+    set device sky130_fd_pr__[dict get $follower device]
+    foreach {name body} {fa vss fb source} {
+        set table [dict create vgs $overdrive]
+        foreach key {id gm gmbs gds} {
+            set column "@m.x${name}_1.m$device\[$key\]"
+            sizing::require_column $gate $column $folder
+            dict set table $key [sizing::scale [dict get $gate $column] [dict get $follower units]]
+        }
+        dict set tables follower $body $table
+    }
+
+    set pair [dict get $plan pair]
+    set device sky130_fd_pr__[dict get $pair device]
+    set table [dict create vgs $overdrive]
+    foreach key {id gm vdsat} {
+        set column "@m.xpair_1.m$device\[$key\]"
+        sizing::require_column $gate $column $folder
+        set factor [expr {$key eq "vdsat" ? 1 : [dict get $pair ota_units]}]
+        dict set table $key [sizing::scale [dict get $gate $column] $factor]
+    }
+    dict set table id [lmap value [dict get $table id] {expr {abs($value)}}]
+    dict set table vdsat [lmap value [dict get $table vdsat] {expr {abs($value)}}]
+    dict set tables pair $table
+
+    set source [dict get $plan source]
+    set device sky130_fd_pr__[dict get $source device]
+    set keys [lmap key {id gds vdsat} {string cat "@m.xsrc_1.m$device\[$key\]"}]
+    set table [sizing::read_table [file join $folder source.txt] [concat v(sg) v(sd) $keys]]
+    set columns [dict create]
+    foreach gate_voltage [dict get $table v(sg)] drain [dict get $table v(sd)] \
+        id [dict get $table [lindex $keys 0]] gds [dict get $table [lindex $keys 1]] vdsat [dict get $table [lindex $keys 2]] {
+        set vsd [format %.3f [expr {$vdd - $drain}]]
+        dict lappend columns $vsd [list [expr {$vdd - $gate_voltage}] [expr {abs($id)}] $gds [expr {abs($vdsat)}]]
+    }
+    dict set tables source $columns
+
+    dict set tables mim [sizing::read_value [file join $folder mim.txt] mim]
+    return $tables
+}
+
+proc sizing::require_column {table column folder} {
+    if {![dict exists $table $column]} {
+        error "sizing: the device table [file join $folder gate.txt] has no column $column"
+    }
+}
+
+# Gate overdrive against VREF of a diode at a current, and the diode's figures there.
+proc sizing::diode_vgs {unit current} {
+    return [sizing::interpolate [dict get $unit rising_id] [dict get $unit rising_vgs] $current "diode current"]
+}
+
+proc sizing::at_vgs {unit key vgs} {
+    return [sizing::interpolate [dict get $unit vgs] [dict get $unit $key] $vgs "$key against VGS"]
+}
+
+# CHORD CONDUCTANCE OF THE GM CELL
+# M1 carries Ip + I_R and M2 carries Ip - I_R, so the loop sees 2*I_R over the difference of their VGS.
+proc sizing::chord {unit ip ir} {
+    set high [sizing::diode_vgs $unit [expr {$ip + $ir}]]
+    set low [sizing::diode_vgs $unit [expr {$ip - $ir}]]
+    return [expr {2.0 * $ir / ($high - $low)}]
+}
+
+# The Ip at which a rising conductance, a command prefix called with Ip, reaches g; by bisection
+# between low and high.
+proc sizing::solve_ip {conductance g low high} {
+    if {$high <= $low} {
+        error "sizing: there is no room for Ip between [format %.3g $low] and [format %.3g $high] A"
+    }
+    set g_low [{*}$conductance $low]
+    set g_high [{*}$conductance $high]
+    if {$g < $g_low || $g > $g_high} {
+        error "sizing: no Ip gives a conductance of [format %.4g $g] S; the range spans [format %.4g $g_low] to [format %.4g $g_high] S"
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[{*}$conductance $middle] < $g} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# PMOS SOURCE OF THE GM CELL
+# VSG, g_ds and VDSAT of the source device at a current and VSD, interpolated between the two
+# VSD columns of the table that bracket vsd.
+proc sizing::source_at {source current vsd} {
+    set levels [lsort -real [dict keys $source]]
+    if {$vsd < [lindex $levels 0] || $vsd > [lindex $levels end]} {
+        error "sizing: the PMOS source at VSD [format %.3f $vsd] V lies outside the table"
+    }
+    set below [lindex $levels 0]
+    foreach level $levels {
+        if {$level <= $vsd} {
+            set below $level
+        }
+    }
+    set above [lindex $levels end]
+    foreach level [lreverse $levels] {
+        if {$level >= $vsd} {
+            set above $level
+        }
+    }
+    set figures {}
+    foreach level [list $below $above] {
+        set rows [lsort -real -index 0 [dict get $source $level]]
+        set vsg [lmap row $rows {lindex $row 0}]
+        set id [lmap row $rows {lindex $row 1}]
+        lassign [sizing::rising $id $vsg] currents voltages
+        set at_vsg [sizing::interpolate $currents $voltages $current "PMOS source current"]
+        lappend figures [list $at_vsg \
+            [sizing::interpolate $vsg [lmap row $rows {lindex $row 2}] $at_vsg "PMOS source g_ds"] \
+            [sizing::interpolate $vsg [lmap row $rows {lindex $row 3}] $at_vsg "PMOS source VDSAT"]]
+    }
+    if {$above == $below} {
+        return [lindex $figures 0]
+    }
+    set weight [expr {($vsd - $below) / ($above - $below)}]
+    set result {}
+    foreach low [lindex $figures 0] high [lindex $figures 1] {
+        lappend result [expr {$low + $weight * ($high - $low)}]
+    }
+    return $result
+}
+
+# LOCKABLE RANGE OF C1
+# The loop can hold Ip between the M2 floor, I_R*(1 + floor), and the Ip at which M1's VGS reaches room,
+# the most that the PMOS source's VSD limit leaves. C1 = factor*g, with factor = N*T over the sampled
+# fraction. Returns low and high C1, both 0 when no Ip fits.
+proc sizing::lock_range {unit ir floor room factor} {
+    set low [expr {$ir * (1.0 + $floor)}]
+    set high [expr {[sizing::interpolate [dict get $unit rising_vgs] [dict get $unit rising_id] $room "diode VGS"] - $ir}]
+    if {$high <= $low} {
+        return [dict create low 0 high 0]
+    }
+    return [dict create low [expr {[sizing::chord $unit $low $ir] * $factor}] \
+        high [expr {[sizing::chord $unit $high $ir] * $factor}]]
+}
+
+# SAMPLING OF C1
+# The settled fraction of a first-order charge of C1 through the follower in the sampling window.
+proc sizing::settled_fraction {window time_constant} {
+    if {$window <= 0 || $time_constant <= 0} {
+        error "sizing: the sampling window and time constant must be positive"
+    }
+    return [expr {1.0 - exp(-$window / $time_constant)}]
+}
+
+# Phase 1 ends early by the bottom-plate advance and loses a non-overlap gap at each end.
+proc sizing::sampling_window {period gap advance} {
+    set window [expr {$period / 2.0 - 2.0 * $gap - $advance}]
+    if {$window <= 0} {
+        error "sizing: the sampling window of a [format %.4g $period] s period is not positive"
+    }
+    return $window
+}
+
+# CHARGE BALANCE OF THE INTEGRATOR
+# Per period C1 brings C1*I_R/g of opposite signs into the two summing nodes, and each node gets N*I_R*T
+# with its own sign (+1 sources, -1 sinks). The differential charge vanishes where g = C1/(N*T) only if
+# the M1 side sinks and the M2 side sources; injections of one sign are common mode and cannot balance.
+proc sizing::balance_conductance {c1 n period sign_m1 sign_m2} {
+    set differential [expr {($sign_m1 - $sign_m2) * $n * $period}]
+    if {$differential >= 0} {
+        error "sizing: N*I_R injections with signs $sign_m1 and $sign_m2 cannot balance C1; the M1 side must sink and the M2 side source"
+    }
+    return [expr {2.0 * $c1 / -$differential}]
+}
+
+# WORST AND LEAST
+# The row of rows (dicts) with the least or greatest value of key; the first of equal rows wins.
+proc sizing::worst {rows key sense} {
+    if {[llength $rows] == 0} {
+        error "sizing: there is no row to pick the $sense $key from"
+    }
+    set best [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        set value [dict get $row $key]
+        set current [dict get $best $key]
+        if {($sense eq "least" && $value < $current) || ($sense eq "greatest" && $value > $current)} {
+            set best $row
+        }
+    }
+    return $best
+}
+
+# The row of a corner.
+proc sizing::row_of {rows corner} {
+    foreach row $rows {
+        if {[dict get $row corner] eq $corner} {
+            return $row
+        }
+    }
+    error "sizing: there is no row for corner $corner"
+}
+
+# CHOICE OF THE TRIODE UNIT
+# Among the candidates that meet the headroom plan and leave the given share of the sweep row at tt, the
+# one with the greatest gate area, since mismatch falls with area; the first of equal areas wins.
+proc sizing::choose_unit {choices share} {
+    set eligible {}
+    foreach choice $choices {
+        if {[dict get $choice headroom] eq "" && [dict get $choice typical] <= $share} {
+            lappend eligible $choice
+        }
+    }
+    if {[llength $eligible] == 0} {
+        error "sizing: no triode candidate meets the headroom plan with a sweep change at tt of $share % or less"
+    }
+    return [sizing::worst $eligible area greatest]
+}
+
+# UNIT WINDOW
+# Checks a triode device of units fingers of w by l against the window of the plan.
+proc sizing::check_unit {w l units limits} {
+    set width [expr {$units * $w}]
+    set ratio [expr {$width / $l}]
+    set area [expr {$width * $l}]
+    if {$ratio < [dict get $limits ratio_low] || $ratio > [dict get $limits ratio_high]} {
+        error [format "sizing: unit %g/%g has W/L %.4f, outside %g to %g" $width $l $ratio \
+            [dict get $limits ratio_low] [dict get $limits ratio_high]]
+    }
+    if {$l < [dict get $limits length_min]} {
+        error [format "sizing: unit %g/%g is shorter than %g um" $width $l [dict get $limits length_min]]
+    }
+    if {$area < [dict get $limits area_low] || $area > [dict get $limits area_high]} {
+        error [format "sizing: unit %g/%g has %.3f um2, outside %g to %g um2" $width $l $area \
+            [dict get $limits area_low] [dict get $limits area_high]]
+    }
+    return [list $ratio $area]
+}
+
+# HEADROOM
+# Each headroom row is a dict with name, corner, value, and a min or a max; a value past either fails.
+proc sizing::check_headroom {rows} {
+    set failures {}
+    foreach row $rows {
+        set value [dict get $row value]
+        if {[dict exists $row min] && $value < [dict get $row min]} {
+            lappend failures [format "%s at %s is %.4f V, below %.4f V" [dict get $row name] \
+                [dict get $row corner] $value [dict get $row min]]
+        }
+        if {[dict exists $row max] && $value > [dict get $row max]} {
+            lappend failures [format "%s at %s is %.4f V, above %.4f V" [dict get $row name] \
+                [dict get $row corner] $value [dict get $row max]]
+        }
+    }
+    if {[llength $failures]} {
+        error "sizing: headroom: [join $failures {; }]"
+    }
+}
+
+# CURRENT FOR A CONDUCTANCE
+# The current at which a table's gm reaches a target, from the gm and id columns against VGS.
+proc sizing::current_for_gm {table target what} {
+    lassign [sizing::rising [dict get $table gm] [dict get $table vgs]] conductances voltages
+    set vgs [sizing::interpolate $conductances $voltages $target "$what gm"]
+    return [sizing::interpolate [dict get $table vgs] [dict get $table id] $vgs "$what current"]
+}
+
+# The table's figures at the VGS where its current is current.
+proc sizing::figures_at_current {table current keys what} {
+    lassign [sizing::rising [dict get $table id] [dict get $table vgs]] currents voltages
+    set vgs [sizing::interpolate $currents $voltages $current "$what current"]
+    set result [dict create vgs $vgs]
+    foreach key $keys {
+        dict set result $key [sizing::interpolate [dict get $table vgs] [dict get $table $key] $vgs "$what $key"]
+    }
+    return $result
+}
+
+# The conductance that the loop sees at the diode nodes: the chord conductance of M1 and M2 and the g_ds
+# of their PMOS sources at the common-mode drain voltage. A current that the PMOS source cannot carry
+# at that VSD reads as an infinite conductance, so that the bisection stays below it.
+proc sizing::node_conductance {tables unit ir vdd vref units ip} {
+    set high [sizing::diode_vgs $unit [expr {$ip + $ir}]]
+    set low [sizing::diode_vgs $unit [expr {$ip - $ir}]]
+    set vsd [expr {$vdd - $vref - 0.5 * ($high + $low)}]
+    if {[catch {sizing::source_at [dict get $tables source] [expr {double($ip) / $units}] $vsd} figures]} {
+        if {[string match "*outside the table*" $figures]} {
+            return Inf
+        }
+        error $figures
+    }
+    return [expr {2.0 * $ir / ($high - $low) + [lindex $figures 1] * $units}]
+}
+
+# SAMPLING THROUGH THE FOLLOWER
+# The follower's gain and the settled fraction of C1 in the sampling window scale the charge that the
+# loop balances, so the conductance it forces is the balance conductance times the sampled fraction.
+# The follower's sink is taken to have the follower's own g_ds.
+proc sizing::sampling {tables plan corner c1 follower_current} {
+    set period [expr {1.0 / [dict get $corner params fclk]}]
+    set follower [sizing::figures_at_current [dict get $tables follower source] $follower_current {gm gds} follower]
+    set follower_g [expr {[dict get $follower gm] + 2.0 * [dict get $follower gds]}]
+    set gain [expr {[dict get $follower gm] / $follower_g}]
+    set window [sizing::sampling_window $period [dict get $plan choice clock_gap] [dict get $plan choice clock_advance]]
+    set time_constant [expr {$c1 / $follower_g}]
+    set settled [sizing::settled_fraction $window $time_constant]
+    set sampled [expr {$gain * $settled}]
+    set balance [sizing::balance_conductance $c1 [dict get $plan target n] $period \
+        [dict get $plan choice injection_m1] [dict get $plan choice injection_m2]]
+    return [dict create gain $gain time_constant $time_constant settled $settled sampled $sampled \
+        follower_vgs [dict get $follower vgs] g [expr {$sampled * $balance}]]
+}
+
+# OPERATING POINT OF THE TUNING LOOP
+# Solves the Gm cell and the triode copy at one corner for one triode unit, one M101 source ratio,
+# one C1 (= Cf) and one I_R. The loop forces the chord conductance of M1 and M2, plus the g_ds of their
+# PMOS sources, to the sampled fraction of C1/(N*T). M101 carries ratio*Ip at the M1/M2 common-mode
+# drain voltage, and M1' sits at M101's VGS with VDS = 0.
+proc sizing::operating_point {tables plan corner unit ratio c1 ir follower_current} {
+    set vdd [dict get $corner vdd]
+    set vref [dict get $plan choice vref]
+    set units [dict get $plan source units]
+
+    # LOOP SOLVE
+    set sampling [sizing::sampling $tables $plan $corner $c1 $follower_current]
+    set g [dict get $sampling g]
+    set lowest [expr {$ir * (1.0 + [dict get $plan choice lock_floor])}]
+    set room [expr {$vdd - $vref - [lindex [lsort -real [dict keys [dict get $tables source]]] 0]}]
+    set highest [expr {[sizing::interpolate [dict get $unit rising_vgs] [dict get $unit rising_id] $room "diode VGS"] - $ir}]
+    set ip [sizing::solve_ip [list sizing::node_conductance $tables $unit $ir $vdd $vref $units] $g $lowest $highest]
+    set vgs_m1 [sizing::diode_vgs $unit [expr {$ip + $ir}]]
+    set vgs_m2 [sizing::diode_vgs $unit [expr {$ip - $ir}]]
+    set common [expr {0.5 * ($vgs_m1 + $vgs_m2)}]
+    lassign [sizing::source_at [dict get $tables source] [expr {double($ip) / $units}] \
+        [expr {$vdd - $vref - $common}]] source_vsg unit_gds source_vdsat
+    set source_g [expr {$unit_gds * $units}]
+    set chord [expr {$g - $source_g}]
+    set diode_vgs [sizing::diode_vgs $unit $ip]
+    set diode_g [expr {[sizing::at_vgs $unit gm $diode_vgs] + [sizing::at_vgs $unit gds $diode_vgs]}]
+
+    # M101 AND M1'
+    # M101's drain sits at the common mode rather than at its own VGS, which moves its VGS by g_ds/g_m.
+    set diode [sizing::diode_vgs $unit [expr {$ratio * $ip}]]
+    set m101_gm [sizing::at_vgs $unit gm $diode]
+    set m101_gds [sizing::at_vgs $unit gds $diode]
+    set vgs [expr {$diode - $m101_gds / $m101_gm * ($common - $diode)}]
+    set g0 [sizing::at_vgs $unit g0 $vgs]
+    set cgg [sizing::at_vgs $unit cgg $vgs]
+    set slope [expr {([sizing::at_vgs $unit g0 [expr {$vgs + 0.001}]] - [sizing::at_vgs $unit g0 [expr {$vgs - 0.001}]]) / 0.002}]
+
+    return [dict create \
+        corner [dict get $corner name] vdd $vdd c1 $c1 ir $ir ratio $ratio \
+        ip $ip tail [expr {2.0 * $ip}] g $g chord $chord chord_factor [expr {$chord / $diode_g}] diode_g $diode_g \
+        vgs_m1 $vgs_m1 vgs_m2 $vgs_m2 vgs_m101 $vgs vtune [expr {$vref + $vgs}] \
+        overdrive [expr {$vgs - [sizing::at_vgs $unit vth $vgs]}] \
+        swing [expr {$ir / $chord}] \
+        g0 $g0 ratio_g0 [expr {$g0 / $diode_g}] cgg $cgg \
+        tau [expr {($c1 - $cgg / 6.0) / $g0}] \
+        sensitivity_vgs [expr {$slope / $g0}] \
+        sensitivity_amplifier [expr {$slope / $g0 * $m101_gds / $m101_gm}] \
+        source_vsg $source_vsg source_g $source_g source_vdsat $source_vdsat \
+        source_vsd [expr {$vdd - $vref - $vgs_m1}] \
+        follower_gain [dict get $sampling gain] follower_tau [dict get $sampling time_constant] \
+        settled [dict get $sampling settled] sampled [dict get $sampling sampled] \
+        follower_output [expr {$vref + $vgs_m2 - [dict get $sampling follower_vgs]}]]
+}

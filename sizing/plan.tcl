@@ -1,0 +1,87 @@
+# TARGETS
+# C1 equals Cf, and the loop forces C1/gm = N/f_clock; f_clock and the load come from the corners.
+set target(c1) 0.6e-12
+set target(n) 0.2
+set target(tau) 32e-9
+set target(follower_tau) 2e-9
+set target(ota_ugf) 200e6
+set target(ota_ugf_margin) 1.25
+set target(sweep) {0.5e-12 0.6e-12 0.7e-12}
+
+# CHOICES
+# VREF is the output common mode and the Gm-pair source. At 0.50 V no unit with a sweep change of 1 % or
+# less keeps 0.20 V on the PMOS sources at ss, 125 C, so VREF sits at 0.47 V and the OTA output keeps
+# 0.37 V at the bottom of its swing. I_R sets the swing 2*I_R/gm that offsets act on; hand sizing takes
+# the largest step that keeps the M1 drain swing within its limit. N*I_R is sunk (-1) from the M1-side
+# summing node and sourced (+1) into the M2-side node.
+set choice(vref) 0.47
+set choice(ir_step) 0.05e-6
+set choice(ir_study) {0.5 1.0 2.0}
+set choice(injection_m1) -1
+set choice(injection_m2) 1
+set choice(cin) 0.6e-12
+set choice(output_swing) 0.1
+set choice(fold_node) 0.25
+set choice(ota_self_load) 0.1e-12
+set choice(clock_gap) 2e-9
+set choice(clock_advance) 1e-9
+set choice(lock_floor) 0.1
+set choice(lock_currents) {1e-6 5e-6}
+set choice(paper_c1) {0.25e-12 0.5e-12 0.6e-12 0.75e-12 1.0e-12 1.1e-12}
+
+# LIMITS OF THE HEADROOM PLAN
+set limit(source_vsd) 0.20
+set limit(drain_swing) 0.030
+set limit(ota_tail_vsd) 0.17
+set limit(ota_output_low) 0.35
+set limit(ratio_low) 0.45
+set limit(ratio_high) 0.55
+set limit(length_min) 3.0
+set limit(area_low) 8.0
+set limit(area_high) 12.0
+
+# SHARE OF THE SWEEP ROW
+# The hand model leaves out the OTA's gain and bandwidth and the switch and wiring capacitance, so the
+# triode unit may take half of the 2 % that the specification allows at tt.
+set limit(sweep_typical) 1.0
+
+# TRIODE UNIT CANDIDATES
+# Finger width and length; each device is two fingers, so that it can share the array's centre.
+set triode(device) nfet_01v8
+set triode(units) 2
+set triode(candidates) {
+    1.0 4.0
+    1.1 4.0
+    1.0 4.4
+    1.1 4.4
+    1.2 4.4
+    1.1 4.8
+    1.2 4.8
+    1.3 4.8
+    1.15 4.6
+}
+
+# GM-CELL PMOS SOURCES
+# Twenty units make W/L 8 at L 2 um for M1 and M2, which keeps the source saturated at 0.22 V of VSD
+# at ss, 125 C. M101's source takes the unit count that centres tau; one unit moves tau by about 3 %.
+set source(device) pfet_01v8
+set source(w) 0.8
+set source(l) 2.0
+set source(units) 20
+set source(m101_choices) {18 19 20 21 22 23}
+
+# SOURCE FOLLOWERS
+# The follower sits in an isolated p-well with its body on its source, because a body on VSS lowers its gain,
+# and tau rises one for one with the follower gain's shortfall.
+set follower(device) nfet_01v8
+set follower(w) 5.0
+set follower(l) 0.5
+set follower(units) 2
+
+# OTA INPUT PAIR
+# The pair test cell keeps two units a device; the OTA's pair is ota_units of the same unit.
+set pair(device) pfet_01v8
+set pair(w) 5.0
+set pair(l) 0.15
+set pair(units) 2
+set pair(ota_units) 40

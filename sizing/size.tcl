@@ -1,0 +1,374 @@
+# Hand sizing: tclsh sizing/size.tcl LIMITS PLAN RUNS SIZES REPORT
+# Reads the device tables that sizing/characterise.tcl left in RUNS/CORNER, picks the triode unit and the
+# centring, solves the operating point at every corner, checks the headroom plan, and writes the sizes
+# source and a report.
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] layout lib sizes.tcl]
+source [file join $here limits.tcl]
+source [file join $here tables.tcl]
+source [file join $here hand.tcl]
+
+# Rounds a current up to a step, so that a bias reads as a round figure.
+proc round_up {value step} {
+    return [expr {ceil($value / $step - 1e-9) * $step}]
+}
+
+proc size {limits_path plan_path runs sizes_path report_path} {
+    lassign [sizing::corners $limits_path] kit corners
+    set plan [sizes::read $plan_path]
+    set nominal [dict get $plan target c1]
+    set target_tau [dict get $plan target tau]
+
+    # DEVICE TABLES
+    set tables [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        dict set tables $name [sizing::device_tables [file join $runs $name] $plan $corner]
+    }
+    set typical [dict get [dict get $tables tt] mim]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        dict set capacitance $name [expr {[dict get $tables $name mim] / $typical}]
+    }
+
+    # FOLLOWER AND OTA PAIR CURRENTS
+    # Each bias is the greatest current that any corner needs.
+    set top [tcl::mathfunc::max {*}[dict get $plan target sweep]]
+    set followers {}
+    set pairs {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set c1 [expr {$top * [dict get $capacitance $name]}]
+        lappend followers [dict create corner $name value [sizing::current_for_gm [dict get $tables $name follower source] \
+            [expr {$c1 / [dict get $plan target follower_tau]}] follower]]
+
+        set cf [expr {$nominal * [dict get $capacitance $name]}]
+        set cin [expr {[dict get $plan choice cin] * [dict get $capacitance $name]}]
+        set load [expr {[dict get $corner params cload] + $cf * $cin / ($cf + $cin) + [dict get $plan choice ota_self_load]}]
+        set gm [expr {2 * acos(-1) * [dict get $plan target ota_ugf] * [dict get $plan target ota_ugf_margin] * $load}]
+        lappend pairs [dict create corner $name value [sizing::current_for_gm [dict get $tables $name pair] $gm "OTA pair"]]
+    }
+    set follower_current [round_up [dict get [sizing::worst $followers value greatest] value] 1e-6]
+    set pair_current [round_up [dict get [sizing::worst $pairs value greatest] value] 1e-6]
+
+    # REFERENCE CURRENT
+    # The largest I_R, in whole steps, whose swing I_R/g stays within the plan's M1 drain swing at every
+    # corner; g is least where the MiM capacitance is low.
+    set conductances {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set sampling [sizing::sampling [dict get $tables $name] $plan $corner \
+            [expr {$nominal * [dict get $capacitance $name]}] $follower_current]
+        lappend conductances [dict create corner $name value [dict get $sampling g]]
+    }
+    set least_g [dict get [sizing::worst $conductances value least] value]
+    set step [dict get $plan choice ir_step]
+    set ir [expr {$step * floor([dict get $plan limit drain_swing] * $least_g / $step + 1e-9)}]
+    dict set plan choice ir $ir
+
+    # TRIODE UNIT AND CENTRING
+    # Each candidate in the window gets the M101 source ratio that brings the seven corners closest to
+    # the target, then the sweep of C1 = Cf and the headroom plan at every corner.
+    set triode [dict get $plan triode]
+    set report {}
+    set choices {}
+    set index -1
+    foreach {w l} [dict get $triode candidates] {
+        incr index
+        if {[catch {sizing::check_unit $w $l [dict get $triode units] [dict get $plan limit]} message]} {
+            lappend report "candidate $w/$l: $message"
+            continue
+        }
+        lassign $message ratio_wl area
+        set setting [dict create tables $tables plan $plan corners $corners capacitance $capacitance \
+            index $index ir $ir follower $follower_current]
+        set centring [sizing::centre $setting]
+        set changes [sizing::sweep $setting [dict get $centring ratio]]
+        set points [sizing::corner_points $setting [dict get $centring ratio] $pair_current]
+        set rows [sizing::headroom_rows $points $plan]
+        set headroom ""
+        catch {sizing::check_headroom $rows} headroom
+        set worst [sizing::worst $changes change greatest]
+        set typical [dict get [sizing::row_of $changes tt] change]
+        lappend choices [dict merge $centring [dict create index $index w $w l $l area $area \
+            changes $changes typical $typical points $points rows $rows headroom $headroom]]
+        lappend report [format "candidate %g/%g: %.2f um2, M101 source %d units, worst tau error %.2f %%, sweep change %.3f %% at tt, worst %.3f %% at %s%s" \
+            [expr {[dict get $triode units] * $w}] $l $area [dict get $centring m] [expr {100 * [dict get $centring error]}] \
+            $typical [dict get $worst change] [dict get $worst corner] [expr {$headroom eq "" ? "" : "; $headroom"}]]
+    }
+    if {[catch {sizing::choose_unit $choices [dict get $plan limit sweep_typical]} chosen]} {
+        set channel [open $report_path w]
+        puts $channel [join [concat [list "HAND SIZING FAILED" "" "TRIODE CANDIDATES"] $report [list "" $chosen]] \n]
+        close $channel
+        error $chosen
+    }
+    set index [dict get $chosen index]
+    set ratio [dict get $chosen ratio]
+    set points {}
+    foreach point [dict get $chosen points] {
+        set change [sizing::row_of [dict get $chosen changes] [dict get $point corner]]
+        lappend points [dict merge $point [dict create change [dict get $change change] taus [dict get $change taus]]]
+    }
+    set rows [dict get $chosen rows]
+
+    # I_R STUDY
+    set study {}
+    foreach factor [dict get $plan choice ir_study] {
+        set current [expr {$factor * $ir}]
+        set setting [dict create tables $tables plan $plan corners $corners capacitance $capacitance \
+            index $index ir $current follower $follower_current]
+        set changes [sizing::sweep $setting $ratio]
+        set worst [sizing::worst $changes change greatest]
+        set point [sizing::operating_point [dict get $tables tt] $plan [sizing::corner $corners tt] \
+            [lindex [dict get $tables tt candidates] $index] $ratio $nominal $current $follower_current]
+        lappend study [format "I_R %.3g uA: differential swing %.1f mV, chord factor %.4f, sweep change %.3f %% at tt, worst %.3f %% at %s" \
+            [expr {1e6 * $current}] [expr {2e3 * [dict get $point swing]}] [dict get $point chord_factor] \
+            [dict get [sizing::row_of $changes tt] change] [dict get $worst change] [dict get $worst corner]]
+    }
+    set vref [dict get $plan choice vref]
+
+    # LOCKABLE RANGE OF C1 AT TT
+    set tt [sizing::corner $corners tt]
+    set unit [lindex [dict get $tables tt candidates] $index]
+    set factor [expr {[dict get $plan target n] / [dict get $tt params fclk] / [dict get [sizing::row_of $points tt] sampled]}]
+    set room [expr {[dict get $tt vdd] - $vref - [dict get $plan limit source_vsd]}]
+    set ranges {}
+    foreach current [dict get $plan choice lock_currents] {
+        lappend ranges [dict merge [dict create ir $current] \
+            [sizing::lock_range $unit $current [dict get $plan choice lock_floor] $room $factor]]
+    }
+
+    # FIGURES FOR THE TESTS
+    set lines {"# Written by sizing/size.tcl: the hand figures of every corner for the tests."}
+    foreach point $points {
+        foreach key [lsort [dict keys $point]] {
+            if {$key ni {corner taus}} {
+                lappend lines [format "set %s(%s) %.10g" [dict get $point corner] $key [dict get $point $key]]
+            }
+        }
+    }
+    set channel [open [file join $runs points.tcl] w]
+    puts $channel [join $lines \n]
+    close $channel
+
+    sizing::write_sizes $sizes_path $plan $chosen $points $follower_current $pair_current
+    sizing::write_report $report_path $plan [concat $report [list ""] $study] $chosen $points $rows $ranges $follower_current $pair_current
+}
+
+# CENTRING
+# The M101 source unit count whose ratio brings the worst corner's tau at C1 = 0.6 pF closest to target.
+proc sizing::centre {setting} {
+    dict with setting {}
+    set best {}
+    foreach m [dict get $plan source m101_choices] {
+        set ratio [expr {double($m) / [dict get $plan source units]}]
+        set error 0
+        foreach corner $corners {
+            set name [dict get $corner name]
+            set point [sizing::operating_point [dict get $tables $name] $plan $corner \
+                [lindex [dict get $tables $name candidates] $index] $ratio \
+                [expr {[dict get $plan target c1] * [dict get $capacitance $name]}] $ir $follower]
+            set error [expr {max($error, abs([dict get $point tau] / [dict get $plan target tau] - 1.0))}]
+        }
+        lappend best [dict create m $m ratio $ratio error $error]
+    }
+    return [sizing::worst $best error least]
+}
+
+# POINTS AT EVERY CORNER
+# The operating point at C1 = 0.6 pF times the MiM corner, with the OTA pair at its current and the
+# gain that the follower would have with its body on VSS.
+proc sizing::corner_points {setting ratio pair_current} {
+    dict with setting {}
+    set points {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set point [sizing::operating_point [dict get $tables $name] $plan $corner \
+            [lindex [dict get $tables $name candidates] $index] $ratio \
+            [expr {[dict get $plan target c1] * [dict get $capacitance $name]}] $ir $follower]
+        dict set point capacitance [dict get $capacitance $name]
+        set pair [sizing::figures_at_current [dict get $tables $name pair] $pair_current {gm vdsat} "OTA pair"]
+        dict set point pair_vsg [dict get $pair vgs]
+        dict set point pair_gm [dict get $pair gm]
+        dict set point ota_tail_vsd [expr {[dict get $corner vdd] - [dict get $plan choice vref] - [dict get $pair vgs]}]
+        set plain [sizing::figures_at_current [dict get $tables $name follower vss] $follower {gm gmbs gds} follower]
+        dict set point follower_gain_vss [expr {[dict get $plain gm] / ([dict get $plain gm] + [dict get $plain gmbs] + 2 * [dict get $plain gds])}]
+        lappend points $point
+    }
+    return $points
+}
+
+# Headroom rows of the plan's operating-point table at every corner.
+proc sizing::headroom_rows {points plan} {
+    set rows {}
+    foreach point $points {
+        set corner [dict get $point corner]
+        lappend rows [dict create name "PMOS source VSD" corner $corner value [dict get $point source_vsd] \
+            min [dict get $plan limit source_vsd]]
+        lappend rows [dict create name "PMOS source VSD over VDSAT" corner $corner \
+            value [expr {[dict get $point source_vsd] - [dict get $point source_vdsat]}] min 0.0]
+        lappend rows [dict create name "OTA tail VSD" corner $corner value [dict get $point ota_tail_vsd] \
+            min [dict get $plan limit ota_tail_vsd]]
+        lappend rows [dict create name "M1 drain swing" corner $corner value [dict get $point swing] \
+            max [dict get $plan limit drain_swing]]
+        lappend rows [dict create name "OTA output low" corner $corner \
+            value [expr {[dict get $plan choice vref] - [dict get $plan choice output_swing]}] \
+            min [dict get $plan limit ota_output_low]]
+    }
+    return $rows
+}
+
+# SWEEP OF C1 = CF
+# tau at each C1 of the sweep, scaled by the corner's MiM capacitance, and its change: the spread of the
+# three over the middle one.
+proc sizing::sweep {setting ratio} {
+    dict with setting {}
+    set changes {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set taus {}
+        foreach c1 [dict get $plan target sweep] {
+            set point [sizing::operating_point [dict get $tables $name] $plan $corner \
+                [lindex [dict get $tables $name candidates] $index] $ratio \
+                [expr {$c1 * [dict get $capacitance $name]}] $ir $follower]
+            lappend taus [dict get $point tau]
+        }
+        set middle [lindex $taus [expr {[llength $taus] / 2}]]
+        set change [expr {100.0 * ([tcl::mathfunc::max {*}$taus] - [tcl::mathfunc::min {*}$taus]) / $middle}]
+        lappend changes [dict create corner $name change $change taus $taus]
+    }
+    return $changes
+}
+
+# SIZES SOURCE
+proc sizing::write_sizes {path plan chosen points follower_current pair_current} {
+    set tt [sizing::row_of $points tt]
+    set triode [dict get $plan triode]
+    set source [dict get $plan source]
+    set follower [dict get $plan follower]
+    set pair [dict get $plan pair]
+    set lines [list \
+        "# Written by sizing/size.tcl from sizing/plan.tcl and the device runs of every corner." \
+        "# make sizes takes a new copy; make checks that this file equals what hand sizing writes." \
+        "" \
+        "# OPERATING POINT AT TT" \
+        [format "set bias(vref) %s" [dict get $plan choice vref]] \
+        [format "set bias(ir) %.4g" [dict get $plan choice ir]] \
+        [format "set bias(nir) %.4g" [expr {[dict get $plan target n] * [dict get $plan choice ir]}]] \
+        [format "set bias(ip) %.4g" [dict get $tt ip]] \
+        [format "set bias(gm_tail) %.4g" [dict get $tt tail]] \
+        [format "set bias(vtune) %.4f" [dict get $tt vtune]] \
+        [format "set bias(follower) %.4g" $follower_current] \
+        [format "set bias(ota_pair) %.4g" $pair_current] \
+        "" \
+        "# TRIODE UNIT" \
+        "set triode(device) [dict get $triode device]" \
+        "set triode(w) [dict get $chosen w]" \
+        "set triode(l) [dict get $chosen l]" \
+        "set triode(units) [dict get $triode units]" \
+        "" \
+        "# GM-CELL PMOS SOURCES" \
+        "set source(device) [dict get $source device]" \
+        "set source(w) [dict get $source w]" \
+        "set source(l) [dict get $source l]" \
+        "set source(units) [dict get $source units]" \
+        "set source(m101_units) [dict get $chosen m]" \
+        "" \
+        "# SOURCE FOLLOWERS" \
+        "set follower(device) [dict get $follower device]" \
+        "set follower(w) [dict get $follower w]" \
+        "set follower(l) [dict get $follower l]" \
+        "set follower(units) [dict get $follower units]" \
+        "set follower(body) source" \
+        "" \
+        "# MATCHED PAIR TEST CELL" \
+        "set pair(device) [dict get $pair device]" \
+        "set pair(w) [dict get $pair w]" \
+        "set pair(l) [dict get $pair l]" \
+        "set pair(units) [dict get $pair units]" \
+        "" \
+        "# OTA INPUT PAIR" \
+        "set ota(pair_units) [dict get $pair ota_units]"]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# REPORT
+proc sizing::write_report {path plan candidates chosen points rows ranges follower_current pair_current} {
+    set lines {}
+    lappend lines "HAND SIZING" ""
+    lappend lines [format "gm target C1/(N*T) at tt: %.4g uA/V" [expr {1e6 * [dict get $plan target c1] / [dict get $plan target tau]}]]
+    lappend lines "" "TRIODE CANDIDATES" {*}$candidates ""
+    lappend lines [format "chosen: %g/%g um as %d fingers of %g um, M101 source %d of %d units" \
+        [expr {[dict get $plan triode units] * [dict get $chosen w]}] [dict get $chosen l] \
+        [dict get $plan triode units] [dict get $chosen w] [dict get $chosen m] [dict get $plan source units]]
+    lappend lines [format "follower bias %.3g uA a follower, OTA pair %.3g uA a device" \
+        [expr {1e6 * $follower_current}] [expr {1e6 * $pair_current}]] ""
+
+    lappend lines "SEVEN CORNERS AT C1 = Cf = 0.6 pF (scaled by the MiM corner)"
+    lappend lines [format "%-8s %6s %7s %7s %7s %7s %7s %7s %7s %7s %7s %7s" corner Cmim g_uS Ip_uA VGS1 VGS101 VTUNE Vov g0/gd chord tau_ns sweep%]
+    foreach point $points {
+        lappend lines [format "%-8s %6.3f %7.3f %7.3f %7.4f %7.4f %7.4f %7.4f %7.4f %7.4f %7.3f %7.3f" \
+            [dict get $point corner] [dict get $point capacitance] [expr {1e6 * [dict get $point g]}] \
+            [expr {1e6 * [dict get $point ip]}] [dict get $point vgs_m1] [dict get $point vgs_m101] \
+            [dict get $point vtune] [dict get $point overdrive] [dict get $point ratio_g0] \
+            [dict get $point chord_factor] [expr {1e9 * [dict get $point tau]}] [dict get $point change]]
+    }
+    lappend lines "" "SWEEP OF C1 = Cf (tau in ns at 0.5, 0.6 and 0.7 pF times the MiM corner)"
+    foreach point $points {
+        lappend lines [format "%-8s %s  change %.3f %%" [dict get $point corner] \
+            [join [lmap tau [dict get $point taus] {format %.3f [expr {1e9 * $tau}]}] " "] [dict get $point change]]
+    }
+    lappend lines "" "TERMS"
+    lappend lines [format "%-8s %8s %8s %8s %8s %8s %9s %9s %8s %8s" corner gain_src gain_vss tau_f_ns settled sampled Cch_fF gds_p_nS %/mV_vgs %/mV_amp]
+    foreach point $points {
+        lappend lines [format "%-8s %8.5f %8.5f %8.3f %8.6f %8.5f %9.2f %9.3f %8.3f %8.4f" \
+            [dict get $point corner] [dict get $point follower_gain] [dict get $point follower_gain_vss] \
+            [expr {1e9 * [dict get $point follower_tau]}] [dict get $point settled] [dict get $point sampled] \
+            [expr {1e15 * [dict get $point cgg]}] [expr {1e9 * [dict get $point source_g]}] \
+            [expr {0.1 * [dict get $point sensitivity_vgs]}] [expr {0.1 * [dict get $point sensitivity_amplifier]}]]
+    }
+    lappend lines "" "HEADROOM (V)"
+    lappend lines [format "%-8s %6s %8s %8s %8s %8s %8s %8s %8s" corner VDD VTUNE swing src_VSD src_sat pair_VSG tail_VSD fol_out]
+    foreach point $points {
+        lappend lines [format "%-8s %6.2f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f" \
+            [dict get $point corner] [dict get $point vdd] [dict get $point vtune] [dict get $point swing] \
+            [dict get $point source_vsd] [dict get $point source_vdsat] [dict get $point pair_vsg] \
+            [dict get $point ota_tail_vsd] [dict get $point follower_output]]
+    }
+    foreach name [lsort -unique [lmap row $rows {dict get $row name}]] {
+        set named [lmap row $rows {expr {[dict get $row name] eq $name ? $row : [continue]}}]
+        if {[dict exists [lindex $named 0] max]} {
+            set greatest [sizing::worst $named value greatest]
+            lappend lines [format "greatest %s: %.4f V at %s (limit %.3f V)" $name [dict get $greatest value] \
+                [dict get $greatest corner] [dict get $greatest max]]
+        } else {
+            set least [sizing::worst $named value least]
+            lappend lines [format "least %s: %.4f V at %s (limit %.3f V)" $name [dict get $least value] \
+                [dict get $least corner] [dict get $least min]]
+        }
+    }
+    lappend lines "" "LOCKABLE C1 AT TT"
+    foreach range $ranges {
+        set locks {}
+        foreach c1 [dict get $plan choice paper_c1] {
+            lappend locks [format "%.2f:%s" [expr {1e12 * $c1}] \
+                [expr {$c1 >= [dict get $range low] && $c1 <= [dict get $range high] ? "locks" : "cannot"}]]
+        }
+        lappend lines [format "I_R %.3g uA: C1 from %.3f to %.3f pF; %s" [expr {1e6 * [dict get $range ir]}] \
+            [expr {1e12 * [dict get $range low]}] [expr {1e12 * [dict get $range high]}] [join $locks " "]]
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+if {[llength $argv] != 5} {
+    puts stderr "usage: tclsh sizing/size.tcl LIMITS PLAN RUNS SIZES REPORT"
+    exit 2
+}
+if {[catch {size {*}$argv} message]} {
+    puts stderr $message
+    exit 1
+}

@@ -1,0 +1,567 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $project sizing limits.tcl]
+source [file join $project sizing deck.tcl]
+source [file join $project sizing tables.tcl]
+source [file join $project sizing hand.tcl]
+
+set limits_path [file join $project signoff accoupler.limits.toml]
+set runs [file join $project build sizing]
+set plan [sizes::read [file join $project sizing plan.tcl]]
+
+# A unit whose diode current follows the square law, k*(VGS - vt)^2 above vt, on a 1 mV grid.
+proc square_unit {k vt} {
+    set vgs {}
+    set id {}
+    for {set step 0} {$step <= 1500} {incr step} {
+        set v [expr {$step * 0.001}]
+        lappend vgs $v
+        lappend id [expr {$v > $vt ? $k * ($v - $vt) ** 2 : 1e-15 * $step}]
+    }
+    lassign [sizing::rising $id $vgs] currents voltages
+    return [dict create vgs $vgs id $id rising_id $currents rising_vgs $voltages]
+}
+
+# VGS of the square-law unit at a current.
+proc square_vgs {k vt current} {
+    return [expr {$vt + sqrt($current / $k)}]
+}
+
+# The chord conductance of the square-law unit as a command prefix of Ip.
+proc square_chord {ir ip} {
+    return [sizing::chord $::square $ip $ir]
+}
+
+# Runs a deck in its own folder under build/decks and returns what ngspice printed.
+proc run_deck {name text} {
+    set folder [file join $::project build decks $name]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp 2>@1} output]
+    cd $here
+    set channel [open [file join $folder ngspice.log] w]
+    puts -nonewline $channel $output
+    close $channel
+    if {$status || [regexp -line {^.*Error.*$} $output line]} {
+        error "ngspice failed on $name: [string range $output end-400 end]"
+    }
+    return $output
+}
+
+# The number printed under a name.
+proc printed {output name} {
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+)\s+=\s+(\S+)} $line -> key value] && $key eq $name && [string is double -strict $value]} {
+            return $value
+        }
+    }
+    error "ngspice printed no $name"
+}
+
+# Relative difference of a hand figure from a simulated one.
+proc deviation {hand simulated} {
+    return [expr {abs($hand / $simulated - 1.0)}]
+}
+
+# LIMITS FILE
+test sizing-1.1 {the locked limits give the kit and seven corners} -body {
+    lassign [sizing::corners $limits_path] kit corners
+    list $kit [lmap corner $corners {dict get $corner name}] [dict get [sizing::corner $corners ss_cold] cap] \
+        [dict get [sizing::corner $corners tt] params fclk]
+} -result {sky130 {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot} high 6.25e6}
+
+test sizing-1.2 {a missing limits file} -body {
+    sizing::corners [file join $cases no_such_limits.toml]
+} -returnCodes error -match glob -result {limits: there is no limits file */no_such_limits.toml}
+
+test sizing-1.3 {a corner line without a value} -body {
+    sizing::corners [file join $cases limits_garbled.toml]
+} -returnCodes error -match glob -result {limits: */limits_garbled.toml:7 does not parse: vdd 1.8}
+
+test sizing-1.4 {an unknown corner key} -body {
+    sizing::corners [file join $cases limits_unknown_key.toml]
+} -returnCodes error -match glob -result {limits: */limits_unknown_key.toml:9 has the unknown corner key voltage}
+
+test sizing-1.5 {an unknown process} -body {
+    sizing::corners [file join $cases limits_unknown_process.toml]
+} -returnCodes error -result {limits: corner tt has the unknown process xx}
+
+test sizing-1.6 {a limits file without corners} -body {
+    sizing::corners [file join $cases limits_no_corner.toml]
+} -returnCodes error -match glob -result {limits: */limits_no_corner.toml has no corner}
+
+test sizing-1.7 {a kit that is not on this machine} -body {
+    lassign [sizing::corners [file join $cases limits_nokit.toml]] kit corners
+    sizing::deck $kit [lindex $corners 0] $plan
+} -returnCodes error -result {sizing: kit nokit is not on this machine}
+
+test sizing-1.8 {the corner run of a kit that is not on this machine fails} -body {
+    set folder [file join $project build decks nokit]
+    list [catch {exec tclsh [file join $project sizing characterise.tcl] tt [file join $cases limits_nokit.toml] \
+        [file join $project sizing plan.tcl] $folder} message] $message
+} -result {1 {sizing: kit nokit is not on this machine}}
+
+# DEVICE TABLES
+test sizing-2.1 {a missing device table} -body {
+    sizing::read_table [file join $cases no_such_table.txt] {i(vd1)}
+} -returnCodes error -match glob -result {sizing: the device table */no_such_table.txt is missing}
+
+test sizing-2.2 {a garbled number in a device table} -body {
+    sizing::read_table [file join $cases table_garbled.txt] {i(vd1)}
+} -returnCodes error -match glob -result {sizing: */table_garbled.txt:3 does not parse: *-1.0220570Xe-12*}
+
+test sizing-2.3 {a short row in a device table} -body {
+    sizing::read_table [file join $cases table_short_row.txt] {i(vd1)}
+} -returnCodes error -match glob -result {sizing: */table_short_row.txt:3 does not parse: *}
+
+test sizing-2.4 {a device table without a needed column} -body {
+    sizing::read_table [file join $cases table_good.txt] {i(vd1) i(vn1)}
+} -returnCodes error -match glob -result {sizing: the device table */table_good.txt has no column i(vn1)}
+
+test sizing-2.5 {a good device table} -body {
+    dict get [sizing::read_table [file join $cases table_good.txt] {i(vd1)}] i(vd1)
+} -result {-1.00000000e-12 -2.00000000e-12 -4.00000000e-12}
+
+test sizing-2.6 {a capacitance file without its number} -body {
+    sizing::read_value [file join $cases mim_garbled.txt] mim
+} -returnCodes error -match glob -result {sizing: */mim_garbled.txt holds no number for mim}
+
+test sizing-2.7 {a corner folder without tables} -body {
+    sizing::device_tables [file join $cases no_such_corner] $plan [sizing::corner [lindex [sizing::corners $limits_path] 1] tt]
+} -returnCodes error -match glob -result {sizing: the device table */no_such_corner/gate.txt is missing}
+
+test sizing-2.8 {interpolation outside the table} -body {
+    sizing::interpolate {0 1 2} {0 10 20} 2.5 "test value"
+} -returnCodes error -result {sizing: the test value at 2.5 lies outside the table, 0 to 2}
+
+test sizing-2.9 {interpolation inside the table} -body {
+    sizing::interpolate {0 1 2} {0 10 30} 1.5
+} -result 20.0
+
+# UNIT WINDOW
+set window [dict get $plan limit]
+
+test sizing-3.1 {a unit inside the window} -body {
+    lassign [sizing::check_unit 1.2 4.8 2 $window] ratio area
+    list [format %.3f $ratio] [format %.2f $area]
+} -result {0.500 11.52}
+
+test sizing-3.2 {W/L just under the window} -body {
+    sizing::check_unit 0.998 4.44 2 $window
+} -returnCodes error -result {sizing: unit 1.996/4.44 has W/L 0.4495, outside 0.45 to 0.55}
+
+test sizing-3.3 {W/L just over the window} -body {
+    sizing::check_unit 1.102 4.0 2 $window
+} -returnCodes error -result {sizing: unit 2.204/4 has W/L 0.5510, outside 0.45 to 0.55}
+
+test sizing-3.4 {a length just under 3 um} -body {
+    sizing::check_unit 0.75 2.995 2 [dict merge $window {area_low 4}]
+} -returnCodes error -result {sizing: unit 1.5/2.995 is shorter than 3 um}
+
+test sizing-3.5 {an area just under the window} -body {
+    sizing::check_unit 0.995 4.0 2 $window
+} -returnCodes error -result {sizing: unit 1.99/4 has 7.960 um2, outside 8 to 12 um2}
+
+test sizing-3.6 {an area just over the window} -body {
+    sizing::check_unit 1.225 4.9 2 $window
+} -returnCodes error -result {sizing: unit 2.45/4.9 has 12.005 um2, outside 8 to 12 um2}
+
+test sizing-3.7 {the sizes source holds a unit inside the window} -body {
+    set triode [sizes::require [sizes::read [file join $project sizing sizes.tcl]] triode {w l} units device]
+    llength [sizing::check_unit [dict get $triode w] [dict get $triode l] [dict get $triode units] $window]
+} -result 2
+
+# HEADROOM
+proc headroom {name value limit {sense min}} {
+    return [dict create name $name corner ss_cold value $value $sense $limit]
+}
+
+test sizing-4.1 {every row at its limit passes} -body {
+    sizing::check_headroom [list [headroom "PMOS source VSD" 0.20 0.20] [headroom "OTA tail VSD" 0.17 0.17] \
+        [headroom "OTA output low" 0.35 0.35] [headroom "M1 drain swing" 0.030 0.030 max]]
+} -result {}
+
+test sizing-4.2 {PMOS source VSD just under its limit} -body {
+    sizing::check_headroom [list [headroom "PMOS source VSD" 0.1999 0.20]]
+} -returnCodes error -result {sizing: headroom: PMOS source VSD at ss_cold is 0.1999 V, below 0.2000 V}
+
+test sizing-4.3 {OTA tail VSD just under its limit} -body {
+    sizing::check_headroom [list [headroom "OTA tail VSD" 0.1699 0.17]]
+} -returnCodes error -result {sizing: headroom: OTA tail VSD at ss_cold is 0.1699 V, below 0.1700 V}
+
+test sizing-4.4 {OTA output just under its limit} -body {
+    sizing::check_headroom [list [headroom "OTA output low" 0.3499 0.35]]
+} -returnCodes error -result {sizing: headroom: OTA output low at ss_cold is 0.3499 V, below 0.3500 V}
+
+test sizing-4.5 {M1 drain swing just over its limit} -body {
+    sizing::check_headroom [list [headroom "M1 drain swing" 0.0301 0.030 max]]
+} -returnCodes error -result {sizing: headroom: M1 drain swing at ss_cold is 0.0301 V, above 0.0300 V}
+
+test sizing-4.6 {the hand figures of the sizing run meet the headroom plan at every corner} -body {
+    set points [sizes::read [file join $runs points.tcl]]
+    set failures {}
+    foreach corner [dict keys $points] {
+        set point [dict get $points $corner]
+        dict set point corner $corner
+        if {[catch {sizing::check_headroom [list \
+            [headroom "PMOS source VSD" [dict get $point source_vsd] [dict get $plan limit source_vsd]] \
+            [headroom "OTA tail VSD" [dict get $point ota_tail_vsd] [dict get $plan limit ota_tail_vsd]] \
+            [headroom "M1 drain swing" [dict get $point swing] [dict get $plan limit drain_swing] max]]} message]} {
+            lappend failures "$corner: $message"
+        }
+    }
+    list [llength [dict keys $points]] $failures
+} -result {7 {}}
+
+# WORST AND LEAST
+set low [dict create corner ss_cold value 0.21]
+set high [dict create corner ff_hot value 0.74]
+
+test sizing-5.1 {the least value, least first} -body {
+    dict get [sizing::worst [list $low $high] value least] corner
+} -result ss_cold
+
+test sizing-5.2 {the least value, least last} -body {
+    dict get [sizing::worst [list $high $low] value least] corner
+} -result ss_cold
+
+test sizing-5.3 {the greatest value, greatest first} -body {
+    dict get [sizing::worst [list $high $low] value greatest] corner
+} -result ff_hot
+
+test sizing-5.4 {the greatest value, greatest last} -body {
+    dict get [sizing::worst [list $low $high] value greatest] corner
+} -result ff_hot
+
+test sizing-5.5 {no rows to pick from} -body {
+    sizing::worst {} value least
+} -returnCodes error -result {sizing: there is no row to pick the least value from}
+
+proc candidate {name area typical {headroom ""}} {
+    return [dict create name $name area $area typical $typical headroom $headroom]
+}
+
+test sizing-5.6 {the greatest area, greatest first} -body {
+    dict get [sizing::choose_unit [list [candidate big 11.5 0.7] [candidate small 9.7 0.7]] 1.0] name
+} -result big
+
+test sizing-5.7 {the greatest area, greatest last} -body {
+    dict get [sizing::choose_unit [list [candidate small 9.7 0.7] [candidate big 11.5 0.7]] 1.0] name
+} -result big
+
+test sizing-5.8 {a unit that breaks the headroom plan is passed over} -body {
+    dict get [sizing::choose_unit [list [candidate big 11.5 0.7 "sizing: headroom: ..."] [candidate small 9.7 0.7]] 1.0] name
+} -result small
+
+test sizing-5.9 {a unit just past its share of the sweep row is passed over} -body {
+    dict get [sizing::choose_unit [list [candidate big 11.5 1.001] [candidate small 9.7 1.0]] 1.0] name
+} -result small
+
+test sizing-5.10 {no unit fits} -body {
+    sizing::choose_unit [list [candidate big 11.5 1.001]] 1.0
+} -returnCodes error -result {sizing: no triode candidate meets the headroom plan with a sweep change at tt of 1.0 % or less}
+
+# CHARGE BALANCE (review finding R1)
+set period 160e-9
+set c1 0.6e-12
+set n 0.2
+set reference 0.45e-6
+
+test sizing-6.1 {sinking on the M1 side and sourcing on the M2 side balances at C1/(N*T)} -body {
+    format %.4g [sizing::balance_conductance $c1 $n $period -1 1]
+} -result 1.875e-05
+
+test sizing-6.2 {same-sign sinks on both sides cannot balance} -body {
+    sizing::balance_conductance $c1 $n $period -1 -1
+} -returnCodes error -result {sizing: N*I_R injections with signs -1 and -1 cannot balance C1; the M1 side must sink and the M2 side source}
+
+test sizing-6.3 {same-sign sources on both sides cannot balance} -body {
+    sizing::balance_conductance $c1 $n $period 1 1
+} -returnCodes error -result {sizing: N*I_R injections with signs 1 and 1 cannot balance C1; the M1 side must sink and the M2 side source}
+
+test sizing-6.4 {the injections swapped between the sides cannot balance} -body {
+    sizing::balance_conductance $c1 $n $period 1 -1
+} -returnCodes error -result {sizing: N*I_R injections with signs 1 and -1 cannot balance C1; the M1 side must sink and the M2 side source}
+
+# Hand residual of the charge into the two summing nodes per period: C1 samples each side's offset from
+# V_cm, and each side gets the N*I_R injection with its sign. Returns the differential part.
+proc charge_residual {c1 g ir n period sign_m1 sign_m2} {
+    set side_m1 [expr {$c1 * $ir / $g + $sign_m1 * $n * $ir * $period}]
+    set side_m2 [expr {-$c1 * $ir / $g + $sign_m2 * $n * $ir * $period}]
+    return [expr {$side_m1 - $side_m2}]
+}
+
+# The ideal switched-capacitor deck of both sides at a conductance g, with the injections' signs. Returns
+# the differential change of the integrator outputs per period, and the hand value -residual/C_int.
+proc balance_run {name g sign_m1 sign_m2} {
+    global c1 n period reference cases
+    set channel [open [file join $cases charge_balance.sp] r]
+    set template [read $channel]
+    close $channel
+    set swing [expr {$reference / $g}]
+    set deck [string map [list {{VSIDE1}} [expr {0.5 + $swing}] {{VSIDE2}} [expr {0.5 - $swing}] {{C1}} $c1 \
+        {{INJECT1}} [expr {$sign_m1 * $n * $reference}] {{INJECT2}} [expr {$sign_m2 * $n * $reference}]] $template]
+    set output [run_deck $name $deck]
+    set simulated [expr {(([printed $output last1] - [printed $output first1]) - ([printed $output last2] - [printed $output first2])) / 6.0}]
+    set hand [expr {-[charge_residual $c1 $g $reference $n $period $sign_m1 $sign_m2] / 2e-12}]
+    return [list $simulated $hand]
+}
+
+test sizing-6.5 {the simulated integrator ramps as the hand residual says, 10 % off balance} -body {
+    lassign [balance_run balance_off [expr {0.9 * $c1 / ($n * $period)}] -1 1] simulated hand
+    list [expr {abs($simulated / $hand - 1.0) < 0.02}] [expr {$hand < 0}]
+} -result {1 1}
+
+test sizing-6.6 {the simulated integrator holds at the balance conductance} -body {
+    lassign [balance_run balance_on [sizing::balance_conductance $c1 $n $period -1 1] -1 1] simulated hand
+    set sampled [expr {2.0 * $c1 * $reference / ($c1 / ($n * $period)) / 2e-12}]
+    list [expr {abs($simulated) < 0.01 * $sampled}] [expr {abs($hand) < 1e-9}]
+} -result {1 1}
+
+test sizing-6.7 {with same-sign sinks the simulated integrator ramps by C1's whole differential charge} -body {
+    set g [expr {$c1 / ($n * $period)}]
+    lassign [balance_run balance_same_sign $g -1 -1] simulated hand
+    set whole [expr {-2.0 * $c1 * $reference / $g / 2e-12}]
+    list [expr {abs($simulated / $whole - 1.0) < 0.02}] [expr {abs($hand / $whole - 1.0) < 1e-9}]
+} -result {1 1}
+
+test sizing-6.8 {a plan with same-sign sinks on both sides fails} -body {
+    set corner [sizing::corner [lindex [sizing::corners $limits_path] 1] tt]
+    set tables [sizing::device_tables [file join $runs tt] $plan $corner]
+    set same_sign $plan
+    dict set same_sign choice injection_m2 -1
+    sizing::sampling $tables $same_sign $corner 0.6e-12 [dict get [sizes::read [file join $project sizing sizes.tcl]] bias follower]
+} -returnCodes error -result {sizing: N*I_R injections with signs -1 and -1 cannot balance C1; the M1 side must sink and the M2 side source}
+
+# SAMPLING OF C1 (review finding R2)
+test sizing-7.1 {the sampling window at 6.25 MHz} -body {
+    format %.4g [sizing::sampling_window 160e-9 2e-9 1e-9]
+} -result 7.5e-08
+
+test sizing-7.2 {the settled fraction at C1/gm_follower = 2 ns against its hand value} -body {
+    set fraction [sizing::settled_fraction 75e-9 2e-9]
+    list [expr {$fraction == 1.0 - exp(-37.5)}] [expr {1.0 - $fraction < 1e-15}]
+} -result {1 1}
+
+test sizing-7.3 {without followers C1 settles through 1/gm = 32 ns and tau leaves the limit} -body {
+    set fraction [sizing::settled_fraction 75e-9 32e-9]
+    list [format %.4f $fraction] [expr {32.0 / $fraction > 35.2}]
+} -result {0.9040 1}
+
+test sizing-7.4 {a window that closes before it opens} -body {
+    sizing::sampling_window 160e-9 20e-9 45e-9
+} -returnCodes error -result {sizing: the sampling window of a 1.6e-07 s period is not positive}
+
+test sizing-7.5 {a time constant of zero} -body {
+    sizing::settled_fraction 75e-9 0
+} -returnCodes error -result {sizing: the sampling window and time constant must be positive}
+
+# CHORD CONDUCTANCE AND THE LOCKABLE RANGE (review finding R9)
+set square [square_unit 60e-6 0.5]
+
+test sizing-8.1 {the chord conductance of a square-law unit against its closed form} -body {
+    set chord [sizing::chord $square 2e-6 0.5e-6]
+    set closed [expr {1e-6 / ([square_vgs 60e-6 0.5 2.5e-6] - [square_vgs 60e-6 0.5 1.5e-6])}]
+    expr {abs($chord / $closed - 1.0) < 0.002}
+} -result 1
+
+test sizing-8.2 {the Ip found for a conductance gives that conductance} -body {
+    set ip [sizing::solve_ip [list square_chord 0.5e-6] 1.5e-5 0.55e-6 50e-6]
+    expr {abs([sizing::chord $square $ip 0.5e-6] / 1.5e-5 - 1.0) < 1e-6}
+} -result 1
+
+test sizing-8.3 {a conductance that no Ip reaches} -body {
+    sizing::solve_ip [list square_chord 0.5e-6] 1.0 0.55e-6 50e-6
+} -returnCodes error -match glob -result {sizing: no Ip gives a conductance of 1 S; *}
+
+test sizing-8.4 {the lockable C1 range of a square-law unit} -body {
+    set range [sizing::lock_range $square 1e-6 0.1 0.9 32e-9]
+    set high_ip [expr {60e-6 * 0.4 ** 2 - 1e-6}]
+    set low [expr {32e-9 * 2e-6 / ([square_vgs 60e-6 0.5 2.1e-6] - [square_vgs 60e-6 0.5 0.1e-6])}]
+    set high [expr {32e-9 * 2e-6 / ([square_vgs 60e-6 0.5 [expr {$high_ip + 1e-6}]] - [square_vgs 60e-6 0.5 [expr {$high_ip - 1e-6}]])}]
+    list [expr {abs([dict get $range low] / $low - 1.0) < 0.01}] [expr {abs([dict get $range high] / $high - 1.0) < 0.01}]
+} -result {1 1}
+
+test sizing-8.5 {no room for Ip above the M2 floor} -body {
+    sizing::lock_range $square 5e-6 0.1 0.78 32e-9
+} -result {low 0 high 0}
+
+# HAND FIGURES AGAINST NGSPICE OPERATING POINTS
+# One deck at tt with the devices at the hand operating point of the sizing run, and one at ss_cold
+# with one finger of the OTA pair.
+set sizes [sizes::read [file join $project sizing sizes.tcl]]
+set points [sizes::read [file join $runs points.tcl]]
+lassign [sizing::corners $limits_path] kit corners
+
+proc instances {name device units w l d g s b} {
+    return [sizing::instances $name $device $units $w $l $d $g $s $b]
+}
+
+proc operating_deck {} {
+    global sizes points kit corners
+    set tt [dict get $points tt]
+    set triode [dict get $sizes triode]
+    set source [dict get $sizes source]
+    set vref [dict get $sizes bias vref]
+    set common [expr {$vref + 0.5 * ([dict get $tt vgs_m1] + [dict get $tt vgs_m2])}]
+    set units [dict get $triode units]
+    set nfet [dict get $triode device]
+    set w [dict get $triode w]
+    set l [dict get $triode l]
+    set text "* hand figures against operating points at tt\n"
+    append text [sizing::model_header $kit [sizing::corner $corners tt]]
+    append text ".temp 27\nvs s 0 $vref\nvsup sup 0 1.8\n"
+    append text "ihigh sup high [expr {[dict get $tt ip] + [dict get $tt ir]}]\n"
+    append text [instances high $nfet $units $w $l high high s 0]
+    append text "idiode sup diode [dict get $tt ip]\n"
+    append text [instances diode $nfet $units $w $l diode diode s 0]
+    foreach {name offset} {tune 0 above 0.005 below -0.005} {
+        append text "v$name g$name 0 [expr {[dict get $tt vtune] + $offset}]\n"
+        append text [instances $name $nfet $units $w $l s g$name s 0]
+    }
+    append text "vdrain d101 0 $common\n"
+    append text [instances m101 $nfet $units $w $l d101 gtune s 0]
+    set follower [dict get $sizes follower]
+    append text "vfollower fg 0 [expr {$common}]\nifollower fs 0 [dict get $sizes bias follower]\n"
+    append text [instances follower [dict get $follower device] [dict get $follower units] [dict get $follower w] [dict get $follower l] sup fg fs fs]
+    append text "vplain pg 0 [expr {$common}]\niplain ps 0 [dict get $sizes bias follower]\n"
+    append text [instances plain [dict get $follower device] [dict get $follower units] [dict get $follower w] [dict get $follower l] sup pg ps 0]
+    append text "isource src 0 [dict get $tt ip]\n"
+    append text [instances src [dict get $source device] [dict get $source units] [dict get $source w] [dict get $source l] src src sup sup]
+    append text ".control\nset num_threads=1\nop\n"
+    append text "print v(high) v(src)\n"
+    foreach {name key} {diode gm diode gds tune gds above gds below gds m101 gm m101 gds
+        follower gm follower gds plain gm plain gmbs plain gds} {
+        append text "print @m.x${name}_1.msky130_fd_pr__$nfet\[$key\]\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+set tt [dict get $points tt]
+set units [dict get $sizes triode units]
+set nfet sky130_fd_pr__[dict get $sizes triode device]
+if {[catch {run_deck operating_tt [operating_deck]} operating]} {
+    set operating "failed: $operating"
+}
+
+test sizing-9.1 {VGS of M1 at Ip + I_R} -body {
+    set simulated [expr {[printed $operating v(high)] - [dict get $sizes bias vref]}]
+    list [format %.4f $simulated] [expr {[deviation [dict get $tt vgs_m1] $simulated] < 0.01}]
+} -match glob -result {0.8* 1}
+
+test sizing-9.2 {the diode conductance gm + g_ds at Ip} -body {
+    set simulated [expr {$units * ([printed $operating @m.xdiode_1.m$nfet\[gm\]] + [printed $operating @m.xdiode_1.m$nfet\[gds\]])}]
+    expr {[deviation [dict get $tt diode_g] $simulated] < 0.01}
+} -result 1
+
+test sizing-9.3 {g_ds0 of M1' at VTUNE with VDS = 0} -body {
+    set simulated [expr {$units * [printed $operating @m.xtune_1.m$nfet\[gds\]]}]
+    expr {[deviation [dict get $tt g0] $simulated] < 0.01}
+} -result 1
+
+test sizing-9.4 {VSG of the Gm-cell PMOS source at Ip} -body {
+    set simulated [expr {1.8 - [printed $operating v(src)]}]
+    expr {[deviation [dict get $tt source_vsg] $simulated] < 0.01}
+} -result 1
+
+test sizing-9.5 {tau's sensitivity to an offset on VGS (review finding R10)} -body {
+    set slope [expr {$units * ([printed $operating @m.xabove_1.m$nfet\[gds\]] - [printed $operating @m.xbelow_1.m$nfet\[gds\]]) / 0.01}]
+    set simulated [expr {$slope / ($units * [printed $operating @m.xtune_1.m$nfet\[gds\]])}]
+    expr {[deviation [dict get $tt sensitivity_vgs] $simulated] < 0.05}
+} -result 1
+
+test sizing-9.6 {tau's sensitivity to the VTUNE amplifier's offset on M101's VDS (review finding R10)} -body {
+    set ratio [expr {[printed $operating @m.xm101_1.m$nfet\[gds\]] / [printed $operating @m.xm101_1.m$nfet\[gm\]]}]
+    set hand [expr {[dict get $tt sensitivity_amplifier] / [dict get $tt sensitivity_vgs]}]
+    list [expr {[deviation $hand $ratio] < 0.1}] [expr {[dict get $tt sensitivity_amplifier] < 0.01 * [dict get $tt sensitivity_vgs]}]
+} -result {1 1}
+
+test sizing-9.7 {the follower's gain with its body on its source and on VSS (review finding R2)} -body {
+    set name @m.xfollower_1.m$nfet
+    set gm [printed $operating $name\[gm\]]
+    set gds [printed $operating $name\[gds\]]
+    set gain [expr {$gm / ($gm + 2.0 * $gds)}]
+    set name @m.xplain_1.m$nfet
+    set gm [printed $operating $name\[gm\]]
+    set plain [expr {$gm / ($gm + [printed $operating $name\[gmbs\]] + 2.0 * [printed $operating $name\[gds\]])}]
+    list [expr {[deviation [dict get $tt follower_gain] $gain] < 0.002}] \
+        [expr {[deviation [dict get $tt follower_gain_vss] $plain] < 0.01}] [expr {$plain < 0.9}]
+} -result {1 1 1}
+
+proc pair_deck {} {
+    global sizes points kit corners
+    set pair [dict get $sizes pair]
+    set vref [dict get $sizes bias vref]
+    set current [expr {[dict get $sizes bias ota_pair] / [dict get $sizes ota pair_units]}]
+    set text "* OTA pair VSG at ss_cold\n"
+    append text [sizing::model_header $kit [sizing::corner $corners ss_cold]]
+    append text ".temp -40\nvg g 0 $vref\nvfold fold 0 0.25\nvsup sup 0 1.62\nipair sup src $current\n"
+    append text [instances pair [dict get $pair device] 1 [dict get $pair w] [dict get $pair l] fold g src src]
+    append text ".control\nset num_threads=1\nop\nprint v(src)\n.endc\n.end\n"
+    return $text
+}
+
+test sizing-9.8 {VSG of the OTA pair at ss, -40 C, 1.62 V (review finding R4)} -body {
+    set output [run_deck operating_ss_cold [pair_deck]]
+    set simulated [expr {[printed $output v(src)] - [dict get $sizes bias vref]}]
+    set ss_cold [dict get $points ss_cold]
+    list [expr {[deviation [dict get $ss_cold pair_vsg] $simulated] < 0.01}] \
+        [expr {1.62 - [printed $output v(src)] >= [dict get $plan limit ota_tail_vsd]}]
+} -result {1 1}
+
+# THE TUNING LOOP'S OPERATING POINT IN ONE SIMULATION
+# A second route to tau: the Gm cell with its real PMOS sources, whose gate a bench servo sets so that
+# the M1 and M2 drains differ by 2*N*I_R*T/(sampled*C1), and M101 with its own source copy, whose gate a
+# second servo sets so that its drain sits at the M1/M2 common mode. M1' then sits at VTUNE with VDS = 0.
+proc loop_deck {name} {
+    global sizes points kit corners
+    set corner [sizing::corner $corners $name]
+    set point [dict get $points $name]
+    set triode [dict get $sizes triode]
+    set source [dict get $sizes source]
+    set vref [dict get $sizes bias vref]
+    set vdd [dict get $corner vdd]
+    set nfet [dict get $triode device]
+    set pfet [dict get $source device]
+    set swing [expr {2.0 * 0.2 * [dict get $point ir] / [dict get $corner params fclk] / ([dict get $point sampled] * [dict get $point c1])}]
+    set text "* tuning loop operating point at $name\n"
+    append text [sizing::model_header $kit $corner]
+    append text ".temp [dict get $corner temp]\nvs s 0 $vref\nvsup sup 0 $vdd\n"
+    append text "iin sup d1 [dict get $point ir]\niout d2 0 [dict get $point ir]\n"
+    foreach {device drain units} [list m1 d1 [dict get $source units] m2 d2 [dict get $source units] m101 d101 [dict get $source m101_units]] {
+        append text [instances p$device $pfet $units [dict get $source w] [dict get $source l] $drain gp sup sup]
+    }
+    set units [dict get $triode units]
+    append text [instances m1 $nfet $units [dict get $triode w] [dict get $triode l] d1 d1 s 0]
+    append text [instances m2 $nfet $units [dict get $triode w] [dict get $triode l] d2 d2 s 0]
+    append text [instances m101 $nfet $units [dict get $triode w] [dict get $triode l] d101 tune s 0]
+    append text [instances mf $nfet $units [dict get $triode w] [dict get $triode l] s tune s 0]
+    append text "bcommon cm 0 v = (v(d1) + v(d2)) / 2\n"
+    append text "bgate gp 0 v = [expr {$vdd - [dict get $point source_vsg]}] - 1e4 * (v(d1) - v(d2) - $swing)\n"
+    append text "btune tune 0 v = [dict get $point vtune] + 1e4 * (v(d101) - v(cm))\n"
+    set common [expr {$vref + 0.5 * ([dict get $point vgs_m1] + [dict get $point vgs_m2])}]
+    append text ".nodeset v(d1)=[expr {$vref + [dict get $point vgs_m1]}] v(d2)=[expr {$vref + [dict get $point vgs_m2]}]"
+    append text " v(d101)=$common v(cm)=$common v(tune)=[dict get $point vtune] v(gp)=[expr {$vdd - [dict get $point source_vsg]}]\n"
+    append text ".control\nset num_threads=1\nop\nprint v(tune) v(d1) v(d2)\n"
+    append text "print @m.xmf_1.msky130_fd_pr__$nfet\[gds\] @m.xmf_1.msky130_fd_pr__$nfet\[cgg\]\n.endc\n.end\n"
+    return $text
+}
+
+foreach {number name} {10.1 tt 10.2 ss_hot} {
+    test sizing-$number "tau of the hand sizing against the loop's operating point at $name" -body {
+        set output [run_deck loop_$name [loop_deck $name]]
+        set point [dict get $points $name]
+        set units [dict get $sizes triode units]
+        set key @m.xmf_1.msky130_fd_pr__[dict get $sizes triode device]
+        set tau [expr {([dict get $point c1] - $units * [printed $output $key\[cgg\]] / 6.0) / ($units * [printed $output $key\[gds\]])}]
+        list [expr {[deviation [dict get $point tau] $tau] < 0.01}] \
+            [expr {abs([printed $output v(tune)] - [dict get $point vtune]) < 0.002}]
+    } -result {1 1}
+}
+
+cleanupTests

@@ -9,9 +9,10 @@ On a fresh machine with the tools below, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | checks the tools, then writes every cell's netlist and layout under `build/` (characterisation joins this job as benches land) |
+| `make` | checks the tools, runs hand sizing at the seven corners and checks `sizing/sizes.tcl` against it, then writes every cell's netlist and layout under `build/` |
 | `make test` | runs the project's own Tcl tests and ends on a line of counts |
 
+`make sizes` takes a new `sizing/sizes.tcl` from hand sizing after a change of the plan or the models.
 `make signoff` runs the project's sign-off on what `make` built. `.ci/run` installs what Debian serves,
 runs `make`, `make test` and the whole sign-off, and prints the pending list.
 
@@ -26,7 +27,7 @@ runs `make`, `make test` and the whole sign-off, and prints the pending list.
 
 | folder | contents |
 |---|---|
-| `sizing/` | `sizes.tcl`, the one sizes source that layouts and netlists read |
+| `sizing/` | the hand-sizing plan and programs, and `sizes.tcl`, the one sizes source that layouts and netlists read |
 | `layout/lib/` | the primitives: common-centroid placement, guard ring, array drawing, netlist writer |
 | `layout/cells/` | one description for each cell, built from the sizes |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
