@@ -26,8 +26,8 @@ First review
      - Matched source followers drive C1, with C1/gm_follower of 2 ns or less.
      - Hand sizing biases the followers for C1/gm of 2 ns or less at every corner (1.7 ns at
        most) and finds that their body must sit on their source, since a body on VSS gives a gain
-       of 0.84 and tau 18 % long. Tests sizing-7.1 to 7.5 (settled fraction at 2 ns and without
-       followers) and sizing-9.7 (follower gain). The lock bench is open (step 4).
+       of 0.84 and a tau about 17 % longer. Tests sizing-7.1 to 7.6 (settled fraction at 2 ns and
+       without followers) and sizing-9.7 (follower gain). The lock bench is open (step 4).
    * - R3
      - AC benches hold the loop by a DC solve, the lock starts from a preset, and the lock bench
        is timed before the CI budget is trusted.
@@ -49,15 +49,15 @@ First review
    * - R7
      - The triode unit has W/L of 0.45 to 0.55 at L of 3 um or more.
      - Hand sizing picks W 2.4 um and L 4.8 um (W/L 0.50, 11.52 um2) and reruns the three-point
-       sweep at every corner in ``make``, 0.735 % at tt. Tests sizing-3.1 to 3.7 hold the window.
+       sweep at every corner in ``make``, 0.947 % at tt. Tests sizing-3.1 to 3.7 hold the window.
        The triode array is rebuilt from this unit. spec:tau_cf_change is open (step 5).
    * - R8
      - Settling is measured against the fitted exponential decay.
      - Open. The settle bench (step 5).
    * - R9
      - make sweep flags every point that cannot lock, and hand sizing computes the range that can.
-     - Hand sizing finds that C1 from 0.339 to 1.460 pF can lock at I_R = 1 uA and from 0.886 to
-       1.107 pF at 5 uA, at tt (the note Hand sizing, section Lockable range of C1). Tests
+     - Hand sizing finds that C1 from 0.339 to 1.649 pF can lock at I_R = 1 uA and from 0.892 to
+       1.119 pF at 5 uA, at tt (the note Hand sizing, section Lockable range of C1). Tests
        sizing-8.1 to 8.5. make sweep is open (step 6).
    * - R10
      - One amplifier drives VTUNE and holds the drain of M101, so its offset lands on a VDS.
@@ -67,9 +67,10 @@ First review
    * - R11
      - tau is centred at tt, and the Gm-cell PMOS sources have W/L of 4 or more at L 2 um.
      - The seven-corner table of the note Hand sizing (section Seven corners and centring) puts
-       the systematic tau at 30.21 to 33.89 ns with M101's source at 20 of 20 units, and the
-       PMOS sources have W/L 8 at L 2 um. Tests sizing-10.1 and 10.2 compare tau with one ngspice
-       run of the loop's operating point. spec:tau and spec:tau_cf_change are open (step 5).
+       the systematic tau at 29.89 to 33.45 ns with M101's source at 20 of 20 units, and the
+       PMOS sources have W/L 8 at L 2 um. Test sizing-4.12 holds tau inside the limits at every
+       corner, and sizing-10.1 and 10.2 compare tau with one ngspice run of the loop's operating
+       point. spec:tau and spec:tau_cf_change are open (step 5).
    * - R12
      - The M1' fault widens M1' alone in the sizes source.
      - Open. The fault entry on spec:tau (step 5).

@@ -22,8 +22,8 @@ How it runs
 - ``make`` fails when the committed ``sizing/sizes.tcl`` differs from what hand sizing writes.
   ``make sizes`` takes the new one.
 
-The whole sizing took 76.5 s on two workers in the run that made the figures below. One corner takes
-about 11 s and the solve 25 s. All figures in this note come from ``make`` on the commit that added
+The whole sizing took 52.0 s on two workers (``make build/sizing/sizes.tcl`` from an empty
+``build/sizing``). One corner takes about 11 s and the solve about 12 s. All figures in this note come from ``make`` on the commit that added
 it, read from ``build/sizing/report.txt`` and ``build/sizing/points.tcl``.
 
 The loop model
@@ -39,11 +39,14 @@ where ``sampled`` is the follower gain times the settled fraction of C1. At tt t
 before the follower's loss. M101 carries its source's copy of Ip at the M1/M2 common-mode drain
 voltage, and M1' sits at M101's VGS with VDS = 0. So ::
 
-    tau = (Cf - C_channel/6) / g_ds0(M1')
+    tau = (Cf - C_x) / g_ds0(M1')
 
-with C1 = Cf scaled by the corner's MiM capacitance. C_channel/6 is the first-order effect of the
-distributed channel of M1'. We take C_channel as the whole Cgg of M1' in triode, which overstates
-the term slightly because Cgg includes the overlaps.
+with C1 = Cf scaled by the corner's MiM capacitance. C_x is the transcapacitance from the drain to
+the source of M1', so that M1' passes g_ds0 - j*w*C_x from the output to the summing node, and it
+takes C_x from Cf. A distributed channel gives C_x = C_channel/6 to first order, which is 13.3 fF
+at tt even with the overlaps counted in C_channel. The kit's model is quasi-static and splits the
+channel charge in its own way, and it gives 18.9 fF. We take the model's value, because every bench
+simulates with it. The 5.7 fF between the two is 0.95 % of tau at 0.6 pF.
 
 The hand model leaves out the OTA's finite gain and bandwidth, the sampling switches, the wiring
 and switch capacitance on C1 and Cf, the output conductance of the IREF mirror, and mismatch. The
@@ -66,24 +69,29 @@ VGS(M1) at Ip + I_R            0.844 V         loop solve
 VTUNE                          1.292 V         VREF + VGS(M101)
 overdrive of M1' (VGS - VT)    0.170 V         loop solve
 follower bias                  34 uA each      C1/gm of 2 ns at 0.7 pF on the high MiM corner
-OTA pair bias                  88 uA a device  gm for 250 MHz into 0.65 pF at every corner
+OTA pair bias                  88 uA a device  gm for 250 MHz into its load at every corner
 =============================  ==============  ==================================================
 
-We lowered VREF from the plan's 0.50 V to 0.47 V. In a run of the same sizing with VREF at 0.50 V,
-every candidate unit with a sweep change of 1 % or less left its PMOS sources 0.185 to 0.189 V at
-ss, 125 C, under the 0.20 V limit. At 0.47 V the OTA output keeps 0.37 V at the bottom of a 0.1 V
+The OTA pair's load is 0.25 pF of cload, Cf in series with Cin, and 0.1 pF of its own, which is
+0.65 pF at tt and 0.61 to 0.69 pF over the MiM corners. ff, 125 C needs the most current.
+
+We lowered VREF from the plan's 0.50 V to 0.47 V. We ran the same programs once with a copy of the
+plan that held VREF at 0.50 V. Every candidate unit with a sweep change of 1 % or less then left its
+PMOS sources 0.185 to 0.189 V at ss, 125 C, under the 0.20 V limit. That run is not part of
+``make``. At 0.47 V the OTA output keeps 0.37 V at the bottom of a 0.1 V
 swing, against its limit of 0.35 V.
 
 I_R follows from the swing limit. The swing I_R/g is largest where the MiM capacitance is low, and
-0.5 uA would give 31 mV at ff. The study below shows that 0.45 uA also gives the flattest sweep of
-the three currents tried.
+0.5 uA would give 31 mV at ff. The study below halves and doubles I_R on the chosen unit. Half the
+current gives nearly the same change at tt and a flatter worst corner, but half the swing for the
+offsets to act on. Twice the current breaks the 2 % row.
 
 =========  ======================  ============  ==================  ========================
 I_R        differential swing      chord factor  sweep change at tt  worst sweep change
 =========  ======================  ============  ==================  ========================
-0.225 uA   24.4 mV                 0.9971        1.262 %             4.200 % at tt_hot
-0.45 uA    48.7 mV                 0.9886        0.735 %             5.937 % at ff_cold
-0.9 uA     97.5 mV                 0.9571        4.638 %             14.937 % at ff_cold
+0.225 uA   24.3 mV                 0.9971        0.962 %             3.784 % at tt_hot
+0.45 uA    48.6 mV                 0.9886        0.947 %             6.315 % at ff_cold
+0.9 uA     97.3 mV                 0.9571        4.992 %             15.305 % at ff_cold
 =========  ======================  ============  ==================  ========================
 
 Device choices
@@ -93,8 +101,9 @@ Device choices
   W/L. The lower current density lowers VDSAT at ss, 125 C, where the source keeps 0.219 V of VSD,
   0.071 V over its VDSAT.
 - The source followers are nfet_01v8 of W 10 um (two fingers of 5 um) and L 0.5 um in an isolated
-  p-well with the body on the source. With the body on VSS the follower gain is 0.834 to 0.849, so
-  tau would read 18 % long. With the body on the source it is 0.986 to 0.987.
+  p-well with the body on the source. With the body on VSS the follower gain is 0.834 to 0.848, and
+  tau would read about 17 % longer than with the body on the source, where the gain is 0.986 to
+  0.987.
 - The OTA input pair is 40 units of W 5 um and L 0.15 um a device, with its n-well on the tail.
   The cc_pair test cell keeps two such units a device.
 
@@ -103,25 +112,27 @@ Triode unit
 
 Each candidate is two fingers, so that every device can share the array's centre. The window of
 the review is W/L from 0.45 to 0.55, L of 3 um or more, and an area from 8 to 12 um2. We choose,
-among the units that meet the headroom plan at every corner and keep their sweep change at tt
-within 1 % (half of the 2 % row), the one with the greatest gate area, since mismatch falls with
-area. The other half of the row stays for the terms that the hand model leaves out.
+among the units that meet the headroom plan and the specification's tau limits at every corner and
+keep their sweep change at tt within 1 % (half of the 2 % row), the one with the greatest gate area,
+since mismatch falls with area. The other half of the row stays for the terms that the hand model
+leaves out.
 
 ==========  =========  ==========  ===============  ==================  ====================
 unit W/L    area       M101 units  worst tau error  sweep change at tt  PMOS source VSD
 ==========  =========  ==========  ===============  ==================  ====================
-2.0/4.0     8.00 um2   21          6.72 %           0.772 %             meets 0.20 V
-2.2/4.0     8.80 um2   21          7.62 %           1.379 %             meets 0.20 V
-2.0/4.4     8.80 um2   20          6.74 %           1.466 %             0.187 V at ss_hot
-2.2/4.4     9.68 um2   20          6.94 %           0.760 %             meets 0.20 V
-2.4/4.4     10.56 um2  20          6.73 %           1.303 %             meets 0.20 V
-2.2/4.8     10.56 um2  20          5.74 %           1.239 %             0.191 V at ss_hot
-2.4/4.8     11.52 um2  20          5.92 %           0.735 %             meets 0.20 V
-2.3/4.6     10.58 um2  20          6.42 %           0.724 %             meets 0.20 V
+2.0/4.0     8.00 um2   20          7.07 %           0.748 %             meets 0.20 V
+2.2/4.0     8.80 um2   20          6.68 %           1.470 %             meets 0.20 V
+2.0/4.4     8.80 um2   20          5.68 %           1.263 %             0.187 V at ss_hot
+2.2/4.4     9.68 um2   20          5.76 %           0.840 %             meets 0.20 V
+2.4/4.4     10.56 um2  20          6.49 %           1.497 %             meets 0.20 V
+2.2/4.8     10.56 um2  20          5.81 %           1.104 %             0.191 V at ss_hot
+2.4/4.8     11.52 um2  20          6.60 %           0.947 %             meets 0.20 V
+2.3/4.6     10.58 um2  20          6.10 %           0.892 %             meets 0.20 V
 ==========  =========  ==========  ===============  ==================  ====================
 
 The worst tau error is the largest distance of the seven corners from 32 ns, with the candidate's
-own M101 source count. Four units meet both conditions, and 2.4/4.8 has the greatest area.
+own M101 source count. Every candidate keeps tau inside the limits. Four units meet all three
+conditions, and 2.4/4.8 has the greatest area. Its change of 0.947 % is close to the 1 % share.
 
 A candidate of 2.6/4.8 is outside the area window. The chosen unit is W 2.4 um and L 4.8 um, two
 fingers of 1.2 um, W/L 0.50 and 11.52 um2. The triode array is rebuilt from it, and its layout note
@@ -132,50 +143,54 @@ Seven corners and centring
 
 The M101 source takes the unit count, out of 18 to 23 against 20 for M1 and M2, that brings the
 worst corner closest to 32 ns. For the chosen unit that is 20, a ratio of 1, so no centring offset
-is needed. One unit more would move tau by about 3 %.
+is needed. One unit more would move tau by about 3 %, which would bring ff_cold closer to its limit
+than ff_hot is now.
 
 ==========  =====  ==========  =====  =======  =======  =======  ========  ===========
 corner      MiM    g (uA/V)    Ip     VTUNE    g0/gd    chord    tau       sweep change
 ==========  =====  ==========  =====  =======  =======  =======  ========  ===========
-tt          1.000  18.50       1.734  1.292    0.980    0.989    32.06 ns  0.735 %
-tt_cold     1.000  18.51       1.376  1.302    1.014    0.980    30.69 ns  2.821 %
-tt_hot      1.000  18.50       2.320  1.291    0.948    0.994    33.39 ns  3.389 %
-ss_cold     1.132  20.95       1.802  1.354    1.032    0.990    30.67 ns  0.773 %
-ss_hot      1.132  20.93       3.248  1.379    0.997    0.998    32.65 ns  3.068 %
-ff_cold     0.870  16.09       1.064  1.254    1.006    0.962    30.21 ns  5.937 %
-ff_hot      0.870  16.09       1.661  1.217    0.921    0.987    33.89 ns  1.548 %
+tt          1.000  18.50       1.734  1.292    0.980    0.989    31.75 ns  0.947 %
+tt_cold     1.000  18.51       1.376  1.302    1.014    0.980    30.42 ns  3.134 %
+tt_hot      1.000  18.50       2.320  1.291    0.947    0.994    33.03 ns  2.975 %
+ss_cold     1.132  20.95       1.802  1.354    1.032    0.990    30.44 ns  0.928 %
+ss_hot      1.132  20.93       3.248  1.379    0.997    0.998    32.36 ns  3.210 %
+ff_cold     0.870  16.09       1.064  1.254    1.006    0.962    29.89 ns  6.315 %
+ff_hot      0.870  16.09       1.661  1.217    0.921    0.986    33.45 ns  1.843 %
 ==========  =====  ==========  =====  =======  =======  =======  ========  ===========
 
 ``g0/gd`` is g_ds0 of M1' over the small-signal conductance of the diode at Ip, and ``chord`` the
 chord conductance over that same diode conductance. Ip is in uA and VTUNE in V.
 
-The systematic tau spans 30.21 to 33.89 ns, inside the limits of 28.8 and 35.2 ns with 1.4 ns
-below and 1.3 ns above for the terms left out. The sweep of C1 = Cf from 0.5 to 0.7 pF changes tau
-by 0.735 % at tt, where the specification holds the row. At ff_cold the chord error at the low Ip
-of that corner grows to 3.8 % and the change reaches 5.9 %, and at tt_hot and ss_hot it passes 3 %.
-No row holds these corners, but they show how narrow the flat point is.
+The systematic tau spans 29.89 to 33.45 ns, inside the limits of 28.8 and 35.2 ns with 1.09 ns
+below and 1.75 ns above for the terms left out. The OTA's bandwidth shortens tau, which eats into
+the lower margin. The sweep of C1 = Cf from 0.5 to 0.7 pF changes tau by 0.947 % at tt, where the
+specification holds the row. At ff_cold the chord error at the low Ip of that corner grows to
+3.8 % and the change reaches 6.3 %, and at tt_cold, tt_hot and ss_hot it is about 3 %. No row holds
+these corners, but they show how narrow the flat point is.
 
 Terms of the error budget
 -------------------------
 
-==========  =============  =============  ======  ==========  =========  ===============  ===============
-corner      follower gain  gain, body on  C1/gm   C_channel   g_ds of    tau per mV on    tau per mV on
-            (body source)  VSS            (ns)    (fF)        sources    VGS of M1'       amplifier offset
-==========  =============  =============  ======  ==========  =========  ===============  ===============
-tt          0.987          0.842          1.20    79.6        36.8 nS    0.639 %          0.0027 %
-tt_cold     0.987          0.844          1.04    81.0        30.7 nS    0.836 %          0.0036 %
-tt_hot      0.986          0.839          1.44    78.6        49.1 nS    0.461 %          0.0021 %
-ss_cold     0.987          0.839          1.21    76.8        106 nS     0.694 %          0.0030 %
-ss_hot      0.986          0.834          1.68    75.3        506 nS     0.353 %          0.0017 %
-ff_cold     0.987          0.848          0.88    85.6        17.6 nS    0.986 %          0.0043 %
-ff_hot      0.986          0.843          1.21    82.0        23.1 nS    0.584 %          0.0025 %
-==========  =============  =============  ======  ==========  =========  ===============  ===============
+==========  =============  =============  ======  ======  ======  =========  ===============  ===============
+corner      follower gain  gain, body on  C1/gm   C_x     Cgg/6   g_ds of    tau per mV on    tau per mV on
+            (body source)  VSS            (ns)    (fF)    (fF)    sources    VGS of M1'       amplifier offset
+==========  =============  =============  ======  ======  ======  =========  ===============  ===============
+tt          0.987          0.842          1.20    18.9    13.3    36.8 nS    0.639 %          0.0027 %
+tt_cold     0.987          0.844          1.04    18.6    13.5    30.7 nS    0.836 %          0.0036 %
+tt_hot      0.986          0.839          1.43    19.3    13.1    49.1 nS    0.461 %          0.0021 %
+ss_cold     0.987          0.839          1.21    17.8    12.8    106 nS     0.694 %          0.0030 %
+ss_hot      0.986          0.834          1.68    18.4    12.6    506 nS     0.353 %          0.0017 %
+ff_cold     0.987          0.848          0.88    19.6    14.3    17.6 nS    0.986 %          0.0043 %
+ff_hot      0.986          0.843          1.21    20.3    13.7    23.1 nS    0.584 %          0.0025 %
+==========  =============  =============  ======  ======  ======  =========  ===============  ===============
 
 - Settling of C1 (review finding R2). The sampling window is the half period less two 2 ns
   non-overlap gaps and a 1 ns bottom-plate advance, 75 ns. With C1/gm of the follower at 1.7 ns or
-  less, C1 settles to within 1e-19 of its final charge. Without followers C1 settles through the
-  32 ns of 1/gm and samples 90.4 % of the swing, which puts tau at 35.4 ns. The follower's gain,
-  not its settling, is what remains, and it is 1.3 % at every corner.
+  less, C1 settles to within 4e-20 of its final charge. Without followers C1 would settle through
+  1/g, which is the 32 ns that the loop forces and grows as the loop lowers g to make up for the
+  loss. The fixed point is 87.0 % of the swing and a tau of 36.8 ns. The review's simulation, which
+  carried the other terms too, gave 89 % and 39.0 ns. The follower's gain, not its settling, is
+  what remains, and it costs 1.3 to 1.4 %.
 - The VTUNE amplifier's offset (R10). On the VGS of M1', 1 mV moves tau by 0.35 to 0.99 %. With
   the amplifier holding M101's drain, its offset lands on M101's VDS and reaches VGS through
   g_ds/g_m of M101, which is 0.43 % at tt. Then 1 mV moves tau by 0.0017 to 0.0043 %.
@@ -186,7 +201,7 @@ Headroom
 --------
 
 The rows of the plan's operating-point table, at 1.80 V (tt corners), 1.62 V (ss corners) and
-1.98 V (ff corners). Every row meets its limit.
+1.98 V (ff corners). Every row that carries a limit meets it.
 
 ========================  ===========  ============  ==========  ===========
 row                       limit        worst value   corner      VDD
@@ -198,8 +213,12 @@ OTA tail VSD              0.17 V min   0.258 V       ss_cold     1.62 V
 OTA output low            0.35 V min   0.370 V       all         all
 ========================  ===========  ============  ==========  ===========
 
-At 1.80 V the PMOS sources keep 0.476 V or more and the OTA tail 0.521 V or more. VTUNE lies
-between 1.217 V at ff_hot and 1.379 V at ss_hot. The OTA pair's
+At 1.80 V the PMOS sources keep 0.476 V or more and the OTA tail 0.521 V or more.
+
+The plan expected VGS(M1) of 0.70 to 0.85 V and VTUNE of 1.20 to 1.35 V. Hand sizing puts VGS(M1)
+at 0.772 to 0.931 V and VTUNE at 1.217 to 1.379 V, both above the plan at the ss corners, where the
+high MiM corner raises the gm that the loop needs by 13 %. So the VTUNE amplifier must drive its
+output to 1.379 V with a 1.62 V supply, 0.24 V under the rail. The OTA pair's
 VSG at ss, -40 C, 1.62 V is 0.892 V at 88 uA (review finding R4), and its tail keeps 0.258 V. The
 OTA output row is only VREF less the swing. The OTA's own bench will hold the output stage once it
 is drawn.
@@ -214,9 +233,12 @@ falls to 0.20 V. At tt this gives:
 =====  =================  =========================================================
 I_R    C1 that can lock   paper points
 =====  =================  =========================================================
-1 uA   0.339 to 1.460 pF  0.5, 0.6, 0.75, 1.0 and 1.1 pF lock; 0.25 pF cannot
-5 uA   0.886 to 1.107 pF  1.0 and 1.1 pF lock; 0.25, 0.5, 0.6 and 0.75 pF cannot
+1 uA   0.339 to 1.649 pF  0.5, 0.6, 0.75, 1.0 and 1.1 pF lock, 0.25 pF cannot
+5 uA   0.892 to 1.119 pF  1.0 and 1.1 pF lock, 0.25, 0.5, 0.6 and 0.75 pF cannot
 =====  =================  =========================================================
+
+The conductance at each end includes the g_ds of the PMOS sources, which at the top end for 1 uA
+is 13 % of the chord conductance.
 
 Charge balance
 --------------
@@ -234,8 +256,8 @@ Hand figures against ngspice
 
 The tests compare each hand figure that later steps use with an ngspice operating point of the
 devices at the hand operating point (sizing-9.1 to 9.8), and the resulting tau with one simulation
-of the loop's operating point, in which bench servos set the PMOS source gate and VTUNE
-(sizing-10.1 and 10.2).
+of the loop's operating point, in which bench servos set the PMOS source gate and VTUNE and an AC
+analysis of M1' gives g_ds0 and C_x (sizing-10.1 and 10.2).
 
 =====================================  ===========  =============  ==========
 figure                                 hand         ngspice        difference
@@ -247,10 +269,10 @@ VSG of the PMOS source at Ip, tt       0.98582 V    0.98538 V      0.05 %
 tau per volt on VGS of M1', tt         6.393 /V     6.400 /V       0.1 %
 g_ds/g_m of M101, tt                   0.4284 %     0.4286 %       0.05 %
 follower gain, body on source, tt      0.9868       0.9865         0.04 %
-follower gain, body on VSS, tt         0.8416       0.8402         0.2 %
-VSG of the OTA pair, ss_cold           0.89167 V    0.89167 V      0.0004 %
-tau, tt                                32.06 ns     32.08 ns       0.08 %
-tau, ss_hot                            32.65 ns     32.66 ns       0.05 %
+follower gain, body on VSS, tt         0.8416       0.8421         0.06 %
+VSG of the OTA pair, ss_cold           0.89167 V    0.89167 V      0.0003 %
+tau, tt                                31.75 ns     31.77 ns       0.08 %
+tau, ss_hot                            32.36 ns     32.37 ns       0.04 %
 =====================================  ===========  =============  ==========
 
 The hand figures interpolate tables of the same models, so they agree closely. The comparison is

@@ -20,7 +20,7 @@ proc characterise {name limits_path plan_path folder} {
     close $channel
 
     set status [catch {exec ngspice -b deck.sp >& ngspice.log} message]
-    if {$status && [lindex $::errorCode 0] ne "CHILDSTATUS" && [lindex $::errorCode 0] ne "NONE"} {
+    if {$status && [lindex $::errorCode 0] ne "CHILDSTATUS"} {
         error "sizing: $name: ngspice did not run: $message"
     }
     set channel [open [file join $folder ngspice.log] r]

@@ -74,10 +74,12 @@ proc sizing::deck {kit corner plan} {
         append text "vn$index n$index s -0.001\n"
         append text [sizing::instances n$index $nfet $units $w $l n$index g s 0]
         lappend saves i(vd$index) i(vp$index) i(vn$index)
-        foreach key {gm gds vth} {
+        foreach key {gm gds} {
             lappend saves [sizing::parameter d$index $nfet $key]
         }
-        lappend saves [sizing::parameter p$index $nfet cgg]
+        foreach key {cgg csd vth} {
+            lappend saves [sizing::parameter p$index $nfet $key]
+        }
     }
 
     set follower [dict get $plan follower]
@@ -94,7 +96,7 @@ proc sizing::deck {kit corner plan} {
     set device [dict get $pair device]
     append text "vfold fold 0 [dict get $plan choice fold_node]\n"
     append text [sizing::instances pair $device 1 [dict get $pair w] [dict get $pair l] fold s g g]
-    foreach key {id gm gds vdsat} {
+    foreach key {id gm} {
         lappend saves [sizing::parameter pair $device $key]
     }
 

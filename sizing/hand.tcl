@@ -16,31 +16,33 @@ proc sizing::device_tables {folder plan corner} {
         lappend columns i(vd$index) i(vp$index) i(vn$index)
     }
     set gate [sizing::read_table [file join $folder gate.txt] $columns]
-    set overdrive {}
+    set gate_source {}
     foreach value [dict get $gate v-sweep] {
-        lappend overdrive [expr {$value - $vref}]
+        lappend gate_source [expr {$value - $vref}]
     }
 
-    set tables [dict create corner [dict get $corner name] vdd $vdd]
+    set tables [dict create]
     set index 0
     foreach {w l} [dict get $triode candidates] {
         incr index
-        set unit [dict create w $w l $l vgs $overdrive]
+        set unit [dict create w $w l $l vgs $gate_source]
         dict set unit id [sizing::scale [dict get $gate i(vd$index)] -1]
         set g0 {}
         foreach plus [dict get $gate i(vp$index)] minus [dict get $gate i(vn$index)] {
             lappend g0 [expr {($minus - $plus) / 0.002}]
         }
         dict set unit g0 $g0
-        foreach key {gm gds vth} {
+        foreach key {gm gds} {
             set column "@m.xd${index}_1.m$nfet\[$key\]"
             sizing::require_column $gate $column $folder
-            dict set unit $key [expr {$key eq "vth" ? [dict get $gate $column] : [sizing::scale [dict get $gate $column] $units]}]
+            dict set unit $key [sizing::scale [dict get $gate $column] $units]
         }
-        set column "@m.xp${index}_1.m$nfet\[cgg\]"
-        sizing::require_column $gate $column $folder
-        dict set unit cgg [sizing::scale [dict get $gate $column] $units]
-        lassign [sizing::rising [dict get $unit id] $overdrive] currents voltages
+        foreach {key name} {cgg cgg csd channel vth vth} {
+            set column "@m.xp${index}_1.m$nfet\[$key\]"
+            sizing::require_column $gate $column $folder
+            dict set unit $name [expr {$key eq "vth" ? [dict get $gate $column] : [sizing::scale [dict get $gate $column] $units]}]
+        }
+        lassign [sizing::rising [dict get $unit id] $gate_source] currents voltages
         dict set unit rising_id $currents
         dict set unit rising_vgs $voltages
         dict lappend tables candidates $unit
@@ -49,7 +51,7 @@ proc sizing::device_tables {folder plan corner} {
     set follower [dict get $plan follower]
     set device sky130_fd_pr__[dict get $follower device]
     foreach {name body} {fa vss fb source} {
-        set table [dict create vgs $overdrive]
+        set table [dict create vgs $gate_source]
         foreach key {id gm gmbs gds} {
             set column "@m.x${name}_1.m$device\[$key\]"
             sizing::require_column $gate $column $folder
@@ -60,15 +62,13 @@ proc sizing::device_tables {folder plan corner} {
 
     set pair [dict get $plan pair]
     set device sky130_fd_pr__[dict get $pair device]
-    set table [dict create vgs $overdrive]
-    foreach key {id gm vdsat} {
+    set table [dict create vgs $gate_source]
+    foreach key {id gm} {
         set column "@m.xpair_1.m$device\[$key\]"
         sizing::require_column $gate $column $folder
-        set factor [expr {$key eq "vdsat" ? 1 : [dict get $pair ota_units]}]
-        dict set table $key [sizing::scale [dict get $gate $column] $factor]
+        dict set table $key [sizing::scale [dict get $gate $column] [dict get $pair ota_units]]
     }
     dict set table id [lmap value [dict get $table id] {expr {abs($value)}}]
-    dict set table vdsat [lmap value [dict get $table vdsat] {expr {abs($value)}}]
     dict set tables pair $table
 
     set source [dict get $plan source]
@@ -81,7 +81,19 @@ proc sizing::device_tables {folder plan corner} {
         set vsd [format %.3f [expr {$vdd - $drain}]]
         dict lappend columns $vsd [list [expr {$vdd - $gate_voltage}] [expr {abs($id)}] $gds [expr {abs($vdsat)}]]
     }
-    dict set tables source $columns
+    set levels [dict create]
+    dict for {vsd rows} $columns {
+        set rows [lsort -real -index 0 $rows]
+        set level [dict create]
+        foreach {key index} {vsg 0 id 1 gds 2 vdsat 3} {
+            dict set level $key [lmap row $rows {lindex $row $index}]
+        }
+        lassign [sizing::rising [dict get $level id] [dict get $level vsg]] currents voltages
+        dict set level rising_id $currents
+        dict set level rising_vsg $voltages
+        dict set levels $vsd $level
+    }
+    dict set tables source $levels
 
     dict set tables mim [sizing::read_value [file join $folder mim.txt] mim]
     return $tables
@@ -93,7 +105,7 @@ proc sizing::require_column {table column folder} {
     }
 }
 
-# Gate overdrive against VREF of a diode at a current, and the diode's figures there.
+# VGS of a diode at a current, and the table's figures at a VGS.
 proc sizing::diode_vgs {unit current} {
     return [sizing::interpolate [dict get $unit rising_id] [dict get $unit rising_vgs] $current "diode current"]
 }
@@ -129,7 +141,15 @@ proc sizing::solve_ip {conductance g low high} {
             set high $middle
         }
     }
-    return [expr {0.5 * ($low + $high)}]
+    set ip [expr {0.5 * ($low + $high)}]
+
+    # A conductance that jumps, as at the edge of the PMOS source table, leaves the bisection on the
+    # jump; only a solution that gives g is one.
+    set reached [{*}$conductance $ip]
+    if {abs($reached / $g - 1.0) > 1e-3} {
+        error "sizing: no Ip gives a conductance of [format %.4g $g] S; the closest, [format %.4g $ip] A, gives [format %.4g $reached] S"
+    }
+    return $ip
 }
 
 # PMOS SOURCE OF THE GM CELL
@@ -154,14 +174,11 @@ proc sizing::source_at {source current vsd} {
     }
     set figures {}
     foreach level [list $below $above] {
-        set rows [lsort -real -index 0 [dict get $source $level]]
-        set vsg [lmap row $rows {lindex $row 0}]
-        set id [lmap row $rows {lindex $row 1}]
-        lassign [sizing::rising $id $vsg] currents voltages
-        set at_vsg [sizing::interpolate $currents $voltages $current "PMOS source current"]
+        set table [dict get $source $level]
+        set at_vsg [sizing::interpolate [dict get $table rising_id] [dict get $table rising_vsg] $current "PMOS source current"]
         lappend figures [list $at_vsg \
-            [sizing::interpolate $vsg [lmap row $rows {lindex $row 2}] $at_vsg "PMOS source g_ds"] \
-            [sizing::interpolate $vsg [lmap row $rows {lindex $row 3}] $at_vsg "PMOS source VDSAT"]]
+            [sizing::interpolate [dict get $table vsg] [dict get $table gds] $at_vsg "PMOS source g_ds"] \
+            [sizing::interpolate [dict get $table vsg] [dict get $table vdsat] $at_vsg "PMOS source VDSAT"]]
     }
     if {$above == $below} {
         return [lindex $figures 0]
@@ -175,26 +192,38 @@ proc sizing::source_at {source current vsd} {
 }
 
 # LOCKABLE RANGE OF C1
-# The loop can hold Ip between the M2 floor, I_R*(1 + floor), and the Ip at which M1's VGS reaches room,
-# the most that the PMOS source's VSD limit leaves. C1 = factor*g, with factor = N*T over the sampled
-# fraction. Returns low and high C1, both 0 when no Ip fits.
-proc sizing::lock_range {unit ir floor room factor} {
-    set low [expr {$ir * (1.0 + $floor)}]
-    set high [expr {[sizing::interpolate [dict get $unit rising_vgs] [dict get $unit rising_id] $room "diode VGS"] - $ir}]
-    if {$high <= $low} {
+# The loop can hold Ip between the M2 floor, I_R*(1 + floor), and highest, the Ip at which M1's VGS
+# leaves the PMOS source its VSD limit. conductance is a command prefix of Ip that gives what the loop
+# sees, and C1 = factor*conductance, with factor = N*T over the sampled fraction. Returns low and high
+# C1, both 0 when no Ip fits.
+proc sizing::lock_range {conductance ir floor highest factor} {
+    set lowest [expr {$ir * (1.0 + $floor)}]
+    if {$highest <= $lowest} {
         return [dict create low 0 high 0]
     }
-    return [dict create low [expr {[sizing::chord $unit $low $ir] * $factor}] \
-        high [expr {[sizing::chord $unit $high $ir] * $factor}]]
+    set result [dict create]
+    foreach {name ip} [list low $lowest high $highest] {
+        set g [{*}$conductance $ip]
+        if {$g == Inf} {
+            error "sizing: the PMOS source cannot carry Ip = [format %.3g $ip] A at the edge of the lockable range"
+        }
+        dict set result $name [expr {$g * $factor}]
+    }
+    return $result
 }
 
 # SAMPLING OF C1
-# The settled fraction of a first-order charge of C1 through the follower in the sampling window.
-proc sizing::settled_fraction {window time_constant} {
+# The part of a first-order charge of C1 through the follower that is still missing at the end of the
+# sampling window, and the settled fraction, one less that part.
+proc sizing::unsettled {window time_constant} {
     if {$window <= 0 || $time_constant <= 0} {
         error "sizing: the sampling window and time constant must be positive"
     }
-    return [expr {1.0 - exp(-$window / $time_constant)}]
+    return [expr {exp(-$window / $time_constant)}]
+}
+
+proc sizing::settled_fraction {window time_constant} {
+    return [expr {1.0 - [sizing::unsettled $window $time_constant]}]
 }
 
 # Phase 1 ends early by the bottom-plate advance and loses a non-overlap gap at each end.
@@ -235,30 +264,35 @@ proc sizing::worst {rows key sense} {
     return $best
 }
 
-# The row of a corner.
-proc sizing::row_of {rows corner} {
-    foreach row $rows {
-        if {[dict get $row corner] eq $corner} {
-            return $row
-        }
-    }
-    error "sizing: there is no row for corner $corner"
-}
-
 # CHOICE OF THE TRIODE UNIT
-# Among the candidates that meet the headroom plan and leave the given share of the sweep row at tt, the
-# one with the greatest gate area, since mismatch falls with area; the first of equal areas wins.
+# Among the candidates without failures (headroom or tau) that leave the given share of the sweep row at
+# tt, the one with the greatest gate area, since mismatch falls with area; the first of equal areas wins.
 proc sizing::choose_unit {choices share} {
     set eligible {}
     foreach choice $choices {
-        if {[dict get $choice headroom] eq "" && [dict get $choice typical] <= $share} {
+        if {[llength [dict get $choice failures]] == 0 && [dict get $choice typical] <= $share} {
             lappend eligible $choice
         }
     }
     if {[llength $eligible] == 0} {
-        error "sizing: no triode candidate meets the headroom plan with a sweep change at tt of $share % or less"
+        error "sizing: no triode candidate meets the headroom plan and the tau limits with a sweep change at tt of $share % or less"
     }
     return [sizing::worst $eligible area greatest]
+}
+
+# TAU AT EVERY CORNER
+# Each point's tau, in ns, against the specification's limits.
+proc sizing::check_tau {points low high} {
+    set failures {}
+    foreach point $points {
+        set tau [expr {1e9 * [dict get $point tau]}]
+        if {$tau < $low || $tau > $high} {
+            lappend failures [format "%s at %.3f ns" [dict get $point corner] $tau]
+        }
+    }
+    if {[llength $failures]} {
+        error "sizing: tau: outside $low to $high ns at [join $failures {, }]"
+    }
 }
 
 # UNIT WINDOW
@@ -279,6 +313,27 @@ proc sizing::check_unit {w l units limits} {
             [dict get $limits area_low] [dict get $limits area_high]]
     }
     return [list $ratio $area]
+}
+
+# HEADROOM ROWS
+# The rows of the plan's operating-point table that carry a limit, at every corner.
+proc sizing::headroom_rows {points plan} {
+    set rows {}
+    foreach point $points {
+        set corner [dict get $point corner]
+        lappend rows [dict create name "PMOS source VSD" corner $corner value [dict get $point source_vsd] \
+            min [dict get $plan limit source_vsd]]
+        lappend rows [dict create name "PMOS source VSD over VDSAT" corner $corner \
+            value [expr {[dict get $point source_vsd] - [dict get $point source_vdsat]}] min 0.0]
+        lappend rows [dict create name "OTA tail VSD" corner $corner value [dict get $point ota_tail_vsd] \
+            min [dict get $plan limit ota_tail_vsd]]
+        lappend rows [dict create name "M1 drain swing" corner $corner value [dict get $point swing] \
+            max [dict get $plan limit drain_swing]]
+        lappend rows [dict create name "OTA output low" corner $corner \
+            value [expr {[dict get $plan choice vref] - [dict get $plan choice output_swing]}] \
+            min [dict get $plan limit ota_output_low]]
+    }
+    return $rows
 }
 
 # HEADROOM
@@ -347,11 +402,12 @@ proc sizing::sampling {tables plan corner c1 follower_current} {
     set gain [expr {[dict get $follower gm] / $follower_g}]
     set window [sizing::sampling_window $period [dict get $plan choice clock_gap] [dict get $plan choice clock_advance]]
     set time_constant [expr {$c1 / $follower_g}]
-    set settled [sizing::settled_fraction $window $time_constant]
+    set unsettled [sizing::unsettled $window $time_constant]
+    set settled [expr {1.0 - $unsettled}]
     set sampled [expr {$gain * $settled}]
     set balance [sizing::balance_conductance $c1 [dict get $plan target n] $period \
         [dict get $plan choice injection_m1] [dict get $plan choice injection_m2]]
-    return [dict create gain $gain time_constant $time_constant settled $settled sampled $sampled \
+    return [dict create gain $gain time_constant $time_constant unsettled $unsettled settled $settled sampled $sampled \
         follower_vgs [dict get $follower vgs] g [expr {$sampled * $balance}]]
 }
 
@@ -376,8 +432,10 @@ proc sizing::operating_point {tables plan corner unit ratio c1 ir follower_curre
     set vgs_m2 [sizing::diode_vgs $unit [expr {$ip - $ir}]]
     set common [expr {0.5 * ($vgs_m1 + $vgs_m2)}]
     lassign [sizing::source_at [dict get $tables source] [expr {double($ip) / $units}] \
-        [expr {$vdd - $vref - $common}]] source_vsg unit_gds source_vdsat
+        [expr {$vdd - $vref - $common}]] source_vsg unit_gds
     set source_g [expr {$unit_gds * $units}]
+    set source_vsd [expr {$vdd - $vref - $vgs_m1}]
+    set source_vdsat [lindex [sizing::source_at [dict get $tables source] [expr {double($ip) / $units}] $source_vsd] 2]
     set chord [expr {$g - $source_g}]
     set diode_vgs [sizing::diode_vgs $unit $ip]
     set diode_g [expr {[sizing::at_vgs $unit gm $diode_vgs] + [sizing::at_vgs $unit gds $diode_vgs]}]
@@ -390,6 +448,7 @@ proc sizing::operating_point {tables plan corner unit ratio c1 ir follower_curre
     set vgs [expr {$diode - $m101_gds / $m101_gm * ($common - $diode)}]
     set g0 [sizing::at_vgs $unit g0 $vgs]
     set cgg [sizing::at_vgs $unit cgg $vgs]
+    set channel [sizing::at_vgs $unit channel $vgs]
     set slope [expr {([sizing::at_vgs $unit g0 [expr {$vgs + 0.001}]] - [sizing::at_vgs $unit g0 [expr {$vgs - 0.001}]]) / 0.002}]
 
     return [dict create \
@@ -397,14 +456,14 @@ proc sizing::operating_point {tables plan corner unit ratio c1 ir follower_curre
         ip $ip tail [expr {2.0 * $ip}] g $g chord $chord chord_factor [expr {$chord / $diode_g}] diode_g $diode_g \
         vgs_m1 $vgs_m1 vgs_m2 $vgs_m2 vgs_m101 $vgs vtune [expr {$vref + $vgs}] \
         overdrive [expr {$vgs - [sizing::at_vgs $unit vth $vgs]}] \
-        swing [expr {$ir / $chord}] \
-        g0 $g0 ratio_g0 [expr {$g0 / $diode_g}] cgg $cgg \
-        tau [expr {($c1 - $cgg / 6.0) / $g0}] \
+        swing [expr {$ir / $g}] \
+        g0 $g0 ratio_g0 [expr {$g0 / $diode_g}] cgg $cgg channel $channel \
+        tau [expr {($c1 - $channel) / $g0}] \
         sensitivity_vgs [expr {$slope / $g0}] \
         sensitivity_amplifier [expr {$slope / $g0 * $m101_gds / $m101_gm}] \
         source_vsg $source_vsg source_g $source_g source_vdsat $source_vdsat \
-        source_vsd [expr {$vdd - $vref - $vgs_m1}] \
+        source_vsd $source_vsd \
         follower_gain [dict get $sampling gain] follower_tau [dict get $sampling time_constant] \
-        settled [dict get $sampling settled] sampled [dict get $sampling sampled] \
+        unsettled [dict get $sampling unsettled] settled [dict get $sampling settled] sampled [dict get $sampling sampled] \
         follower_output [expr {$vref + $vgs_m2 - [dict get $sampling follower_vgs]}]]
 }

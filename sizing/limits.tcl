@@ -1,8 +1,9 @@
 namespace eval sizing {}
 
 # CORNERS OF THE SPECIFICATION
-# Reads the kit and the [[corner]] tables of a limits file. Every line of a corner table must parse and
-# hold a known key; other tables are passed over.
+# Reads the kit, the [[corner]] tables and the name, min and max of each [[spec]] table of a limits
+# file. Every line of a corner table must parse and hold a known key; other lines and tables are
+# passed over. Returns the kit, the corners and the rows.
 proc sizing::corners {path} {
     if {![file isfile $path]} {
         error "limits: there is no limits file $path"
@@ -13,6 +14,7 @@ proc sizing::corners {path} {
 
     set kit ""
     set corners {}
+    set rows {}
     set table ""
     set number 0
     foreach line $lines {
@@ -25,6 +27,15 @@ proc sizing::corners {path} {
             if {$table eq "corner"} {
                 lappend corners [dict create]
             }
+            if {$table eq "spec"} {
+                lappend rows [dict create]
+            }
+            continue
+        }
+        if {$table eq "spec" && [regexp {^(name|min|max)\s*=\s*(.+)$} $text -> key value]} {
+            set row [lindex $rows end]
+            dict set row $key [sizing::toml_value $value $path $number]
+            lset rows end $row
             continue
         }
         if {$table ni {"" corner}} {
@@ -56,7 +67,7 @@ proc sizing::corners {path} {
     foreach corner $corners {
         lappend result [sizing::check_corner $corner $path]
     }
-    return [list $kit $result]
+    return [list $kit $result $rows]
 }
 
 # One TOML value: a number, a quoted string or an inline table of numbers.
@@ -110,12 +121,17 @@ proc sizing::check_corner {corner path} {
     return $corner
 }
 
-# The corner of a name, from the list that sizing::corners returns.
-proc sizing::corner {corners name} {
-    foreach corner $corners {
-        if {[dict get $corner name] eq $name} {
-            return $corner
+# The first row (a dict) whose key holds value.
+proc sizing::find {rows key value} {
+    foreach row $rows {
+        if {[dict get $row $key] eq $value} {
+            return $row
         }
     }
-    error "limits: there is no corner $name"
+    error "sizing: there is no row with $key $value"
+}
+
+# The corner of a name, from the list that sizing::corners returns.
+proc sizing::corner {corners name} {
+    return [sizing::find $corners name $name]
 }

@@ -42,8 +42,8 @@ set limit(area_high) 12.0
 
 # SHARE OF THE SWEEP ROW
 # The hand model leaves out the OTA's gain and bandwidth and the switch and wiring capacitance, so the
-# triode unit may take half of the 2 % that the specification allows at tt.
-set limit(sweep_typical) 1.0
+# triode unit may take half of the change that the specification allows at tt.
+set limit(sweep_share) 0.5
 
 # TRIODE UNIT CANDIDATES
 # Finger width and length; each device is two fingers, so that it can share the array's centre.

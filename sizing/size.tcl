@@ -14,10 +14,9 @@ proc round_up {value step} {
 }
 
 proc size {limits_path plan_path runs sizes_path report_path} {
-    lassign [sizing::corners $limits_path] kit corners
+    lassign [sizing::corners $limits_path] kit corners specification
     set plan [sizes::read $plan_path]
     set nominal [dict get $plan target c1]
-    set target_tau [dict get $plan target tau]
 
     # DEVICE TABLES
     set tables [dict create]
@@ -25,10 +24,11 @@ proc size {limits_path plan_path runs sizes_path report_path} {
         set name [dict get $corner name]
         dict set tables $name [sizing::device_tables [file join $runs $name] $plan $corner]
     }
-    set typical [dict get [dict get $tables tt] mim]
+    set typical_mim [dict get $tables tt mim]
+    set capacitance [dict create]
     foreach corner $corners {
         set name [dict get $corner name]
-        dict set capacitance $name [expr {[dict get $tables $name mim] / $typical}]
+        dict set capacitance $name [expr {[dict get $tables $name mim] / $typical_mim}]
     }
 
     # FOLLOWER AND OTA PAIR CURRENTS
@@ -73,9 +73,14 @@ proc size {limits_path plan_path runs sizes_path report_path} {
     set report {}
     set choices {}
     set index -1
+    set tau_row [sizing::find $specification name tau]
+    set share [expr {[dict get $plan limit sweep_share] * [dict get [sizing::find $specification name tau_cf_change] max]}]
     foreach {w l} [dict get $triode candidates] {
         incr index
         if {[catch {sizing::check_unit $w $l [dict get $triode units] [dict get $plan limit]} message]} {
+            if {![string match "sizing: unit *" $message]} {
+                error $message $::errorInfo
+            }
             lappend report "candidate $w/$l: $message"
             continue
         }
@@ -85,18 +90,26 @@ proc size {limits_path plan_path runs sizes_path report_path} {
         set centring [sizing::centre $setting]
         set changes [sizing::sweep $setting [dict get $centring ratio]]
         set points [sizing::corner_points $setting [dict get $centring ratio] $pair_current]
-        set rows [sizing::headroom_rows $points $plan]
-        set headroom ""
-        catch {sizing::check_headroom $rows} headroom
+        set headroom [sizing::headroom_rows $points $plan]
+        set failures {}
+        foreach check [list [list sizing::check_headroom $headroom] \
+            [list sizing::check_tau $points [dict get $tau_row min] [dict get $tau_row max]]] {
+            if {[catch $check message]} {
+                if {![regexp {^sizing: (headroom|tau):} $message]} {
+                    error $message $::errorInfo
+                }
+                lappend failures $message
+            }
+        }
         set worst [sizing::worst $changes change greatest]
-        set typical [dict get [sizing::row_of $changes tt] change]
+        set at_tt [dict get [sizing::find $changes corner tt] change]
         lappend choices [dict merge $centring [dict create index $index w $w l $l area $area \
-            changes $changes typical $typical points $points rows $rows headroom $headroom]]
+            changes $changes typical $at_tt points $points rows $headroom failures $failures]]
         lappend report [format "candidate %g/%g: %.2f um2, M101 source %d units, worst tau error %.2f %%, sweep change %.3f %% at tt, worst %.3f %% at %s%s" \
             [expr {[dict get $triode units] * $w}] $l $area [dict get $centring m] [expr {100 * [dict get $centring error]}] \
-            $typical [dict get $worst change] [dict get $worst corner] [expr {$headroom eq "" ? "" : "; $headroom"}]]
+            $at_tt [dict get $worst change] [dict get $worst corner] [join [lmap failure $failures {string cat "; " $failure}] ""]]
     }
-    if {[catch {sizing::choose_unit $choices [dict get $plan limit sweep_typical]} chosen]} {
+    if {[catch {sizing::choose_unit $choices $share} chosen]} {
         set channel [open $report_path w]
         puts $channel [join [concat [list "HAND SIZING FAILED" "" "TRIODE CANDIDATES"] $report [list "" $chosen]] \n]
         close $channel
@@ -106,7 +119,7 @@ proc size {limits_path plan_path runs sizes_path report_path} {
     set ratio [dict get $chosen ratio]
     set points {}
     foreach point [dict get $chosen points] {
-        set change [sizing::row_of [dict get $chosen changes] [dict get $point corner]]
+        set change [sizing::find [dict get $chosen changes] corner [dict get $point corner]]
         lappend points [dict merge $point [dict create change [dict get $change change] taus [dict get $change taus]]]
     }
     set rows [dict get $chosen rows]
@@ -123,19 +136,22 @@ proc size {limits_path plan_path runs sizes_path report_path} {
             [lindex [dict get $tables tt candidates] $index] $ratio $nominal $current $follower_current]
         lappend study [format "I_R %.3g uA: differential swing %.1f mV, chord factor %.4f, sweep change %.3f %% at tt, worst %.3f %% at %s" \
             [expr {1e6 * $current}] [expr {2e3 * [dict get $point swing]}] [dict get $point chord_factor] \
-            [dict get [sizing::row_of $changes tt] change] [dict get $worst change] [dict get $worst corner]]
+            [dict get [sizing::find $changes corner tt] change] [dict get $worst change] [dict get $worst corner]]
     }
     set vref [dict get $plan choice vref]
 
     # LOCKABLE RANGE OF C1 AT TT
     set tt [sizing::corner $corners tt]
     set unit [lindex [dict get $tables tt candidates] $index]
-    set factor [expr {[dict get $plan target n] / [dict get $tt params fclk] / [dict get [sizing::row_of $points tt] sampled]}]
+    set factor [expr {[dict get $plan target n] / [dict get $tt params fclk] / [dict get [sizing::find $points corner tt] sampled]}]
     set room [expr {[dict get $tt vdd] - $vref - [dict get $plan limit source_vsd]}]
+    set highest_vgs [sizing::interpolate [dict get $unit rising_vgs] [dict get $unit rising_id] $room "diode VGS"]
     set ranges {}
     foreach current [dict get $plan choice lock_currents] {
-        lappend ranges [dict merge [dict create ir $current] \
-            [sizing::lock_range $unit $current [dict get $plan choice lock_floor] $room $factor]]
+        set conductance [list sizing::node_conductance [dict get $tables tt] $unit $current [dict get $tt vdd] $vref \
+            [dict get $plan source units]]
+        lappend ranges [dict merge [dict create ir $current] [sizing::lock_range $conductance $current \
+            [dict get $plan choice lock_floor] [expr {$highest_vgs - $current}] $factor]]
     }
 
     # FIGURES FOR THE TESTS
@@ -162,15 +178,15 @@ proc sizing::centre {setting} {
     set best {}
     foreach m [dict get $plan source m101_choices] {
         set ratio [expr {double($m) / [dict get $plan source units]}]
-        set error 0
+        set errors {}
         foreach corner $corners {
             set name [dict get $corner name]
             set point [sizing::operating_point [dict get $tables $name] $plan $corner \
                 [lindex [dict get $tables $name candidates] $index] $ratio \
                 [expr {[dict get $plan target c1] * [dict get $capacitance $name]}] $ir $follower]
-            set error [expr {max($error, abs([dict get $point tau] / [dict get $plan target tau] - 1.0))}]
+            lappend errors [dict create corner $name value [expr {abs([dict get $point tau] / [dict get $plan target tau] - 1.0)}]]
         }
-        lappend best [dict create m $m ratio $ratio error $error]
+        lappend best [dict create m $m ratio $ratio error [dict get [sizing::worst $errors value greatest] value]]
     }
     return [sizing::worst $best error least]
 }
@@ -187,7 +203,7 @@ proc sizing::corner_points {setting ratio pair_current} {
             [lindex [dict get $tables $name candidates] $index] $ratio \
             [expr {[dict get $plan target c1] * [dict get $capacitance $name]}] $ir $follower]
         dict set point capacitance [dict get $capacitance $name]
-        set pair [sizing::figures_at_current [dict get $tables $name pair] $pair_current {gm vdsat} "OTA pair"]
+        set pair [sizing::figures_at_current [dict get $tables $name pair] $pair_current {gm} "OTA pair"]
         dict set point pair_vsg [dict get $pair vgs]
         dict set point pair_gm [dict get $pair gm]
         dict set point ota_tail_vsd [expr {[dict get $corner vdd] - [dict get $plan choice vref] - [dict get $pair vgs]}]
@@ -196,26 +212,6 @@ proc sizing::corner_points {setting ratio pair_current} {
         lappend points $point
     }
     return $points
-}
-
-# Headroom rows of the plan's operating-point table at every corner.
-proc sizing::headroom_rows {points plan} {
-    set rows {}
-    foreach point $points {
-        set corner [dict get $point corner]
-        lappend rows [dict create name "PMOS source VSD" corner $corner value [dict get $point source_vsd] \
-            min [dict get $plan limit source_vsd]]
-        lappend rows [dict create name "PMOS source VSD over VDSAT" corner $corner \
-            value [expr {[dict get $point source_vsd] - [dict get $point source_vdsat]}] min 0.0]
-        lappend rows [dict create name "OTA tail VSD" corner $corner value [dict get $point ota_tail_vsd] \
-            min [dict get $plan limit ota_tail_vsd]]
-        lappend rows [dict create name "M1 drain swing" corner $corner value [dict get $point swing] \
-            max [dict get $plan limit drain_swing]]
-        lappend rows [dict create name "OTA output low" corner $corner \
-            value [expr {[dict get $plan choice vref] - [dict get $plan choice output_swing]}] \
-            min [dict get $plan limit ota_output_low]]
-    }
-    return $rows
 }
 
 # SWEEP OF C1 = CF
@@ -242,7 +238,7 @@ proc sizing::sweep {setting ratio} {
 
 # SIZES SOURCE
 proc sizing::write_sizes {path plan chosen points follower_current pair_current} {
-    set tt [sizing::row_of $points tt]
+    set tt [sizing::find $points corner tt]
     set triode [dict get $plan triode]
     set source [dict get $plan source]
     set follower [dict get $plan follower]
@@ -321,19 +317,20 @@ proc sizing::write_report {path plan candidates chosen points rows ranges follow
             [join [lmap tau [dict get $point taus] {format %.3f [expr {1e9 * $tau}]}] " "] [dict get $point change]]
     }
     lappend lines "" "TERMS"
-    lappend lines [format "%-8s %8s %8s %8s %8s %8s %9s %9s %8s %8s" corner gain_src gain_vss tau_f_ns settled sampled Cch_fF gds_p_nS %/mV_vgs %/mV_amp]
+    lappend lines [format "%-8s %8s %8s %8s %9s %8s %8s %9s %9s %8s %8s" corner gain_src gain_vss tau_f_ns unsettled sampled Cx_fF Cgg/6_fF gds_p_nS %/mV_vgs %/mV_amp]
     foreach point $points {
-        lappend lines [format "%-8s %8.5f %8.5f %8.3f %8.6f %8.5f %9.2f %9.3f %8.3f %8.4f" \
+        lappend lines [format "%-8s %8.5f %8.5f %8.3f %9.2e %8.5f %8.2f %9.2f %9.3f %8.3f %8.4f" \
             [dict get $point corner] [dict get $point follower_gain] [dict get $point follower_gain_vss] \
-            [expr {1e9 * [dict get $point follower_tau]}] [dict get $point settled] [dict get $point sampled] \
-            [expr {1e15 * [dict get $point cgg]}] [expr {1e9 * [dict get $point source_g]}] \
+            [expr {1e9 * [dict get $point follower_tau]}] [dict get $point unsettled] [dict get $point sampled] \
+            [expr {1e15 * [dict get $point channel]}] [expr {1e15 * [dict get $point cgg] / 6.0}] \
+            [expr {1e9 * [dict get $point source_g]}] \
             [expr {0.1 * [dict get $point sensitivity_vgs]}] [expr {0.1 * [dict get $point sensitivity_amplifier]}]]
     }
     lappend lines "" "HEADROOM (V)"
-    lappend lines [format "%-8s %6s %8s %8s %8s %8s %8s %8s %8s" corner VDD VTUNE swing src_VSD src_sat pair_VSG tail_VSD fol_out]
+    lappend lines [format "%-8s %6s %8s %8s %8s %8s %8s %8s %8s %8s" corner VDD VGS1 VTUNE swing src_VSD src_sat pair_VSG tail_VSD fol_out]
     foreach point $points {
-        lappend lines [format "%-8s %6.2f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f" \
-            [dict get $point corner] [dict get $point vdd] [dict get $point vtune] [dict get $point swing] \
+        lappend lines [format "%-8s %6.2f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f" \
+            [dict get $point corner] [dict get $point vdd] [dict get $point vgs_m1] [dict get $point vtune] [dict get $point swing] \
             [dict get $point source_vsd] [dict get $point source_vdsat] [dict get $point pair_vsg] \
             [dict get $point ota_tail_vsd] [dict get $point follower_output]]
     }

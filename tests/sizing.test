@@ -105,6 +105,10 @@ test sizing-1.8 {the corner run of a kit that is not on this machine fails} -bod
         [file join $project sizing plan.tcl] $folder} message] $message
 } -result {1 {sizing: kit nokit is not on this machine}}
 
+test sizing-1.9 {a corner that the limits do not name} -body {
+    sizing::corner [lindex [sizing::corners $limits_path] 1] nominal
+} -returnCodes error -result {sizing: there is no row with name nominal}
+
 # DEVICE TABLES
 test sizing-2.1 {a missing device table} -body {
     sizing::read_table [file join $cases no_such_table.txt] {i(vd1)}
@@ -201,21 +205,72 @@ test sizing-4.5 {M1 drain swing just over its limit} -body {
     sizing::check_headroom [list [headroom "M1 drain swing" 0.0301 0.030 max]]
 } -returnCodes error -result {sizing: headroom: M1 drain swing at ss_cold is 0.0301 V, above 0.0300 V}
 
-test sizing-4.6 {the hand figures of the sizing run meet the headroom plan at every corner} -body {
-    set points [sizes::read [file join $runs points.tcl]]
-    set failures {}
-    foreach corner [dict keys $points] {
-        set point [dict get $points $corner]
-        dict set point corner $corner
-        if {[catch {sizing::check_headroom [list \
-            [headroom "PMOS source VSD" [dict get $point source_vsd] [dict get $plan limit source_vsd]] \
-            [headroom "OTA tail VSD" [dict get $point ota_tail_vsd] [dict get $plan limit ota_tail_vsd]] \
-            [headroom "M1 drain swing" [dict get $point swing] [dict get $plan limit drain_swing] max]]} message]} {
-            lappend failures "$corner: $message"
-        }
+test sizing-4.6 {VSD of the PMOS source just under its VDSAT} -body {
+    sizing::check_headroom [list [headroom "PMOS source VSD over VDSAT" -0.0001 0.0]]
+} -returnCodes error -result {sizing: headroom: PMOS source VSD over VDSAT at ss_cold is -0.0001 V, below 0.0000 V}
+
+# The hand figures of every corner, as points with their corner names.
+proc built_points {} {
+    set points {}
+    dict for {corner point} [sizes::read [file join $::runs points.tcl]] {
+        lappend points [dict merge $point [dict create corner $corner]]
     }
-    list [llength [dict keys $points]] $failures
-} -result {7 {}}
+    return $points
+}
+
+test sizing-4.7 {the rows of the plan at every corner of the sizing run meet their limits} -body {
+    set rows [sizing::headroom_rows [built_points] $plan]
+    sizing::check_headroom $rows
+    list [llength $rows] [lsort -unique [lmap row $rows {expr {[dict exists $row max] ? "max [dict get $row name]" : [continue]}}]]
+} -result {35 {{max M1 drain swing}}}
+
+test sizing-4.8 {a point just past its limits fails the rows of the plan} -body {
+    set point [lindex [built_points] 0]
+    dict set point source_vsd [expr {[dict get $plan limit source_vsd] - 0.0001}]
+    dict set point swing [expr {[dict get $plan limit drain_swing] + 0.0001}]
+    sizing::check_headroom [sizing::headroom_rows [list $point] $plan]
+} -returnCodes error -match glob -result {sizing: headroom: PMOS source VSD at * is 0.1999 V, below 0.2000 V; M1 drain swing at * is 0.0301 V, above 0.0300 V}
+
+test sizing-4.13 {each bias serves the corner that needs most, and I_R is the largest step that fits} -body {
+    set points [built_points]
+    set slowest [sizing::worst [lmap point $points {dict create corner [dict get $point corner] \
+        value [expr {[dict get $point follower_tau] * 0.7 / 0.6}]}] value greatest]
+    set corners [lindex [sizing::corners $limits_path] 1]
+    set weakest [sizing::worst [lmap point $points {
+        set c1 [dict get $point c1]
+        set cin [expr {$c1 * [dict get $plan choice cin] / [dict get $plan target c1]}]
+        set cload [dict get [sizing::corner $corners [dict get $point corner]] params cload]
+        set load [expr {$cload + $c1 * $cin / ($c1 + $cin) + [dict get $plan choice ota_self_load]}]
+        dict create corner [dict get $point corner] value [expr {[dict get $point pair_gm] / (2 * acos(-1) * 250e6 * $load)}]
+    }] value least]
+    set least_g [dict get [sizing::worst [lmap point $points {dict create corner [dict get $point corner] value [dict get $point g]}] value least] value]
+    set ir [dict get [lindex $points 0] ir]
+    list [expr {[dict get $slowest value] <= 2e-9}] [expr {[dict get $weakest value] >= 1.0}] \
+        [expr {$ir / $least_g <= 0.030}] [expr {($ir + [dict get $plan choice ir_step]) / $least_g > 0.030}]
+} -result {1 1 1 1}
+
+# TAU LIMITS
+proc tau_point {corner tau} {
+    return [dict create corner $corner tau $tau]
+}
+
+test sizing-4.9 {tau at both limits passes} -body {
+    sizing::check_tau [list [tau_point tt 28.8e-9] [tau_point ss_hot 35.2e-9]] 28.8 35.2
+} -result {}
+
+test sizing-4.10 {tau just under the low limit} -body {
+    sizing::check_tau [list [tau_point tt 30e-9] [tau_point ff_cold 28.79e-9]] 28.8 35.2
+} -returnCodes error -result {sizing: tau: outside 28.8 to 35.2 ns at ff_cold at 28.790 ns}
+
+test sizing-4.11 {tau just over the high limit} -body {
+    sizing::check_tau [list [tau_point ss_hot 35.21e-9] [tau_point tt 30e-9]] 28.8 35.2
+} -returnCodes error -result {sizing: tau: outside 28.8 to 35.2 ns at ss_hot at 35.210 ns}
+
+test sizing-4.12 {the sizing run keeps tau inside the specification at every corner} -body {
+    lassign [sizing::corners $limits_path] kit corners specification
+    set row [sizing::find $specification name tau]
+    sizing::check_tau [built_points] [dict get $row min] [dict get $row max]
+} -result {}
 
 # WORST AND LEAST
 set low [dict create corner ss_cold value 0.21]
@@ -241,8 +296,8 @@ test sizing-5.5 {no rows to pick from} -body {
     sizing::worst {} value least
 } -returnCodes error -result {sizing: there is no row to pick the least value from}
 
-proc candidate {name area typical {headroom ""}} {
-    return [dict create name $name area $area typical $typical headroom $headroom]
+proc candidate {name area typical {failures {}}} {
+    return [dict create name $name area $area typical $typical failures $failures]
 }
 
 test sizing-5.6 {the greatest area, greatest first} -body {
@@ -253,9 +308,10 @@ test sizing-5.7 {the greatest area, greatest last} -body {
     dict get [sizing::choose_unit [list [candidate small 9.7 0.7] [candidate big 11.5 0.7]] 1.0] name
 } -result big
 
-test sizing-5.8 {a unit that breaks the headroom plan is passed over} -body {
-    dict get [sizing::choose_unit [list [candidate big 11.5 0.7 "sizing: headroom: ..."] [candidate small 9.7 0.7]] 1.0] name
-} -result small
+test sizing-5.8 {a unit that breaks the headroom plan or the tau limits is passed over} -body {
+    list [dict get [sizing::choose_unit [list [candidate big 11.5 0.7 {{sizing: headroom: ...}}] [candidate small 9.7 0.7]] 1.0] name] \
+        [dict get [sizing::choose_unit [list [candidate small 9.7 0.7] [candidate big 11.5 0.7 {{sizing: tau: ...}}]] 1.0] name]
+} -result {small small}
 
 test sizing-5.9 {a unit just past its share of the sweep row is passed over} -body {
     dict get [sizing::choose_unit [list [candidate big 11.5 1.001] [candidate small 9.7 1.0]] 1.0] name
@@ -263,7 +319,7 @@ test sizing-5.9 {a unit just past its share of the sweep row is passed over} -bo
 
 test sizing-5.10 {no unit fits} -body {
     sizing::choose_unit [list [candidate big 11.5 1.001]] 1.0
-} -returnCodes error -result {sizing: no triode candidate meets the headroom plan with a sweep change at tt of 1.0 % or less}
+} -returnCodes error -result {sizing: no triode candidate meets the headroom plan and the tau limits with a sweep change at tt of 1.0 % or less}
 
 # CHARGE BALANCE (review finding R1)
 set period 160e-9
@@ -342,21 +398,27 @@ test sizing-7.1 {the sampling window at 6.25 MHz} -body {
     format %.4g [sizing::sampling_window 160e-9 2e-9 1e-9]
 } -result 7.5e-08
 
-test sizing-7.2 {the settled fraction at C1/gm_follower = 2 ns against its hand value} -body {
-    set fraction [sizing::settled_fraction 75e-9 2e-9]
-    list [expr {$fraction == 1.0 - exp(-37.5)}] [expr {1.0 - $fraction < 1e-15}]
-} -result {1 1}
+test sizing-7.2 {the unsettled part at C1/gm_follower = 2 ns against its hand value, e^-37.5} -body {
+    expr {abs([sizing::unsettled 75e-9 2e-9] / 5.1755550e-17 - 1.0) < 1e-6}
+} -result 1
 
-test sizing-7.3 {without followers C1 settles through 1/gm = 32 ns and tau leaves the limit} -body {
-    set fraction [sizing::settled_fraction 75e-9 32e-9]
-    list [format %.4f $fraction] [expr {32.0 / $fraction > 35.2}]
-} -result {0.9040 1}
+test sizing-7.3 {the settled fraction after three time constants against its hand value} -body {
+    format %.6f [sizing::settled_fraction 6e-9 2e-9]
+} -result 0.950213
 
-test sizing-7.4 {a window that closes before it opens} -body {
+test sizing-7.4 {without followers C1 settles through 1/g, which the loop lowers until tau leaves the limit} -body {
+    set fraction 1.0
+    for {set pass 0} {$pass < 200} {incr pass} {
+        set fraction [sizing::settled_fraction 75e-9 [expr {32e-9 / $fraction}]]
+    }
+    list [format %.3f $fraction] [format %.1f [expr {32.0 / $fraction}]]
+} -result {0.870 36.8}
+
+test sizing-7.5 {a window that closes before it opens} -body {
     sizing::sampling_window 160e-9 20e-9 45e-9
 } -returnCodes error -result {sizing: the sampling window of a 1.6e-07 s period is not positive}
 
-test sizing-7.5 {a time constant of zero} -body {
+test sizing-7.6 {a time constant of zero} -body {
     sizing::settled_fraction 75e-9 0
 } -returnCodes error -result {sizing: the sampling window and time constant must be positive}
 
@@ -379,16 +441,24 @@ test sizing-8.3 {a conductance that no Ip reaches} -body {
 } -returnCodes error -match glob -result {sizing: no Ip gives a conductance of 1 S; *}
 
 test sizing-8.4 {the lockable C1 range of a square-law unit} -body {
-    set range [sizing::lock_range $square 1e-6 0.1 0.9 32e-9]
     set high_ip [expr {60e-6 * 0.4 ** 2 - 1e-6}]
+    set range [sizing::lock_range [list square_chord 1e-6] 1e-6 0.1 $high_ip 32e-9]
     set low [expr {32e-9 * 2e-6 / ([square_vgs 60e-6 0.5 2.1e-6] - [square_vgs 60e-6 0.5 0.1e-6])}]
     set high [expr {32e-9 * 2e-6 / ([square_vgs 60e-6 0.5 [expr {$high_ip + 1e-6}]] - [square_vgs 60e-6 0.5 [expr {$high_ip - 1e-6}]])}]
     list [expr {abs([dict get $range low] / $low - 1.0) < 0.01}] [expr {abs([dict get $range high] / $high - 1.0) < 0.01}]
 } -result {1 1}
 
 test sizing-8.5 {no room for Ip above the M2 floor} -body {
-    sizing::lock_range $square 5e-6 0.1 0.78 32e-9
+    sizing::lock_range [list square_chord 5e-6] 5e-6 0.1 5.4e-6 32e-9
 } -result {low 0 high 0}
+
+test sizing-8.6 {a lockable range whose edge the PMOS source cannot carry} -body {
+    sizing::lock_range [list apply {{ip} {expr {$ip > 2e-6 ? Inf : 1e-5}}}] 1e-6 0.1 3e-6 32e-9
+} -returnCodes error -result {sizing: the PMOS source cannot carry Ip = 3e-06 A at the edge of the lockable range}
+
+test sizing-8.7 {a conductance that jumps past the target} -body {
+    sizing::solve_ip [list apply {{ip} {expr {$ip > 2e-6 ? Inf : 1e-5}}}] 2e-5 1e-6 3e-6
+} -returnCodes error -match glob -result {sizing: no Ip gives a conductance of 2e-05 S; the closest, * A, gives inf S}
 
 # HAND FIGURES AGAINST NGSPICE OPERATING POINTS
 # One deck at tt with the devices at the hand operating point of the sizing run, and one at ss_cold
@@ -517,7 +587,9 @@ test sizing-9.8 {VSG of the OTA pair at ss, -40 C, 1.62 V (review finding R4)} -
 # THE TUNING LOOP'S OPERATING POINT IN ONE SIMULATION
 # A second route to tau: the Gm cell with its real PMOS sources, whose gate a bench servo sets so that
 # the M1 and M2 drains differ by 2*N*I_R*T/(sampled*C1), and M101 with its own source copy, whose gate a
-# second servo sets so that its drain sits at the M1/M2 common mode. M1' then sits at VTUNE with VDS = 0.
+# second servo sets so that its drain sits at the M1/M2 common mode. M1' then sits at VTUNE with VDS = 0,
+# and an AC analysis gives the current that its drain passes to its source, g_ds0 - j*w*C_x, so that
+# tau = (Cf - C_x)/g_ds0 comes from the simulation alone.
 proc loop_deck {name} {
     global sizes points kit corners
     set corner [sizing::corner $corners $name]
@@ -540,7 +612,8 @@ proc loop_deck {name} {
     append text [instances m1 $nfet $units [dict get $triode w] [dict get $triode l] d1 d1 s 0]
     append text [instances m2 $nfet $units [dict get $triode w] [dict get $triode l] d2 d2 s 0]
     append text [instances m101 $nfet $units [dict get $triode w] [dict get $triode l] d101 tune s 0]
-    append text [instances mf $nfet $units [dict get $triode w] [dict get $triode l] s tune s 0]
+    append text "vmfd mfd s dc 0 ac 1\nvmfs mfs s 0\n"
+    append text [instances mf $nfet $units [dict get $triode w] [dict get $triode l] mfd tune mfs 0]
     append text "bcommon cm 0 v = (v(d1) + v(d2)) / 2\n"
     append text "bgate gp 0 v = [expr {$vdd - [dict get $point source_vsg]}] - 1e4 * (v(d1) - v(d2) - $swing)\n"
     append text "btune tune 0 v = [dict get $point vtune] + 1e4 * (v(d101) - v(cm))\n"
@@ -548,7 +621,8 @@ proc loop_deck {name} {
     append text ".nodeset v(d1)=[expr {$vref + [dict get $point vgs_m1]}] v(d2)=[expr {$vref + [dict get $point vgs_m2]}]"
     append text " v(d101)=$common v(cm)=$common v(tune)=[dict get $point vtune] v(gp)=[expr {$vdd - [dict get $point source_vsg]}]\n"
     append text ".control\nset num_threads=1\nop\nprint v(tune) v(d1) v(d2)\n"
-    append text "print @m.xmf_1.msky130_fd_pr__$nfet\[gds\] @m.xmf_1.msky130_fd_pr__$nfet\[cgg\]\n.endc\n.end\n"
+    append text "ac lin 1 1e6 1e6\nlet conductance = real(vmfs#branch)\nlet transcapacitance = -imag(vmfs#branch) / (2 * pi * 1e6)\n"
+    append text "print conductance transcapacitance\n.endc\n.end\n"
     return $text
 }
 
@@ -556,9 +630,7 @@ foreach {number name} {10.1 tt 10.2 ss_hot} {
     test sizing-$number "tau of the hand sizing against the loop's operating point at $name" -body {
         set output [run_deck loop_$name [loop_deck $name]]
         set point [dict get $points $name]
-        set units [dict get $sizes triode units]
-        set key @m.xmf_1.msky130_fd_pr__[dict get $sizes triode device]
-        set tau [expr {([dict get $point c1] - $units * [printed $output $key\[cgg\]] / 6.0) / ($units * [printed $output $key\[gds\]])}]
+        set tau [expr {([dict get $point c1] - [printed $output transcapacitance]) / [printed $output conductance]}]
         list [expr {[deviation [dict get $point tau] $tau] < 0.01}] \
             [expr {abs([printed $output v(tune)] - [dict get $point vtune]) < 0.002}]
     } -result {1 1}
