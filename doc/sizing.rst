@@ -23,8 +23,10 @@ How it runs
   ``make sizes`` takes the new one.
 
 The whole sizing took 52.0 s on two workers (``make build/sizing/sizes.tcl`` from an empty
-``build/sizing``). One corner takes about 11 s and the solve about 12 s. All figures in this note come from ``make`` on the commit that added
-it, read from ``build/sizing/report.txt`` and ``build/sizing/points.tcl``.
+``build/sizing``). One corner takes about 11 s and the solve about 12 s. All figures in this note
+come from ``make`` and ``make test`` on the commit that last changed it, read from
+``build/sizing/report.txt``, ``build/sizing/points.tcl`` and the test decks' logs under
+``build/decks``.
 
 The loop model
 --------------
@@ -78,8 +80,8 @@ The OTA pair's load is 0.25 pF of cload, Cf in series with Cin, and 0.1 pF of it
 We lowered VREF from the plan's 0.50 V to 0.47 V. We ran the same programs once with a copy of the
 plan that held VREF at 0.50 V. Every candidate unit with a sweep change of 1 % or less then left its
 PMOS sources 0.185 to 0.189 V at ss, 125 C, under the 0.20 V limit. That run is not part of
-``make``. At 0.47 V the OTA output keeps 0.37 V at the bottom of a 0.1 V
-swing, against its limit of 0.35 V.
+``make``. At 0.47 V the OTA output keeps 0.37 V at the bottom of a 0.1 V swing, against its limit
+of 0.35 V.
 
 I_R follows from the swing limit. The swing I_R/g is largest where the MiM capacitance is low, and
 0.5 uA would give 31 mV at ff. The study below halves and doubles I_R on the chosen unit. Half the
@@ -218,10 +220,11 @@ At 1.80 V the PMOS sources keep 0.476 V or more and the OTA tail 0.521 V or more
 The plan expected VGS(M1) of 0.70 to 0.85 V and VTUNE of 1.20 to 1.35 V. Hand sizing puts VGS(M1)
 at 0.772 to 0.931 V and VTUNE at 1.217 to 1.379 V, both above the plan at the ss corners, where the
 high MiM corner raises the gm that the loop needs by 13 %. So the VTUNE amplifier must drive its
-output to 1.379 V with a 1.62 V supply, 0.24 V under the rail. The OTA pair's
-VSG at ss, -40 C, 1.62 V is 0.892 V at 88 uA (review finding R4), and its tail keeps 0.258 V. The
-OTA output row is only VREF less the swing. The OTA's own bench will hold the output stage once it
-is drawn.
+output to 1.379 V with a 1.62 V supply, 0.24 V under the rail.
+
+The OTA pair's VSG at ss, -40 C, 1.62 V is 0.892 V at 88 uA (review finding R4), and its tail keeps
+0.258 V. The OTA output row is only VREF less the swing. The OTA's own bench will hold the output
+stage once it is drawn.
 
 Lockable range of C1
 --------------------
