@@ -171,30 +171,9 @@ proc size {limits_path plan_path runs sizes_path report_path} {
     sizing::write_report $report_path $plan [concat $report [list ""] $study] $chosen $points $rows $ranges $follower_current $pair_current
 }
 
-# CENTRING
-# The M101 source unit count whose ratio brings the worst corner's tau at C1 = 0.6 pF closest to target.
-proc sizing::centre {setting} {
-    dict with setting {}
-    set best {}
-    foreach m [dict get $plan source m101_choices] {
-        set ratio [expr {double($m) / [dict get $plan source units]}]
-        set errors {}
-        foreach corner $corners {
-            set name [dict get $corner name]
-            set point [sizing::operating_point [dict get $tables $name] $plan $corner \
-                [lindex [dict get $tables $name candidates] $index] $ratio \
-                [expr {[dict get $plan target c1] * [dict get $capacitance $name]}] $ir $follower]
-            lappend errors [dict create corner $name value [expr {abs([dict get $point tau] / [dict get $plan target tau] - 1.0)}]]
-        }
-        lappend best [dict create m $m ratio $ratio error [dict get [sizing::worst $errors value greatest] value]]
-    }
-    return [sizing::worst $best error least]
-}
-
 # POINTS AT EVERY CORNER
-# The operating point at C1 = 0.6 pF times the MiM corner, with the OTA pair at its current and the
-# gain that the follower would have with its body on VSS.
-proc sizing::corner_points {setting ratio pair_current} {
+# The operating point of every corner at C1 = 0.6 pF times the corner's MiM capacitance.
+proc sizing::nominal_points {setting ratio} {
     dict with setting {}
     set points {}
     foreach corner $corners {
@@ -202,7 +181,34 @@ proc sizing::corner_points {setting ratio pair_current} {
         set point [sizing::operating_point [dict get $tables $name] $plan $corner \
             [lindex [dict get $tables $name candidates] $index] $ratio \
             [expr {[dict get $plan target c1] * [dict get $capacitance $name]}] $ir $follower]
-        dict set point capacitance [dict get $capacitance $name]
+        lappend points [dict merge $point [dict create capacitance [dict get $capacitance $name]]]
+    }
+    return $points
+}
+
+# CENTRING
+# The M101 source unit count whose ratio brings the worst corner's tau at C1 = 0.6 pF closest to target.
+proc sizing::centre {setting} {
+    set plan [dict get $setting plan]
+    set best {}
+    foreach m [dict get $plan source m101_choices] {
+        set ratio [expr {double($m) / [dict get $plan source units]}]
+        set errors [lmap point [sizing::nominal_points $setting $ratio] {
+            dict create corner [dict get $point corner] \
+                value [expr {abs([dict get $point tau] / [dict get $plan target tau] - 1.0)}]
+        }]
+        lappend best [dict create m $m ratio $ratio error [dict get [sizing::worst $errors value greatest] value]]
+    }
+    return [sizing::worst $best error least]
+}
+
+# The nominal points with the OTA pair at its current and the gain that the follower would have with
+# its body on VSS.
+proc sizing::corner_points {setting ratio pair_current} {
+    dict with setting {}
+    set points {}
+    foreach point [sizing::nominal_points $setting $ratio] corner $corners {
+        set name [dict get $corner name]
         set pair [sizing::figures_at_current [dict get $tables $name pair] $pair_current {gm} "OTA pair"]
         dict set point pair_vsg [dict get $pair vgs]
         dict set point pair_gm [dict get $pair gm]
