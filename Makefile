@@ -27,7 +27,8 @@ tools:
 
 # HAND SIZING
 # The sizes source is committed; make checks it against what hand sizing writes now, and make sizes
-# takes the new one.
+# takes the new one. Netlists and layouts read the committed source and do not wait for the check, so
+# that make netlists layouts builds a patched copy of it.
 build/sizing/%/done: sizing/characterise.tcl sizing/deck.tcl sizing/limits.tcl $(PLAN) $(LIMITS) | tools
 	tclsh sizing/characterise.tcl $* $(LIMITS) $(PLAN) build/sizing/$*
 
@@ -45,12 +46,12 @@ netlists: tools $(NETLISTS)
 
 layouts: tools $(LAYOUTS)
 
-build/netlist/%.spice: layout/cells/%.tcl layout/netlist.tcl $(LIBRARY) $(SIZES) | sizing
+build/netlist/%.spice: layout/cells/%.tcl layout/netlist.tcl $(LIBRARY) $(SIZES)
 	@mkdir -p $(@D)
 	tclsh layout/netlist.tcl $* $(SIZES) $@
 
 # The rule also checks for the GDS, since a Magic command can fail without failing the script.
-build/gds/%.gds: layout/cells/%.tcl layout/build.tcl $(LIBRARY) $(SIZES) | sizing
+build/gds/%.gds: layout/cells/%.tcl layout/build.tcl $(LIBRARY) $(SIZES)
 	@mkdir -p $(@D) build/log
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl $* $(SIZES) build \
