@@ -467,10 +467,6 @@ set sizes [sizes::read [file join $project sizing sizes.tcl]]
 set points [sizes::read [file join $runs points.tcl]]
 lassign [sizing::corners $limits_path] kit corners
 
-proc instances {name device units w l d g s b} {
-    return [sizing::instances $name $device $units $w $l $d $g $s $b]
-}
-
 proc operating_deck {} {
     global sizes points kit corners
     set tt [dict get $points tt]
@@ -486,27 +482,27 @@ proc operating_deck {} {
     append text [sizing::model_header $kit [sizing::corner $corners tt]]
     append text ".temp 27\nvs s 0 $vref\nvsup sup 0 1.8\n"
     append text "ihigh sup high [expr {[dict get $tt ip] + [dict get $tt ir]}]\n"
-    append text [instances high $nfet $units $w $l high high s 0]
+    append text [sizing::instances high $nfet $units $w $l high high s 0]
     append text "idiode sup diode [dict get $tt ip]\n"
-    append text [instances diode $nfet $units $w $l diode diode s 0]
+    append text [sizing::instances diode $nfet $units $w $l diode diode s 0]
     foreach {name offset} {tune 0 above 0.005 below -0.005} {
         append text "v$name g$name 0 [expr {[dict get $tt vtune] + $offset}]\n"
-        append text [instances $name $nfet $units $w $l s g$name s 0]
+        append text [sizing::instances $name $nfet $units $w $l s g$name s 0]
     }
     append text "vdrain d101 0 $common\n"
-    append text [instances m101 $nfet $units $w $l d101 gtune s 0]
+    append text [sizing::instances m101 $nfet $units $w $l d101 gtune s 0]
     set follower [dict get $sizes follower]
     append text "vfollower fg 0 [expr {$common}]\nifollower fs 0 [dict get $sizes bias follower]\n"
-    append text [instances follower [dict get $follower device] [dict get $follower units] [dict get $follower w] [dict get $follower l] sup fg fs fs]
+    append text [sizing::instances follower [dict get $follower device] [dict get $follower units] [dict get $follower w] [dict get $follower l] sup fg fs fs]
     append text "vplain pg 0 [expr {$common}]\niplain ps 0 [dict get $sizes bias follower]\n"
-    append text [instances plain [dict get $follower device] [dict get $follower units] [dict get $follower w] [dict get $follower l] sup pg ps 0]
+    append text [sizing::instances plain [dict get $follower device] [dict get $follower units] [dict get $follower w] [dict get $follower l] sup pg ps 0]
     append text "isource src 0 [dict get $tt ip]\n"
-    append text [instances src [dict get $source device] [dict get $source units] [dict get $source w] [dict get $source l] src src sup sup]
+    append text [sizing::instances src [dict get $source device] [dict get $source units] [dict get $source w] [dict get $source l] src src sup sup]
     append text ".control\nset num_threads=1\nop\n"
     append text "print v(high) v(src)\n"
     foreach {name key} {diode gm diode gds tune gds above gds below gds m101 gm m101 gds
         follower gm follower gds plain gm plain gmbs plain gds} {
-        append text "print @m.x${name}_1.msky130_fd_pr__$nfet\[$key\]\n"
+        append text "print [sizing::parameter $name $nfet $key]\n"
     }
     append text ".endc\n.end\n"
     return $text
@@ -514,7 +510,11 @@ proc operating_deck {} {
 
 set tt [dict get $points tt]
 set units [dict get $sizes triode units]
-set nfet sky130_fd_pr__[dict get $sizes triode device]
+
+# What the operating-point run printed for a unit of the triode device.
+proc figure {name key} {
+    return [printed $::operating [sizing::parameter $name [dict get $::sizes triode device] $key]]
+}
 if {[catch {run_deck operating_tt [operating_deck]} operating]} {
     set operating "failed: $operating"
 }
@@ -525,12 +525,12 @@ test sizing-9.1 {VGS of M1 at Ip + I_R} -body {
 } -match glob -result {0.8* 1}
 
 test sizing-9.2 {the diode conductance gm + g_ds at Ip} -body {
-    set simulated [expr {$units * ([printed $operating @m.xdiode_1.m$nfet\[gm\]] + [printed $operating @m.xdiode_1.m$nfet\[gds\]])}]
+    set simulated [expr {$units * ([figure diode gm] + [figure diode gds])}]
     expr {[deviation [dict get $tt diode_g] $simulated] < 0.01}
 } -result 1
 
 test sizing-9.3 {g_ds0 of M1' at VTUNE with VDS = 0} -body {
-    set simulated [expr {$units * [printed $operating @m.xtune_1.m$nfet\[gds\]]}]
+    set simulated [expr {$units * [figure tune gds]}]
     expr {[deviation [dict get $tt g0] $simulated] < 0.01}
 } -result 1
 
@@ -540,25 +540,22 @@ test sizing-9.4 {VSG of the Gm-cell PMOS source at Ip} -body {
 } -result 1
 
 test sizing-9.5 {tau's sensitivity to an offset on VGS (review finding R10)} -body {
-    set slope [expr {$units * ([printed $operating @m.xabove_1.m$nfet\[gds\]] - [printed $operating @m.xbelow_1.m$nfet\[gds\]]) / 0.01}]
-    set simulated [expr {$slope / ($units * [printed $operating @m.xtune_1.m$nfet\[gds\]])}]
+    set slope [expr {$units * ([figure above gds] - [figure below gds]) / 0.01}]
+    set simulated [expr {$slope / ($units * [figure tune gds])}]
     expr {[deviation [dict get $tt sensitivity_vgs] $simulated] < 0.05}
 } -result 1
 
 test sizing-9.6 {tau's sensitivity to the VTUNE amplifier's offset on M101's VDS (review finding R10)} -body {
-    set ratio [expr {[printed $operating @m.xm101_1.m$nfet\[gds\]] / [printed $operating @m.xm101_1.m$nfet\[gm\]]}]
+    set ratio [expr {[figure m101 gds] / [figure m101 gm]}]
     set hand [expr {[dict get $tt sensitivity_amplifier] / [dict get $tt sensitivity_vgs]}]
     list [expr {[deviation $hand $ratio] < 0.1}] [expr {[dict get $tt sensitivity_amplifier] < 0.01 * [dict get $tt sensitivity_vgs]}]
 } -result {1 1}
 
 test sizing-9.7 {the follower's gain with its body on its source and on VSS (review finding R2)} -body {
-    set name @m.xfollower_1.m$nfet
-    set gm [printed $operating $name\[gm\]]
-    set gds [printed $operating $name\[gds\]]
-    set gain [expr {$gm / ($gm + 2.0 * $gds)}]
-    set name @m.xplain_1.m$nfet
-    set gm [printed $operating $name\[gm\]]
-    set plain [expr {$gm / ($gm + [printed $operating $name\[gmbs\]] + 2.0 * [printed $operating $name\[gds\]])}]
+    set gm [figure follower gm]
+    set gain [expr {$gm / ($gm + 2.0 * [figure follower gds])}]
+    set gm [figure plain gm]
+    set plain [expr {$gm / ($gm + [figure plain gmbs] + 2.0 * [figure plain gds])}]
     list [expr {[deviation [dict get $tt follower_gain] $gain] < 0.002}] \
         [expr {[deviation [dict get $tt follower_gain_vss] $plain] < 0.01}] [expr {$plain < 0.9}]
 } -result {1 1 1}
@@ -571,7 +568,7 @@ proc pair_deck {} {
     set text "* OTA pair VSG at ss_cold\n"
     append text [sizing::model_header $kit [sizing::corner $corners ss_cold]]
     append text ".temp -40\nvg g 0 $vref\nvfold fold 0 0.25\nvsup sup 0 1.62\nipair sup src $current\n"
-    append text [instances pair [dict get $pair device] 1 [dict get $pair w] [dict get $pair l] fold g src src]
+    append text [sizing::instances pair [dict get $pair device] 1 [dict get $pair w] [dict get $pair l] fold g src src]
     append text ".control\nset num_threads=1\nop\nprint v(src)\n.endc\n.end\n"
     return $text
 }
@@ -606,14 +603,14 @@ proc loop_deck {name} {
     append text ".temp [dict get $corner temp]\nvs s 0 $vref\nvsup sup 0 $vdd\n"
     append text "iin sup d1 [dict get $point ir]\niout d2 0 [dict get $point ir]\n"
     foreach {device drain units} [list m1 d1 [dict get $source units] m2 d2 [dict get $source units] m101 d101 [dict get $source m101_units]] {
-        append text [instances p$device $pfet $units [dict get $source w] [dict get $source l] $drain gp sup sup]
+        append text [sizing::instances p$device $pfet $units [dict get $source w] [dict get $source l] $drain gp sup sup]
     }
     set units [dict get $triode units]
-    append text [instances m1 $nfet $units [dict get $triode w] [dict get $triode l] d1 d1 s 0]
-    append text [instances m2 $nfet $units [dict get $triode w] [dict get $triode l] d2 d2 s 0]
-    append text [instances m101 $nfet $units [dict get $triode w] [dict get $triode l] d101 tune s 0]
+    append text [sizing::instances m1 $nfet $units [dict get $triode w] [dict get $triode l] d1 d1 s 0]
+    append text [sizing::instances m2 $nfet $units [dict get $triode w] [dict get $triode l] d2 d2 s 0]
+    append text [sizing::instances m101 $nfet $units [dict get $triode w] [dict get $triode l] d101 tune s 0]
     append text "vmfd mfd s dc 0 ac 1\nvmfs mfs s 0\n"
-    append text [instances mf $nfet $units [dict get $triode w] [dict get $triode l] mfd tune mfs 0]
+    append text [sizing::instances mf $nfet $units [dict get $triode w] [dict get $triode l] mfd tune mfs 0]
     append text "bcommon cm 0 v = (v(d1) + v(d2)) / 2\n"
     append text "bgate gp 0 v = [expr {$vdd - [dict get $point source_vsg]}] - 1e4 * (v(d1) - v(d2) - $swing)\n"
     append text "btune tune 0 v = [dict get $point vtune] + 1e4 * (v(d101) - v(cm))\n"
