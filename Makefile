@@ -29,7 +29,7 @@ tools:
 # The sizes source is committed; make checks it against what hand sizing writes now, and make sizes
 # takes the new one. Netlists and layouts read the committed source and do not wait for the check, so
 # that make netlists layouts builds a patched copy of it.
-build/sizing/%/done: sizing/characterise.tcl sizing/deck.tcl sizing/limits.tcl $(PLAN) $(LIMITS) | tools
+build/sizing/%/done: sizing/characterise.tcl sizing/deck.tcl sizing/limits.tcl sizing/tables.tcl $(PLAN) $(LIMITS) | tools
 	tclsh sizing/characterise.tcl $* $(LIMITS) $(PLAN) build/sizing/$*
 
 build/sizing/sizes.tcl: $(TABLES) sizing/size.tcl sizing/hand.tcl sizing/tables.tcl

@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] layout lib sizes.tcl]
 source [file join $here limits.tcl]
+source [file join $here tables.tcl]
 source [file join $here deck.tcl]
 
 proc characterise {name limits_path plan_path folder} {

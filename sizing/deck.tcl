@@ -39,11 +39,6 @@ proc sizing::instances {name device units w l d g s b} {
     return $text
 }
 
-# The saved operating-point value of a unit.
-proc sizing::parameter {name device key} {
-    return "@m.x${name}_1.msky130_fd_pr__$device\[$key\]"
-}
-
 # DEVICE TABLE DECK
 # One run for a corner, in three analyses.
 # First, a gate sweep from VREF to VDD with the sources at VREF: each triode candidate as a diode and as a

@@ -8,7 +8,7 @@ proc sizing::device_tables {folder plan corner} {
     set vdd [dict get $corner vdd]
     set triode [dict get $plan triode]
     set units [dict get $triode units]
-    set nfet sky130_fd_pr__[dict get $triode device]
+    set nfet [dict get $triode device]
 
     set columns {}
     set count [expr {[llength [dict get $triode candidates]] / 2}]
@@ -33,47 +33,44 @@ proc sizing::device_tables {folder plan corner} {
         }
         dict set unit g0 $g0
         foreach key {gm gds} {
-            set column "@m.xd${index}_1.m$nfet\[$key\]"
+            set column [sizing::parameter d$index $nfet $key]
             sizing::require_column $gate $column $folder
             dict set unit $key [sizing::scale [dict get $gate $column] $units]
         }
         foreach {key name} {cgg cgg csd channel vth vth} {
-            set column "@m.xp${index}_1.m$nfet\[$key\]"
+            set column [sizing::parameter p$index $nfet $key]
             sizing::require_column $gate $column $folder
             dict set unit $name [expr {$key eq "vth" ? [dict get $gate $column] : [sizing::scale [dict get $gate $column] $units]}]
         }
-        lassign [sizing::rising [dict get $unit id] $gate_source] currents voltages
-        dict set unit rising_id $currents
-        dict set unit rising_vgs $voltages
-        dict lappend tables candidates $unit
+        dict lappend tables candidates [sizing::with_rising $unit]
     }
 
     set follower [dict get $plan follower]
-    set device sky130_fd_pr__[dict get $follower device]
+    set device [dict get $follower device]
     foreach {name body} {fa vss fb source} {
         set table [dict create vgs $gate_source]
         foreach key {id gm gmbs gds} {
-            set column "@m.x${name}_1.m$device\[$key\]"
+            set column [sizing::parameter $name $device $key]
             sizing::require_column $gate $column $folder
             dict set table $key [sizing::scale [dict get $gate $column] [dict get $follower units]]
         }
-        dict set tables follower $body $table
+        dict set tables follower $body [sizing::with_rising $table]
     }
 
     set pair [dict get $plan pair]
-    set device sky130_fd_pr__[dict get $pair device]
+    set device [dict get $pair device]
     set table [dict create vgs $gate_source]
     foreach key {id gm} {
-        set column "@m.xpair_1.m$device\[$key\]"
+        set column [sizing::parameter pair $device $key]
         sizing::require_column $gate $column $folder
         dict set table $key [sizing::scale [dict get $gate $column] [dict get $pair ota_units]]
     }
     dict set table id [lmap value [dict get $table id] {expr {abs($value)}}]
-    dict set tables pair $table
+    dict set tables pair [sizing::with_rising $table]
 
     set source [dict get $plan source]
-    set device sky130_fd_pr__[dict get $source device]
-    set keys [lmap key {id gds vdsat} {string cat "@m.xsrc_1.m$device\[$key\]"}]
+    set device [dict get $source device]
+    set keys [lmap key {id gds vdsat} {sizing::parameter src $device $key}]
     set table [sizing::read_table [file join $folder source.txt] [concat v(sg) v(sd) $keys]]
     set columns [dict create]
     foreach gate_voltage [dict get $table v(sg)] drain [dict get $table v(sd)] \
@@ -97,6 +94,12 @@ proc sizing::device_tables {folder plan corner} {
 
     dict set tables mim [sizing::read_value [file join $folder mim.txt] mim]
     return $tables
+}
+
+# A table with its current and VGS columns cut to where the current rises, for lookups by current.
+proc sizing::with_rising {table} {
+    lassign [sizing::rising [dict get $table id] [dict get $table vgs]] currents voltages
+    return [dict merge $table [dict create rising_id $currents rising_vgs $voltages]]
 }
 
 proc sizing::require_column {table column folder} {
@@ -366,8 +369,7 @@ proc sizing::current_for_gm {table target what} {
 
 # The table's figures at the VGS where its current is current.
 proc sizing::figures_at_current {table current keys what} {
-    lassign [sizing::rising [dict get $table id] [dict get $table vgs]] currents voltages
-    set vgs [sizing::interpolate $currents $voltages $current "$what current"]
+    set vgs [sizing::interpolate [dict get $table rising_id] [dict get $table rising_vgs] $current "$what current"]
     set result [dict create vgs $vgs]
     foreach key $keys {
         dict set result $key [sizing::interpolate [dict get $table vgs] [dict get $table $key] $vgs "$what $key"]

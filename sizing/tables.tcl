@@ -39,6 +39,11 @@ proc sizing::read_table {path columns} {
     return $table
 }
 
+# The saved operating-point value of a unit.
+proc sizing::parameter {name device key} {
+    return "@m.x${name}_1.msky130_fd_pr__$device\[$key\]"
+}
+
 # Reads the one "name = number" line of a small result file.
 proc sizing::read_value {path name} {
     if {![file isfile $path]} {
