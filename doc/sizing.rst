@@ -14,8 +14,8 @@ How it runs
 - ``sizing/characterise.tcl`` runs one ngspice deck for one corner in its own folder under
   ``build/sizing``, with one thread. The deck sweeps each candidate unit as a diode and as a triode
   device at VDS = +1 mV and -1 mV, the source follower with its body on VSS and on its source, one
-  finger of the OTA input pair, one unit of the Gm-cell PMOS source over VSG and VSD, and a 10 um
-  square MiM capacitor. ``make`` runs two corners at a time.
+  finger of the OTA input pair, one unit of the Gm-cell PMOS source over VSG and VSD, and square
+  MiM capacitors of 5 um and 10 um. ``make`` runs two corners at a time.
 - ``sizing/size.tcl`` reads the seven tables, solves the loop at every corner, picks the unit and
   the centring, checks the headroom plan and writes ``build/sizing/sizes.tcl``, a report and the
   hand figures of every corner for the tests.
@@ -139,6 +139,29 @@ conditions, and 2.4/4.8 has the greatest area. Its change of 0.947 % is close to
 A candidate of 2.6/4.8 is outside the area window. The chosen unit is W 2.4 um and L 4.8 um, two
 fingers of 1.2 um, W/L 0.50 and 11.52 um2. The triode array is rebuilt from it, and its layout note
 gives the new size.
+
+Unit MiM capacitor
+------------------
+
+C1, Cf and Cin are each four units of one square MiM capacitor, so that every capacitor can share
+the array's centre with balanced second moments (the note Matched-layout primitives, section
+Capacitor array). Hand sizing fits an area and a perimeter coefficient, C = a*s^2 + 4*p*s, to the
+capacitance of the 5 um and 10 um squares at tt, and solves for the side that gives a quarter of
+0.6 pF, on a 0.01 um grid. Cin takes the whole number of units nearest its value.
+
+=============================  ====================  ==========================================
+quantity                       value                 source
+=============================  ====================  ==========================================
+5 um and 10 um squares         53.28 fF, 206.58 fF   ngspice at tt
+a, p                           2.0004 fF/um2,        fit through both squares
+                               0.1637 fF/um
+unit side                      8.5 um                solve for 150 fF
+unit                           150.09 fF             a*s^2 + 4*p*s
+C1 = Cf = Cin                  600.4 fF              4 units each
+=============================  ====================  ==========================================
+
+The fit folds the kit's 0.025 um shrink of the drawn side into p, which is why p sits below the
+kit's 0.19 fF/um. The test sizing-11.6 checks a and p against the kit's typical coefficients.
 
 Seven corners and centring
 --------------------------

@@ -45,7 +45,7 @@ proc sizing::instances {name device units w l d g s b} {
 # triode device at VDS = +1 mV and -1 mV, the source follower with its body on VSS and on its source, and
 # one finger of the OTA input pair with its source on the sweep and its gate at VREF.
 # Second, one unit of the Gm-cell PMOS source over VSG and VSD.
-# Third, the capacitance of a 10 um square MiM capacitor at 1 MHz.
+# Third, the capacitance of a square MiM capacitor of each probe side at 1 MHz.
 proc sizing::deck {kit corner plan} {
     set vdd [dict get $corner vdd]
     set vref [dict get $plan choice vref]
@@ -104,14 +104,17 @@ proc sizing::deck {kit corner plan} {
         lappend source_saves [sizing::parameter src $device $key]
     }
 
-    append text "xcap cap 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10\nvcap cap 0 dc 0 ac 1\n"
+    lassign [dict get $plan capacitor probe_sides] small large
+    append text "xcap cap 0 sky130_fd_pr__cap_mim_m3_1 w=$large l=$large\nvcap cap 0 dc 0 ac 1\n"
+    append text "xsmall small 0 sky130_fd_pr__cap_mim_m3_1 w=$small l=$small\nvsmall small 0 dc 0 ac 1\n"
 
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append text "save [join [concat $saves $source_saves] " "] i(vcap)\n"
+    append text "save [join [concat $saves $source_saves] " "] i(vcap) i(vsmall)\n"
     append text "dc vg $vref $vdd 0.001\nwrdata gate.txt [join $saves " "]\n"
     append text "dc vsg 0.3 [format %.3f [expr {$vdd - 0.1}]] 0.004 vsd 0.05 [format %.2f [expr {$vdd - 0.6}]] 0.02\n"
     append text "wrdata source.txt [join $source_saves " "]\n"
     append text "ac lin 1 1e6 1e6\nlet mim = abs(imag(vcap#branch))/(2*pi*1e6)\necho \"mim = \$&mim\" > mim.txt\n"
+    append text "let mim_small = abs(imag(vsmall#branch))/(2*pi*1e6)\necho \"mim_small = \$&mim_small\" >> mim.txt\n"
     append text ".endc\n.end\n"
     return $text
 }

@@ -93,6 +93,7 @@ proc sizing::device_tables {folder plan corner} {
     dict set tables source $levels
 
     dict set tables mim [sizing::read_value [file join $folder mim.txt] mim]
+    dict set tables mim_small [sizing::read_value [file join $folder mim.txt] mim_small]
     return $tables
 }
 
@@ -468,4 +469,35 @@ proc sizing::operating_point {tables plan corner unit ratio c1 ir follower_curre
         follower_gain [dict get $sampling gain] follower_tau [dict get $sampling time_constant] \
         unsettled [dict get $sampling unsettled] settled [dict get $sampling settled] sampled [dict get $sampling sampled] \
         follower_output [expr {$vref + $vgs_m2 - [dict get $sampling follower_vgs]}]]
+}
+
+# MIM COEFFICIENTS
+# Area and perimeter coefficients, in F/um2 and F/um, of C = area * s^2 + perimeter * 4 * s through the
+# capacitance of two squares of side small and large. Both hold the kit's width shrink.
+proc sizing::mim_coefficients {small c_small large c_large} {
+    foreach value [list $small $c_small $large $c_large] {
+        if {![string is double -strict $value] || [catch {expr {$value > 0 && $value < Inf}} positive] || !$positive} {
+            error "sizing: the MiM probe figure '$value' is not a positive number"
+        }
+    }
+    if {$large <= $small} {
+        error "sizing: the MiM probe sides $small and $large do not rise"
+    }
+    set area [expr {($c_large / $large - $c_small / $small) / ($large - $small)}]
+    set perimeter [expr {($c_small / $small - $area * $small) / 4.0}]
+    if {$area <= 0} {
+        error "sizing: the MiM probes give an area coefficient of [format %.4g $area] F/um2"
+    }
+    return [list $area $perimeter]
+}
+
+# MIM UNIT
+# The side of the square unit, on the grid, whose capacitance is value.
+proc sizing::mim_side {area perimeter value grid} {
+    set side [expr {(-4.0 * $perimeter + sqrt(16.0 * $perimeter ** 2 + 4.0 * $area * $value)) / (2.0 * $area)}]
+    return [format %g [expr {$grid * round($side / $grid)}]]
+}
+
+proc sizing::mim_value {area perimeter side} {
+    return [expr {$area * $side ** 2 + 4.0 * $perimeter * $side}]
 }

@@ -78,6 +78,14 @@ set follower(w) 5.0
 set follower(l) 0.5
 set follower(units) 2
 
+# UNIT MIM CAPACITOR
+# C1 and Cf are four units each, so that both share the array's centre and balance their second
+# moments. The kit's area and perimeter coefficients come from a square of each probe side at tt.
+set capacitor(device) cap_mim_m3_1
+set capacitor(units) 4
+set capacitor(probe_sides) {5.0 10.0}
+set capacitor(grid) 0.01
+
 # OTA INPUT PAIR
 # The pair test cell keeps two units a device; the OTA's pair is ota_units of the same unit.
 set pair(device) pfet_01v8

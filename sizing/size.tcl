@@ -167,8 +167,19 @@ proc size {limits_path plan_path runs sizes_path report_path} {
     puts $channel [join $lines \n]
     close $channel
 
-    sizing::write_sizes $sizes_path $plan $chosen $points $follower_current $pair_current
-    sizing::write_report $report_path $plan [concat $report [list ""] $study] $chosen $points $rows $ranges $follower_current $pair_current
+    # UNIT MIM CAPACITOR
+    # C1 and Cf take the plan's unit count, and Cin the whole number of the same unit nearest its value.
+    lassign [dict get $plan capacitor probe_sides] small large
+    lassign [sizing::mim_coefficients $small [dict get $tables tt mim_small] $large [dict get $tables tt mim]] area perimeter
+    set units [dict get $plan capacitor units]
+    set side [sizing::mim_side $area $perimeter [expr {$nominal / $units}] [dict get $plan capacitor grid]]
+    set unit [sizing::mim_value $area $perimeter $side]
+    set cin_units [expr {max(1, round([dict get $plan choice cin] / $unit))}]
+    set capacitor [dict create area $area perimeter $perimeter side $side unit $unit units $units cin_units $cin_units]
+
+    sizing::write_sizes $sizes_path $plan $chosen $points $follower_current $pair_current $capacitor
+    sizing::write_report $report_path $plan [concat $report [list ""] $study] $chosen $points $rows $ranges \
+        $follower_current $pair_current $capacitor
 }
 
 # POINTS AT EVERY CORNER
@@ -243,7 +254,7 @@ proc sizing::sweep {setting ratio} {
 }
 
 # SIZES SOURCE
-proc sizing::write_sizes {path plan chosen points follower_current pair_current} {
+proc sizing::write_sizes {path plan chosen points follower_current pair_current capacitor} {
     set tt [sizing::find $points corner tt]
     set triode [dict get $plan triode]
     set source [dict get $plan source]
@@ -290,14 +301,22 @@ proc sizing::write_sizes {path plan chosen points follower_current pair_current}
         "set pair(units) [dict get $pair units]" \
         "" \
         "# OTA INPUT PAIR" \
-        "set ota(pair_units) [dict get $pair ota_units]"]
+        "set ota(pair_units) [dict get $pair ota_units]" \
+        "" \
+        "# UNIT MIM CAPACITOR" \
+        "set capacitor(device) [dict get $plan capacitor device]" \
+        "set capacitor(w) [dict get $capacitor side]" \
+        "set capacitor(l) [dict get $capacitor side]" \
+        "set capacitor(c1_units) [dict get $capacitor units]" \
+        "set capacitor(cf_units) [dict get $capacitor units]" \
+        "set capacitor(cin_units) [dict get $capacitor cin_units]"]
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
 }
 
 # REPORT
-proc sizing::write_report {path plan candidates chosen points rows ranges follower_current pair_current} {
+proc sizing::write_report {path plan candidates chosen points rows ranges follower_current pair_current capacitor} {
     set lines {}
     lappend lines "HAND SIZING" ""
     lappend lines [format "gm target C1/(N*T) at tt: %.4g uA/V" [expr {1e6 * [dict get $plan target c1] / [dict get $plan target tau]}]]
@@ -352,6 +371,14 @@ proc sizing::write_report {path plan candidates chosen points rows ranges follow
                 [dict get $least corner] [dict get $least min]]
         }
     }
+    lappend lines "" "UNIT MIM CAPACITOR AT TT"
+    lassign [dict get $plan capacitor probe_sides] small large
+    lappend lines [format "area %.4f fF/um2 and perimeter %.4f fF/um, from the squares of %g and %g um" \
+        [expr {1e15 * [dict get $capacitor area]}] [expr {1e15 * [dict get $capacitor perimeter]}] $small $large]
+    lappend lines [format "unit %s um square, %.2f fF; C1 = Cf = %.1f fF of %d units, Cin = %.1f fF of %d units" \
+        [dict get $capacitor side] [expr {1e15 * [dict get $capacitor unit]}] \
+        [expr {1e15 * [dict get $capacitor units] * [dict get $capacitor unit]}] [dict get $capacitor units] \
+        [expr {1e15 * [dict get $capacitor cin_units] * [dict get $capacitor unit]}] [dict get $capacitor cin_units]]
     lappend lines "" "LOCKABLE C1 AT TT"
     foreach range $ranges {
         set locks {}

@@ -39,3 +39,11 @@ set pair(units) 2
 
 # OTA INPUT PAIR
 set ota(pair_units) 40
+
+# UNIT MIM CAPACITOR
+set capacitor(device) cap_mim_m3_1
+set capacitor(w) 8.5
+set capacitor(l) 8.5
+set capacitor(c1_units) 4
+set capacitor(cf_units) 4
+set capacitor(cin_units) 4

@@ -633,4 +633,43 @@ foreach {number name} {10.1 tt 10.2 ss_hot} {
     } -result {1 1}
 }
 
+# UNIT MIM CAPACITOR
+# A square of side s holds area*s^2 + perimeter*4*s; the coefficients below are the kit's typical ones
+# with its 0.025 um shrink folded in.
+proc square {area perimeter side} {
+    expr {$area * $side ** 2 + 4.0 * $perimeter * $side}
+}
+
+test sizing-11.1 {the coefficients come back from two squares} -body {
+    lassign [sizing::mim_coefficients 5.0 [square 2.0e-15 0.165e-15 5.0] 10.0 [square 2.0e-15 0.165e-15 10.0]] area perimeter
+    list [format %.4g $area] [format %.4g $perimeter]
+} -result {2e-15 1.65e-16}
+
+test sizing-11.2 {probe sides that do not rise} -body {
+    sizing::mim_coefficients 10.0 206e-15 5.0 53e-15
+} -returnCodes error -result {sizing: the MiM probe sides 10.0 and 5.0 do not rise}
+
+test sizing-11.3 {a probe figure that is not a number} -body {
+    sizing::mim_coefficients 5.0 nan 10.0 206e-15
+} -returnCodes error -result {sizing: the MiM probe figure 'nan' is not a positive number}
+
+test sizing-11.4 {probes that give no area coefficient} -body {
+    sizing::mim_coefficients 5.0 60e-15 10.0 100e-15
+} -returnCodes error -result {sizing: the MiM probes give an area coefficient of -4e-16 F/um2}
+
+test sizing-11.5 {the unit side holds a quarter of 0.6 pF to within its grid} -body {
+    set side [sizing::mim_side 2.0e-15 0.165e-15 150e-15 0.01]
+    set value [sizing::mim_value 2.0e-15 0.165e-15 $side]
+    list $side [expr {abs($value / 150e-15 - 1.0) < 0.5 * 0.01 * (4.0 * $side + 0.66) / 150.0}]
+} -result {8.5 1}
+
+test sizing-11.6 {the tt run gives the kit's typical coefficients} -body {
+    set tables [sizing::device_tables [file join $project build sizing tt] [sizes::read [file join $project sizing plan.tcl]] \
+        [sizing::corner [lindex [sizing::corners [file join $project signoff accoupler.limits.toml]] 1] tt]]
+    lassign [sizing::mim_coefficients 5.0 [dict get $tables mim_small] 10.0 [dict get $tables mim]] area perimeter
+    # The kit's 2.00 fF/um2 and 0.19 fF/um over a side shrunk by 0.025 um give 0.19 - 0.025 * 2.00 / 2,
+    # less what the fit takes up of the shrink's constant term.
+    list [format %.3f [expr {1e15 * $area}]] [expr {abs(1e15 * $perimeter / 0.165 - 1.0) < 0.02}]
+} -result {2.000 1}
+
 cleanupTests
