@@ -1,6 +1,7 @@
-# Hand sizing, netlists and layouts of the cells, the project's own tests, and sign-off.
+# Hand sizing, netlists and layouts of the cells, characterisation of the capacitor array, the project's
+# own tests, and sign-off.
 
-CELLS := cc_pair triode_array
+CELLS := cc_pair triode_array capacitor_array
 SIZES := sizing/sizes.tcl
 PLAN := sizing/plan.tcl
 LIMITS := signoff/accoupler.limits.toml
@@ -15,13 +16,16 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 # The corner runs of hand sizing are independent, one folder each, so two go at once.
 MAKEFLAGS += --jobs=2
 
-.PHONY: all tools sizing sizes netlists layouts test signoff clean
+CONFIG := signoff/accoupler.toml
+CAPACITANCE := build/capacitance/capacitor_array
+
+.PHONY: all tools sizing sizes netlists layouts characterise test signoff clean
 .DELETE_ON_ERROR:
 
-all: tools sizing netlists layouts
+all: tools sizing netlists layouts characterise
 
 tools:
-	@for tool in tclsh magic ngspice; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in tclsh magic ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f $(MAGICRC) || { echo "missing process kit: $(MAGICRC)"; exit 1; }
 	@test -n "$(CORNERS)" || { echo "no corners in $(LIMITS)"; exit 1; }
 
@@ -58,11 +62,25 @@ build/gds/%.gds: layout/cells/%.tcl layout/build.tcl $(LIBRARY) $(SIZES)
 		</dev/null >build/log/$*.magic.log 2>&1 || { tail -20 build/log/$*.magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/log/$*.magic.log; echo "layout: $* wrote no GDS"; exit 1; }
 
+# CHARACTERISATION
+# The capacitor array is measured on the netlist that sign-off extracts, at tt.
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice $(CONFIG)
+	signoff extract $(CONFIG) $* >build/log/$*.extract.log 2>&1 || { tail -20 build/log/$*.extract.log; exit 1; }
+	@test -s $@ || { echo "characterise: signoff extract wrote no $@"; exit 1; }
+
+$(CAPACITANCE)/capacitance.txt: build/extracted/capacitor_array.spice characterise/capacitance.tcl sizing/deck.tcl sizing/limits.tcl $(LIMITS)
+	tclsh characterise/capacitance.tcl $< capacitor_array $(LIMITS) tt $(CAPACITANCE) >/dev/null
+
+$(CAPACITANCE)/report.txt: $(CAPACITANCE)/capacitance.txt characterise/capacitors.tcl layout/cells/capacitor_array.tcl $(LIBRARY) $(SIZES)
+	tclsh characterise/capacitors.tcl capacitor_array $(SIZES) $< $@ C1P/CFP C1N/CFN
+
+characterise: $(CAPACITANCE)/report.txt
+
 test:
 	tclsh tests/all.tcl
 
 signoff: all
-	signoff run signoff/accoupler.toml
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf build

@@ -45,7 +45,9 @@ First review
        the Monte Carlo are open (steps 4 and 6).
    * - R6
      - cfsweep scales every MiM instance of the extracted netlist and checks C1 and Cf.
-     - Open. The cfsweep bench and its own test (step 5).
+     - The capacitor array draws and netlists one MiM instance a unit, with no multiplier (test
+       mim_array-3.1 and mim_array-4.1), and lvs matches its 48 instances in the sign-off run of
+       CI. The cfsweep bench and its own test are open (step 5).
    * - R7
      - The triode unit has W/L of 0.45 to 0.55 at L of 3 um or more.
      - Hand sizing picks W 2.4 um and L 4.8 um (W/L 0.50, 11.52 um2) and reruns the three-point

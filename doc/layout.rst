@@ -1,10 +1,31 @@
 Matched-layout primitives
 =========================
 
-We draw every matched group of the coupler as one common-centroid array of identical unit
-transistors inside its own guard ring. The primitives are Magic Tcl procedures under
-``layout/lib/``, and each cell is a short description under ``layout/cells/`` built from the one
-sizes source ``sizing/sizes.tcl``.
+We draw every matched group of the coupler as one common-centroid array of identical units inside
+its own guard ring, transistors in the common-centroid array and MiM capacitors in the capacitor
+array. The primitives are Magic Tcl procedures under ``layout/lib/``, and each cell is a short
+description under ``layout/cells/`` built from the one sizes source ``sizing/sizes.tcl``.
+
+Placement
+---------
+
+Both arrays place their units with one procedure. A slot and its image through the centre of the
+grid form a pair, and each device first takes whole pairs in turn from the centre outward, so the
+units of every device share the centre and linear gradients cancel in both directions. A device
+with an odd unit count takes the centre slot, so at most one device may be odd and only on a grid
+with an odd number of slots. A request that cannot share one centre, such as two devices of one unit
+each, fails with a message. Slots left over become dummies.
+
+Pairs handed out in turn leave devices in runs, and a run leaves the x*y term of a gradient
+uncancelled. Two devices of four units on two rows come out as AABB over BBAA, where the sums of x*y
+about the centre are +2 and -2 unit pitches squared. So the procedure then trades units between
+devices, two for two, where both pairs have the same vector sum, which keeps every centroid on the
+centre. A tabu search of at most 300 steps takes the grid whose second moments (x*x, y*y and x*y)
+differ least between devices of equal unit count, and then the one with the fewest neighbouring
+slots of one device. The pair above becomes BAAB over ABBA, with equal moments and x*y of 0 for
+both (test placement-4.1). The search is deterministic, so a request always gives the same grid.
+cc_pair and triode_array keep the grids they had, since with one pair a device every assignment has
+the same moments.
 
 Common-centroid array
 ---------------------
@@ -12,12 +33,7 @@ Common-centroid array
 A cell description names the kit device, the unit W and L, the number of rows, the body net, the
 ports, and each device with its unit count and its drain, gate and source nets.
 
-- **Placement.** A slot and its image through the centre of the grid form a pair, and each device
-  takes whole pairs, so the units of every device share the centre of the array and linear
-  gradients cancel in both directions. Devices take pairs in turn from the centre outward, the
-  first device listed nearest the centre. A device with an odd unit count takes the centre slot,
-  so at most one device may be odd and only on a grid with an odd number of slots. A request that
-  cannot share one centre, such as two devices of one unit each, fails with a message.
+- **Placement.** As in the section Placement, the first device listed starting nearest the centre.
 - **Units.** The kit's generator draws one unit (``nf 1``, no guard ring, gate contact on top). All
   units stand in the same orientation, each on its own diffusion with the same surroundings.
 - **Dummies.** Each row ends in a dummy unit at both sides. Spare slots of the grid become dummies
@@ -73,19 +89,152 @@ VREC          gates of the four recovery devices
 VSS           substrate, p-tap ring and dummies
 ============  ==============================================================
 
+Capacitor array
+---------------
+
+A cell description names the kit's MiM device (cap_mim_m3_1), the side of the square unit, the
+number of rows, the body net, the ports, and each capacitor with its unit count and its top and
+bottom plate nets. It may give the order of the tracks in a channel and the spines of each side,
+and may repeat the body net in either to add shields.
+
+- **Units.** The kit's generator draws each unit, metal3 bottom plate, MiM and metal4 top plate,
+  with the bottom-plate contact at its right. Every unit is its own instance in the layout and in
+  the netlist, with no merged plates and no multiplier, so the extracted netlist lists one MiM a
+  unit. The cfsweep bench relies on this when it scales every MiM instance.
+- **Dummy ring.** The placement sits inside a closed ring of dummy units, a row above and below and
+  a unit at both ends of every row. Both plates of a dummy are on the body net.
+- **Spacing.** Neighbouring bottom plates are 1.2 um apart, so that each MiM keeps the kit's 1.34 um
+  from the metal3 of any other unit or track (capm.11).
+- **Routing.** Between the rows runs a channel of metal3 tracks, one a net. A metal4 strap rises
+  from the middle of each top plate to its track in the channel above, and falls from each
+  bottom-plate contact to its track in the channel below. A channel holds a body track at both
+  edges, the bottom-plate tracks of the row above, a body track, and the top-plate tracks of the
+  row below. No track runs beside the bottom plates of a row, and the plates of one capacitor are
+  shielded from each other. Metal4 spines at both sides join the tracks of each net and carry the
+  port labels. Nothing but the array's own plate wiring runs on metal3.
+- **Top-plate cover.** The top plate's contact and metal4 cover a stripe of 10 % of the MiM's
+  width. Magic counts metal4 over metal3 as wiring capacitance even where the MiM's top plate
+  shields it. On one unit of 8.5 um this count is 6.98 fF (4.7 %) at full cover and 1.79 fF
+  (1.2 %) at 10 % (the section Capacitance of the extracted array).
+- **Guard ring.** The guard-ring primitive draws a p-tap ring around the array, and the body tracks
+  reach it through via2 and via1 at both ends.
+- **Netlist.** The netlist writer works from the description alone, top plate first, one kit
+  instance for each unit and each dummy.
+
+``capacitor_array`` holds C1 and Cf of both sides of the tuning loop and the coupler, and Cin of
+both sides, each of four units of 8.5 um square, 150.1 fF, as hand sizing chose (the note Hand
+sizing, section Unit MiM capacitor). Every bottom plate is on the low-impedance side of its
+capacitor, the follower output for C1, the OTA output for Cf and the input for Cin, and every top
+plate is on a summing node. The bottom plate has the larger capacitance to the substrate, and on a
+low-impedance node it only loads a driver, where on a summing node it would lower the feedback
+factor and add to the noise gain.
+
+============  ==============================================================
+port          net
+============  ==============================================================
+INP, INN      coupler inputs, bottom plates of CINP and CINN
+OUTP, OUTN    OTA outputs, bottom plates of CFP and CFN
+SUMP, SUMN    summing nodes, top plates of CINP and CFP, and of CINN and CFN
+F1, F2        follower outputs of the M1 and M2 sides, bottom plates of C1P and C1N
+X1, X2        integrator sides of C1P and C1N, their top plates
+VSS           substrate, p-tap ring, dummies and shields
+============  ==============================================================
+
+The placement is four rows of six inside the ring. Every capacitor's centroid is the centre, and
+each C1 unit has a Cf unit of its side beside it (tests mim_array-1.1 and placement-4.3). The
+moments in unit pitches squared spread by 2 in x*x, 0 in y*y and 5 in x*y between the six
+capacitors, against 35 in all for pairs handed out in turn (test placement-4.2).
+
+::
+
+    CFN   C1N   CINP  CFP   C1P   CINN
+    C1P   CINN  CFP   C1N   CINP  CFN
+    CFP   CINN  C1P   CFN   CINP  C1N
+    CINP  C1N   CFN   CINN  C1P   CFP
+
+The top-plate spines stand at the left and the bottom-plate spines at the right, so that no track
+crosses a spine of its capacitor's other plate. In the channels a VSS track separates the inputs
+from the outputs, the outputs from the loop's nets, the loop's clocked top plates from the summing
+nodes, and SUMP from SUMN. The spines are shielded in the same way.
+
+Capacitance of the extracted array
+----------------------------------
+
+``make`` extracts the array with ``signoff extract`` and measures it in ngspice at 1 MHz at tt
+(``characterise/capacitance.tcl``). Each port in turn carries 1 V of AC while the others sit at
+AC ground, and the currents in the other ports' sources give the capacitance between every two
+ports. ``characterise/capacitors.tcl`` takes each capacitor as the capacitance between its two
+plates and writes ``build/capacitance/capacitor_array/report.txt``.
+
+The hand value of a unit is 2.00 fF/um2 over the drawn side less the kit's 0.025 um shrink, and
+0.19 fF/um around it, 150.09 fF, so 600.37 fF for four units. Test capacitors-3.1 compares each
+capacitor with it within 2 %.
+
+===========  ==========  ==========  ==============
+capacitor    extracted   hand        difference
+===========  ==========  ==========  ==============
+C1P          607.80 fF   600.37 fF   +1.24 %
+CFP          607.80 fF   600.37 fF   +1.24 %
+C1N          607.80 fF   600.37 fF   +1.24 %
+CFN          607.94 fF   600.37 fF   +1.26 %
+CINP         607.94 fF   600.37 fF   +1.26 %
+CINN         607.80 fF   600.37 fF   +1.24 %
+===========  ==========  ==========  ==============
+
+C1P/CFP is 1.00000 and C1N/CFN 0.99978. A Magic extraction of one unit alone (run once by hand,
+with ``ext2spice cthresh 0``, not in ``make``) gives 1.79 fF between its plates beside the MiM
+device at 10 % cover, and 6.98 fF at full cover. So 7.1 fF of the 7.4 fF above the hand value is Magic's metal4-over-metal3
+count over the top-plate stripes. The rest, 0.3 fF, is wiring.
+
+The extracted netlist joins the substrate, the ring, the dummies and the shields in VSS, so each
+net's capacitance to VSS below is an upper bound of its plate-to-substrate capacitance.
+
+=======  ==============  ============
+net      to VSS (fF)     total (fF)
+=======  ==============  ============
+INP      44.8            677.3
+INN      41.3            673.6
+OUTP     64.9            678.1
+OUTN     67.2            680.3
+SUMP     73.1            1291.0
+SUMN     68.6            1286.7
+F1       40.3            670.8
+F2       45.0            675.2
+X1       30.7            658.2
+X2       35.3            662.9
+=======  ==============  ============
+
+The summing nodes carry more than the bottom plates because their tracks have shields on both
+sides. Between the sides, the largest couplings are INP to INN (19.0 fF), X1 to X2 (18.5 fF) and
+F1 to F2 (16.9 fF), where no shield runs. SUMP to SUMN is 0.64 fF, and each summing node couples
+by at most 0.44 fF to any net of the loop.
+
+The spacing-cut fault
+---------------------
+
+The specification's fault of a spacing cut in the capacitor array is the patch
+``tests/faults/capacitor_array_spacing_cut.patch``. It moves the unit in row 1, column 1 0.3 um
+towards its left neighbour, which leaves its MiM 1.1 um from the neighbour's bottom plate. Its
+build remakes the layouts, and drc of capacitor_array must fail. In the sign-off run Magic's rules
+report 45 violations of capm.11 there.
+
 Results
 -------
 
-The figures below come from ``signoff run signoff/accoupler.toml`` on the commit that rebuilt the
-triode array from the hand-sized unit. Both cells pass drc (KLayout deck and Magic's full rules),
-lvs and pex there.
+The figures below come from ``signoff run signoff/accoupler.toml`` on the commit that added the
+capacitor array. All three cells pass drc (KLayout deck and Magic's full rules), lvs and pex there.
 
-==============  ================  ===========  ============  ===========
-cell            size (um)         area (um2)   devices       wiring (fF)
-==============  ================  ===========  ============  ===========
-cc_pair         10.88 x 21.44     233.3        4 + 4 dummy   54.1
-triode_array    70.85 x 22.21     1573.6       18 + 4 dummy  190.1
-==============  ================  ===========  ============  ===========
+===============  ================  ===========  ============  ===========
+cell             size (um)         area (um2)   devices       wiring (fF)
+===============  ================  ===========  ============  ===========
+cc_pair          10.88 x 21.44     233.3        4 + 4 dummy   54.1
+triode_array     70.85 x 22.21     1573.6       18 + 4 dummy  190.1
+capacitor_array  107.15 x 133.27   14279.9      24 + 24 dummy 630.4
+===============  ================  ===========  ============  ===========
+
+The wiring of the capacitor array includes Magic's count of 1.79 fF over the top-plate stripe of
+each of the 24 capacitor units, 43 fF in all. The dummies' count lies between two VSS plates and
+drops out.
 
 In the extracted netlist of the triode array from that run, the wiring capacitance between each
 output and its summing node is 1.6 fF on the P side and 2.2 fF on the N side, about 0.3 % of Cf.
@@ -95,5 +244,6 @@ What is not covered yet
 
 - The structure check of centroids, row-end dummies and closed rings comes in step 2 with its
   faults.
+- The capacitor array is measured at tt only. The cfsweep bench scales it in step 5.
 - The ports are labelled on spines inside the ring. The top layout reaches them on metal2 over the
   ring.

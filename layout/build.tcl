@@ -3,6 +3,7 @@
 set here [file normalize [file dirname [info script]]]
 source [file join $here lib sizes.tcl]
 source [file join $here lib array.tcl]
+source [file join $here lib mim_array.tcl]
 namespace eval cell {}
 
 proc build {name sizes_path build} {
@@ -14,7 +15,11 @@ proc build {name sizes_path build} {
     file delete $name.mag
     drc off
     units microns
-    array_layout::draw $cell
+    if {[dict get $cell device] eq $mim_array::device} {
+        mim_array::draw $cell
+    } else {
+        array_layout::draw $cell
+    }
     select top cell
     writeall force
     gds write [file join $build gds $name.gds]

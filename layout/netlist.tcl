@@ -2,6 +2,7 @@
 set here [file dirname [info script]]
 source [file join $here lib sizes.tcl]
 source [file join $here lib common_centroid.tcl]
+source [file join $here lib mim_array.tcl]
 namespace eval cell {}
 
 lassign $argv name sizes_path output
@@ -12,7 +13,11 @@ if {[llength $argv] != 3} {
 if {[catch {
     source [file join $here cells $name.tcl]
     set cell [cell::$name [sizes::read $sizes_path]]
-    common_centroid::netlist $cell $output
+    if {[dict get $cell device] eq $mim_array::device} {
+        mim_array::netlist $cell $output
+    } else {
+        common_centroid::netlist $cell $output
+    }
 } message]} {
     puts stderr $message
     exit 1

@@ -6,9 +6,11 @@ set project [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $project tests cases]
 source [file join $project layout lib sizes.tcl]
 source [file join $project layout lib common_centroid.tcl]
+source [file join $project layout lib mim_array.tcl]
 namespace eval cell {}
 source [file join $project layout cells triode_array.tcl]
 source [file join $project layout cells cc_pair.tcl]
+source [file join $project layout cells capacitor_array.tcl]
 
 # Every device's centroid in a placement, as a list of name, row and column.
 proc centroids {placement devices} {

@@ -221,13 +221,7 @@ proc array_layout::draw {cell} {
             [expr {$right + $via_reach}] [expr {$centre + $half_track}]
     }
     dict for {net x} $spine_x {
-        set centres {}
-        dict for {key centre} $tracks {
-            if {[lindex [split $key ,] 2] eq $net} {
-                lappend centres $centre
-            }
-        }
-        set centres [lsort -real $centres]
+        set centres [draw::centres $tracks 2 $net]
         set y0 [expr {[lindex $centres 0] - $via_reach}]
         set y1 [expr {[lindex $centres end] + $via_reach}]
         draw::rect metal1 [expr {$x - $half_strap}] $y0 [expr {$x + $half_strap}] $y1

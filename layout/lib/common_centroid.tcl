@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] placement.tcl]
+source [file join [file dirname [info script]] description.tcl]
 
 namespace eval common_centroid {
     namespace export check netlist rows
@@ -14,11 +15,7 @@ namespace eval common_centroid {
 # Returns the placement of the units.
 proc common_centroid::check {cell} {
     variable devices
-    foreach key {name device w l rows body ports devices} {
-        if {![dict exists $cell $key]} {
-            error "common centroid: the cell description has no $key"
-        }
-    }
+    description::check $cell {name device w l rows body ports devices} "common centroid"
     set name [dict get $cell name]
     if {[dict get $cell device] ni $devices} {
         error "common centroid: $name: device [dict get $cell device] is not one of $devices"
@@ -31,12 +28,6 @@ proc common_centroid::check {cell} {
     }
     set ports [dict get $cell ports]
     set body [dict get $cell body]
-    if {[llength [lsort -unique $ports]] != [llength $ports]} {
-        error "common centroid: $name: the ports $ports repeat a name"
-    }
-    if {$body ni $ports} {
-        error "common centroid: $name: the body net $body is not a port"
-    }
     set used [list $body]
     set counts {}
     dict for {device terminals} [dict get $cell devices] {

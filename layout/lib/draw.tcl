@@ -1,8 +1,10 @@
 namespace eval draw {
-    namespace export grid rect via1 label box_of
+    namespace export grid rect via1 contact label box_of centres
     # Via1 as Magic draws it (cut with its enclosure) and the metal beyond it in one direction.
     variable via 0.26
     variable via_extension 0.03
+    # Each via as Magic draws it, a square of the cut with its least enclosure.
+    variable contacts {via1 0.26 via2 0.28 via3 0.32}
 }
 
 # GRID
@@ -20,11 +22,18 @@ proc draw::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# VIA1 AT A POINT
+# VIA AT A POINT
+proc draw::contact {layer x y} {
+    variable contacts
+    if {![dict exists $contacts $layer]} {
+        error "draw: $layer is not one of the vias [dict keys $contacts]"
+    }
+    set half [expr {[dict get $contacts $layer] / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
 proc draw::via1 {x y} {
-    variable via
-    set half [expr {$via / 2.0}]
-    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    contact via1 $x $y
 }
 
 # PORT LABEL
@@ -47,4 +56,16 @@ proc draw::box_of {layer x0 y0 x1 y1} {
         error "draw: no $layer in the window $x0 $y0 $x1 $y1"
     }
     return $found
+}
+
+# TRACK CENTRES OF A NET
+# The centres, lowest first, of the tracks whose key, split at commas, holds the net in the given field.
+proc draw::centres {tracks field net} {
+    set centres {}
+    dict for {key centre} $tracks {
+        if {[lindex [split $key ,] $field] eq $net} {
+            lappend centres $centre
+        }
+    }
+    return [lsort -real $centres]
 }

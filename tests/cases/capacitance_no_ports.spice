@@ -1,0 +1,3 @@
+* empty, extracted by Magic
+.subckt empty
+.ends

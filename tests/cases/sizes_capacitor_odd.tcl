@@ -1,0 +1,6 @@
+set capacitor(device) cap_mim_m3_1
+set capacitor(w) 8.5
+set capacitor(l) 8.5
+set capacitor(c1_units) 3
+set capacitor(cf_units) 4
+set capacitor(cin_units) 4

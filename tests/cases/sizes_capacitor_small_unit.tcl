@@ -1,0 +1,6 @@
+set capacitor(device) cap_mim_m3_1
+set capacitor(w) 4.0
+set capacitor(l) 5.0
+set capacitor(c1_units) 4
+set capacitor(cf_units) 4
+set capacitor(cin_units) 2

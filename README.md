@@ -9,7 +9,7 @@ On a fresh machine with the tools below, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | checks the tools, runs hand sizing at the seven corners and checks `sizing/sizes.tcl` against it, then writes every cell's netlist and layout under `build/` |
+| `make` | checks the tools, runs hand sizing at the seven corners and checks `sizing/sizes.tcl` against it, writes every cell's netlist and layout under `build/`, and measures the extracted capacitor array |
 | `make test` | runs the project's own Tcl tests and ends on a line of counts |
 
 `make sizes` takes a new `sizing/sizes.tcl` from hand sizing after a change of the plan or the models.
@@ -19,7 +19,8 @@ runs `make`, `make test` and the whole sign-off, and prints the pending list.
 ## Tools
 
 - `signoff`, the sign-off command of this machine. The project needs it. Only a run whose last line is
-  `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that `signoff/pending` still holds rows.
+  `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that `signoff/pending` still holds rows. `make`
+  also takes the extracted netlist of the capacitor array from `signoff extract`.
 - Magic with the sky130A kit under `$PDK_ROOT`, netgen and ngspice, which sign-off drives.
 - tclsh 8.6 with tcltest, and GNU make.
 
@@ -28,8 +29,9 @@ runs `make`, `make test` and the whole sign-off, and prints the pending list.
 | folder | contents |
 |---|---|
 | `sizing/` | the hand-sizing plan and programs, and `sizes.tcl`, the one sizes source that layouts and netlists read |
-| `layout/lib/` | the primitives: common-centroid placement, guard ring, array drawing, netlist writer |
+| `layout/lib/` | the primitives: common-centroid placement, guard ring, transistor and MiM array drawing, netlist writers |
 | `layout/cells/` | one description for each cell, built from the sizes |
+| `characterise/` | measurements of built cells, such as the capacitance between the ports of an extracted cell |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
-| `tests/` | tcltest files, with written inputs in `cases/` and taken files in `fixtures/` |
+| `tests/` | tcltest files, with written inputs in `cases/`, taken files in `fixtures/` and the patches of planted faults in `faults/` |
 | `doc/` | engineering notes in reStructuredText |
