@@ -197,6 +197,11 @@ proc placement::balance {grid devices fixed} {
     }
 
     # SEARCH
+    # Where no device has more than two units, every move swaps two whole devices of two units, which
+    # leaves the cost as it is, so the search is skipped.
+    if {[tcl::mathfunc::max {*}[dict keys $groups]] <= 2} {
+        return $grid
+    }
     for {set iteration 0} {$iteration < $iterations && $best_cost ne {0 0}} {incr iteration} {
         set move {}
         foreach first $names {
