@@ -114,8 +114,8 @@ and may repeat the body net in either to add shields.
   port labels. Nothing but the array's own plate wiring runs on metal3.
 - **Top-plate cover.** The top plate's contact and metal4 cover a stripe of 10 % of the MiM's
   width. Magic counts metal4 over metal3 as wiring capacitance even where the MiM's top plate
-  shields it. On one unit of 8.5 um this count is 6.98 fF (4.7 %) at full cover and 1.79 fF
-  (1.2 %) at 10 % (the section Capacitance of the extracted array).
+  shields it. On one unit of 8.5 um this count is 6.98 fF (4.65 %) at full cover and 1.79 fF
+  (1.19 %) at 10 %, in a Magic extraction of the unit alone (test mim_array-4.2).
 - **Guard ring.** The guard-ring primitive draws a p-tap ring around the array, and the body tracks
   reach it through via2 and via1 at both ends.
 - **Netlist.** The netlist writer works from the description alone, top plate first, one kit
@@ -143,7 +143,8 @@ VSS           substrate, p-tap ring, dummies and shields
 The placement is four rows of six inside the ring. Every capacitor's centroid is the centre, and
 each C1 unit has a Cf unit of its side beside it (tests mim_array-1.1 and placement-4.3). The
 moments in unit pitches squared spread by 2 in x*x, 0 in y*y and 5 in x*y between the six
-capacitors, against 35 in all for pairs handed out in turn (test placement-4.2).
+capacitors, 7 in all, against 35 for the pairs as first handed out (tests placement-4.2 and
+placement-7.2).
 
 ::
 
@@ -181,13 +182,15 @@ CINP         607.94 fF   600.37 fF   +1.26 %
 CINN         607.80 fF   600.37 fF   +1.24 %
 ===========  ==========  ==========  ==============
 
-C1P/CFP is 1.00000 and C1N/CFN 0.99978. A Magic extraction of one unit alone (run once by hand,
-with ``ext2spice cthresh 0``, not in ``make``) gives 1.79 fF between its plates beside the MiM
-device at 10 % cover, and 6.98 fF at full cover. So 7.1 fF of the 7.4 fF above the hand value is Magic's metal4-over-metal3
-count over the top-plate stripes. The rest, 0.3 fF, is wiring.
+C1P/CFP is 1.00000 and C1N/CFN 0.99978. Magic puts 1.79 fF between the plates of one unit beside
+the MiM device (test mim_array-4.2), so 7.1 fF of the 7.4 fF above the hand value is its
+metal4-over-metal3 count over the top-plate stripes. The rest, 0.3 fF, is wiring.
 
 The extracted netlist joins the substrate, the ring, the dummies and the shields in VSS, so each
-net's capacitance to VSS below is an upper bound of its plate-to-substrate capacitance.
+net's capacitance to VSS below is an upper bound of its plate-to-substrate capacitance. The plates
+alone, in the extraction of one unit, give 3.09 fF a unit from the bottom plate to the substrate
+and 0.24 fF from the top plate, so 12.3 fF for the bottom plates of a capacitor and 1.0 fF for its
+top plates. The rest is tracks, straps, spines and shields.
 
 =======  ==============  ============
 net      to VSS (fF)     total (fF)
@@ -200,12 +203,12 @@ SUMP     73.1            1291.0
 SUMN     68.6            1286.7
 F1       40.3            670.8
 F2       45.0            675.2
-X1       30.7            658.2
+X1       30.7            658.3
 X2       35.3            662.9
 =======  ==============  ============
 
-The summing nodes carry more than the bottom plates because their tracks have shields on both
-sides. Between the sides, the largest couplings are INP to INN (19.0 fF), X1 to X2 (18.5 fF) and
+The summing nodes and the outputs carry the most, because their tracks and spines have shields on
+both sides. Between the sides, the largest couplings are INP to INN (19.0 fF), X1 to X2 (18.5 fF) and
 F1 to F2 (16.9 fF), where no shield runs. SUMP to SUMN is 0.64 fF, and each summing node couples
 by at most 0.44 fF to any net of the loop.
 
@@ -229,7 +232,7 @@ cell             size (um)         area (um2)   devices       wiring (fF)
 ===============  ================  ===========  ============  ===========
 cc_pair          10.88 x 21.44     233.3        4 + 4 dummy   54.1
 triode_array     70.85 x 22.21     1573.6       18 + 4 dummy  190.1
-capacitor_array  107.15 x 133.27   14279.9      24 + 24 dummy 630.4
+capacitor_array  107.15 x 128.47   13765.6      24 + 24 dummy 630.4
 ===============  ================  ===========  ============  ===========
 
 The wiring of the capacitor array includes Magic's count of 1.79 fF over the top-plate stripe of

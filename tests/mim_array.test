@@ -184,4 +184,50 @@ test mim_array-4.1 {a changed unit moves the drawn units, each its own MiM insta
     file delete -force $build
 } -result {1 {{4.0 5.0}} 42}
 
+# Magic's capacitors beside the MiM device of one unit, as a dict of top, bottom and substrate in fF:
+# top is the top plate to the bottom plate, and the others each plate to the substrate.
+proc unit_extraction {side cover} {
+    set folder [file join [temporaryDirectory] unit_extraction]
+    file delete -force $folder
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec magic -dnull -noconsole -rcfile $::magicrc [file join $::cases mim_unit_extract.tcl] \
+        $::project $side $cover < /dev/null 2>@1} output]
+    cd $here
+    file delete -force $folder
+    if {$failed || [regexp -line {^error: } $output]} {
+        error "unit extraction at $side um and $cover % failed: $output"
+    }
+    set result {}
+    foreach {line one two value} [regexp -all -line -inline {^capacitor: (\S+) (\S+) (\S+)$} $output] {
+        regexp {^([0-9.eE+-]+)f$} $value -> femtofarads
+        if {$two eq "VSUBS"} {
+            dict set result [expr {[string match */c1_* $one] ? "top_substrate" : "bottom_substrate"}] $femtofarads
+        } else {
+            dict set result plates $femtofarads
+        }
+    }
+    if {[dict size $result] != 3} {
+        error "unit extraction at $side um and $cover % gave '$output'"
+    }
+    return $result
+}
+
+# The figures that the layout note gives for the top-plate cover come from this test.
+test mim_array-4.2 {Magic's count of metal4 over metal3 beside the MiM of one unit, at the array's cover and at full cover} -body {
+    set unit [expr {2.00 * (8.5 - 0.025) ** 2 + 0.19 * 4 * (8.5 - 0.025)}]
+    set counts {}
+    foreach cover [list $mim_array::cover 100] {
+        set extraction [unit_extraction 8.5 $cover]
+        puts [format "mim_array-4.2: cover %d %%: %.3f fF between the plates (%.2f %% of the unit),\
+            %.3f fF top plate and %.3f fF bottom plate to the substrate" $cover [dict get $extraction plates] \
+            [expr {100.0 * [dict get $extraction plates] / $unit}] [dict get $extraction top_substrate] \
+            [dict get $extraction bottom_substrate]]
+        lappend counts [expr {[dict get $extraction plates] / $unit}]
+    }
+    lassign $counts array_cover full_cover
+    list [expr {$array_cover < 0.015}] [expr {$full_cover > 0.04}]
+} -result {1 1}
+
 cleanupTests

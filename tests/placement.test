@@ -316,6 +316,7 @@ test placement-7.2 {a search cut short keeps its cheapest grid with every centro
 } -body {
     set placement::iterations 0
     set start [cost [placement::common_centroid $capacitors 4] $capacitors]
+    puts "placement-7.2: the capacitor array as first handed out has a spread of [lindex $start 0] and [lindex $start 1] runs"
     set placement::iterations 3
     set placement [placement::common_centroid $capacitors 4]
     list [expr {[centroids $placement $capacitors] eq [at_centre $capacitors 4 6]}] \

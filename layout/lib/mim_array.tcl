@@ -216,7 +216,8 @@ proc mim_array::ordered {order body nets} {
 # guard ring around all. A channel holds the bottom-plate tracks of the row above, then a body track,
 # then the top-plate tracks of the row below, so that the body track shields the plates of each
 # capacitor from each other. Body tracks also run at both edges of every channel, so that no top-plate
-# track lies beside the bottom plates of a row, and run onto the ring at both ends.
+# track lies beside the bottom plates of a row, and run onto the ring at both ends. Where a channel
+# holds no plate track, as above and below the ring of dummies, one body track serves.
 proc mim_array::draw {cell} {
     variable gap
     variable width
@@ -252,8 +253,13 @@ proc mim_array::draw {cell} {
                 lappend tops [dict get [plates $cell $slot] top]
             }
         }
-        lappend channels [concat [list $body] [ordered $order $body $bottoms] [list $body] \
-            [ordered $order $body $tops] [list $body]]
+        set nets {}
+        foreach net [concat [list $body] [ordered $order $body $bottoms] [list $body] [ordered $order $body $tops] [list $body]] {
+            if {$net ne $body || [lindex $nets end] ne $body} {
+                lappend nets $net
+            }
+        }
+        lappend channels $nets
     }
 
     # VERTICAL PLAN
