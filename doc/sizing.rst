@@ -22,8 +22,8 @@ How it runs
 - ``make`` fails when the committed ``sizing/sizes.tcl`` differs from what hand sizing writes.
   ``make sizes`` takes the new one.
 
-The whole sizing took 59.9 s on two workers (``make build/sizing/sizes.tcl`` from an empty
-``build/sizing``). One corner takes about 11 s and the solve about 9 s. All figures in this note
+The whole sizing took 53.3 s on two workers (``make build/sizing/sizes.tcl`` from an empty
+``build/sizing``, on the commit that added the second MiM probe). One corner takes about 11 s and the solve about 9 s. All figures in this note
 come from ``make`` and ``make test`` on the commit that last changed it, read from
 ``build/sizing/report.txt``, ``build/sizing/points.tcl`` and the test decks' logs under
 ``build/decks``.
