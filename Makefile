@@ -2,6 +2,7 @@
 # own tests, and sign-off.
 
 CELLS := cc_pair triode_array capacitor_array
+MATCHED := cc_pair triode_array capacitor_array
 SIZES := sizing/sizes.tcl
 PLAN := sizing/plan.tcl
 LIMITS := signoff/accoupler.limits.toml
@@ -19,7 +20,7 @@ MAKEFLAGS += --jobs=2
 CONFIG := signoff/accoupler.toml
 CAPACITANCE := build/capacitance/capacitor_array
 
-.PHONY: all tools sizing sizes netlists layouts characterise test signoff clean
+.PHONY: all tools sizing sizes netlists layouts characterise structure test signoff clean
 .DELETE_ON_ERROR:
 
 all: tools sizing netlists layouts characterise
@@ -75,6 +76,17 @@ $(CAPACITANCE)/report.txt: $(CAPACITANCE)/capacitance.txt characterise/capacitor
 	tclsh characterise/capacitors.tcl capacitor_array $(SIZES) $< $@ C1P/CFP C1N/CFN
 
 characterise: $(CAPACITANCE)/report.txt
+
+# STRUCTURE CHECK
+# Each matched cell's GDS is read back, flattened and extracted, and the check reads those files alone.
+build/structure/%_flat.ext: build/gds/%.gds layout/flatten.tcl
+	@mkdir -p $(@D) build/log
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/flatten.tcl $* $< $(@D) \
+		</dev/null >build/log/$*.flatten.log 2>&1 || { tail -20 build/log/$*.flatten.log; exit 1; }
+	@test -s $@ || { tail -20 build/log/$*.flatten.log; echo "structure: $* wrote no $@"; exit 1; }
+
+structure: tools $(MATCHED:%=build/structure/%_flat.ext)
+	tclsh layout/structure.tcl $(SIZES) build/structure $(MATCHED)
 
 test:
 	tclsh tests/all.tcl

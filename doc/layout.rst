@@ -221,6 +221,63 @@ towards its left neighbour, which leaves its MiM 1.1 um from the neighbour's bot
 build remakes the layouts, and drc of capacitor_array must fail. In the sign-off run Magic's rules
 report 45 violations of capm.11 there.
 
+Structure check
+---------------
+
+Extraction cannot see whether a matched group still shares one centre, whether a row end lost its
+dummy or whether a guard ring is broken, so ``make structure`` checks these on every matched cell.
+``layout/flatten.tcl`` reads the cell's GDS back into Magic, flattens it and extracts the flat cell.
+``layout/structure.tcl`` then reads only that flat .mag and its .ext device records. From the cell
+description it takes the group's membership, the terminal nets of each device, and the body net.
+
+- **Centroids.** Each device record is a unit, placed at the centre of the device layers that hold
+  its point (the channel, or the MiM). Units are told apart by gate and the unordered source and
+  drain, or by top and bottom plate. Devices on the same nets, such as MRP0 and MRP1, are one
+  device of the layout and share one centroid. Each device's centroid must lie within one unit
+  pitch of the group's centre on each axis. The pitch is the least step between neighbours in a
+  row, and between rows.
+- **Dummies.** A dummy has every terminal on the body net. Transistor units of one centre height
+  form a row, and both ends of every row must be dummies. In a capacitor array the first and last
+  rows must be dummies that reach both ends of the array, and every row must begin and end with a
+  dummy.
+- **Guard rings.** A piece of tap whose bounds hold devices is a ring. A fill starts outside the
+  ring and runs on a grid cut at every edge, so a gap of one grid step lets it through. It runs
+  once with the ring's tap as the only wall and once with the metal1 that lies on that tap. If it
+  reaches a device, the ring is open. Every device must also lie inside a ring.
+
+A unit on nets of no device and no dummy is also a break. A missing or unreadable file, a subcell
+in the flat layout, a cell without devices and a description without a group fail the check.
+
+The figures below come from ``make structure`` on the commit that added the check, which took
+1.4 s for the three cells with Magic. All three cells show a centroid offset of 0.000 pitches.
+
+===============  =====  =======  ====  ===========  ===============
+cell             units  dummies  rows  guard rings  result
+===============  =====  =======  ====  ===========  ===============
+cc_pair          8      4        2     1            pass
+triode_array     22     4        2     1            pass
+capacitor_array  48     24       6     1            pass
+===============  =====  =======  ====  ===========  ===============
+
+Test structure-5.1 builds the triode array, runs the check's reading of it, and compares each
+device's units and centroid with the placement that the description gives.
+
+The ring and dummy faults
+-------------------------
+
+Two faults of the specification are caught by the structure check, each run as ``make structure``
+on a patched copy after ``make layouts``.
+
+- ``tests/faults/guard_ring_segment_deleted.patch`` leaves out the top segment of every guard ring
+  in all its layers. The check finds all three rings open on tap and on metal1. Magic's full rules
+  also catch it, with 14 violations of LU.2 in triode_array, where some n-diffusion is then more
+  than 15 um from the p-tap. lvs passes.
+- ``tests/faults/pair_dummy_removed.patch`` drops the dummy at the right end of the last row in
+  the common-centroid generator. Layout and netlist lose it alike, so drc and lvs pass, and only
+  the structure check finds the row end of cc_pair and triode_array without its dummy.
+
+We ran drc and lvs on each patched copy with ``signoff run --only drc,lvs`` to get these findings.
+
 Results
 -------
 

@@ -1,0 +1,681 @@
+namespace eval structure {
+    namespace export read_mag read_ext merge components reached units groups centroids rows ring guard_rings check
+    # Layers of the .mag file that make up a device's region, a tap and the metal1 of a ring.
+    variable channels {nmos pmos nmoslvt pmoslvt pmoshvt mvnmos mvpmos mimcap mimcapcontact mimcap2 mimcap2contact}
+    variable taps {psubdiff psubdiffcont nsubdiff nsubdiffcont}
+    variable metal1 {metal1 viali via1}
+    # Record kinds of the .ext file that the check reads past.
+    variable records {timestamp version tech style scale resistclasses parameters port node substrate equiv
+        cap subcap merge killnode attr resist distance}
+}
+
+# READ A FLAT .MAG FILE
+# Returns a dict of layer name to a list of rectangles {x0 y0 x1 y1} in internal units. A subcell, a line
+# of an unknown kind or a file without its header or end fails, so that no geometry is left unread.
+proc structure::read_mag {path} {
+    set lines [read_lines $path]
+    if {[lindex $lines 0] ne "magic"} {
+        error "structure: $path is not a .mag file: it does not begin with 'magic'"
+    }
+    set layers [dict create]
+    set layer ""
+    set ended 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set words [split [string trim $line]]
+        switch -glob -- [lindex $words 0] {
+            magic - tech - magscale - timestamp - port - rlabel - flabel - string - checkpaint {}
+            << {
+                if {![regexp {^<< (\S+) >>$} $line -> layer]} {
+                    error "structure: $path:$number: unreadable section line '$line'"
+                }
+                if {$layer eq "end"} {
+                    set ended 1
+                    break
+                }
+            }
+            rect {
+                lassign [lrange $words 1 end] x0 y0 x1 y1
+                if {[llength $words] != 5 || ![string is integer -strict $x0] || ![string is integer -strict $y0]
+                    || ![string is integer -strict $x1] || ![string is integer -strict $y1]
+                    || $x1 <= $x0 || $y1 <= $y0} {
+                    error "structure: $path:$number: unreadable rectangle '$line'"
+                }
+                if {$layer eq "" || $layer eq "labels"} {
+                    error "structure: $path:$number: a rectangle outside a layer section"
+                }
+                dict lappend layers $layer [list $x0 $y0 $x1 $y1]
+            }
+            use {
+                error "structure: $path:$number: the layout holds a subcell; the check reads flat layouts only"
+            }
+            default {
+                error "structure: $path:$number: unreadable line '$line'"
+            }
+        }
+    }
+    if {!$ended} {
+        error "structure: $path has no '<< end >>' line"
+    }
+    return $layers
+}
+
+# READ A .EXT FILE
+# Returns the list of device records, each a dict of kind (mos or mim), model, the point of the record
+# and its terminal nets: g, s and d of a transistor, top and bottom of a capacitor.
+proc structure::read_ext {path} {
+    variable records
+    set devices {}
+    set number 0
+    foreach line [read_lines $path] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count == 0} {
+            error "structure: $path:$number: unreadable line '$line'"
+        }
+        set keyword [lindex $line 0]
+        if {$keyword in $records} {
+            continue
+        }
+        if {$keyword eq "use"} {
+            error "structure: $path:$number: the records name a subcell; the check reads flat layouts only"
+        }
+        if {$keyword ne "device"} {
+            error "structure: $path:$number: unreadable line '$line'"
+        }
+        lassign $line - kind model x0 y0 x1 y1
+        if {![string is integer -strict $x0] || ![string is integer -strict $y0]} {
+            error "structure: $path:$number: device record without its position: '$line'"
+        }
+        set rest [lrange $line 7 end]
+        while {[llength $rest] && [regexp {^[A-Za-z_][A-Za-z0-9_]*=} [lindex $rest 0]]} {
+            set rest [lrange $rest 1 end]
+        }
+        # The substrate comes first, then each terminal as net, length and attributes.
+        set terminals {}
+        foreach {net length attributes} [lrange $rest 1 end] {
+            if {$attributes eq "" || ![string is integer -strict $length]} {
+                error "structure: $path:$number: unreadable terminal list in '$line'"
+            }
+            lappend terminals $net
+        }
+        switch -- $kind {
+            msubckt - mosfet {
+                if {[llength $terminals] != 3} {
+                    error "structure: $path:$number: a transistor needs gate, source and drain: '$line'"
+                }
+                lassign $terminals g s d
+                set nets [dict create g $g s $s d $d]
+                set type mos
+            }
+            csubckt {
+                if {[llength $terminals] != 2} {
+                    error "structure: $path:$number: a capacitor needs two plates: '$line'"
+                }
+                lassign $terminals top bottom
+                set nets [dict create top $top bottom $bottom]
+                set type mim
+            }
+            default {
+                error "structure: $path:$number: device kind '$kind' is neither a transistor nor a capacitor"
+            }
+        }
+        lappend devices [dict create kind $type model $model x $x0 y $y0 nets $nets]
+    }
+    return $devices
+}
+
+proc structure::read_lines {path} {
+    if {![file isfile $path]} {
+        error "structure: there is no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        error "structure: $path is empty"
+    }
+    return [split $text \n]
+}
+
+# MERGE RECTANGLES
+# Joins rectangles that share a band and touch along it, first across and then down, so that a strip
+# of contacts read from GDS becomes one rectangle again. The union is unchanged.
+proc structure::merge {rectangles} {
+    set result $rectangles
+    while 1 {
+        set count [llength $result]
+        set result [merge_along [merge_along $result 0] 1]
+        if {[llength $result] == $count} {
+            return $result
+        }
+    }
+}
+
+proc structure::merge_along {rectangles axis} {
+    # axis 0 joins along x within a band of equal y0 and y1; axis 1 joins along y.
+    set bands [dict create]
+    foreach rectangle $rectangles {
+        lassign $rectangle x0 y0 x1 y1
+        if {$axis == 0} {
+            dict lappend bands "$y0 $y1" [list $x0 $x1]
+        } else {
+            dict lappend bands "$x0 $x1" [list $y0 $y1]
+        }
+    }
+    set result {}
+    dict for {band spans} $bands {
+        lassign $band b0 b1
+        set spans [lsort -integer -index 0 $spans]
+        lassign [lindex $spans 0] start end
+        foreach span [lrange $spans 1 end] {
+            lassign $span s0 s1
+            if {$s0 <= $end} {
+                set end [expr {max($end, $s1)}]
+            } else {
+                lappend result [oriented $axis $start $end $b0 $b1]
+                set start $s0
+                set end $s1
+            }
+        }
+        lappend result [oriented $axis $start $end $b0 $b1]
+    }
+    return $result
+}
+
+proc structure::oriented {axis start end b0 b1} {
+    if {$axis == 0} {
+        return [list $start $b0 $end $b1]
+    }
+    return [list $b0 $start $b1 $end]
+}
+
+# CONNECTED COMPONENTS
+# Rectangles that overlap or share an edge of some length belong to one component; a touch at a corner
+# does not join them, as in Magic. Returns a list of components, each a list of rectangles.
+proc structure::components {rectangles} {
+    set count [llength $rectangles]
+    set owner {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend owner $i
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $rectangles $i] ax0 ay0 ax1 ay1
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $rectangles $j] bx0 by0 bx1 by1
+            set across [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
+            set down [expr {min($ay1, $by1) - max($ay0, $by0)}]
+            if {$across >= 0 && $down >= 0 && $across + $down > 0} {
+                set a [root $owner $i]
+                set b [root $owner $j]
+                if {$a != $b} {
+                    lset owner $b $a
+                }
+            }
+        }
+    }
+    set groups [dict create]
+    for {set i 0} {$i < $count} {incr i} {
+        dict lappend groups [root $owner $i] [lindex $rectangles $i]
+    }
+    return [dict values $groups]
+}
+
+proc structure::root {owner i} {
+    while {[lindex $owner $i] != $i} {
+        set i [lindex $owner $i]
+    }
+    return $i
+}
+
+proc structure::bounds {rectangles} {
+    lassign [lindex $rectangles 0] x0 y0 x1 y1
+    foreach rectangle $rectangles {
+        lassign $rectangle a0 b0 a1 b1
+        set x0 [expr {min($x0, $a0)}]
+        set y0 [expr {min($y0, $b0)}]
+        set x1 [expr {max($x1, $a1)}]
+        set y1 [expr {max($y1, $b1)}]
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+proc structure::inside {inner outer} {
+    lassign $inner a0 b0 a1 b1
+    lassign $outer x0 y0 x1 y1
+    return [expr {$a0 > $x0 && $b0 > $y0 && $a1 < $x1 && $b1 < $y1}]
+}
+
+# FLOOD FILL
+# Fills from outside the bounds of the wall rectangles over every place that no wall covers, on a grid
+# cut at every edge, so that a gap of one grid step lets the fill through. Returns the indices of the
+# regions that the fill reaches.
+proc structure::reached {wall regions} {
+    lassign [bounds $wall] x0 y0 x1 y1
+    set frame [list [expr {$x0 - 1}] [expr {$y0 - 1}] [expr {$x1 + 1}] [expr {$y1 + 1}]]
+    set xs {}
+    set ys {}
+    foreach rectangle [concat [list $frame] $wall $regions] {
+        lassign $rectangle a0 b0 a1 b1
+        lappend xs $a0 $a1
+        lappend ys $b0 $b1
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set columns [expr {[llength $xs] - 1}]
+    set rows [expr {[llength $ys] - 1}]
+
+    set blocked [dict create]
+    foreach rectangle $wall {
+        lassign [cells $rectangle $xs $ys] i0 j0 i1 j1
+        for {set i $i0} {$i < $i1} {incr i} {
+            for {set j $j0} {$j < $j1} {incr j} {
+                dict set blocked $i,$j 1
+            }
+        }
+    }
+
+    set seen [dict create 0,0 1]
+    set queue [list {0 0}]
+    while {[llength $queue]} {
+        set next {}
+        foreach cell $queue {
+            lassign $cell i j
+            foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+                set a [expr {$i + $di}]
+                set b [expr {$j + $dj}]
+                if {$a < 0 || $b < 0 || $a >= $columns || $b >= $rows
+                    || [dict exists $seen $a,$b] || [dict exists $blocked $a,$b]} {
+                    continue
+                }
+                dict set seen $a,$b 1
+                lappend next [list $a $b]
+            }
+        }
+        set queue $next
+    }
+
+    set result {}
+    set index 0
+    foreach region $regions {
+        lassign [cells $region $xs $ys] i0 j0 i1 j1
+        set hit 0
+        for {set i $i0} {$i < $i1 && !$hit} {incr i} {
+            for {set j $j0} {$j < $j1 && !$hit} {incr j} {
+                set hit [dict exists $seen $i,$j]
+            }
+        }
+        if {$hit} {
+            lappend result $index
+        }
+        incr index
+    }
+    return $result
+}
+
+proc structure::cells {rectangle xs ys} {
+    lassign $rectangle x0 y0 x1 y1
+    return [list [lsearch -sorted -integer $xs $x0] [lsearch -sorted -integer $ys $y0] \
+        [lsearch -sorted -integer $xs $x1] [lsearch -sorted -integer $ys $y1]]
+}
+
+proc structure::clip {rectangles within} {
+    set result {}
+    foreach rectangle $rectangles {
+        lassign $rectangle a0 b0 a1 b1
+        foreach area $within {
+            lassign $area x0 y0 x1 y1
+            set c0 [expr {max($a0, $x0)}]
+            set d0 [expr {max($b0, $y0)}]
+            set c1 [expr {min($a1, $x1)}]
+            set d1 [expr {min($b1, $y1)}]
+            if {$c1 > $c0 && $d1 > $d0} {
+                lappend result [list $c0 $d0 $c1 $d1]
+            }
+        }
+    }
+    return $result
+}
+
+proc structure::layers {layout names} {
+    set result {}
+    foreach name $names {
+        if {[dict exists $layout $name]} {
+            lappend result {*}[dict get $layout $name]
+        }
+    }
+    return $result
+}
+
+# UNITS OF THE LAYOUT
+# Each device record with its region, the bounds of the device layers that hold its point, and the
+# region's centre in half units. A unit with every terminal on the body net is a dummy.
+proc structure::units {layout devices body} {
+    variable channels
+    set regions {}
+    foreach component [components [merge [layers $layout $channels]]] {
+        lappend regions [bounds $component]
+    }
+    set units {}
+    foreach device $devices {
+        set x [dict get $device x]
+        set y [dict get $device y]
+        set found {}
+        foreach region $regions {
+            lassign $region x0 y0 x1 y1
+            if {$x >= $x0 && $x < $x1 && $y >= $y0 && $y < $y1} {
+                set found $region
+                break
+            }
+        }
+        if {$found eq ""} {
+            error "structure: the device record at $x $y lies on no device layer of the layout"
+        }
+        lassign $found x0 y0 x1 y1
+        set nets [dict get $device nets]
+        set dummy 1
+        dict for {terminal net} $nets {
+            if {$net ne $body} {
+                set dummy 0
+            }
+        }
+        lappend units [dict create kind [dict get $device kind] region $found \
+            x [expr {$x0 + $x1}] y [expr {$y0 + $y1}] nets $nets dummy $dummy \
+            signature [signature [dict get $device kind] $nets]]
+    }
+    return $units
+}
+
+# SIGNATURE OF A UNIT
+# The terminal nets that tell devices apart: gate and the unordered source and drain of a transistor,
+# top and bottom of a capacitor.
+proc structure::signature {kind nets} {
+    if {$kind eq "mos"} {
+        return [list g [dict get $nets g] sd [lsort [list [dict get $nets s] [dict get $nets d]]]]
+    }
+    return [list top [dict get $nets top] bottom [dict get $nets bottom]]
+}
+
+# MATCHED GROUPS OF A CELL DESCRIPTION
+# One group a description: its kind, body net and devices. Devices with the same terminal nets are one
+# device in the layout, so they join under a name such as "MRP0+MRP1".
+proc structure::groups {cell} {
+    if {[dict exists $cell devices] && [dict size [dict get $cell devices]]} {
+        set kind mos
+        set entries [dict get $cell devices]
+    } elseif {[dict exists $cell capacitors] && [dict size [dict get $cell capacitors]]} {
+        set kind mim
+        set entries [dict get $cell capacitors]
+    } else {
+        error "structure: [dict get $cell name]: the description holds no matched group"
+    }
+    set names [dict create]
+    dict for {name terminals} $entries {
+        dict lappend names [signature $kind $terminals] $name
+    }
+    set devices [dict create]
+    dict for {signature list} $names {
+        dict set devices [join $list +] $signature
+    }
+    return [list [dict create name [dict get $cell name] kind $kind body [dict get $cell body] devices $devices]]
+}
+
+# PITCH OF THE UNITS
+# The least step between neighbours in a row and between rows, in half units; 0 where there is only
+# one column or one row.
+proc structure::pitch {units} {
+    set across 0
+    set rows [rows $units]
+    foreach row $rows {
+        set xs [lsort -integer -unique [lmap unit $row {dict get $unit x}]]
+        for {set i 1} {$i < [llength $xs]} {incr i} {
+            set step [expr {[lindex $xs $i] - [lindex $xs $i-1]}]
+            if {$across == 0 || $step < $across} {
+                set across $step
+            }
+        }
+    }
+    set down 0
+    set ys [lmap row $rows {dict get [lindex $row 0] y}]
+    for {set i 1} {$i < [llength $ys]} {incr i} {
+        set step [expr {[lindex $ys $i-1] - [lindex $ys $i]}]
+        if {$down == 0 || $step < $down} {
+            set down $step
+        }
+    }
+    return [list $across $down]
+}
+
+# ROWS OF UNITS
+# Units with the same centre height form a row; rows run from the top, units from the left.
+proc structure::rows {units} {
+    set heights [dict create]
+    foreach unit $units {
+        dict lappend heights [dict get $unit y] $unit
+    }
+    set rows {}
+    foreach y [lsort -integer -decreasing [dict keys $heights]] {
+        lappend rows [lsort -integer -command {apply {{a b} {
+            expr {[dict get $a x] - [dict get $b x]}
+        }}} [dict get $heights $y]]
+    }
+    return $rows
+}
+
+# CENTROIDS OF A GROUP
+# Each device's centroid, the mean centre of its units, against the group's common centre, the mean
+# centre of all its units. Returns a list of dicts: device, units, x and y in half units, and dx and dy
+# in unit pitches. A device without units fails.
+proc structure::centroids {group units} {
+    set members {}
+    foreach unit $units {
+        if {[dict get $unit kind] eq [dict get $group kind]} {
+            lappend members $unit
+        }
+    }
+    lassign [pitch $members] across down
+    if {$across == 0 && $down == 0} {
+        error "structure: [dict get $group name]: fewer than two units, so no pitch"
+    }
+    if {$across == 0} {
+        set across $down
+    }
+    if {$down == 0} {
+        set down $across
+    }
+
+    set sums [dict create]
+    set total_x 0
+    set total_y 0
+    set total 0
+    dict for {device signature} [dict get $group devices] {
+        set count 0
+        set sx 0
+        set sy 0
+        foreach unit $members {
+            if {[dict get $unit signature] eq $signature} {
+                incr count
+                incr sx [dict get $unit x]
+                incr sy [dict get $unit y]
+            }
+        }
+        if {$count == 0} {
+            error "structure: [dict get $group name]: device $device has no unit in the layout"
+        }
+        dict set sums $device [list $count $sx $sy]
+        incr total $count
+        incr total_x $sx
+        incr total_y $sy
+    }
+    set centre_x [expr {double($total_x) / $total}]
+    set centre_y [expr {double($total_y) / $total}]
+    set result {}
+    dict for {device sum} $sums {
+        lassign $sum count sx sy
+        set x [expr {double($sx) / $count}]
+        set y [expr {double($sy) / $count}]
+        lappend result [dict create device $device units $count x $x y $y \
+            dx [expr {($x - $centre_x) / $across}] dy [expr {($y - $centre_y) / $down}]]
+    }
+    return $result
+}
+
+# CHECK ONE CELL
+# Reads the flat layout and the device records of one cell and checks its matched groups against the
+# description's membership and body net. Returns a dict: breaks (a list of messages) and the figures of
+# the summary line. A file that cannot be read fails.
+proc structure::check {cell mag ext} {
+    set layout [read_mag $mag]
+    set devices [read_ext $ext]
+    set groups [groups $cell]
+    set name [dict get $cell name]
+    if {[llength $devices] == 0} {
+        error "structure: $name: the layout has no device"
+    }
+    set body [dict get $cell body]
+    set units [units $layout $devices $body]
+    set breaks {}
+
+    # CENTROIDS
+    set worst {}
+    set known {}
+    foreach group $groups {
+        lappend known {*}[dict values [dict get $group devices]]
+        foreach centroid [centroids $group $units] {
+            set offset [expr {max(abs([dict get $centroid dx]), abs([dict get $centroid dy]))}]
+            if {$worst eq "" || $offset > [dict get $worst offset]} {
+                set worst [dict merge $centroid [dict create offset $offset]]
+            }
+            if {abs([dict get $centroid dx]) > 1.0 || abs([dict get $centroid dy]) > 1.0} {
+                lappend breaks [format "centroid of %s is %.3f pitches off the common centre in x and %.3f in y" \
+                    [dict get $centroid device] [dict get $centroid dx] [dict get $centroid dy]]
+            }
+        }
+    }
+    foreach unit $units {
+        if {![dict get $unit dummy] && [dict get $unit signature] ni $known} {
+            lappend breaks "the unit at [place $unit] on [dict values [dict get $unit nets]] is neither a device of the group nor a dummy"
+        }
+    }
+
+    # DUMMIES
+    set mos {}
+    set mim {}
+    foreach unit $units {
+        lappend [dict get $unit kind] $unit
+    }
+    set row_count 0
+    foreach row [rows $mos] {
+        incr row_count
+        foreach end {left right} unit [list [lindex $row 0] [lindex $row end]] {
+            if {![dict get $unit dummy]} {
+                lappend breaks "the row at y = [micron [dict get $unit y]] um has no dummy at its $end end"
+            }
+        }
+    }
+    if {[llength $mim]} {
+        incr row_count [llength [rows $mim]]
+        lappend breaks {*}[ring $mim]
+    }
+
+    # GUARD RINGS
+    set rings [guard_rings $layout $units]
+    lappend breaks {*}[dict get $rings breaks]
+
+    set dummies 0
+    foreach unit $units {
+        incr dummies [dict get $unit dummy]
+    }
+    return [dict create breaks $breaks worst $worst units [llength $units] dummies $dummies \
+        rows $row_count rings [dict get $rings count]]
+}
+
+# RING OF DUMMY UNITS
+# The first and last rows hold only dummies and reach both ends of the array, and every row begins and
+# ends with a dummy. Returns the breaks.
+proc structure::ring {units} {
+    set rows [rows $units]
+    set left [tcl::mathfunc::min {*}[lmap unit $units {dict get $unit x}]]
+    set right [tcl::mathfunc::max {*}[lmap unit $units {dict get $unit x}]]
+    set breaks {}
+    foreach edge {top bottom} row [list [lindex $rows 0] [lindex $rows end]] {
+        foreach unit $row {
+            if {![dict get $unit dummy]} {
+                lappend breaks "the dummy ring's $edge row holds a capacitor unit at [place $unit]"
+            }
+        }
+        if {[dict get [lindex $row 0] x] != $left || [dict get [lindex $row end] x] != $right} {
+            lappend breaks "the dummy ring's $edge row does not reach both ends of the array"
+        }
+    }
+    foreach row $rows {
+        foreach end {left right} unit [list [lindex $row 0] [lindex $row end]] {
+            if {![dict get $unit dummy]} {
+                lappend breaks "the row at y = [micron [dict get $unit y]] um has no dummy at its $end end"
+            }
+        }
+    }
+    return $breaks
+}
+
+# GUARD RINGS
+# A ring is a connected piece of tap whose bounds hold device regions. Every device lies inside a ring,
+# and a fill from outside each ring, walled by its tap alone and then by the metal1 that lies on its
+# tap alone, reaches none of the devices inside. Returns the count of rings and the breaks.
+proc structure::guard_rings {layout units} {
+    variable taps
+    variable metal1
+    set pieces [components [merge [layers $layout $taps]]]
+    set wiring [merge [layers $layout $metal1]]
+    set breaks {}
+    set count 0
+    set guarded {}
+    foreach piece $pieces {
+        set box [bounds $piece]
+        set regions {}
+        set inner {}
+        foreach unit $units {
+            if {[inside [dict get $unit region] $box]} {
+                lappend regions [dict get $unit region]
+                lappend inner $unit
+            }
+        }
+        if {[llength $regions] == 0} {
+            continue
+        }
+        incr count
+        lappend guarded {*}$regions
+        set where "the guard ring from [micron [expr {2 * [lindex $box 0]}]], [micron [expr {2 * [lindex $box 1]}]]\
+            to [micron [expr {2 * [lindex $box 2]}]], [micron [expr {2 * [lindex $box 3]}]] um"
+        foreach {layer wall} [list tap $piece metal1 [merge [clip $wiring $piece]]] {
+            if {[llength $wall] == 0} {
+                lappend breaks "$where has no $layer"
+                continue
+            }
+            set hits [reached $wall $regions]
+            if {[llength $hits]} {
+                lappend breaks "$where is open on $layer: a fill from outside reaches [llength $hits] devices,\
+                    the first at [place [lindex $inner [lindex $hits 0]]]"
+            }
+        }
+    }
+    foreach unit $units {
+        if {[dict get $unit region] ni $guarded} {
+            lappend breaks "the device at [place $unit] lies inside no guard ring"
+        }
+    }
+    return [dict create count $count breaks $breaks]
+}
+
+# DISTANCES IN UM
+# Centres are kept in half units; one internal unit of the sky130 .mag and .ext files is 0.005 um.
+proc structure::micron {half_units} {
+    return [format %.3f [expr {$half_units * 0.0025}]]
+}
+
+proc structure::place {unit} {
+    return "([micron [dict get $unit x]], [micron [dict get $unit y]]) um"
+}

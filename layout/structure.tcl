@@ -1,0 +1,39 @@
+# Checks the structure of each matched cell on its flat layout: tclsh layout/structure.tcl SIZES FOLDER CELL...
+# FOLDER/CELL_flat.mag and .ext come from layout/flatten.tcl.
+set here [file dirname [info script]]
+source [file join $here lib sizes.tcl]
+source [file join $here lib structure.tcl]
+namespace eval cell {}
+
+if {[llength $argv] < 3} {
+    puts stderr "usage: tclsh layout/structure.tcl SIZES FOLDER CELL..."
+    exit 2
+}
+set cells [lassign $argv sizes_path folder]
+
+set broken 0
+foreach name $cells {
+    set flat [file join $folder ${name}_flat]
+    if {[catch {
+        source [file join $here cells $name.tcl]
+        set cell [cell::$name [sizes::read $sizes_path]]
+        set result [structure::check $cell $flat.mag $flat.ext]
+    } message]} {
+        puts [format "%-16s fail  %s" $name $message]
+        incr broken
+        continue
+    }
+    set worst [dict get $result worst]
+    set figures [format "units %d, dummies %d, rows %d, guard rings %d, worst centroid %s %.3f pitches" \
+        [dict get $result units] [dict get $result dummies] [dict get $result rows] [dict get $result rings] \
+        [dict get $worst device] [dict get $worst offset]]
+    set breaks [dict get $result breaks]
+    if {[llength $breaks]} {
+        puts [format "%-16s break %s; %s" $name [join $breaks "; "] $figures]
+        incr broken
+    } else {
+        puts [format "%-16s pass  %s" $name $figures]
+    }
+}
+puts "structure: [llength $cells] cells, [expr {[llength $cells] - $broken}] pass, $broken fail"
+exit [expr {$broken > 0}]

@@ -13,8 +13,10 @@ On a fresh machine with the tools below, from the repository root:
 | `make test` | runs the project's own Tcl tests and ends on a line of counts |
 
 `make sizes` takes a new `sizing/sizes.tcl` from hand sizing after a change of the plan or the models.
+`make structure` checks the centroids, row-end dummies and guard rings of every matched cell on its
+built layout.
 `make signoff` runs the project's sign-off on what `make` built. `.ci/run` installs what Debian serves,
-runs `make`, `make test` and the whole sign-off, and prints the pending list.
+runs `make`, `make structure`, `make test` and the whole sign-off, and prints the pending list.
 
 ## Tools
 
@@ -29,7 +31,7 @@ runs `make`, `make test` and the whole sign-off, and prints the pending list.
 | folder | contents |
 |---|---|
 | `sizing/` | the hand-sizing plan and programs, and `sizes.tcl`, the one sizes source that layouts and netlists read |
-| `layout/lib/` | the primitives: common-centroid placement, guard ring, transistor and MiM array drawing, netlist writers |
+| `layout/lib/` | the primitives: common-centroid placement, guard ring, transistor and MiM array drawing, netlist writers, and the structure check |
 | `layout/cells/` | one description for each cell, built from the sizes |
 | `characterise/` | measurements of built cells, such as the capacitance between the ports of an extracted cell |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
