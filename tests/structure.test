@@ -220,3 +220,21 @@ test structure-5.1 {the check finds the triode array's units and centroids where
 } -cleanup {
     file delete -force $folder
 } -result {{} {M101 MFP MFN M1 M2 MRP0+MRP1 MRN0+MRN1} 4.800 4.8 5.78}
+
+# THE PROGRAM
+test structure-6.1 {the program fails on a cell whose flat files are missing, and prints its line and the summary} -body {
+    set folder [file join [temporaryDirectory] structure_empty_folder]
+    file mkdir $folder
+    catch {exec tclsh [file join $project layout structure.tcl] [file join $project sizing sizes.tcl] \
+        $folder cc_pair 2>@1} output options
+    list [lindex [dict get $options -errorcode] 2] \
+        [regexp -line {^cc_pair +fail +structure: there is no file .*cc_pair_flat.mag$} $output] \
+        [lindex [split $output \n] end-1]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 {structure: 1 cells, 0 pass, 1 fail}}
+
+test structure-6.2 {the program fails without a cell to check} -body {
+    catch {exec tclsh [file join $project layout structure.tcl] [file join $project sizing sizes.tcl] build 2>@1} output options
+    list [lindex [dict get $options -errorcode] 2] [lindex [split $output \n] 0]
+} -result {2 {usage: tclsh layout/structure.tcl SIZES FOLDER CELL...}}
