@@ -1,5 +1,5 @@
 namespace eval structure {
-    namespace export read_mag read_ext merge components reached units groups centroids rows ring guard_rings check
+    namespace export read_mag read_ext merge components reached units groups centroids rows row_ends ring guard_rings check
     # Layers of the .mag file that make up a device's region, a tap and the metal1 of a ring.
     variable channels {nmos pmos nmoslvt pmoslvt pmoshvt mvnmos mvpmos mimcap mimcapcontact mimcap2 mimcap2contact}
     variable taps {psubdiff psubdiffcont nsubdiff nsubdiffcont}
@@ -567,19 +567,13 @@ proc structure::check {cell mag ext} {
     foreach unit $units {
         lappend [dict get $unit kind] $unit
     }
-    set row_count 0
-    foreach row [rows $mos] {
-        incr row_count
-        foreach end {left right} unit [list [lindex $row 0] [lindex $row end]] {
-            if {![dict get $unit dummy]} {
-                lappend breaks "the row at y = [micron [dict get $unit y]] um has no dummy at its $end end"
-            }
-        }
+    set mos_rows [rows $mos]
+    set mim_rows [rows $mim]
+    lappend breaks {*}[row_ends $mos_rows]
+    if {[llength $mim_rows]} {
+        lappend breaks {*}[ring $mim_rows]
     }
-    if {[llength $mim]} {
-        incr row_count [llength [rows $mim]]
-        lappend breaks {*}[ring $mim]
-    }
+    set row_count [expr {[llength $mos_rows] + [llength $mim_rows]}]
 
     # GUARD RINGS
     set rings [guard_rings $layout $units]
@@ -593,11 +587,25 @@ proc structure::check {cell mag ext} {
         rows $row_count rings [dict get $rings count]]
 }
 
+# ROW ENDS
+# Every row begins and ends with a dummy. Returns the breaks.
+proc structure::row_ends {rows} {
+    set breaks {}
+    foreach row $rows {
+        foreach end {left right} unit [list [lindex $row 0] [lindex $row end]] {
+            if {![dict get $unit dummy]} {
+                lappend breaks "the row at y = [micron [dict get $unit y]] um has no dummy at its $end end"
+            }
+        }
+    }
+    return $breaks
+}
+
 # RING OF DUMMY UNITS
 # The first and last rows hold only dummies and reach both ends of the array, and every row begins and
 # ends with a dummy. Returns the breaks.
-proc structure::ring {units} {
-    set rows [rows $units]
+proc structure::ring {rows} {
+    set units [concat {*}$rows]
     set left [tcl::mathfunc::min {*}[lmap unit $units {dict get $unit x}]]
     set right [tcl::mathfunc::max {*}[lmap unit $units {dict get $unit x}]]
     set breaks {}
@@ -611,14 +619,7 @@ proc structure::ring {units} {
             lappend breaks "the dummy ring's $edge row does not reach both ends of the array"
         }
     }
-    foreach row $rows {
-        foreach end {left right} unit [list [lindex $row 0] [lindex $row end]] {
-            if {![dict get $unit dummy]} {
-                lappend breaks "the row at y = [micron [dict get $unit y]] um has no dummy at its $end end"
-            }
-        }
-    }
-    return $breaks
+    return [concat $breaks [row_ends $rows]]
 }
 
 # GUARD RINGS
