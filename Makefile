@@ -88,7 +88,8 @@ build/structure/%_flat.ext: build/gds/%.gds layout/flatten.tcl
 structure: tools $(MATCHED:%=build/structure/%_flat.ext)
 	tclsh layout/structure.tcl $(SIZES) build/structure $(MATCHED)
 
-test:
+# The tests read the sizing runs and the measured capacitor array, so they build them first.
+test: tools build/sizing/sizes.tcl $(CAPACITANCE)/capacitance.txt
 	tclsh tests/all.tcl
 
 signoff: all

@@ -233,13 +233,17 @@ description it takes the group's membership, the terminal nets of each device, a
 - **Centroids.** Each device record is a unit, placed at the centre of the device layers that hold
   its point (the channel, or the MiM). Units are told apart by gate and the unordered source and
   drain, or by top and bottom plate. Devices on the same nets, such as MRP0 and MRP1, are one
-  device of the layout and share one centroid. Each device's centroid must lie within one unit
-  pitch of the group's centre on each axis. The pitch is the least step between neighbours in a
-  row, and between rows.
-- **Dummies.** A dummy has every terminal on the body net. Transistor units of one centre height
-  form a row, and both ends of every row must be dummies. In a capacitor array the first and last
-  rows must be dummies that reach both ends of the array, and every row must begin and end with a
-  dummy.
+  device of the layout and share one centroid. Each device's centroid must lie on the group's
+  common centre within one grid step (0.005 um) on each axis, as the plan's Layout section asks.
+  The bound is compared in whole grid units, so a centroid exactly one step off passes.
+- **Rows.** Units whose regions overlap in height form a row, and the height that most of them
+  share is the row's line. A unit off its row's line is a break that names the unit, the row and
+  the offset. A row whose units stand on two heights in equal numbers has no line, which is a
+  break too.
+- **Dummies.** A dummy has every terminal on the body net. Both ends of every transistor row must
+  be dummies. In a capacitor array the first and last rows must be dummies with a unit in every
+  column, and every row must begin and end with a dummy in the first and the last column, so the
+  dummy ring is closed unit by unit. Columns are formed like rows, from units that overlap across.
 - **Guard rings.** A piece of tap whose bounds hold devices is a ring. A fill starts outside the
   ring and runs on a grid cut at every edge, so a gap of one grid step lets it through. It runs
   once with the ring's tap as the only wall and once with the metal1 that lies on that tap. If it
@@ -248,8 +252,9 @@ description it takes the group's membership, the terminal nets of each device, a
 A unit on nets of no device and no dummy is also a break. A missing or unreadable file, a subcell
 in the flat layout, a cell without devices and a description without a group fail the check.
 
-The figures below come from ``make structure`` on the commit that added the check, which took
-1.4 s for the three cells with Magic. All three cells show a centroid offset of 0.000 pitches.
+The figures below come from ``make structure`` on the commit that bound the centroids to one grid
+step, which took 1.7 s for the three cells with Magic. All three cells show a worst centroid offset
+of 0.0000 um.
 
 ===============  =====  =======  ====  ===========  ===============
 cell             units  dummies  rows  guard rings  result
@@ -261,6 +266,41 @@ capacitor_array  48     24       6     1            pass
 
 Test structure-5.1 builds the triode array, runs the check's reading of it, and compares each
 device's units and centroid with the placement that the description gives.
+
+Cases of the check
+~~~~~~~~~~~~~~~~~~
+
+A random draw of layout mutations against the first version of the check found four weaknesses.
+We wrote a case for each in ``tests/cases/`` before changing the check, and ran that first version
+on them. The table gives what each case found then and what the check reports now.
+
+=========================  ==============================  ==================  ================================
+case                       change                          first version       now
+=========================  ==============================  ==================  ================================
+``structure_step_past``    a unit of MA moved 5 grid       passed              MA and MB 0.0063 um off, past
+                           steps, centroids 0.00625 um                         one grid step (structure-2.11)
+                           off
+``structure_step_at``      the same unit moved 4 grid      passed              passes at exactly one grid step
+                           steps, centroids 0.005 um off                       (structure-2.10)
+``structure_off_row``      a unit of MA moved 0.01 um up   no dummy at either  the unit of MA 0.010 um off the
+                                                           end of a row of     line of its row (structure-3.5)
+                                                           its own
+``structure_mim_gap``      the second dummy of the ring's  passed              the top row has no unit in that
+                           top row removed                                     column (structure-3.12)
+``structure_trade``        MA and MB trade their top-row   passed              both centroids 0.075 um off
+                           units                                               (structure-2.12)
+=========================  ==============================  ==================  ================================
+
+Two more cases cover the new rules: ``structure_row_tie``, a row with two units moved up, which
+has no line (test structure-3.6), and ``structure_mim_side``, a middle row without its left dummy,
+which breaks the ring's left side and the row's end (test structure-3.13).
+
+Tests structure-5.2 to 5.5 change the flat files of the built triode array in the same ways. A
+unit of M1 moved 0.145 um across, as the review moved a CINP unit of the capacitor array, puts M1
+0.0644 um off the centre and, through the common centre, every other device more than one grid
+step off. A unit moved 0.01 um up is off its row's line and nothing else. Moved 0.27 um up it is
+still named in its own row, which keeps both its dummies. M1 and M2 trading a unit put both
+centroids 11.56 um off, two pitches each.
 
 The ring and dummy faults
 -------------------------
@@ -284,13 +324,13 @@ Results
 The figures below come from ``signoff run signoff/accoupler.toml`` on the commit that added the
 capacitor array. All three cells pass drc (KLayout deck and Magic's full rules), lvs and pex there.
 
-===============  ================  ===========  ============  ===========
-cell             size (um)         area (um2)   devices       wiring (fF)
-===============  ================  ===========  ============  ===========
-cc_pair          10.88 x 21.44     233.3        4 + 4 dummy   54.1
-triode_array     70.85 x 22.21     1573.6       18 + 4 dummy  190.1
-capacitor_array  107.15 x 128.47   13765.6      24 + 24 dummy 630.4
-===============  ================  ===========  ============  ===========
+===============  ================  ===========  =============  ===========
+cell             size (um)         area (um2)   devices        wiring (fF)
+===============  ================  ===========  =============  ===========
+cc_pair          10.88 x 21.44     233.3        4 + 4 dummy    54.1
+triode_array     70.85 x 22.21     1573.6       18 + 4 dummy   190.1
+capacitor_array  107.15 x 128.47   13765.6      24 + 24 dummy  630.4
+===============  ================  ===========  =============  ===========
 
 The wiring of the capacitor array includes Magic's count of 1.79 fF over the top-plate stripe of
 each of the 24 capacitor units, 43 fF in all. The dummies' count lies between two VSS plates and
@@ -302,8 +342,6 @@ output and its summing node is 1.6 fF on the P side and 2.2 fF on the N side, ab
 What is not covered yet
 -----------------------
 
-- The structure check of centroids, row-end dummies and closed rings comes in step 2 with its
-  faults.
 - The capacitor array is measured at tt only. The cfsweep bench scales it in step 5.
 - The ports are labelled on spines inside the ring. The top layout reaches them on metal2 over the
   ring.

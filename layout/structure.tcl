@@ -24,7 +24,7 @@ foreach name $cells {
         continue
     }
     set worst [dict get $result worst]
-    set figures [format "units %d, dummies %d, rows %d, guard rings %d, worst centroid %s %.3f pitches" \
+    set figures [format "units %d, dummies %d, rows %d, guard rings %d, worst centroid %s %.4f um" \
         [dict get $result units] [dict get $result dummies] [dict get $result rows] [dict get $result rings] \
         [dict get $worst device] [dict get $worst offset]]
     set breaks [dict get $result breaks]

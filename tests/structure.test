@@ -38,19 +38,17 @@ test structure-1.4 {a device outside every ring is a break} -body {
 # CENTROIDS
 test structure-2.1 {centroids 31/30 pitch off the centre in x are breaks, each named} -body {
     breaks $pair centroid_x
-} -result {{centroid of MA is 1.033 pitches off the common centre in x and 0.500 in y} {centroid of MB is -1.033 pitches off the common centre in x and -0.500 in y}}
+} -result {{centroid of MA is 0.1550 um off the common centre in x and 0.1000 um in y, past one grid step of 0.005 um} {centroid of MB is -0.1550 um off the common centre in x and -0.1000 um in y, past one grid step of 0.005 um}}
 
 test structure-2.2 {centroids 82.5/80 pitch off the centre in y are breaks} -body {
     breaks $pair centroid_y
-} -result {{centroid of MA is 0.000 pitches off the common centre in x and 1.031 in y} {centroid of MB is 0.000 pitches off the common centre in x and -1.031 in y}}
+} -result {{centroid of MA is 0.0000 um off the common centre in x and 0.4125 um in y, past one grid step of 0.005 um} {centroid of MB is 0.0000 um off the common centre in x and -0.4125 um in y, past one grid step of 0.005 um}}
 
-test structure-2.3 {centroids exactly one pitch off the centre pass} -body {
-    set result [structure::check $pair [file join $cases structure_centroid_limit.mag] \
-        [file join $cases structure_centroid_limit.ext]]
-    list [dict get $result breaks] [dict get [dict get $result worst] dx]
-} -result {{} 1.0}
+test structure-2.3 {centroids one unit pitch off the centre are breaks} -body {
+    breaks $pair centroid_limit
+} -result {{centroid of MA is 0.1500 um off the common centre in x and 0.1000 um in y, past one grid step of 0.005 um} {centroid of MB is -0.1500 um off the common centre in x and -0.1000 um in y, past one grid step of 0.005 um}}
 
-# MA is 0.5 pitch off the centre, MB 0.75 and MC 0.5, on one row.
+# MA is 0.05 um off the centre, MB 0.075 um and MC 0.05 um, on one row.
 foreach {number order} {4 {MA MB MC} 5 {MB MA MC} 6 {MC MA MB}} {
     test structure-2.$number "the worst centroid is MB with the devices in the order $order" -body {
         set devices {}
@@ -62,8 +60,8 @@ foreach {number order} {4 {MA MB MC} 5 {MB MA MC} 6 {MC MA MB}} {
         set cell [dict create name case body VSS devices $devices]
         set result [structure::check $cell [file join $cases structure_worst.mag] [file join $cases structure_worst.ext]]
         set worst [dict get $result worst]
-        list [dict get $result breaks] [dict get $worst device] [dict get $worst dx] [dict get $worst dy]
-    } -result {{} MB -0.75 0.0}
+        list [llength [dict get $result breaks]] [dict get $worst device] [dict get $worst dx] [dict get $worst dy]
+    } -result {3 MB -0.075 0.0}
 }
 
 test structure-2.7 {devices on the same nets are one device of the layout} -body {
@@ -82,6 +80,46 @@ test structure-2.9 {a unit on nets of no device and no dummy is a break} -body {
     breaks $cell closed
 } -result {{the unit at (0.475, 0.375) um on GB S DB is neither a device of the group nor a dummy} {the unit at (0.325, 0.175) um on GB DB S is neither a device of the group nor a dummy}}
 
+test structure-2.10 {centroids exactly one grid step off the centre pass} -body {
+    set result [structure::check $pair [file join $cases structure_step_at.mag] [file join $cases structure_step_at.ext]]
+    list [dict get $result breaks] [dict get [dict get $result worst] dx]
+} -result {{} 0.005}
+
+test structure-2.11 {centroids just past one grid step off the centre are breaks} -body {
+    breaks $pair step_past
+} -result {{centroid of MA is 0.0063 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um} {centroid of MB is -0.0063 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um}}
+
+test structure-2.12 {two devices that trade a unit move both centroids} -body {
+    breaks $pair closed trade
+} -result {{centroid of MA is 0.0750 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um} {centroid of MB is -0.0750 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um}}
+
+# ROWS
+test structure-3.5 {a unit moved off its row's line is a break of its own} -body {
+    breaks $pair off_row
+} -result {{the unit of MA at (0.325, 0.385) um is 0.010 um off the line of its row at y = 0.375 um}}
+
+test structure-3.6 {a row whose units stand on two lines in equal numbers is a break} -body {
+    breaks $pair row_tie
+} -result {{the row from y = 0.350 to 0.410 um has no line that most of its units share}}
+
+# The line is the height most units share, in any order of the units.
+foreach {number heights} {7 {150 150 154} 8 {154 150 150} 9 {150 154 150}} {
+    test structure-3.$number "the line of units at heights $heights is 150" -body {
+        structure::line [lmap y $heights {dict create y $y}] y
+    } -result 150
+}
+
+test structure-3.10 {units on two heights in equal numbers have no line} -body {
+    structure::line [lmap y {154 150} {dict create y $y}] y
+} -result {}
+
+test structure-3.11 {a dummy off its row's line is named as a dummy} -body {
+    set units [structure::units [structure::read_mag [file join $cases structure_row_tie.mag]] \
+        [structure::read_ext [file join $cases structure_row_tie.ext]] VSS]
+    set top [lindex [structure::rows $units] 0]
+    structure::off_line [list [lrange $top 0 2] [lmap index {0 1 3} {lindex $top $index}]] {}
+} -result {{the unit on GB S DB at (0.475, 0.385) um is 0.010 um off the line of its row at y = 0.375 um} {the dummy at (0.625, 0.385) um is 0.010 um off the line of its row at y = 0.375 um}}
+
 # DUMMIES
 test structure-3.1 {a row without its left dummy is a break} -body {
     breaks $pair left_dummy
@@ -99,9 +137,17 @@ test structure-3.3 {a closed ring of dummy capacitors passes} -body {
     list [dict get $result breaks] [dict get $result units] [dict get $result dummies] [dict get $result rows]
 } -result {{} 16 12 4}
 
-test structure-3.4 {a capacitor unit in the dummy ring's top row is a break} -body {
+test structure-3.4 {a capacitor unit in the dummy ring's top row is a break, and moves the centroids} -body {
     breaks $capacitors mim_ring mim_top
-} -result {{the dummy ring's top row holds a capacitor unit at (0.325, 0.625) um}}
+} -result {{centroid of CA is 0.0000 um off the common centre in x and 0.0375 um in y, past one grid step of 0.005 um} {centroid of CB is 0.0000 um off the common centre in x and -0.0375 um in y, past one grid step of 0.005 um} {the dummy ring's top row holds a capacitor unit at (0.325, 0.625) um}}
+
+test structure-3.12 {a dummy missing from the middle of the dummy ring's top row is a break} -body {
+    breaks $capacitors mim_gap
+} -result {{the dummy ring's top row has no unit in the column at x = 0.325 um}}
+
+test structure-3.13 {a row without its dummy at the ring's left side is a break twice} -body {
+    breaks $capacitors mim_side
+} -result {{the dummy ring's left side has no unit in the row at y = 0.475 um} {the row at y = 0.475 um has no dummy at its left end}}
 
 # INPUTS
 test structure-4.1 {a missing layout file fails} -body {
@@ -145,22 +191,108 @@ test structure-4.10 {a text file that is not a .mag file fails} -body {
 } -returnCodes error -match glob -result {*is not a .mag file*}
 
 # THE TRIODE ARRAY
+# The triode array is built and flattened once, into a folder that the end of this file deletes.
+set triode_folder [file join [temporaryDirectory] structure_triode]
+file delete -force $triode_folder
+
+proc triode_flat {} {
+    set folder $::triode_folder
+    if {![file exists [file join $folder triode_array_flat.ext]]} {
+        exec magic -dnull -noconsole -rcfile $::magicrc [file join $::project layout build.tcl] triode_array \
+            [file join $::project sizing sizes.tcl] $folder < /dev/null 2>@1
+        exec magic -dnull -noconsole -rcfile $::magicrc [file join $::project layout flatten.tcl] triode_array \
+            [file join $folder gds triode_array.gds] $folder < /dev/null 2>@1
+    }
+    return [file join $folder triode_array_flat]
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# A mutation of the flat triode array, written beside it as NAME.mag and NAME.ext. Each change is
+# "move GATE INDEX DX DY", which moves the channel and the record of the INDEX-th unit on that gate
+# net by DX and DY internal units, or "trade GATE INDEX GATE INDEX", which trades the nets of two units.
+# Returns the breaks of the check on the mutated files.
+proc triode_mutation {name changes} {
+    set flat [triode_flat]
+    set mag [split [read_text $flat.mag] \n]
+    set ext [split [read_text $flat.ext] \n]
+    set records {}
+    foreach line $ext {
+        if {[lindex $line 0] eq "device"} {
+            dict lappend records [lindex $line 10] [lsearch -exact $ext $line]
+        }
+    }
+    foreach change $changes {
+        switch -- [lindex $change 0] {
+            move {
+                lassign $change - gate index dx dy
+                set at [lindex [dict get $records $gate] $index]
+                set record [lindex $ext $at]
+                lassign [lrange $record 3 6] x0 y0 x1 y1
+                set first [lsearch -exact $mag "<< nmos >>"]
+                set rectangle [lsearch -glob -start $first $mag "rect $x0 $y0 *"]
+                lassign [lindex $mag $rectangle] - a0 b0 a1 b1
+                lset mag $rectangle "rect [expr {$a0 + $dx}] [expr {$b0 + $dy}] [expr {$a1 + $dx}] [expr {$b1 + $dy}]"
+                set moved [lreplace $record 3 6 [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+                lset ext $at $moved
+            }
+            trade {
+                lassign $change - gate index other_gate other_index
+                set first [lindex [dict get $records $gate] $index]
+                set second [lindex [dict get $records $other_gate] $other_index]
+                set a [lindex $ext $first]
+                set b [lindex $ext $second]
+                lset ext $first [concat [lrange $a 0 6] [lrange $b 7 end]]
+                lset ext $second [concat [lrange $b 0 6] [lrange $a 7 end]]
+            }
+        }
+    }
+    set path [file join $::triode_folder $name]
+    write_text $path.mag [join $mag \n]
+    write_text $path.ext [join $ext \n]
+    set cell [cell::triode_array $::project_sizes]
+    return [dict get [structure::check $cell $path.mag $path.ext] breaks]
+}
+
+# The least step between neighbours in a row and between the lines of rows, in half units.
+proc layout_pitch {rows} {
+    set across {}
+    foreach row $rows {
+        set xs [lsort -integer -unique [lmap unit $row {dict get $unit x}]]
+        for {set i 1} {$i < [llength $xs]} {incr i} {
+            lappend across [expr {[lindex $xs $i] - [lindex $xs $i-1]}]
+        }
+    }
+    set lines [lmap row $rows {structure::line $row y}]
+    set down {}
+    for {set i 1} {$i < [llength $lines]} {incr i} {
+        lappend down [expr {[lindex $lines $i-1] - [lindex $lines $i]}]
+    }
+    return [list [tcl::mathfunc::min {*}$across] [tcl::mathfunc::min {*}$down]]
+}
+
 # The check's units and centroids of the built triode array against the placement that the description
 # gives: the layout's rows run from the top and its columns from the left dummy.
 test structure-5.1 {the check finds the triode array's units and centroids where the placement puts them} -body {
-    set folder [file join [temporaryDirectory] structure_triode]
-    file delete -force $folder
-    exec magic -dnull -noconsole -rcfile $magicrc [file join $project layout build.tcl] triode_array \
-        [file join $project sizing sizes.tcl] $folder < /dev/null 2>@1
-    exec magic -dnull -noconsole -rcfile $magicrc [file join $project layout flatten.tcl] triode_array \
-        [file join $folder gds triode_array.gds] $folder < /dev/null 2>@1
+    set flat [triode_flat]
     set cell [cell::triode_array $project_sizes]
     set placement [common_centroid::check $cell]
-    set layout [structure::read_mag [file join $folder triode_array_flat.mag]]
-    set units [structure::units $layout [structure::read_ext [file join $folder triode_array_flat.ext]] VSS]
+    set layout [structure::read_mag $flat.mag]
+    set units [structure::units $layout [structure::read_ext $flat.ext] VSS]
     set group [lindex [structure::groups $cell] 0]
-    lassign [structure::pitch $units] across down
     set rows [structure::rows $units]
+    lassign [layout_pitch $rows] across down
     set left [dict get [lindex $rows 0 0] x]
     set top [dict get [lindex $rows 0 0] y]
 
@@ -191,7 +323,7 @@ test structure-5.1 {the check finds the triode array's units and centroids where
         }
     }
 
-    # Centroids in pitches from the centre of the grid, from the check and from the placement.
+    # Centroids in um from the centre of the grid, from the check and from the placement.
     set columns [dict get $placement columns]
     set grid_rows [dict get $placement rows]
     set centroids {}
@@ -204,8 +336,8 @@ test structure-5.1 {the check finds the triode array's units and centroids where
             set sum_row [expr {$sum_row + $row}]
             set sum_column [expr {$sum_column + $column}]
         }
-        set expected_dx [expr {$sum_column / [llength $names] - ($columns - 1) / 2.0}]
-        set expected_dy [expr {-($sum_row / [llength $names] - ($grid_rows - 1) / 2.0)}]
+        set expected_dx [expr {($sum_column / [llength $names] - ($columns - 1) / 2.0) * $across * 0.0025}]
+        set expected_dy [expr {-($sum_row / [llength $names] - ($grid_rows - 1) / 2.0) * $down * 0.0025}]
         if {abs([dict get $centroid dx] - $expected_dx) > 1e-9 || abs([dict get $centroid dy] - $expected_dy) > 1e-9} {
             lappend mismatches [dict get $centroid device] [dict get $centroid dx] [dict get $centroid dy] \
                 $expected_dx $expected_dy
@@ -217,9 +349,28 @@ test structure-5.1 {the check finds the triode array's units and centroids where
     lassign [dict get [lindex $units 0] region] x0 y0 x1 y1
     list $mismatches $centroids [structure::micron [expr {2 * ($x1 - $x0)}]] [dict get $cell l] \
         [expr {$across / 2 * 0.005}]
-} -cleanup {
-    file delete -force $folder
 } -result {{} {M101 MFP MFN M1 M2 MRP0+MRP1 MRN0+MRN1} 4.800 4.8 5.78}
+
+# Mutations of the built triode array in its flat files.
+test structure-5.2 {a unit of M1 moved 0.145 um across moves every centroid past one grid step} -body {
+    set found [triode_mutation moved_across {{move D1 0 29 0}}]
+    list [llength $found] [lsearch -inline -glob $found {centroid of M1 *}]
+} -result {7 {centroid of M1 is 0.0644 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um}}
+
+test structure-5.3 {a unit of M1 moved 0.01 um up is off its row's line and nothing else} -body {
+    triode_mutation moved_up {{move D1 0 0 2}}
+} -result {{the unit of M1 at (43.150, -14.600) um is 0.010 um off the line of its row at y = -14.610 um}}
+
+test structure-5.4 {a unit of M1 moved 0.27 um up is off its row's line, and its row keeps its dummies} -body {
+    set found [triode_mutation moved_up_far {{move D1 0 0 54}}]
+    list [lsearch -all -inline -glob $found {*dummy*}] [lsearch -inline -glob $found {the unit of M1 *}]
+} -result {{} {the unit of M1 at (43.150, -14.340) um is 0.270 um off the line of its row at y = -14.610 um}}
+
+test structure-5.5 {units of M1 and M2 traded between the two devices move both centroids} -body {
+    set found [triode_mutation traded {{trade D1 0 D2 0}}]
+    list [llength $found] [lsearch -all -inline -regexp $found {centroid of M[12] }]
+} -result {2 {{centroid of M1 is -11.5600 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um} {centroid of M2 is 11.5600 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um}}}
+
 
 # THE PROGRAM
 test structure-6.1 {the program fails on a cell whose flat files are missing, and prints its line and the summary} -body {
@@ -238,3 +389,5 @@ test structure-6.2 {the program fails without a cell to check} -body {
     catch {exec tclsh [file join $project layout structure.tcl] [file join $project sizing sizes.tcl] build 2>@1} output options
     list [lindex [dict get $options -errorcode] 2] [lindex [split $output \n] 0]
 } -result {2 {usage: tclsh layout/structure.tcl SIZES FOLDER CELL...}}
+
+file delete -force $triode_folder

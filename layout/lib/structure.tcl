@@ -1,9 +1,13 @@
 namespace eval structure {
-    namespace export read_mag read_ext merge components reached units groups centroids rows row_ends ring guard_rings check
+    namespace export read_mag read_ext merge components reached units groups centroids rows columns line \
+        off_line row_ends ring guard_rings check
     # Layers of the .mag file that make up a device's region, a tap and the metal1 of a ring.
     variable channels {nmos pmos nmoslvt pmoslvt pmoshvt mvnmos mvpmos mimcap mimcapcontact mimcap2 mimcap2contact}
     variable taps {psubdiff psubdiffcont nsubdiff nsubdiffcont}
     variable metal1 {metal1 viali via1}
+    # Lengths in half units of the 0.005 um grid; a centroid may lie one grid step off the centre.
+    variable micron_per_half_unit 0.0025
+    variable step 2
     # Record kinds of the .ext file that the check reads past.
     variable records {timestamp version tech style scale resistclasses parameters port node substrate equiv
         cap subcap merge killnode attr resist distance}
@@ -423,70 +427,100 @@ proc structure::groups {cell} {
     return [list [dict create name [dict get $cell name] kind $kind body [dict get $cell body] devices $devices]]
 }
 
-# PITCH OF THE UNITS
-# The least step between neighbours in a row and between rows, in half units; 0 where there is only
-# one column or one row.
-proc structure::pitch {units} {
-    set across 0
-    set rows [rows $units]
+# ROWS OF UNITS
+# Units whose regions overlap in height form a row, so that a unit moved off its row's line still
+# belongs to it; rows run from the top, units from the left.
+proc structure::rows {units} {
+    return [lreverse [bands $units 1]]
+}
+
+# COLUMNS OF UNITS
+# Units whose regions overlap across form a column; columns run from the left.
+proc structure::columns {units} {
+    return [bands $units 0]
+}
+
+# Groups units whose regions overlap along one axis (0 across, 1 down), lowest band first, each band
+# sorted along the other axis.
+proc structure::bands {units axis} {
+    set low [expr {$axis == 0 ? 0 : 1}]
+    set high [expr {$low + 2}]
+    set other [expr {$axis == 0 ? "y" : "x"}]
+    set sorted [lsort -integer -command [list apply {{low a b} {
+        expr {[lindex [dict get $a region] $low] - [lindex [dict get $b region] $low]}
+    }} $low] $units]
+    set bands {}
+    set band {}
+    set reach {}
+    foreach unit $sorted {
+        set region [dict get $unit region]
+        if {[llength $band] && [lindex $region $low] >= $reach} {
+            lappend bands $band
+            set band {}
+        }
+        if {![llength $band] || [lindex $region $high] > $reach} {
+            set reach [lindex $region $high]
+        }
+        lappend band $unit
+    }
+    if {[llength $band]} {
+        lappend bands $band
+    }
+    return [lmap band $bands {
+        lsort -integer -command [list apply {{key a b} {
+            expr {[dict get $a $key] - [dict get $b $key]}
+        }} $other] $band
+    }]
+}
+
+# LINE OF A ROW OR COLUMN
+# The centre height of a row (key y), or the centre of a column (key x), that most of its units share,
+# in half units; "" where two heights tie.
+proc structure::line {units key} {
+    set counts [dict create]
+    foreach unit $units {
+        dict incr counts [dict get $unit $key]
+    }
+    set ranked [lsort -integer -decreasing -stride 2 -index 1 $counts]
+    if {[llength $ranked] > 2 && [lindex $ranked 1] == [lindex $ranked 3]} {
+        return ""
+    }
+    return [lindex $ranked 0]
+}
+
+# UNITS OFF THEIR ROW'S LINE
+# Every unit of a row stands on the row's line. names maps a unit's signature to its device. Returns the
+# breaks, each naming the unit, its row and its offset.
+proc structure::off_line {rows names} {
+    set breaks {}
     foreach row $rows {
-        set xs [lsort -integer -unique [lmap unit $row {dict get $unit x}]]
-        for {set i 1} {$i < [llength $xs]} {incr i} {
-            set step [expr {[lindex $xs $i] - [lindex $xs $i-1]}]
-            if {$across == 0 || $step < $across} {
-                set across $step
+        set line [line $row y]
+        if {$line eq ""} {
+            lassign [bounds [lmap unit $row {dict get $unit region}]] x0 y0 x1 y1
+            lappend breaks "the row from y = [micron [expr {2 * $y0}]] to [micron [expr {2 * $y1}]] um has no line\
+                that most of its units share"
+            continue
+        }
+        foreach unit $row {
+            set offset [expr {[dict get $unit y] - $line}]
+            if {$offset != 0} {
+                lappend breaks "[unit_name $unit $names] at [place $unit] is [micron $offset] um off the line\
+                    of its row at y = [micron $line] um"
             }
         }
     }
-    set down 0
-    set ys [lmap row $rows {dict get [lindex $row 0] y}]
-    for {set i 1} {$i < [llength $ys]} {incr i} {
-        set step [expr {[lindex $ys $i-1] - [lindex $ys $i]}]
-        if {$down == 0 || $step < $down} {
-            set down $step
-        }
-    }
-    return [list $across $down]
-}
-
-# ROWS OF UNITS
-# Units with the same centre height form a row; rows run from the top, units from the left.
-proc structure::rows {units} {
-    set heights [dict create]
-    foreach unit $units {
-        dict lappend heights [dict get $unit y] $unit
-    }
-    set rows {}
-    foreach y [lsort -integer -decreasing [dict keys $heights]] {
-        lappend rows [lsort -integer -command {apply {{a b} {
-            expr {[dict get $a x] - [dict get $b x]}
-        }}} [dict get $heights $y]]
-    }
-    return $rows
+    return $breaks
 }
 
 # CENTROIDS OF A GROUP
 # Each device's centroid, the mean centre of its units, against the group's common centre, the mean
-# centre of all its units. Returns a list of dicts: device, units, x and y in half units, and dx and dy
-# in unit pitches. A device without units fails.
+# centre of all its units. Returns a list of dicts: device, units, x and y in half units, dx and dy in
+# um, and past_x and past_y, true where the centroid lies more than one grid step off the centre. The
+# bound is compared in whole numbers, so a centroid exactly one step off passes. A device without units
+# fails.
 proc structure::centroids {group units} {
-    set members {}
-    foreach unit $units {
-        if {[dict get $unit kind] eq [dict get $group kind]} {
-            lappend members $unit
-        }
-    }
-    lassign [pitch $members] across down
-    if {$across == 0 && $down == 0} {
-        error "structure: [dict get $group name]: fewer than two units, so no pitch"
-    }
-    if {$across == 0} {
-        set across $down
-    }
-    if {$down == 0} {
-        set down $across
-    }
-
+    variable step
+    variable micron_per_half_unit
     set sums [dict create]
     set total_x 0
     set total_y 0
@@ -495,8 +529,8 @@ proc structure::centroids {group units} {
         set count 0
         set sx 0
         set sy 0
-        foreach unit $members {
-            if {[dict get $unit signature] eq $signature} {
+        foreach unit $units {
+            if {[dict get $unit kind] eq [dict get $group kind] && [dict get $unit signature] eq $signature} {
                 incr count
                 incr sx [dict get $unit x]
                 incr sy [dict get $unit y]
@@ -510,15 +544,18 @@ proc structure::centroids {group units} {
         incr total_x $sx
         incr total_y $sy
     }
-    set centre_x [expr {double($total_x) / $total}]
-    set centre_y [expr {double($total_y) / $total}]
     set result {}
     dict for {device sum} $sums {
         lassign $sum count sx sy
-        set x [expr {double($sx) / $count}]
-        set y [expr {double($sy) / $count}]
-        lappend result [dict create device $device units $count x $x y $y \
-            dx [expr {($x - $centre_x) / $across}] dy [expr {($y - $centre_y) / $down}]]
+        # Offsets times count and total, in half units.
+        set scaled_x [expr {$sx * $total - $total_x * $count}]
+        set scaled_y [expr {$sy * $total - $total_y * $count}]
+        set bound [expr {$step * $count * $total}]
+        lappend result [dict create device $device units $count \
+            x [expr {double($sx) / $count}] y [expr {double($sy) / $count}] \
+            dx [expr {$scaled_x * $micron_per_half_unit / ($count * $total)}] \
+            dy [expr {$scaled_y * $micron_per_half_unit / ($count * $total)}] \
+            past_x [expr {abs($scaled_x) > $bound}] past_y [expr {abs($scaled_y) > $bound}]]
     }
     return $result
 }
@@ -528,6 +565,7 @@ proc structure::centroids {group units} {
 # description's membership and body net. Returns a dict: breaks (a list of messages) and the figures of
 # the summary line. A file that cannot be read fails.
 proc structure::check {cell mag ext} {
+    variable step
     set layout [read_mag $mag]
     set devices [read_ext $ext]
     set groups [groups $cell]
@@ -541,22 +579,25 @@ proc structure::check {cell mag ext} {
 
     # CENTROIDS
     set worst {}
-    set known {}
+    set names [dict create]
     foreach group $groups {
-        lappend known {*}[dict values [dict get $group devices]]
+        dict for {device signature} [dict get $group devices] {
+            dict set names $signature $device
+        }
         foreach centroid [centroids $group $units] {
             set offset [expr {max(abs([dict get $centroid dx]), abs([dict get $centroid dy]))}]
             if {$worst eq "" || $offset > [dict get $worst offset]} {
                 set worst [dict merge $centroid [dict create offset $offset]]
             }
-            if {abs([dict get $centroid dx]) > 1.0 || abs([dict get $centroid dy]) > 1.0} {
-                lappend breaks [format "centroid of %s is %.3f pitches off the common centre in x and %.3f in y" \
-                    [dict get $centroid device] [dict get $centroid dx] [dict get $centroid dy]]
+            if {[dict get $centroid past_x] || [dict get $centroid past_y]} {
+                lappend breaks [format "centroid of %s is %.4f um off the common centre in x and %.4f um in y,\
+                    past one grid step of %.3f um" [dict get $centroid device] [dict get $centroid dx] \
+                    [dict get $centroid dy] [micron $step]]
             }
         }
     }
     foreach unit $units {
-        if {![dict get $unit dummy] && [dict get $unit signature] ni $known} {
+        if {![dict get $unit dummy] && ![dict exists $names [dict get $unit signature]]} {
             lappend breaks "the unit at [place $unit] on [dict values [dict get $unit nets]] is neither a device of the group nor a dummy"
         }
     }
@@ -569,9 +610,10 @@ proc structure::check {cell mag ext} {
     }
     set mos_rows [rows $mos]
     set mim_rows [rows $mim]
+    lappend breaks {*}[off_line $mos_rows $names] {*}[off_line $mim_rows $names]
     lappend breaks {*}[row_ends $mos_rows]
     if {[llength $mim_rows]} {
-        lappend breaks {*}[ring $mim_rows]
+        lappend breaks {*}[ring $mim_rows [columns $mim]]
     }
     set row_count [expr {[llength $mos_rows] + [llength $mim_rows]}]
 
@@ -594,7 +636,7 @@ proc structure::row_ends {rows} {
     foreach row $rows {
         foreach end {left right} unit [list [lindex $row 0] [lindex $row end]] {
             if {![dict get $unit dummy]} {
-                lappend breaks "the row at y = [micron [dict get $unit y]] um has no dummy at its $end end"
+                lappend breaks "the row at y = [micron [row_height $row]] um has no dummy at its $end end"
             }
         }
     }
@@ -602,12 +644,9 @@ proc structure::row_ends {rows} {
 }
 
 # RING OF DUMMY UNITS
-# The first and last rows hold only dummies and reach both ends of the array, and every row begins and
-# ends with a dummy. Returns the breaks.
-proc structure::ring {rows} {
-    set units [concat {*}$rows]
-    set left [tcl::mathfunc::min {*}[lmap unit $units {dict get $unit x}]]
-    set right [tcl::mathfunc::max {*}[lmap unit $units {dict get $unit x}]]
+# The first and last rows hold only dummies and a unit in every column, and every row begins and ends
+# with a dummy in the first and the last column. Returns the breaks.
+proc structure::ring {rows columns} {
     set breaks {}
     foreach edge {top bottom} row [list [lindex $rows 0] [lindex $rows end]] {
         foreach unit $row {
@@ -615,11 +654,49 @@ proc structure::ring {rows} {
                 lappend breaks "the dummy ring's $edge row holds a capacitor unit at [place $unit]"
             }
         }
-        if {[dict get [lindex $row 0] x] != $left || [dict get [lindex $row end] x] != $right} {
-            lappend breaks "the dummy ring's $edge row does not reach both ends of the array"
+        foreach column $columns {
+            if {![shares $row $column]} {
+                lappend breaks "the dummy ring's $edge row has no unit in the column at\
+                    x = [micron [line $column x]] um"
+            }
+        }
+    }
+    foreach side {left right} column [list [lindex $columns 0] [lindex $columns end]] {
+        foreach row $rows {
+            if {![shares $row $column]} {
+                lappend breaks "the dummy ring's $side side has no unit in the row at y = [micron [row_height $row]] um"
+            }
         }
     }
     return [concat $breaks [row_ends $rows]]
+}
+
+# A unit as messages name it: a dummy, a unit of a named device, or a unit on other nets.
+proc structure::unit_name {unit names} {
+    if {[dict get $unit dummy]} {
+        return "the dummy"
+    }
+    set signature [dict get $unit signature]
+    if {[dict exists $names $signature]} {
+        return "the unit of [dict get $names $signature]"
+    }
+    return "the unit on [dict values [dict get $unit nets]]"
+}
+
+# Whether two lists of units hold a unit in common.
+proc structure::shares {units others} {
+    foreach unit $units {
+        if {$unit in $others} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# The line of a row, or the centre of its first unit where its units tie.
+proc structure::row_height {row} {
+    set line [line $row y]
+    return [expr {$line eq "" ? [dict get [lindex $row 0] y] : $line}]
 }
 
 # GUARD RINGS
@@ -674,7 +751,8 @@ proc structure::guard_rings {layout units} {
 # DISTANCES IN UM
 # Centres are kept in half units; one internal unit of the sky130 .mag and .ext files is 0.005 um.
 proc structure::micron {half_units} {
-    return [format %.3f [expr {$half_units * 0.0025}]]
+    variable micron_per_half_unit
+    return [format %.3f [expr {$half_units * $micron_per_half_unit}]]
 }
 
 proc structure::place {unit} {

@@ -10,13 +10,13 @@ On a fresh machine with the tools below, from the repository root:
 | command | what it does |
 |---|---|
 | `make` | checks the tools, runs hand sizing at the seven corners and checks `sizing/sizes.tcl` against it, writes every cell's netlist and layout under `build/`, and measures the extracted capacitor array |
-| `make test` | runs the project's own Tcl tests and ends on a line of counts |
+| `make test` | builds what the tests read (the sizing runs and the extracted capacitor array), runs the project's own Tcl tests and ends on a line of counts |
 
 `make sizes` takes a new `sizing/sizes.tcl` from hand sizing after a change of the plan or the models.
 `make structure` checks the centroids, row-end dummies and guard rings of every matched cell on its
 built layout.
 `make signoff` runs the project's sign-off on what `make` built. `.ci/run` installs what Debian serves,
-runs `make`, `make structure`, `make test` and the whole sign-off, and prints the pending list.
+runs `make test`, `make`, `make structure` and the whole sign-off, and prints the pending list.
 
 ## Tools
 
