@@ -501,3 +501,36 @@ proc sizing::mim_side {area perimeter value grid} {
 proc sizing::mim_value {area perimeter side} {
     return [expr {$area * $side ** 2 + 4.0 * $perimeter * $side}]
 }
+
+# NODES OF THE REFERENCE MIRROR
+# The voltages that the mirror's outputs see at one corner, at both ends and the middle of each swing.
+# The I_R outputs reach the M1 and M2 drains, which the I_R swap takes from VS + VGS(M2) to VS + VGS(M1),
+# with VS anywhere in VREF +/- cm_window. The N*I_R outputs reach the integrator's summing nodes.
+proc sizing::mirror_nodes {point plan} {
+    set vref [dict get $plan choice vref]
+    set window [dict get $plan choice cm_window]
+    set drain_low [expr {$vref - $window + [dict get $point vgs_m2]}]
+    set drain_high [expr {$vref + $window + [dict get $point vgs_m1]}]
+    set summing [dict get $plan choice summing_node]
+    set swing [dict get $plan choice summing_swing]
+    return [dict create \
+        mirror_drain_low $drain_low mirror_drain_mid [expr {0.5 * ($drain_low + $drain_high)}] \
+        mirror_drain_high $drain_high \
+        mirror_summing_low [expr {$summing - $swing}] mirror_summing_mid $summing \
+        mirror_summing_high [expr {$summing + $swing}]]
+}
+
+# UNIT COUNTS OF THE REFERENCE MIRROR
+# N*I_R over I_R is nir_units over ir_units, and each count is even so that it shares its group's centre.
+proc sizing::check_mirror {mirror n} {
+    foreach key {ir_units nir_units bias_units} {
+        set count [dict get $mirror $key]
+        if {![string is integer -strict $count] || $count < 2 || $count % 2} {
+            error "sizing: mirror($key) is '$count', not an even count of two or more"
+        }
+    }
+    set ratio [expr {double([dict get $mirror nir_units]) / [dict get $mirror ir_units]}]
+    if {abs($ratio - $n) > 1e-9} {
+        error "sizing: the mirror gives N = [dict get $mirror nir_units]/[dict get $mirror ir_units] = $ratio, not $n"
+    }
+}

@@ -29,6 +29,13 @@ set choice(lock_floor) 0.1
 set choice(lock_currents) {1e-6 5e-6}
 set choice(paper_c1) {0.25e-12 0.5e-12 0.6e-12 0.75e-12 1.0e-12 1.1e-12}
 
+# The OTA's CMFB holds its output common mode, and so VS, within cm_window of VREF (review case C3).
+# The integrator holds its summing nodes at summing_node; summing_swing bounds what its amplifier lets
+# them move while C1 dumps its charge.
+set choice(cm_window) 0.015
+set choice(summing_node) 0.8
+set choice(summing_swing) 0.1
+
 # LIMITS OF THE HEADROOM PLAN
 set limit(source_vsd) 0.20
 set limit(drain_swing) 0.030
@@ -93,3 +100,21 @@ set pair(w) 5.0
 set pair(l) 0.15
 set pair(units) 2
 set pair(ota_units) 40
+
+# REFERENCE MIRROR
+# IREF enters a cascoded NMOS mirror whose feed sets a cascoded PMOS mirror. An I_R device is ir_units
+# of the mirror unit and an N*I_R device nir_units, so that every device has an even count and shares
+# its group's centre. The cascode unit has the mirror unit's W/L, so input and outputs run at one current
+# density. The bias diodes are bias_units of the narrow, long bias unit each, at eight times that density.
+# The models that sign-off simulates with end at L = 20 um.
+set mirror(n_device) nfet_01v8
+set mirror(p_device) pfet_01v8
+set mirror(w) 2.0
+set mirror(l) 20.0
+set mirror(cascode_w) 0.5
+set mirror(cascode_l) 5.0
+set mirror(bias_w) 0.42
+set mirror(bias_l) 20.0
+set mirror(ir_units) 10
+set mirror(nir_units) 2
+set mirror(bias_units) 2

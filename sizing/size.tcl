@@ -124,6 +124,10 @@ proc size {limits_path plan_path runs sizes_path report_path} {
     }
     set rows [dict get $chosen rows]
 
+    # REFERENCE MIRROR
+    sizing::check_mirror [dict get $plan mirror] [dict get $plan target n]
+    set points [lmap point $points {dict merge $point [sizing::mirror_nodes $point $plan]}]
+
     # I_R STUDY
     set study {}
     foreach factor [dict get $plan choice ir_study] {
@@ -309,7 +313,12 @@ proc sizing::write_sizes {path plan chosen points follower_current pair_current 
         "set capacitor(l) [dict get $capacitor side]" \
         "set capacitor(c1_units) [dict get $capacitor units]" \
         "set capacitor(cf_units) [dict get $capacitor units]" \
-        "set capacitor(cin_units) [dict get $capacitor cin_units]"]
+        "set capacitor(cin_units) [dict get $capacitor cin_units]" \
+        "" \
+        "# REFERENCE MIRROR" \
+        {*}[lmap key {n_device p_device w l cascode_w cascode_l bias_w bias_l ir_units nir_units bias_units} {
+            format "set mirror(%s) %s" $key [dict get $plan mirror $key]
+        }]]
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
@@ -370,6 +379,14 @@ proc sizing::write_report {path plan candidates chosen points rows ranges follow
             lappend lines [format "least %s: %.4f V at %s (limit %.3f V)" $name [dict get $least value] \
                 [dict get $least corner] [dict get $least min]]
         }
+    }
+    lappend lines "" "REFERENCE MIRROR NODES (V): I_R outputs at the M1 and M2 drains, N*I_R outputs at the summing nodes"
+    lappend lines [format "%-8s %8s %8s %8s %8s %8s %8s" corner drain_lo drain_mid drain_hi sum_lo sum_mid sum_hi]
+    foreach point $points {
+        lappend lines [format "%-8s %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f" [dict get $point corner] \
+            {*}[lmap key {drain_low drain_mid drain_high summing_low summing_mid summing_high} {
+                dict get $point mirror_$key
+            }]]
     }
     lappend lines "" "UNIT MIM CAPACITOR AT TT"
     lassign [dict get $plan capacitor probe_sides] small large

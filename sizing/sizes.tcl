@@ -47,3 +47,16 @@ set capacitor(l) 8.5
 set capacitor(c1_units) 4
 set capacitor(cf_units) 4
 set capacitor(cin_units) 4
+
+# REFERENCE MIRROR
+set mirror(n_device) nfet_01v8
+set mirror(p_device) pfet_01v8
+set mirror(w) 2.0
+set mirror(l) 20.0
+set mirror(cascode_w) 0.5
+set mirror(cascode_l) 5.0
+set mirror(bias_w) 0.42
+set mirror(bias_l) 20.0
+set mirror(ir_units) 10
+set mirror(nir_units) 2
+set mirror(bias_units) 2
