@@ -1,8 +1,12 @@
 # Hand sizing, netlists and layouts of the cells, characterisation of the capacitor array, the project's
 # own tests, and sign-off.
 
-CELLS := cc_pair triode_array capacitor_array
-MATCHED := cc_pair triode_array capacitor_array
+CELLS := cc_pair triode_array capacitor_array reference_mirror
+MATCHED := cc_pair triode_array capacitor_array reference_mirror
+# Cells whose schematic netlist xschem writes from a drawn schematic; the others take theirs from their
+# descriptions. Every cell's description also writes its own netlist under build/description.
+DRAWN := reference_mirror
+DESCRIBED := $(filter-out $(DRAWN),$(CELLS))
 SIZES := sizing/sizes.tcl
 PLAN := sizing/plan.tcl
 LIMITS := signoff/accoupler.limits.toml
@@ -12,6 +16,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIBRARY := $(wildcard layout/lib/*.tcl)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DESCRIPTIONS := $(CELLS:%=build/description/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 # The corner runs of hand sizing are independent, one folder each, so two go at once.
@@ -47,13 +52,23 @@ sizing: build/sizing/sizes.tcl
 sizes: build/sizing/sizes.tcl
 	cp $< $(SIZES)
 
-netlists: tools $(NETLISTS)
+netlists: tools $(NETLISTS) $(DESCRIPTIONS)
 
 layouts: tools $(LAYOUTS)
 
-build/netlist/%.spice: layout/cells/%.tcl layout/netlist.tcl $(LIBRARY) $(SIZES)
+build/description/%.spice: layout/cells/%.tcl layout/netlist.tcl $(LIBRARY) $(SIZES)
 	@mkdir -p $(@D)
 	tclsh layout/netlist.tcl $* $(SIZES) $@
+
+$(DESCRIBED:%=build/netlist/%.spice): build/netlist/%.spice: build/description/%.spice
+	@mkdir -p $(@D)
+	cp $< $@
+
+# SCHEMATICS
+# xschem netlists each drawn schematic in batch; its device sizes come from the sizes source.
+$(DRAWN:%=build/netlist/%.spice): build/netlist/%.spice: xschem/%.sch $(SIZES)
+	@mkdir -p $(@D)
+	@echo "schematic: the xschem rule for $* is not written yet"; exit 1
 
 # The rule also checks for the GDS, since a Magic command can fail without failing the script.
 build/gds/%.gds: layout/cells/%.tcl layout/build.tcl $(LIBRARY) $(SIZES)
