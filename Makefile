@@ -31,7 +31,7 @@ CAPACITANCE := build/capacitance/capacitor_array
 all: tools sizing netlists layouts characterise
 
 tools:
-	@for tool in tclsh magic ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in tclsh magic ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f $(MAGICRC) || { echo "missing process kit: $(MAGICRC)"; exit 1; }
 	@test -n "$(CORNERS)" || { echo "no corners in $(LIMITS)"; exit 1; }
 
@@ -66,9 +66,33 @@ $(DESCRIBED:%=build/netlist/%.spice): build/netlist/%.spice: build/description/%
 
 # SCHEMATICS
 # xschem netlists each drawn schematic in batch; its device sizes come from the sizes source.
-$(DRAWN:%=build/netlist/%.spice): build/netlist/%.spice: xschem/%.sch $(SIZES)
-	@mkdir -p $(@D)
-	@echo "schematic: the xschem rule for $* is not written yet"; exit 1
+# xschem gets a HOME of its own with a .xschem folder, since without one it can exit 1 and write nothing,
+# and keeps its undo in memory, since runs that start in the same second can fail on the undo files on disk.
+# -r leaves out tclreadline, which would swallow the error messages of the log. xschem can exit 0 after
+# an error and writes a question mark for an attribute whose Tcl failed, so the rule checks the netlist.
+XSCHEM := HOME=$(CURDIR)/build/xschem xschem -n -s -q -x -r --rcfile xschem/xschemrc
+XSCHEM_SETUP := xschem/xschemrc layout/lib/sizes.tcl
+
+$(DRAWN:%=build/netlist/%.spice): build/netlist/%.spice: xschem/%.sch xschem/%.sym $(XSCHEM_SETUP) $(SIZES)
+	@mkdir -p $(@D) build/log build/xschem/.xschem
+	rm -f $@
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1; set sizes_path $(abspath $(SIZES))' \
+		-o $(CURDIR)/$(@D) -N $(@F) $< </dev/null >build/log/$*.xschem.log 2>&1 || { tail -20 build/log/$*.xschem.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ && ! grep -q '?' $@ || { tail -20 build/log/$*.xschem.log; echo "schematic: xschem wrote no whole subcircuit $* to $@"; exit 1; }
+
+# BENCHES
+# The cell's symbol is a SPICE primitive, so a bench netlist holds the cell's instance line but not its
+# subcircuit, which the runner supplies. make netlists writes the benches too.
+BENCHES := reference_mirror_bench
+
+netlists: $(BENCHES:%=build/bench/%.spice)
+
+$(BENCHES:%=build/bench/%.spice): build/bench/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(XSCHEM_SETUP)
+	@mkdir -p $(@D) build/log build/xschem/.xschem
+	rm -f $@
+	$(XSCHEM) --tcl 'set undo_type memory' \
+		-o $(CURDIR)/$(@D) -N $(@F) $< </dev/null >build/log/$*.xschem.log 2>&1 || { tail -20 build/log/$*.xschem.log; exit 1; }
+	@tail -n 1 $@ | grep -qx '\.end' && ! grep -qi '^\.subckt' $@ || { tail -20 build/log/$*.xschem.log; echo "bench: $@ does not end with .end or holds a subcircuit"; exit 1; }
 
 # The rule also checks for the GDS, since a Magic command can fail without failing the script.
 build/gds/%.gds: layout/cells/%.tcl layout/build.tcl $(LIBRARY) $(SIZES)
@@ -103,8 +127,10 @@ build/structure/%_flat.ext: build/gds/%.gds layout/flatten.tcl
 structure: tools $(MATCHED:%=build/structure/%_flat.ext)
 	tclsh layout/structure.tcl $(SIZES) build/structure $(MATCHED)
 
-# The tests read the sizing runs and the measured capacitor array, so they build them first.
-test: tools build/sizing/sizes.tcl $(CAPACITANCE)/capacitance.txt
+# The tests read the sizing runs, the measured capacitor array and the netlists that xschem writes, so
+# they build them first.
+test: tools build/sizing/sizes.tcl $(CAPACITANCE)/capacitance.txt $(DRAWN:%=build/netlist/%.spice) \
+		$(BENCHES:%=build/bench/%.spice)
 	tclsh tests/all.tcl
 
 signoff: all

@@ -2,6 +2,7 @@
 # tclsh characterise/capacitance.tcl NETLIST CELL LIMITS CORNER FOLDER
 source [file join [file dirname [file dirname [file normalize [info script]]]] sizing limits.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] sizing deck.tcl]
+source [file join [file dirname [file normalize [info script]]] ngspice.tcl]
 
 # The procs here call ::read for the built-in, since capacitance::read hides it inside the namespace.
 namespace eval capacitance {
@@ -90,43 +91,15 @@ proc capacitance::deck {kit corner netlist cell ports} {
 # NGSPICE RUN
 # Runs the deck in batch in the folder, which gets deck.sp, ngspice.log and currents.txt.
 proc capacitance::run {folder deck} {
-    file mkdir $folder
-    foreach output {deck.sp ngspice.log currents.txt capacitance.txt} {
+    foreach output {currents.txt capacitance.txt} {
         file delete [file join $folder $output]
     }
-    set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
-
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp >& ngspice.log} message options]
-    cd $here
-    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-        error "capacitance: ngspice did not run: $message"
-    }
-    set log [file join $folder ngspice.log]
-    if {$status} {
-        error "capacitance: ngspice failed, see $log"
-    }
-    set channel [open $log r]
-    set text [::read $channel]
-    close $channel
-    if {[regexp -line {^.*(Error|error:|Fatal).*$} $text line]} {
-        error "capacitance: ngspice reported '[string trim $line]', see $log"
-    }
+    ngspice::run $folder $deck capacitance
 }
 
 # A decimal number, finite. Anything else is an error that names where it came from.
 proc capacitance::number {text where} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        error "capacitance: $where has '$text', not a number"
-    }
-    set value [expr {double($text)}]
-    if {abs($value) == Inf} {
-        error "capacitance: $where has '$text', not a finite number"
-    }
-    return $value
+    return [ngspice::number $text $where capacitance]
 }
 
 # CURRENTS OF THE RUNS

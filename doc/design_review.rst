@@ -20,8 +20,10 @@ First review
      - N*I_R is sunk on the M1 side and sourced on the M2 side, so that the charge balance is
        2*C1*I_R/gm = 2*N*I_R*T.
      - Hand sizing checks the balance by hand and in an ngspice run of an ideal switched-capacitor
-       model of both sides: tests sizing-6.1 to 6.7, where two sinks fail to balance. The lock
-       bench at every corner is open (step 4).
+       model of both sides: tests sizing-6.1 to 6.7, where two sinks fail to balance. The reference
+       mirror gives the NMOS sink and the PMOS source of N*I_R from one IREF, and its bench holds
+       each within 0.5 % of N over its node's swing at every corner after extraction (project rows
+       mirror_sink_nir and mirror_source_nir). The lock bench at every corner is open (step 4).
    * - R2
      - Matched source followers drive C1, with C1/gm_follower of 2 ns or less.
      - Hand sizing biases the followers for C1/gm of 2 ns or less at every corner (1.7 ns at

@@ -33,6 +33,9 @@ Common-centroid array
 A cell description names the kit device, the unit W and L, the number of rows, the body net, the
 ports, and each device with its unit count and its drain, gate and source nets.
 
+- **Groups.** A description may hold several groups in place of one, stacked from the top. Each
+  group has its own unit, rows, devices and placement, and stands centred on the widest. The groups
+  share the channels at their seams, the spines and the ring.
 - **Placement.** As in the section Placement, the first device listed starting nearest the centre.
 - **Units.** The kit's generator draws one unit (``nf 1``, no guard ring, gate contact on top). All
   units stand in the same orientation, each on its own diffusion with the same surroundings.
@@ -42,14 +45,21 @@ ports, and each device with its unit count and its drain, gate and source nets.
   for the sources and drains, one track a net. Metal1 straps rise from each gate and fall from each
   source and drain to their tracks, so no metal runs over a channel. A metal1 spine for each port
   joins the tracks of its net beside the array and carries the port label. Body tracks run onto the
-  ring at both ends.
-- **Symmetry.** The description may put the spines of chosen ports at the right, so that the two
+  ring at both ends. A description may also name internal nets, which get a spine and a plain label
+  but are no ports.
+- **Row pitch.** The rows of one group stand at one pitch, so each channel between two rows of a
+  group is as high as the fullest of them. Two rows keep their centroids at any pitch, but three do
+  not. In the first build of the reference mirror, uneven channels put MN_NIR and MN_BIAS 0.1765 um
+  and the other NMOS mirror devices 0.0235 um off their group's centre in y, as ``make structure``
+  reported.
+- **Symmetry.** The description may put the spines of chosen nets at the right, so that the two
   halves of a differential circuit are wired as mirror images, and may give the order of the
   tracks, repeating the body net to add shield tracks between sensitive nets.
 - **Guard ring.** A closed ring of tap, local interconnect and metal1 surrounds the array: p-tap
   around nfets, n-tap in an n-well around pfets.
 - **Netlist.** The netlist writer works from the description alone, never from the layout. It
-  writes one kit device instance for each unit and each dummy, with no multiplier.
+  writes one kit device instance for each unit and each dummy, at its group's size, with no
+  multiplier.
 
 Cells
 -----
@@ -88,6 +98,182 @@ VTUNE         gates of M101, M1'p and M1'n
 VREC          gates of the four recovery devices
 VSS           substrate, p-tap ring and dummies
 ============  ==============================================================
+
+Cascoded mirror
+---------------
+
+We draw a cascoded current mirror of one polarity with one procedure, ``cascoded_mirror::draw``, as
+one common-centroid array inside one guard ring. Its description names the kit device, the body net,
+which is also the source of every mirror device, the mirror gate, the ports, the mirror unit and the
+outputs. Each output has a unit count and the net it drives.
+
+::
+
+    outputs {
+        MN_IN   {units 10 d IREF cascode MNC_IN node XIN}
+        MN_BIAS {units 4 d VCP}
+    }
+
+- **Cascoded outputs.** An output that names a cascode device and a node is a mirror device from the
+  body to the node and a cascode device from the node to the output, whose gate is the mirror's
+  cascode gate. The node is an internal net of the array, with its own spine and label.
+- **Plain outputs.** An output without a cascode is one mirror device with its drain on the output.
+  We use it where the headroom leaves no room for a cascode, as for the Gm cell's PMOS sources. A
+  mirror of plain outputs alone has no cascode group.
+- **Groups.** The mirror devices form one group at the mirror unit and the cascodes a second at the
+  cascode unit. An optional bias group of its own unit holds the devices that the description lists
+  with their nets, such as the diodes that set the cascode gates. Each group gives its rows, and the
+  description may give the order of the groups from the top.
+- **Spines.** The spines stand 0.65 um apart instead of 0.5 um. A metal3 line of 0.34 um, wide enough
+  for a via2 and its enclosure, can then run over every spine and keep 0.3 um from the next (met3.2).
+- **Netlist.** The netlist writer works from the description, one kit instance for each unit and each
+  dummy at its group's size, with no multiplier.
+
+``cascoded_mirror::draw_cell`` draws a cell of two mirrors, each as its own subcell in its own ring,
+the second 1 um above the first. Both arrays start at x = 0, so a net that both mirrors carry takes
+the same spine slot at the left in both, and a metal3 line over that spine joins them. Every other
+port leaves on metal3 over its spine, down from the bottom mirror and up from the top one, and is
+labelled on that line at the cell's edge. The body ports are labelled on metal1 over the outer strip
+of their ring. A via2 on a track end over a spine gets a metal2 pad, since the track ends only
+0.02 um past it (via2.4a). The cell's netlist is one flat subcircuit of both mirrors, as sign-off
+extracts the flat layout.
+
+Reference mirror
+----------------
+
+``reference_mirror`` copies IREF into I_R and N*I_R, sunk by an NMOS cascoded mirror and sourced by a
+PMOS one, with the unit sizes and counts of the note Hand sizing, section Reference mirror.
+
+- MN_IN takes IREF under its cascode MNC_IN, whose drain is the NMOS mirror gate, so the input sits
+  at one VGS.
+- MN_IR and MN_NIR sink I_R and N*I_R. MN_FEED feeds the PMOS input MP_IN, whose cascode's drain VGP
+  is the PMOS mirror gate in the same way.
+- MP_NIR sources N*I_R under its cascode. MP_IR sources I_R without one, since the M1 drain leaves it
+  no room at ss_hot (the note Hand sizing, section Reference mirror).
+- The diodes MNB and MPB set the cascode gates VCN and VCP. The plain output MN_BIAS feeds MPB, and
+  MP_BN copies its current into MNB.
+
+============  ==============================================================
+port          net
+============  ==============================================================
+IREF          reference current in, drain of MNC_IN and NMOS mirror gate
+SOURCE_IR     I_R sourced by MP_IR
+SINK_IR       I_R sunk through MNC_IR
+SOURCE_NIR    N*I_R sourced through MPC_NIR
+SINK_NIR      N*I_R sunk through MNC_NIR
+VDD           PMOS sources, n-well, n-tap ring and PMOS dummies
+VSS           NMOS sources, substrate, p-tap ring and NMOS dummies
+============  ==============================================================
+
+The NMOS mirror stands at the bottom with its mirror group lowest, and the PMOS mirror above it with
+its mirror group highest, so that the two bias groups face each other. VCN, VCP and VGP take the first
+three spines at the left in both mirrors and cross between them on metal3. IREF and the sinks leave at
+the bottom and the sources at the top, all from spines at the right. The nodes of the IN and FEED
+branches have their spines at the left and those of the IR and NIR branches at the right, so each
+side of each mirror has about as many spines as the other.
+
+The table gives the rows of each group. Columns count the placement, without the dummy at each row
+end.
+
+=======  ========  ========================================  ====  =======  =======================
+mirror   group     devices (units)                           rows  columns  dummies
+=======  ========  ========================================  ====  =======  =======================
+NMOS     bias      MNB (2)                                   1     2        2
+NMOS     cascode   MNC_IN, MNC_IR, MNC_FEED (10), MNC_NIR    1     32       2
+                   (2)
+NMOS     mirror    MN_IN, MN_IR, MN_FEED (10), MN_NIR (2),   3     12       6
+                   MN_BIAS (4)
+PMOS     mirror    MP_IN, MP_IR (10), MP_NIR (2)             2     11       4
+PMOS     cascode   MPC_IN (10), MPC_NIR (2)                  1     12       2
+PMOS     bias      MPB (2), MP_BN (4)                        1     6        2
+=======  ========  ========================================  ====  =======  =======================
+
+A mirror unit takes about 21 um of a row, so the mirror groups set the width and the rows of the NMOS
+mirror group set the height of its ring. Magic's full rules keep every n-diffusion within 15 um of a
+p-tap (LU.2), and the ring is the NMOS mirror's only tap. A first build with four rows of nine failed
+LU.2 with 20 violations in the middle of the array, so the group takes three rows of twelve. The PMOS
+mirror takes two rows of eleven, which makes it as wide as the NMOS mirror within 6 %.
+
+The figures below come from ``signoff run signoff/accoupler.toml`` on the commit that added the
+reference mirror and its bench. The block sizes are the bounding boxes of the two subcells in the
+GDS that ``make layouts`` writes, as KLayout reads them.
+
+============  ==================  ===========
+block         size (um)           area (um2)
+============  ==================  ===========
+NMOS mirror   302.49 x 32.22      9746.2
+PMOS mirror   284.39 x 23.86      6785.5
+cell          302.49 x 56.95      17228.3
+============  ==================  ===========
+
+=================  ==============================================================
+check              result
+=================  ==============================================================
+drc                no violation in the KLayout deck or in Magic's full rules
+lvs                match against the xschem schematic's netlist
+pex                2592 fF of wiring
+structure          pass, 128 units, 18 dummies, 9 rows, 2 guard rings (``make structure``)
+=================  ==============================================================
+
+Most of the wiring capacitance is to VSS or VDD, whose tracks run the whole width of each array
+beside every signal track. In the extraction of an earlier build IREF, the NMOS mirror gate with a
+track in every mirror row, carried 451 fF of it. A LVS run of that build against the description's
+own netlist matched too.
+
+Bench of the reference mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``xschem/reference_mirror_bench.sch`` feeds IREF from an ideal current source of I_R and
+holds each output on a voltage source. ``characterise/mirror.tcl``, sign-off's command for the bench
+``mirror``, puts in front of it the corner's model header, the cell's netlist and the node voltages
+that hand sizing gives for the corner (the note Hand sizing, section Reference mirror). The bench
+solves an operating point with the I_R outputs at the low end, the middle and the high end of the
+drain swing and the N*I_R outputs likewise on the summing nodes. It prints each output's ratio to
+IREF and the cell's supply current, which includes the sourced outputs. The command takes each
+output's worst ratio error over the three points as a magnitude, and fails where the bench held a
+node more than 1 uV off the voltage asked for.
+
+The table comes from the same sign-off run, on the extracted netlist. Errors are worst over the
+three points, in percent of the nominal ratio, 1 for I_R and N = 0.2 for N*I_R. The project's rows
+hold the N*I_R errors to 0.5 % and the I_R errors to 2 %.
+
+========  ==========  ========  ===========  =========  ==============
+corner    SOURCE_IR   SINK_IR   SOURCE_NIR   SINK_NIR   supply (uA)
+========  ==========  ========  ===========  =========  ==============
+tt        1.048       0.042     0.008        0.019      1.548
+tt_cold   1.181       0.054     0.006        0.022      1.551
+tt_hot    0.883       0.035     0.018        0.018      1.546
+ss_cold   0.971       0.060     0.031        0.022      1.541
+ss_hot    0.587       0.037     0.007        0.017      1.537
+ff_cold   1.244       0.049     0.016        0.022      1.559
+ff_hot    1.161       0.033     0.030        0.019      1.553
+========  ==========  ========  ===========  =========  ==============
+
+The cascoded outputs stay within 0.06 % at every corner. SOURCE_IR, the plain PMOS copy, reads 0.6
+to 1.2 % high, because MP_IR sees 0.2 to 0.8 V across it where MP_IN sees about 0.2 V. Since the I_R
+swap moves the two I_R outputs between M1 and M2, the swing that the loop balances follows their
+mean, and tau follows N*I_R over that mean. The SOURCE_IR error is therefore worth about 0.5 % of tau
+at most, which the lock bench will include.
+
+On 30 fixed-seed mismatch samples at tt, N*I_R over IREF has a sigma of 1.29 % at SINK_NIR and 1.19 %
+at SOURCE_NIR, against the stretch rows' 0.3 %. Both stretch rows miss and stand on the pending list.
+A mirror unit is 40 um2 in moderate inversion, where the sigma falls only as one over the root of the
+gate area, and the models end at L = 20 um. Reaching 0.3 % would take about 18 times the area.
+
+Test mirror-7.1 compares the sigma with a Pelgrom estimate from the kit's threshold mismatch
+coefficients, 3.356 mV um for the nfet and 5.856 mV um for the pfet over the root of each unit's area,
+and gm/Id of one unit at tt. The sink's ratio moves with MN_NIR against MN_IN, and the source's with
+MN_FEED against MN_IN and MP_NIR against MP_IN. The estimate is 0.88 % for the sink and 1.07 % for the
+source. The test's own 30 samples of the schematic gave 1.07 % for both, and the sign-off samples of
+the extracted cell above are 1.47 and 1.11 times the estimate, inside the factor of 1.5 that the test
+holds. The estimate leaves out the cascodes and the bias devices, which act through the output
+conductance alone.
+
+Test mirror-5.1 runs the bench on a stand-in cell whose outputs copy IREF through controlled sources
+with ratios of 1.012, 0.993, 0.2006 and 0.1990. The bench reads each back from its own output, the
+errors of 1.2, 0.7, 0.3 and 0.5 %, and 0.5457 uA of supply current, the two sourced copies, as by
+hand. A swapped output or a factor of 2 would show there. One run of the bench on the extracted
+cell took 0.95 s.
 
 Capacitor array
 ---------------
@@ -228,44 +414,55 @@ Extraction cannot see whether a matched group still shares one centre, whether a
 dummy or whether a guard ring is broken, so ``make structure`` checks these on every matched cell.
 ``layout/flatten.tcl`` reads the cell's GDS back into Magic, flattens it and extracts the flat cell.
 ``layout/structure.tcl`` then reads only that flat .mag and its .ext device records. From the cell
-description it takes the group's membership, the terminal nets of each device, and the body net.
+description it takes each group's membership, the terminal nets of each device, and each group's
+body net. A cell of two cascoded mirrors has six groups and two bodies, VSS and VDD.
 
 - **Centroids.** Each device record is a unit, placed at the centre of the device layers that hold
   its point (the channel, or the MiM). Units are told apart by gate and the unordered source and
   drain, or by top and bottom plate. Devices on the same nets, such as MRP0 and MRP1, are one
-  device of the layout and share one centroid. Each device's centroid must lie on the group's
-  common centre within one grid step (0.005 um) on each axis, as the plan's Layout section asks.
-  The bound is compared in whole grid units, so a centroid exactly one step off passes.
+  device of the layout and share one centroid. Each device's centroid must lie on its group's
+  common centre, the mean of that group's units alone, within one grid step (0.005 um) on each
+  axis, as the plan's Layout section asks. The bound is compared in whole grid units, so a centroid
+  exactly one step off passes.
+- **Names.** A net that only a subcell labels comes out of the flattened layout named through the
+  subcell's instance, as ``reference_mirror_n_0.XIN``. The check drops the path and keeps the name
+  of the description.
 - **Rows.** Units whose regions overlap in height form a row, and the height that most of them
   share is the row's line. A unit off its row's line is a break that names the unit, the row and
   the offset. A row whose units stand on two heights in equal numbers has no line, which is a
   break too.
-- **Dummies.** A dummy has every terminal on the body net. Both ends of every transistor row must
-  be dummies. In a capacitor array the first and last rows must be dummies with a unit in every
-  column, and every row must begin and end with a dummy in the first and the last column, so the
-  dummy ring is closed unit by unit. Columns are formed like rows, from units that overlap across.
+- **Dummies.** A dummy has every terminal on one body net, VSS or VDD in a cell of two bodies. Both
+  ends of every transistor row must be dummies. In a capacitor array the first and last rows must
+  be dummies with a unit in every column, and every row must begin and end with a dummy in the
+  first and the last column, so the dummy ring is closed unit by unit. Columns are formed like
+  rows, from units that overlap across.
 - **Guard rings.** A piece of tap whose bounds hold devices is a ring. A fill starts outside the
   ring and runs on a grid cut at every edge, so a gap of one grid step lets it through. It runs
   once with the ring's tap as the only wall and once with the metal1 that lies on that tap. If it
-  reaches a device, the ring is open. Every device must also lie inside a ring.
+  reaches a device, the ring is open. Every device must also lie inside a ring, and the units of
+  one ring must share one body net, so that one ring around both mirrors, or a dummy of the other
+  body inside a ring, is a break.
 
 A unit on nets of no device and no dummy is also a break. A missing or unreadable file, a subcell
-in the flat layout, a cell without devices and a description without a group fail the check.
+in the flat layout, a cell without devices, a description without a group, a block without a body
+net and a group without devices fail the check.
 
-The figures below come from ``make structure`` on the commit that bound the centroids to one grid
-step, which took 1.7 s for the three cells with Magic. All three cells show a worst centroid offset
-of 0.0000 um.
+The figures below come from ``make structure`` with the reference mirror, which took 1.6 s for the
+four cells with Magic, two at a time. All four cells show a worst centroid offset of 0.0000 um.
 
-===============  =====  =======  ====  ===========  ===============
-cell             units  dummies  rows  guard rings  result
-===============  =====  =======  ====  ===========  ===============
-cc_pair          8      4        2     1            pass
-triode_array     22     4        2     1            pass
-capacitor_array  48     24       6     1            pass
-===============  =====  =======  ====  ===========  ===============
+================  =====  =======  ====  ===========  ===============
+cell              units  dummies  rows  guard rings  result
+================  =====  =======  ====  ===========  ===============
+cc_pair           8      4        2     1            pass
+triode_array      22     4        2     1            pass
+capacitor_array   48     24       6     1            pass
+reference_mirror  128    18       9     2            pass
+================  =====  =======  ====  ===========  ===============
 
 Test structure-5.1 builds the triode array, runs the check's reading of it, and compares each
-device's units and centroid with the placement that the description gives.
+device's units and centroid with the placement that the description gives. Test structure-8.1 does
+the same for every group of the reference mirror and checks that the rows of each group stand at one
+pitch.
 
 Cases of the check
 ~~~~~~~~~~~~~~~~~~
@@ -302,6 +499,31 @@ step off. A unit moved 0.01 um up is off its row's line and nothing else. Moved 
 still named in its own row, which keeps both its dummies. M1 and M2 trading a unit put both
 centroids 11.56 um off, two pitches each.
 
+The groups and bodies of the cascoded mirror have cases of their own, small hand-written layouts of
+two blocks or two groups.
+
+============================  =========================================  ===================================
+case                          layout                                     check
+============================  =========================================  ===================================
+``structure_groups``          two groups in one ring, each row on its    passes (structure-7.1). Read as one
+                              own centre                                 group, all four centroids are
+                                                                         0.0875 um off in y (structure-7.2)
+``structure_groups_past``     a unit of MC in the second group moved 5   MC and MD 0.0063 um off their
+                              grid steps                                 group's centre (structure-7.3)
+``structure_bodies``          an nfet block in a p-tap ring under a      passes with two rings
+                              pfet block in an n-tap ring, some nets     (structure-7.4 and 7.5)
+                              named through a subcell
+``structure_bodies_mixed``    a row-end unit with its gate on VDD and    no dummy at the row's right end
+                              the rest on VSS                            (structure-7.6)
+``structure_bodies_swapped``  the nfet row's left dummy on VDD           the p-tap ring holds both bodies
+                                                                         (structure-7.7)
+``structure_one_ring``        one p-tap ring around both blocks          the ring holds both bodies
+                                                                         (structure-7.8)
+============================  =========================================  ===================================
+
+Tests structure-7.9 to 7.11 fail a block without a body net, a group without devices and a
+description without blocks.
+
 The ring and dummy faults
 -------------------------
 
@@ -317,6 +539,8 @@ on a patched copy after ``make layouts``.
   the structure check finds the row end of cc_pair and triode_array without its dummy.
 
 We ran drc and lvs on each patched copy with ``signoff run --only drc,lvs`` to get these findings.
+With the reference mirror, ``make structure`` on the patched copies also finds both of its rings open
+on tap and on metal1, and the last row of each of its six groups without its right-end dummy.
 
 Results
 -------
@@ -343,5 +567,7 @@ What is not covered yet
 -----------------------
 
 - The capacitor array is measured at tt only. The cfsweep bench scales it in step 5.
-- The ports are labelled on spines inside the ring. The top layout reaches them on metal2 over the
-  ring.
+- The ports of the arrays are labelled on spines inside the ring. The top layout reaches them on
+  metal2 over the ring. The reference mirror's ports already leave its cell on metal3.
+- The reference mirror's NMOS ring is its only p-tap, so LU.2 bounds the height of its mirror group
+  to three rows. A tap row inside the ring would let the group take more rows and less width.

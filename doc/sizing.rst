@@ -249,6 +249,51 @@ The OTA pair's VSG at ss, -40 C, 1.62 V is 0.892 V at 88 uA (review finding R4),
 0.258 V. The OTA output row is only VREF less the swing. The OTA's own bench will hold the output
 stage once it is drawn.
 
+Reference mirror
+----------------
+
+The reference mirror copies IREF into I_R for the M1 and M2 drains and into N*I_R for the summing
+nodes (the note Matched-layout primitives, section Reference mirror). Hand sizing takes its unit
+sizes and counts from the plan and passes them to the sizes source. It checks that N*I_R over I_R,
+the ratio of the unit counts, is N, and that every count is even, so that every device shares its
+group's centre.
+
+- The mirror unit is W 2 um and L 20 um. The models that sign-off simulates with stop at
+  L = 20 um, so a longer device would need units in series.
+- The cascode unit has the same W/L at W 0.5 um and L 5 um, so that the input and output
+  cascodes run at the mirror's current density.
+- I_R devices are ten units and N*I_R devices two.
+- Two diodes of two bias units (W 0.5 um, L 20 um) set the cascode gates. Four mirror units feed
+  the PMOS diode and four PMOS bias units copy its current into the NMOS diode, which runs at twice
+  the PMOS diode's current. This keeps each mirror device a little over its VDSAT, where the
+  cascodes leave the most room at the outputs. The bias unit is not at the least width of
+  0.42 um, because there the models that sign-off simulates with find no DC solution for an nfet
+  of L 20 um with every terminal at 0 V at the ss corners, which is how the bias group's dummies
+  sit. An ngspice operating point of one such device at ss, -40 C failed, and one of W 0.45 um or
+  more converged.
+
+Hand sizing also gives the voltages that the mirror's outputs see at every corner, for its bench.
+The I_R outputs reach the M1 and M2 drains, which the I_R swap moves between VS + VGS(M2) and
+VS + VGS(M1). VS may sit anywhere within 15 mV of VREF, where the OTA's CMFB holds the output
+common mode (review case C3). The N*I_R outputs reach the integrator's summing nodes, which the
+integrator is to hold at 0.8 V. We allow them 0.1 V either way while C1 dumps its charge, since the
+integrator is not designed yet.
+
+==========  ==================  ==================  ==================
+corner      drain low (V)       drain middle (V)    drain high (V)
+==========  ==================  ==================  ==================
+tt          1.2506              1.2899              1.3293
+tt_cold     1.2598              1.2992              1.3385
+tt_hot      1.2505              1.2899              1.3293
+ss_cold     1.3163              1.3529              1.3895
+ss_hot      1.3416              1.3786              1.4156
+ff_cold     1.2071              1.2501              1.2930
+ff_hot      1.1714              1.2144              1.2574
+==========  ==================  ==================  ==================
+
+The summing nodes sit at 0.7, 0.8 and 0.9 V at every corner. At ss_hot the I_R source into M1's
+drain keeps 0.204 V, which leaves no room for a cascode there, so that output is a plain PMOS copy.
+
 Lockable range of C1
 --------------------
 

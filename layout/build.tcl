@@ -3,6 +3,7 @@
 set here [file normalize [file dirname [info script]]]
 source [file join $here lib sizes.tcl]
 source [file join $here lib array.tcl]
+source [file join $here lib cascoded_mirror.tcl]
 source [file join $here lib mim_array.tcl]
 namespace eval cell {}
 
@@ -11,11 +12,18 @@ proc build {name sizes_path build} {
     set cell [cell::$name [sizes::read $sizes_path]]
     file mkdir [file join $build layout] [file join $build gds]
     cd [file join $build layout]
-    # Start from an empty cell; Magic would otherwise load the last build and draw over it.
+    # Start from empty cells; Magic would otherwise load the last build and draw over it.
     file delete $name.mag
+    if {[dict exists $cell mirrors]} {
+        foreach mirror [dict get $cell mirrors] {
+            file delete [dict get $mirror name].mag
+        }
+    }
     drc off
     units microns
-    if {[dict get $cell device] eq $mim_array::device} {
+    if {[dict exists $cell mirrors]} {
+        cascoded_mirror::draw_cell $cell
+    } elseif {[dict get $cell device] eq $mim_array::device} {
         mim_array::draw $cell
     } else {
         array_layout::draw $cell

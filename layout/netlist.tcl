@@ -2,6 +2,7 @@
 set here [file dirname [info script]]
 source [file join $here lib sizes.tcl]
 source [file join $here lib common_centroid.tcl]
+source [file join $here lib cascoded_mirror.tcl]
 source [file join $here lib mim_array.tcl]
 namespace eval cell {}
 
@@ -13,7 +14,9 @@ if {[llength $argv] != 3} {
 if {[catch {
     source [file join $here cells $name.tcl]
     set cell [cell::$name [sizes::read $sizes_path]]
-    if {[dict get $cell device] eq $mim_array::device} {
+    if {[dict exists $cell mirrors]} {
+        cascoded_mirror::netlist $cell $output
+    } elseif {[dict get $cell device] eq $mim_array::device} {
         mim_array::netlist $cell $output
     } else {
         common_centroid::netlist $cell $output

@@ -3,6 +3,7 @@
 set here [file dirname [info script]]
 source [file join $here lib sizes.tcl]
 source [file join $here lib structure.tcl]
+source [file join $here lib cascoded_mirror.tcl]
 namespace eval cell {}
 
 if {[llength $argv] < 3} {
@@ -17,6 +18,9 @@ foreach name $cells {
     if {[catch {
         source [file join $here cells $name.tcl]
         set cell [cell::$name [sizes::read $sizes_path]]
+        if {[dict exists $cell mirrors]} {
+            dict set cell blocks [cascoded_mirror::blocks $cell]
+        }
         set result [structure::check $cell $flat.mag $flat.ext]
     } message]} {
         puts [format "%-16s fail  %s" $name $message]

@@ -523,7 +523,7 @@ proc sizing::mirror_nodes {point plan} {
 # UNIT COUNTS OF THE REFERENCE MIRROR
 # N*I_R over I_R is nir_units over ir_units, and each count is even so that it shares its group's centre.
 proc sizing::check_mirror {mirror n} {
-    foreach key {ir_units nir_units bias_units} {
+    foreach key {ir_units nir_units bias_units bias_feed_units} {
         set count [dict get $mirror $key]
         if {![string is integer -strict $count] || $count < 2 || $count % 2} {
             error "sizing: mirror($key) is '$count', not an even count of two or more"

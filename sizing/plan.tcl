@@ -105,16 +105,21 @@ set pair(ota_units) 40
 # IREF enters a cascoded NMOS mirror whose feed sets a cascoded PMOS mirror. An I_R device is ir_units
 # of the mirror unit and an N*I_R device nir_units, so that every device has an even count and shares
 # its group's centre. The cascode unit has the mirror unit's W/L, so input and outputs run at one current
-# density. The bias diodes are bias_units of the narrow, long bias unit each, at eight times that density.
-# The models that sign-off simulates with end at L = 20 um.
+# density. The cascode gates come from two diodes of bias_units of the narrow, long bias unit. The NMOS
+# mirror feeds the PMOS diode through bias_feed_units mirror units, and a PMOS copy of bias_feed_units
+# bias units feeds the NMOS diode, which keeps each mirror device a little over its VDSAT. The
+# models that sign-off simulates with end at L = 20 um. The bias unit is 0.5 um wide because at
+# W 0.42 um and L 20 um those models find no DC solution for an nfet with every terminal at 0 V at the
+# ss corners, which is how the bias group's dummies sit.
 set mirror(n_device) nfet_01v8
 set mirror(p_device) pfet_01v8
 set mirror(w) 2.0
 set mirror(l) 20.0
 set mirror(cascode_w) 0.5
 set mirror(cascode_l) 5.0
-set mirror(bias_w) 0.42
+set mirror(bias_w) 0.5
 set mirror(bias_l) 20.0
 set mirror(ir_units) 10
 set mirror(nir_units) 2
 set mirror(bias_units) 2
+set mirror(bias_feed_units) 4

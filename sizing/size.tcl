@@ -316,7 +316,7 @@ proc sizing::write_sizes {path plan chosen points follower_current pair_current 
         "set capacitor(cin_units) [dict get $capacitor cin_units]" \
         "" \
         "# REFERENCE MIRROR" \
-        {*}[lmap key {n_device p_device w l cascode_w cascode_l bias_w bias_l ir_units nir_units bias_units} {
+        {*}[lmap key {n_device p_device w l cascode_w cascode_l bias_w bias_l ir_units nir_units bias_units bias_feed_units} {
             format "set mirror(%s) %s" $key [dict get $plan mirror $key]
         }]]
     set channel [open $path w]

@@ -55,8 +55,9 @@ set mirror(w) 2.0
 set mirror(l) 20.0
 set mirror(cascode_w) 0.5
 set mirror(cascode_l) 5.0
-set mirror(bias_w) 0.42
+set mirror(bias_w) 0.5
 set mirror(bias_l) 20.0
 set mirror(ir_units) 10
 set mirror(nir_units) 2
 set mirror(bias_units) 2
+set mirror(bias_feed_units) 4

@@ -89,4 +89,17 @@ test layout-1.3 {a build from a garbled sizes file fails} -body {
     file delete -force [file join [temporaryDirectory] layout_triode_array]
 } -returnCodes error -match glob -result {*does not parse*}
 
+test layout-1.4 {the reference mirror draws each unit of its sizes once in each polarity} -body {
+    set build [build_layout reference_mirror [file join $project sizing sizes.tcl]]
+    set mirror [dict get [sizes::read [file join $project sizing sizes.tcl]] mirror]
+    set expected {}
+    foreach prefix {{} cascode_ bias_} {
+        lappend expected [list [dict get $mirror ${prefix}w] [dict get $mirror ${prefix}l]]
+    }
+    list [file exists [file join $build gds reference_mirror.gds]] \
+        [expr {[lsort [unit_sizes $build]] eq [lsort [concat $expected $expected]]}]
+} -cleanup {
+    file delete -force $build
+} -result {1 1}
+
 cleanupTests

@@ -1,5 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $project layout lib structure.tcl]
+source [file join $project layout lib cascoded_mirror.tcl]
+source [file join $project layout cells reference_mirror.tcl]
 set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set project_sizes [sizes::read [file join $project sizing sizes.tcl]]
 
@@ -371,6 +373,125 @@ test structure-5.5 {units of M1 and M2 traded between the two devices move both 
     list [llength $found] [lsearch -all -inline -regexp $found {centroid of M[12] }]
 } -result {2 {{centroid of M1 is -11.5600 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um} {centroid of M2 is 11.5600 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um}}}
 
+
+# SEVERAL GROUPS AND BODIES
+# Two groups of two devices in one ring, each row centred on its own centre, as in the case structure_groups.
+set groups {name case body VSS groups {
+    {name a w 1 l 1 rows 1 devices {MA {units 2 d DA g GA s S} MB {units 2 d DB g GB s S}}}
+    {name b w 2 l 1 rows 1 devices {MC {units 2 d DC g GC s S} MD {units 2 d DD g GD s S}}}}}
+
+# An nfet block in a p-tap ring below a pfet block in an n-tap ring, as in the case structure_bodies.
+set bodies {name case blocks {
+    {name n body VSS devices {MA {units 2 d DA g GA s S} MB {units 2 d DB g GB s S}}}
+    {name p body VDD devices {MC {units 2 d DC g GC s VDD} MD {units 2 d DD g GD s VDD}}}}}
+
+test structure-7.1 {each group's devices share their own group's centre} -body {
+    set result [structure::check $groups [file join $cases structure_groups.mag] [file join $cases structure_groups.ext]]
+    list [dict get $result breaks] [dict get $result units] [dict get $result rows] [dict get $result rings]
+} -result {{} 12 2 1}
+
+test structure-7.2 {the same units read as one group are off one common centre} -body {
+    set cell [dict create name case body VSS devices [dict merge {*}[lmap group [dict get $groups groups] {
+        dict get $group devices
+    }]]]
+    lmap message [breaks $cell groups] {lindex $message 2}
+} -result {MA MB MC MD}
+
+test structure-7.3 {a unit of the second group moved 5 grid steps puts that group just past one grid step} -body {
+    breaks $groups groups_past
+} -result {{centroid of MC is 0.0063 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um} {centroid of MD is -0.0063 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um}}
+
+test structure-7.4 {two blocks of two bodies, each in its own ring, pass} -body {
+    set result [structure::check $bodies [file join $cases structure_bodies.mag] [file join $cases structure_bodies.ext]]
+    list [dict get $result breaks] [dict get $result units] [dict get $result dummies] [dict get $result rings]
+} -result {{} 12 4 2}
+
+test structure-7.5 {nets named through a subcell's instance keep the description's names} -body {
+    lsort -unique [lmap device [structure::read_ext [file join $cases structure_bodies.ext]] {
+        dict get $device nets g
+    }]
+} -result {GA GB GC GD VDD VSS}
+
+test structure-7.6 {a row end with its gate on the other body is no dummy} -body {
+    breaks $bodies bodies bodies_mixed
+} -result {{the unit at (0.750, 0.150) um on VDD VSS VSS is neither a device of the group nor a dummy} {the row at y = 0.150 um has no dummy at its right end}}
+
+test structure-7.7 {a dummy on the other body inside a ring is a break of the ring} -body {
+    breaks $bodies bodies bodies_swapped
+} -result {{the guard ring from 0.000, 0.000 to 0.900, 0.300 um holds units of the bodies VDD and VSS}}
+
+test structure-7.8 {one ring around both bodies is a break} -body {
+    breaks $bodies one_ring bodies
+} -result {{the guard ring from 0.000, 0.000 to 0.900, 0.700 um holds units of the bodies VDD and VSS}}
+
+test structure-7.9 {a block without a body net fails} -body {
+    structure::groups [dict create name case blocks [list [dict remove [lindex [dict get $bodies blocks] 1] body]]]
+} -returnCodes error -result {structure: p: the description has no body net}
+
+test structure-7.10 {a group without devices fails} -body {
+    structure::groups [dict replace $groups groups [list {name a w 1 l 1 rows 1 devices {}}]]
+} -returnCodes error -result {structure: case a: the group holds no device}
+
+test structure-7.11 {a description with no blocks fails} -body {
+    structure::groups {name case blocks {}}
+} -returnCodes error -result {structure: case: the description holds no matched group}
+
+# THE REFERENCE MIRROR
+# Each group's devices take the rows and columns that its placement gives, and the rows of one group stand
+# at one pitch, which three rows need for their centroids. The result lists, for each group, its name,
+# its rows and the number of different pitches between them.
+test structure-8.1 {the built reference mirror has its groups where the placements put them} -body {
+    set folder [file join [temporaryDirectory] structure_mirror]
+    file delete -force $folder
+    exec magic -dnull -noconsole -rcfile $magicrc [file join $project layout build.tcl] reference_mirror \
+        [file join $project sizing sizes.tcl] $folder < /dev/null 2>@1
+    exec magic -dnull -noconsole -rcfile $magicrc [file join $project layout flatten.tcl] reference_mirror \
+        [file join $folder gds reference_mirror.gds] $folder < /dev/null 2>@1
+    set flat [file join $folder reference_mirror_flat]
+    set units [structure::units [structure::read_mag $flat.mag] [structure::read_ext $flat.ext] {VSS VDD}]
+    set all_rows [structure::rows $units]
+
+    set mismatches {}
+    set pitches {}
+    foreach block [cascoded_mirror::blocks [cell::reference_mirror $project_sizes]] {
+        foreach group [common_centroid::groups $block] placement [common_centroid::placements $block] {
+            set signatures [dict create]
+            dict for {device terminals} [dict get $group devices] {
+                dict set signatures [structure::signature mos $terminals] $device
+            }
+
+            # The group's rows from the top; columns count from the dummy at the left end.
+            set rows [lmap row $all_rows {
+                if {![structure::shares [lmap unit $row {dict get $unit signature}] [dict keys $signatures]]} continue
+                set row
+            }]
+            set found [dict create]
+            set index 0
+            foreach row $rows {
+                set left [dict get [lindex $row 0] x]
+                set across [expr {[dict get [lindex $row 1] x] - $left}]
+                foreach unit [lrange $row 1 end-1] {
+                    if {[dict exists $signatures [dict get $unit signature]]} {
+                        dict lappend found [dict get $signatures [dict get $unit signature]] \
+                            [list $index [expr {([dict get $unit x] - $left) / $across - 1}]]
+                    }
+                }
+                incr index
+            }
+            dict for {device terminals} [dict get $group devices] {
+                if {[lsort [dict get $found $device]] ne [lsort [placement::positions $placement $device]]} {
+                    lappend mismatches $device
+                }
+            }
+            set lines [lmap row $rows {structure::line $row y}]
+            set steps [lmap upper [lrange $lines 0 end-1] lower [lrange $lines 1 end] {expr {$upper - $lower}}]
+            lappend pitches [dict get $group name] [llength $rows] [llength [lsort -unique $steps]]
+        }
+    }
+    list $mismatches $pitches
+} -cleanup {
+    file delete -force $folder
+} -result {{} {bias 1 0 cascode 1 0 mirror 3 1 mirror 2 1 cascode 1 0 bias 1 0}}
 
 # THE PROGRAM
 test structure-6.1 {the program fails on a cell whose flat files are missing, and prints its line and the summary} -body {

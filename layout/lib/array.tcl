@@ -44,31 +44,63 @@ proc array_layout::unit {cell} {
 # DRAW THE ARRAY
 # Draws the cell in a new Magic cell of its name: units in the common-centroid placement with a dummy at
 # each row end, a channel of metal2 tracks above each row for gates and below it for sources and drains,
-# a metal1 spine for each port beside the array that joins its tracks, and the guard ring around all.
-# The body net (dummies, ring) has no spine; its tracks, and the shield tracks where the track order
-# repeats it, run onto the ring at both ends.
+# a metal1 spine for each port and internal net beside the array that joins its tracks, and the guard ring
+# around all. Several groups stack from the top, each centred on the widest, and share the channels at
+# their seams, the spines and the ring. The body net (dummies, ring) has no spine; its tracks, and the
+# shield tracks where the track order repeats it, run onto the ring at both ends. The description may set
+# spine_pitch, the spacing of the spines, which is the track pitch by default.
 proc array_layout::draw {cell} {
     variable gap
     variable track_width
     variable track_pitch
     variable channel_margin
     variable ring_margin
-    set placement [common_centroid::check $cell]
-    set rows [common_centroid::rows $placement]
+    set placements [common_centroid::placements $cell]
+    set groups [common_centroid::groups $cell]
     set body [dict get $cell body]
     set ports [dict get $cell ports]
+    set internal [expr {[dict exists $cell internal] ? [dict get $cell internal] : {}}]
+    set nets [concat $ports $internal]
+    set spine_pitch [expr {[dict exists $cell spine_pitch] ? [dict get $cell spine_pitch] : $track_pitch}]
+    if {![string is double -strict $spine_pitch] || $spine_pitch < $track_pitch} {
+        error "array: [dict get $cell name]: spine_pitch is '$spine_pitch', not a number of at least\
+            $track_pitch um"
+    }
 
     load [dict get $cell name]
-    set unit [unit $cell]
-    lassign [dict get $unit box] ux0 uy0 ux1 uy1
-    set pitch [expr {$ux1 - $ux0 + $gap}]
+
+    # UNITS OF EACH GROUP
+    # rows holds every row of every group from the top; row_group gives each row's group.
+    set units {}
+    set pitches {}
+    set widths {}
+    set rows {}
+    set row_group {}
+    foreach group $groups placement $placements {
+        set unit [unit [dict create device [dict get $cell device] w [dict get $group w] \
+            l [dict get $group l]]]
+        lassign [dict get $unit box] ux0 uy0 ux1 uy1
+        set pitch [expr {$ux1 - $ux0 + $gap}]
+        set group_rows [common_centroid::rows $placement]
+        lappend units $unit
+        lappend pitches $pitch
+        lappend widths [expr {([llength [lindex $group_rows 0]] - 1) * $pitch + ($ux1 - $ux0)}]
+        foreach slots $group_rows {
+            lappend rows $slots
+            lappend row_group [expr {[llength $units] - 1}]
+        }
+    }
+    set array_left 0.0
+    set array_right [tcl::mathfunc::max {*}$widths]
+    set offsets [lmap width $widths {draw::grid [expr {($array_right - $width) / 2.0}]}]
 
     # NETS OF EACH ROW
     # gate_nets and sd_nets list, per row, the nets its straps reach above and below, in track order.
-    set order [expr {[dict exists $cell order] ? [dict get $cell order] : $ports}]
+    set order [expr {[dict exists $cell order] ? [dict get $cell order] : $nets}]
     set gate_nets {}
     set sd_nets {}
-    foreach slots $rows {
+    foreach slots $rows index $row_group {
+        set devices [dict get [lindex $groups $index] devices]
         set gates {}
         set sources {}
         foreach device $slots {
@@ -76,7 +108,7 @@ proc array_layout::draw {cell} {
                 lappend gates $body
                 lappend sources $body
             } else {
-                set terminals [dict get $cell devices $device]
+                set terminals [dict get $devices $device]
                 lappend gates [dict get $terminals g]
                 lappend sources [dict get $terminals s] [dict get $terminals d]
             }
@@ -88,11 +120,24 @@ proc array_layout::draw {cell} {
     # VERTICAL PLAN
     # From the top: channel 0 holds the gate tracks of row 0; channel k holds the source and drain tracks
     # of row k-1 and then the gate tracks of row k; the last channel holds the source and drain tracks.
+    # The rows of one group stand at one pitch, so that their centroids hold over three rows or more:
+    # each channel between two rows of a group is as high as the fullest of them.
+    set row_count [llength $rows]
+    set fullest [dict create]
+    for {set channel 1} {$channel < $row_count} {incr channel} {
+        set index [lindex $row_group $channel]
+        if {[lindex $row_group $channel-1] == $index} {
+            set count [expr {[llength [lindex $sd_nets $channel-1]] + [llength [lindex $gate_nets $channel]]}]
+            if {![dict exists $fullest $index] || $count > [dict get $fullest $index]} {
+                dict set fullest $index $count
+            }
+        }
+    }
     set y 0.0
     set tracks {}
     set row_centres {}
-    set row_count [llength $rows]
     for {set channel 0} {$channel <= $row_count} {incr channel} {
+        set channel_top $y
         set y [expr {$y - $channel_margin}]
         set parts {}
         if {$channel > 0} {
@@ -101,9 +146,9 @@ proc array_layout::draw {cell} {
         if {$channel < $row_count} {
             lappend parts gate $channel [lindex $gate_nets $channel]
         }
-        foreach {kind row nets} $parts {
+        foreach {kind row nets_here} $parts {
             set shield 0
-            foreach net $nets {
+            foreach net $nets_here {
                 set centre [expr {$y - $track_pitch / 2.0}]
                 if {[dict exists $tracks $kind,$row,$net]} {
                     dict set tracks $kind,$row,$net,[incr shield] $centre
@@ -114,7 +159,12 @@ proc array_layout::draw {cell} {
             }
         }
         set y [expr {$y - $channel_margin}]
+        set index [lindex $row_group $channel]
+        if {$channel > 0 && $channel < $row_count && [lindex $row_group $channel-1] == $index} {
+            set y [expr {$channel_top - 2 * $channel_margin - [dict get $fullest $index] * $track_pitch}]
+        }
         if {$channel < $row_count} {
+            lassign [dict get [lindex $units $index] box] ux0 uy0 ux1 uy1
             lappend row_centres [expr {$y - $uy1}]
             set y [expr {$y - ($uy1 - $uy0)}]
         }
@@ -128,17 +178,22 @@ proc array_layout::draw {cell} {
     set via_reach [expr {$draw::via / 2.0 + $draw::via_extension}]
     set half_strap [expr {$draw::via / 2.0}]
     set row 0
-    foreach slots $rows {
+    foreach slots $rows index $row_group {
+        set unit [lindex $units $index]
+        set devices [dict get [lindex $groups $index] devices]
+        set pitch [lindex $pitches $index]
+        set offset [lindex $offsets $index]
+        lassign [dict get $unit box] ux0 uy0 ux1 uy1
         set yc [lindex $row_centres $row]
         set column 0
         foreach device $slots {
-            set xc [expr {$column * $pitch - $ux0}]
+            set xc [expr {$offset + $column * $pitch - $ux0}]
             getcell [dict get $unit name] child 0 0 parent [draw::grid $xc] [draw::grid $yc]
             identify [expr {$device eq "" ? "DUMMY" : $device}]_r${row}_c$column
             if {$device eq ""} {
                 set terminals [dict create d $body g $body s $body]
             } else {
-                set terminals [dict get $cell devices $device]
+                set terminals [dict get $devices $device]
             }
             foreach terminal {s d g} {
                 lassign [dict get $unit $terminal] tx0 ty0 tx1 ty1
@@ -161,27 +216,25 @@ proc array_layout::draw {cell} {
         }
         incr row
     }
-    set array_left 0.0
-    set array_right [expr {([llength [lindex $rows 0]] - 1) * $pitch + ($ux1 - $ux0)}]
 
     # SPINES
-    # One metal1 spine a port, nearest the array first, joining every track of its net. Spines stand at
-    # the left, or at the right for the ports the description lists under "right", so that the two halves
-    # of a differential circuit can be wired as mirror images.
-    set right_ports [expr {[dict exists $cell right] ? [dict get $cell right] : {}}]
+    # One metal1 spine a port or internal net, nearest the array first, joining every track of its net.
+    # Spines stand at the left, or at the right for the nets the description lists under "right", so
+    # that the two halves of a differential circuit can be wired as mirror images.
+    set right_nets [expr {[dict exists $cell right] ? [dict get $cell right] : {}}]
     set spine_x {}
     set count [dict create left 0 right 0]
-    foreach net $ports {
+    foreach net $nets {
         if {$net eq $body} {
             continue
         }
-        set side [expr {$net in $right_ports ? "right" : "left"}]
-        set offset [expr {$ring_margin + $track_width / 2.0 + [dict get $count $side] * $track_pitch}]
+        set side [expr {$net in $right_nets ? "right" : "left"}]
+        set offset [expr {$ring_margin + $track_width / 2.0 + [dict get $count $side] * $spine_pitch}]
         dict set spine_x $net [expr {$side eq "left" ? $array_left - $offset : $array_right + $offset}]
         dict incr count $side
     }
-    set inner_left [expr {$array_left - $ring_margin - [dict get $count left] * $track_pitch}]
-    set inner_right [expr {$array_right + $ring_margin + [dict get $count right] * $track_pitch}]
+    set inner_left [expr {$array_left - $ring_margin - [dict get $count left] * $spine_pitch}]
+    set inner_right [expr {$array_right + $ring_margin + [dict get $count right] * $spine_pitch}]
     if {[dict get $count left] > 0} {
         set inner_left [expr {$inner_left - $ring_margin}]
     }
@@ -220,15 +273,23 @@ proc array_layout::draw {cell} {
         draw::rect metal2 [expr {$left - $via_reach}] [expr {$centre - $half_track}] \
             [expr {$right + $via_reach}] [expr {$centre + $half_track}]
     }
+
+    # Internal nets are labelled so that the flat layout names them, but they are no ports.
     dict for {net x} $spine_x {
         set centres [draw::centres $tracks 2 $net]
         set y0 [expr {[lindex $centres 0] - $via_reach}]
         set y1 [expr {[lindex $centres end] + $via_reach}]
         draw::rect metal1 [expr {$x - $half_strap}] $y0 [expr {$x + $half_strap}] $y1
-        draw::label $net metal1 [expr {$x - $half_strap}] $y0 [expr {$x + $half_strap}] $y1
+        if {$net in $ports} {
+            draw::label $net metal1 [expr {$x - $half_strap}] $y0 [expr {$x + $half_strap}] $y1
+        } else {
+            box values [draw::grid [expr {$x - $half_strap}]] [draw::grid $y0] \
+                [draw::grid [expr {$x + $half_strap}]] [draw::grid $y1]
+            magic::label $net c metal1
+        }
     }
     draw::label $body metal1 {*}[dict get $strips left]
-    return [dict create unit $unit strips $strips tracks $tracks spines $spine_x]
+    return [dict create units $units strips $strips tracks $tracks spines $spine_x]
 }
 
 # NETS IN TRACK ORDER

@@ -98,13 +98,15 @@ proc structure::read_ext {path} {
         while {[llength $rest] && [regexp {^[A-Za-z_][A-Za-z0-9_]*=} [lindex $rest 0]]} {
             set rest [lrange $rest 1 end]
         }
-        # The substrate comes first, then each terminal as net, length and attributes.
+        # The substrate comes first, then each terminal as net, length and attributes. A net that only
+        # a subcell labels is named through the subcell's instance, as "reference_mirror_n_0.XIN", so
+        # the path is dropped and the description's name is left.
         set terminals {}
         foreach {net length attributes} [lrange $rest 1 end] {
             if {$attributes eq "" || ![string is integer -strict $length]} {
                 error "structure: $path:$number: unreadable terminal list in '$line'"
             }
-            lappend terminals $net
+            lappend terminals [regsub {^.*[./]} $net ""]
         }
         switch -- $kind {
             msubckt - mosfet {
@@ -356,8 +358,8 @@ proc structure::layers {layout names} {
 
 # UNITS OF THE LAYOUT
 # Each device record with its region, the bounds of the device layers that hold its point, and the
-# region's centre in half units. A unit with every terminal on the body net is a dummy.
-proc structure::units {layout devices body} {
+# region's centre in half units. A unit with every terminal on one of the body nets is a dummy.
+proc structure::units {layout devices bodies} {
     variable channels
     set regions {}
     foreach component [components [merge [layers $layout $channels]]] {
@@ -380,12 +382,8 @@ proc structure::units {layout devices body} {
         }
         lassign $found x0 y0 x1 y1
         set nets [dict get $device nets]
-        set dummy 1
-        dict for {terminal net} $nets {
-            if {$net ne $body} {
-                set dummy 0
-            }
-        }
+        set on [lsort -unique [dict values $nets]]
+        set dummy [expr {[llength $on] == 1 && $on in $bodies}]
         lappend units [dict create kind [dict get $device kind] region $found \
             x [expr {$x0 + $x1}] y [expr {$y0 + $y1}] nets $nets dummy $dummy \
             signature [signature [dict get $device kind] $nets]]
@@ -404,27 +402,50 @@ proc structure::signature {kind nets} {
 }
 
 # MATCHED GROUPS OF A CELL DESCRIPTION
-# One group a description: its kind, body net and devices. Devices with the same terminal nets are one
-# device in the layout, so they join under a name such as "MRP0+MRP1".
+# Each group with its name, kind, body net and devices. A description holds one group (devices or
+# capacitors), several groups of one body (groups), or blocks, each a description of one or several
+# groups with its own body. Devices with the same terminal nets are one device in the layout, so they
+# join under a name such as "MRP0+MRP1".
 proc structure::groups {cell} {
-    if {[dict exists $cell devices] && [dict size [dict get $cell devices]]} {
-        set kind mos
-        set entries [dict get $cell devices]
+    set name [dict get $cell name]
+    if {[dict exists $cell blocks]} {
+        set result {}
+        foreach block [dict get $cell blocks] {
+            lappend result {*}[groups $block]
+        }
+    } elseif {[dict exists $cell groups]} {
+        set result [lmap group [dict get $cell groups] {
+            group "$name [dict get $group name]" mos $cell [dict get $group devices]
+        }]
+    } elseif {[dict exists $cell devices] && [dict size [dict get $cell devices]]} {
+        set result [list [group $name mos $cell [dict get $cell devices]]]
     } elseif {[dict exists $cell capacitors] && [dict size [dict get $cell capacitors]]} {
-        set kind mim
-        set entries [dict get $cell capacitors]
+        set result [list [group $name mim $cell [dict get $cell capacitors]]]
     } else {
-        error "structure: [dict get $cell name]: the description holds no matched group"
+        set result {}
+    }
+    if {[llength $result] == 0} {
+        error "structure: $name: the description holds no matched group"
+    }
+    return $result
+}
+
+proc structure::group {name kind cell entries} {
+    if {![dict exists $cell body]} {
+        error "structure: $name: the description has no body net"
+    }
+    if {[dict size $entries] == 0} {
+        error "structure: $name: the group holds no device"
     }
     set names [dict create]
-    dict for {name terminals} $entries {
-        dict lappend names [signature $kind $terminals] $name
+    dict for {device terminals} $entries {
+        dict lappend names [signature $kind $terminals] $device
     }
     set devices [dict create]
     dict for {signature list} $names {
         dict set devices [join $list +] $signature
     }
-    return [list [dict create name [dict get $cell name] kind $kind body [dict get $cell body] devices $devices]]
+    return [dict create name $name kind $kind body [dict get $cell body] devices $devices]
 }
 
 # ROWS OF UNITS
@@ -562,8 +583,8 @@ proc structure::centroids {group units} {
 
 # CHECK ONE CELL
 # Reads the flat layout and the device records of one cell and checks its matched groups against the
-# description's membership and body net. Returns a dict: breaks (a list of messages) and the figures of
-# the summary line. A file that cannot be read fails.
+# description's membership and body nets. Returns a dict: breaks (a list of messages) and the
+# figures of the summary line. A file that cannot be read fails.
 proc structure::check {cell mag ext} {
     variable step
     set layout [read_mag $mag]
@@ -573,16 +594,19 @@ proc structure::check {cell mag ext} {
     if {[llength $devices] == 0} {
         error "structure: $name: the layout has no device"
     }
-    set body [dict get $cell body]
-    set units [units $layout $devices $body]
+    set bodies [lsort -unique [lmap group $groups {dict get $group body}]]
+    set units [units $layout $devices $bodies]
     set breaks {}
 
     # CENTROIDS
+    # Each group's devices against the group's own centre.
     set worst {}
     set names [dict create]
+    set owners [dict create]
     foreach group $groups {
         dict for {device signature} [dict get $group devices] {
             dict set names $signature $device
+            dict set owners $signature [dict get $group body]
         }
         foreach centroid [centroids $group $units] {
             set offset [expr {max(abs([dict get $centroid dx]), abs([dict get $centroid dy]))}]
@@ -618,6 +642,16 @@ proc structure::check {cell mag ext} {
     set row_count [expr {[llength $mos_rows] + [llength $mim_rows]}]
 
     # GUARD RINGS
+    # A unit's body is its group's, or a dummy's net; a unit of no group has none.
+    set units [lmap unit $units {
+        set signature [dict get $unit signature]
+        if {[dict get $unit dummy]} {
+            dict set unit body [lindex [dict values [dict get $unit nets]] 0]
+        } elseif {[dict exists $owners $signature]} {
+            dict set unit body [dict get $owners $signature]
+        }
+        set unit
+    }]
     set rings [guard_rings $layout $units]
     lappend breaks {*}[dict get $rings breaks]
 
@@ -702,7 +736,8 @@ proc structure::row_height {row} {
 # GUARD RINGS
 # A ring is a connected piece of tap whose bounds hold device regions. Every device lies inside a ring,
 # and a fill from outside each ring, walled by its tap alone and then by the metal1 that lies on its
-# tap alone, reaches none of the devices inside. Returns the count of rings and the breaks.
+# tap alone, reaches none of the devices inside. The units inside one ring that carry a body net
+# share one. Returns the count of rings and the breaks.
 proc structure::guard_rings {layout units} {
     variable taps
     variable metal1
@@ -728,6 +763,13 @@ proc structure::guard_rings {layout units} {
         lappend guarded {*}$regions
         set where "the guard ring from [micron [expr {2 * [lindex $box 0]}]], [micron [expr {2 * [lindex $box 1]}]]\
             to [micron [expr {2 * [lindex $box 2]}]], [micron [expr {2 * [lindex $box 3]}]] um"
+        set bodies [lsort -unique [lmap unit $inner {
+            if {![dict exists $unit body]} continue
+            dict get $unit body
+        }]]
+        if {[llength $bodies] > 1} {
+            lappend breaks "$where holds units of the bodies [join $bodies { and }]"
+        }
         foreach {layer wall} [list tap $piece metal1 [merge [clip $wiring $piece]]] {
             if {[llength $wall] == 0} {
                 lappend breaks "$where has no $layer"

@@ -1,0 +1,155 @@
+# Runs the reference mirror's bench at one corner or mismatch sample and prints its figures, as the
+# command of sign-off's bench "mirror": tclsh characterise/mirror.tcl BENCH POINTS SIZES
+# SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR name the corner, the model header, the
+# cell netlist and the run folder.
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] layout lib sizes.tcl]
+source [file join $here ngspice.tcl]
+
+namespace eval mirror {
+    variable outputs {source_ir sink_ir source_nir sink_nir}
+    variable points {low mid high}
+    # The combined models that sign-off's header includes need ngspice's HSPICE compatibility.
+    variable init {{set num_threads=1} {set ng_nomodcheck} {set norefvalue} {set numdgt=10} {set ngbehavior=hsa}}
+}
+
+# NODE VOLTAGES OF A CORNER
+# The voltages that hand sizing gives for the mirror's outputs at the corner, as a dict of parameter
+# name to value: drain_low, drain_mid, drain_high, summing_low, summing_mid and summing_high. They are
+# rounded to the six digits that ngspice prints, so that the bench's echo of each can be compared.
+proc mirror::nodes {points_path corner} {
+    variable points
+    set figures [sizes::read $points_path]
+    if {![dict exists $figures $corner]} {
+        error "mirror: hand sizing has no corner $corner in $points_path"
+    }
+    set nodes [dict create]
+    foreach node {drain summing} {
+        foreach point $points {
+            set key mirror_${node}_$point
+            if {![dict exists $figures $corner $key]} {
+                error "mirror: hand sizing gives no $key for corner $corner in $points_path"
+            }
+            set value [ngspice::number [dict get $figures $corner $key] "$points_path ${corner}($key)" mirror]
+            dict set nodes ${node}_$point [format %.6g $value]
+        }
+    }
+    return $nodes
+}
+
+# DECK
+# The model header and the cell netlist, the reference current and node voltages as parameters, and
+# the bench netlist without its title line.
+proc mirror::deck {header netlist bench ir nodes} {
+    foreach path [list $header $netlist $bench] {
+        if {![file isfile $path]} {
+            error "mirror: there is no file $path"
+        }
+    }
+    set channel [open $bench r]
+    set lines [split [read $channel] \n]
+    close $channel
+    if {![regexp -nocase {^\s*\.end\s*$} [lindex [lsearch -all -inline -not -regexp $lines {^\s*$}] end]]} {
+        error "mirror: the bench $bench does not end with .end"
+    }
+    set text "* reference mirror bench\n.include \"[file normalize $header]\"\n.include \"[file normalize $netlist]\"\n"
+    append text [format ".param ir=%.6g\n" $ir]
+    dict for {name value} $nodes {
+        append text ".param $name=$value\n"
+    }
+    append text [join [lrange $lines 1 end] \n]
+    return $text
+}
+
+# VALUES PRINTED BY THE BENCH
+# Every line "name = number" of the log. A name printed twice, or a value that is not a number, fails.
+proc mirror::values {log} {
+    set values [dict create]
+    foreach line [split $log \n] {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} [string trim $line] -> name text]} {
+            continue
+        }
+        if {[dict exists $values $name]} {
+            error "mirror: the bench printed $name twice"
+        }
+        dict set values $name [ngspice::number $text "the bench's $name" mirror]
+    }
+    return $values
+}
+
+# FIGURES
+# Each output's ratio to IREF at the three points, its worst error against its nominal ratio in
+# percent as a magnitude, and the greatest supply current. nominal is N, the ratio of N*I_R to I_R.
+# The bench must have held each node at the voltage asked for within 1 uV, so that a source left on
+# the wrong node cannot pass. Returns an ordered dict of figure name to value.
+proc mirror::figures {values nodes nominal} {
+    variable outputs
+    variable points
+    foreach point $points {
+        foreach name [concat [list drain_$point summing_$point idd_ua_$point] \
+            [lmap output $outputs {string cat $output _ $point}]] {
+            if {![dict exists $values $name]} {
+                error "mirror: the bench printed no $name"
+            }
+        }
+        foreach node {drain summing} {
+            set asked [dict get $nodes ${node}_$point]
+            set held [dict get $values ${node}_$point]
+            if {abs($held - $asked) > 1e-6} {
+                error "mirror: the bench held the $node node at $held V where $asked V was asked ($point)"
+            }
+        }
+    }
+
+    set figures [dict create]
+    foreach output $outputs {
+        set target [expr {[string match *_nir $output] ? $nominal : 1.0}]
+        set worst 0.0
+        foreach point $points {
+            set ratio [dict get $values ${output}_$point]
+            dict set figures ${output}_$point $ratio
+            set error [expr {100.0 * abs($ratio / $target - 1.0)}]
+            if {$error > $worst} {
+                set worst $error
+            }
+        }
+        dict set figures ${output}_error_pct $worst
+    }
+    dict set figures idd_ua [tcl::mathfunc::max {*}[lmap point $points {dict get $values idd_ua_$point}]]
+    return $figures
+}
+
+# ONE RUN
+# Returns the figures as lines "name = number".
+proc mirror::measure {bench points_path sizes_path corner header netlist folder} {
+    variable init
+    set sizes [sizes::read $sizes_path]
+    set bias [sizes::require $sizes bias {ir nir}]
+    set nodes [mirror::nodes $points_path $corner]
+    set deck [mirror::deck $header $netlist $bench [dict get $bias ir] $nodes]
+    set log [ngspice::run $folder $deck mirror $init]
+    set figures [mirror::figures [mirror::values $log] $nodes [expr {[dict get $bias nir] / [dict get $bias ir]}]]
+    return [join [lmap {name value} $figures {format "%s = %.8g" $name $value}] \n]
+}
+
+# MAIN
+# Runs only when tclsh runs this file, so that the tests can source it.
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] != 3} {
+        puts stderr "usage: tclsh characterise/mirror.tcl BENCH POINTS SIZES"
+        exit 2
+    }
+    set missing [lmap name {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        expr {[info exists ::env($name)] ? [continue] : $name}
+    }]
+    if {[llength $missing]} {
+        puts stderr "mirror: the environment has no [join $missing {, }]"
+        exit 2
+    }
+    if {[catch {mirror::measure {*}$::argv $::env(SIGNOFF_CORNER) $::env(SIGNOFF_HEADER) \
+            $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_DIR)} text]} {
+        puts stderr $text
+        exit 1
+    }
+    puts $text
+}

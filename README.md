@@ -9,8 +9,8 @@ On a fresh machine with the tools below, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | checks the tools, runs hand sizing at the seven corners and checks `sizing/sizes.tcl` against it, writes every cell's netlist and layout under `build/`, and measures the extracted capacitor array |
-| `make test` | builds what the tests read (the sizing runs and the extracted capacitor array), runs the project's own Tcl tests and ends on a line of counts |
+| `make` | checks the tools, runs hand sizing at the seven corners and checks `sizing/sizes.tcl` against it, writes every cell's netlist (from xschem for drawn schematics), the bench netlists and the layouts under `build/`, and measures the extracted capacitor array |
+| `make test` | builds what the tests read (the sizing runs, the extracted capacitor array and the xschem netlists), runs the project's own Tcl tests and ends on a line of counts |
 
 `make sizes` takes a new `sizing/sizes.tcl` from hand sizing after a change of the plan or the models.
 `make structure` checks the centroids, row-end dummies and guard rings of every matched cell on its
@@ -24,6 +24,7 @@ runs `make test`, `make`, `make structure` and the whole sign-off, and prints th
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that `signoff/pending` still holds rows. `make`
   also takes the extracted netlist of the capacitor array from `signoff extract`.
 - Magic with the sky130A kit under `$PDK_ROOT`, netgen and ngspice, which sign-off drives.
+- xschem 3.4 with the kit's xschem set-up, which netlists the drawn schematics under `xschem/`.
 - tclsh 8.6 with tcltest, and GNU make.
 
 ## Folders
@@ -33,7 +34,8 @@ runs `make test`, `make`, `make structure` and the whole sign-off, and prints th
 | `sizing/` | the hand-sizing plan and programs, and `sizes.tcl`, the one sizes source that layouts and netlists read |
 | `layout/lib/` | the primitives: common-centroid placement, guard ring, transistor and MiM array drawing, netlist writers, and the structure check |
 | `layout/cells/` | one description for each cell, built from the sizes |
-| `characterise/` | measurements of built cells, such as the capacitance between the ports of an extracted cell |
+| `xschem/` | drawn schematics and their symbols, benches drawn in xschem, and the project's xschemrc |
+| `characterise/` | measurements of built cells, such as the capacitance between the ports of an extracted cell, and the runners of command benches |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `tests/` | tcltest files, with written inputs in `cases/`, taken files in `fixtures/` and the patches of planted faults in `faults/` |
 | `doc/` | engineering notes in reStructuredText |
