@@ -180,11 +180,7 @@ proc cascoded_mirror::netlist {cell path} {
     }
     lappend lines ".ends"
 
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
+    return [description::write_netlist $path $lines]
 }
 
 # DRAW A CELL OF TWO MIRRORS

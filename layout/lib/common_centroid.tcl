@@ -162,11 +162,7 @@ proc common_centroid::netlist {cell path} {
     set lines [list "* [dict get $cell name]: common-centroid array written by layout/lib/common_centroid.tcl" \
         ".subckt [dict get $cell name] [join [dict get $cell ports]]" {*}$instances ".ends"]
 
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
+    return [description::write_netlist $path $lines]
 }
 
 # INSTANCES

@@ -1,5 +1,5 @@
 namespace eval description {
-    namespace export check
+    namespace export check write_netlist
 }
 
 # KEYS AND PORTS OF A CELL DESCRIPTION
@@ -19,4 +19,14 @@ proc description::check {cell keys what} {
     if {[dict get $cell body] ni $ports} {
         error "$what: $name: the body net [dict get $cell body] is not a port"
     }
+}
+
+# WRITE A NETLIST
+# Writes the lines of a netlist to the path, making its folder, and returns the path.
+proc description::write_netlist {path lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
 }

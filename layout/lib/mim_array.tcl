@@ -158,11 +158,7 @@ proc mim_array::netlist {cell path} {
     }
     lappend lines ".ends"
 
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
+    return [description::write_netlist $path $lines]
 }
 
 # UNIT CAPACITOR
