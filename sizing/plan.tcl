@@ -5,7 +5,7 @@ set target(n) 0.2
 set target(tau) 32e-9
 set target(follower_tau) 2e-9
 set target(ota_ugf) 200e6
-set target(ota_ugf_margin) 1.25
+set target(ota_ugf_margin) 1.5
 set target(sweep) {0.5e-12 0.6e-12 0.7e-12}
 
 # CHOICES
@@ -123,3 +123,41 @@ set mirror(ir_units) 10
 set mirror(nir_units) 2
 set mirror(bias_units) 2
 set mirror(bias_feed_units) 4
+
+# OTA
+# A folded cascode: the PMOS pair folds into NMOS sinks, NMOS cascodes whose gates two boosters drive
+# hold the folding nodes at the reference VFR, and cascoded PMOS sources load the outputs. Every current
+# is a whole number of source units at the unit current, which IBIAS sets through one sink unit, so the
+# pair's current fixes IBIAS. Each sink is sink_units fixed units and cmfb_sink_units units under the
+# CMFB, which at balance carry the same unit current; so sink_units + cmfb_sink_units equals half the
+# tail's units plus the load's, and cmfb_tail_units is twice cmfb_diode_units.
+# The averager's resistors set the OTA's gain together with its output resistance, and a small
+# capacitor across each lets the common-mode loop cross over above the pole of the midpoint.
+set ota(source_w) 10.0
+set ota(source_l) 1.0
+set ota(tail_units) 20
+set ota(load_units) 4
+set ota(booster_tail_units) 1
+set ota(cmfb_tail_units) 4
+set ota(pcascode_w) 5.0
+set ota(pcascode_l) 0.25
+set ota(load_cascode_units) 4
+set ota(sink_w) 10.0
+set ota(sink_l) 0.5
+set ota(sink_units) 8
+set ota(cmfb_sink_units) 6
+set ota(cmfb_diode_units) 2
+set ota(bias_sink_units) 3
+set ota(ncascode_w) 6.0
+set ota(ncascode_l) 0.35
+set ota(ncascode_units) 2
+set ota(booster_w) 2.5
+set ota(booster_l) 0.6
+set ota(cmfb_w) 20.0
+set ota(cmfb_l) 0.15
+set ota(cmfb_units) 2
+set ota(reference_w) 2.0
+set ota(reference_l) 2.0
+set ota(averager_w) 0.35
+set ota(averager_l) 500.0
+set ota(bypass_side) 2.7

@@ -304,8 +304,12 @@ proc sizing::write_sizes {path plan chosen points follower_current pair_current 
         "set pair(l) [dict get $pair l]" \
         "set pair(units) [dict get $pair units]" \
         "" \
-        "# OTA INPUT PAIR" \
+        "# OTA" \
         "set ota(pair_units) [dict get $pair ota_units]" \
+        [format "set ota(ibias) %.4g" [expr {2.0 * $pair_current / [dict get $plan ota tail_units]}]] \
+        {*}[lmap key [lsort [dict keys [dict get $plan ota]]] {
+            format "set ota(%s) %s" $key [dict get $plan ota $key]
+        }] \
         "" \
         "# UNIT MIM CAPACITOR" \
         "set capacitor(device) [dict get $plan capacitor device]" \

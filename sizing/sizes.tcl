@@ -9,7 +9,7 @@ set bias(ip) 1.734e-06
 set bias(gm_tail) 3.469e-06
 set bias(vtune) 1.2917
 set bias(follower) 3.4e-05
-set bias(ota_pair) 8.8e-05
+set bias(ota_pair) 0.000106
 
 # TRIODE UNIT
 set triode(device) nfet_01v8
@@ -37,8 +37,37 @@ set pair(w) 5.0
 set pair(l) 0.15
 set pair(units) 2
 
-# OTA INPUT PAIR
+# OTA
 set ota(pair_units) 40
+set ota(ibias) 1.06e-05
+set ota(averager_l) 500.0
+set ota(averager_w) 0.35
+set ota(bias_sink_units) 3
+set ota(booster_l) 0.6
+set ota(booster_tail_units) 1
+set ota(booster_w) 2.5
+set ota(bypass_side) 2.7
+set ota(cmfb_diode_units) 2
+set ota(cmfb_l) 0.15
+set ota(cmfb_sink_units) 6
+set ota(cmfb_tail_units) 4
+set ota(cmfb_units) 2
+set ota(cmfb_w) 20.0
+set ota(load_cascode_units) 4
+set ota(load_units) 4
+set ota(ncascode_l) 0.35
+set ota(ncascode_units) 2
+set ota(ncascode_w) 6.0
+set ota(pcascode_l) 0.25
+set ota(pcascode_w) 5.0
+set ota(reference_l) 2.0
+set ota(reference_w) 2.0
+set ota(sink_l) 0.5
+set ota(sink_units) 8
+set ota(sink_w) 10.0
+set ota(source_l) 1.0
+set ota(source_w) 10.0
+set ota(tail_units) 20
 
 # UNIT MIM CAPACITOR
 set capacitor(device) cap_mim_m3_1
