@@ -5,7 +5,7 @@ CELLS := cc_pair triode_array capacitor_array reference_mirror
 MATCHED := cc_pair triode_array capacitor_array reference_mirror
 # Cells whose schematic netlist xschem writes from a drawn schematic; the others take theirs from their
 # descriptions. Every cell's description also writes its own netlist under build/description.
-DRAWN := reference_mirror
+DRAWN := reference_mirror ota
 DESCRIBED := $(filter-out $(DRAWN),$(CELLS))
 SIZES := sizing/sizes.tcl
 PLAN := sizing/plan.tcl
@@ -52,7 +52,7 @@ sizing: build/sizing/sizes.tcl
 sizes: build/sizing/sizes.tcl
 	cp $< $(SIZES)
 
-netlists: tools $(NETLISTS) $(DESCRIPTIONS)
+netlists: tools $(NETLISTS) $(DESCRIPTIONS) $(DRAWN:%=build/netlist/%.spice)
 
 layouts: tools $(LAYOUTS)
 
@@ -82,15 +82,16 @@ $(DRAWN:%=build/netlist/%.spice): build/netlist/%.spice: xschem/%.sch xschem/%.s
 
 # BENCHES
 # The cell's symbol is a SPICE primitive, so a bench netlist holds the cell's instance line but not its
-# subcircuit, which the runner supplies. make netlists writes the benches too.
-BENCHES := reference_mirror_bench
+# subcircuit, which the runner supplies. make netlists writes the benches too. A bench that draws kit
+# devices reads their sizes from the sizes source.
+BENCHES := reference_mirror_bench ota_bench
 
 netlists: $(BENCHES:%=build/bench/%.spice)
 
-$(BENCHES:%=build/bench/%.spice): build/bench/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(XSCHEM_SETUP)
+$(BENCHES:%=build/bench/%.spice): build/bench/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(XSCHEM_SETUP) $(SIZES)
 	@mkdir -p $(@D) build/log build/xschem/.xschem
 	rm -f $@
-	$(XSCHEM) --tcl 'set undo_type memory' \
+	$(XSCHEM) --tcl 'set undo_type memory; set sizes_path $(abspath $(SIZES))' \
 		-o $(CURDIR)/$(@D) -N $(@F) $< </dev/null >build/log/$*.xschem.log 2>&1 || { tail -20 build/log/$*.xschem.log; exit 1; }
 	@tail -n 1 $@ | grep -qx '\.end' && ! grep -qi '^\.subckt' $@ || { tail -20 build/log/$*.xschem.log; echo "bench: $@ does not end with .end or holds a subcircuit"; exit 1; }
 

@@ -40,12 +40,15 @@ proc sizing::instances {name device units w l d g s b} {
 }
 
 # DEVICE TABLE DECK
-# One run for a corner, in three analyses.
+# One run for a corner, in four analyses.
 # First, a gate sweep from VREF to VDD with the sources at VREF: each triode candidate as a diode and as a
 # triode device at VDS = +1 mV and -1 mV, the source follower with its body on VSS and on its source, and
 # one finger of the OTA input pair with its source on the sweep and its gate at VREF.
 # Second, one unit of the Gm-cell PMOS source over VSG and VSD.
-# Third, the capacitance of a square MiM capacitor of each probe side at 1 MHz.
+# Third, the OTA's folding-node reference and the VDSAT of its sink and cascode units over the unit
+# current, then the averager's resistance.
+# Fourth, the capacitance of a square MiM capacitor of each probe side and the gate capacitance of a
+# PMOS device of the Gm cell's CMFB pair, on in strong inversion, at 1 MHz.
 proc sizing::deck {kit corner plan} {
     set vdd [dict get $corner vdd]
     set vref [dict get $plan choice vref]
@@ -104,16 +107,40 @@ proc sizing::deck {kit corner plan} {
         lappend source_saves [sizing::parameter src $device $key]
     }
 
+    # OTA bias and headroom: the reference diode and the low-voltage stack that sets the folding node,
+    # both at the unit current, a cascode unit as a diode at its share of the folding current, the
+    # averager's resistor, and a PMOS device of the Gm cell's CMFB pair area with source and drain tied.
+    set ota [dict get $plan ota]
+    append text "iunit 0 vu 4e-6\nvunit vu v1 0\n"
+    append text "xref v1 v1 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $ota reference_w] l=[dict get $ota reference_l]\n"
+    append text "fstack 0 rb vunit 1\n"
+    append text "xcas rb v1 vfr 0 sky130_fd_pr__nfet_01v8 w=[dict get $ota ncascode_w] l=[dict get $ota ncascode_l]\n"
+    append text "xsink_1 vfr rb 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $ota sink_w] l=[dict get $ota sink_l]\n"
+    set share [expr {double([dict get $ota load_units]) / [dict get $ota ncascode_units]}]
+    append text "fcascode 0 cd vunit $share\n"
+    append text "xcd_1 cd cd 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $ota ncascode_w] l=[dict get $ota ncascode_l]\n"
+    append text "vres res 0 1\n"
+    append text "xres res 0 0 sky130_fd_pr__res_xhigh_po w=[dict get $ota averager_w] l=[dict get $ota averager_l]\n"
+    set cmfb_l [dict get $plan choice gm_cmfb_l]
+    # Two fingers, since one device of the whole area at this length is wider than the models reach.
+    set cmfb_w [format %.3f [expr {[dict get $plan choice gm_cmfb_area] / $cmfb_l / 2.0}]]
+    append text "vcmfb cg 0 dc [expr {[dict get $plan choice vref] - 1.5}] ac 1\nvcmfb_side cs 0 [dict get $plan choice vref]\n"
+    append text [sizing::instances cmfb pfet_01v8 2 $cmfb_w $cmfb_l cs cg cs sup]
+    set ota_saves [list v(v1) v(vfr) [sizing::parameter sink nfet_01v8 vdsat] [sizing::parameter cd nfet_01v8 vdsat]]
+
     lassign [dict get $plan capacitor probe_sides] small large
     append text "xcap cap 0 sky130_fd_pr__cap_mim_m3_1 w=$large l=$large\nvcap cap 0 dc 0 ac 1\n"
     append text "xsmall small 0 sky130_fd_pr__cap_mim_m3_1 w=$small l=$small\nvsmall small 0 dc 0 ac 1\n"
 
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append text "save [join [concat $saves $source_saves] " "] i(vcap) i(vsmall)\n"
+    append text "save [join [concat $saves $source_saves $ota_saves] " "] i(vcap) i(vsmall) i(vres) i(vcmfb)\n"
     append text "dc vg $vref $vdd 0.001\nwrdata gate.txt [join $saves " "]\n"
     append text "dc vsg 0.3 [format %.3f [expr {$vdd - 0.1}]] 0.004 vsd 0.05 [format %.2f [expr {$vdd - 0.6}]] 0.02\n"
     append text "wrdata source.txt [join $source_saves " "]\n"
+    append text "dc iunit 4e-6 24e-6 0.1e-6\nwrdata ota.txt [join $ota_saves " "]\n"
+    append text "op\nlet averager = 1/abs(i(vres))\necho \"averager = \$&averager\" > ota_values.txt\n"
     append text "ac lin 1 1e6 1e6\nlet mim = abs(imag(vcap#branch))/(2*pi*1e6)\necho \"mim = \$&mim\" > mim.txt\n"
+    append text "let gm_cmfb = abs(imag(vcmfb#branch))/(2*pi*1e6)\necho \"gm_cmfb = \$&gm_cmfb\" >> ota_values.txt\n"
     append text "let mim_small = abs(imag(vsmall#branch))/(2*pi*1e6)\necho \"mim_small = \$&mim_small\" >> mim.txt\n"
     append text ".endc\n.end\n"
     return $text

@@ -92,6 +92,14 @@ proc sizing::device_tables {folder plan corner} {
     }
     dict set tables source $levels
 
+    set vdsat [lmap device {sink cd} {sizing::parameter $device nfet_01v8 vdsat}]
+    set table [sizing::read_table [file join $folder ota.txt] [concat v(v1) v(vfr) $vdsat]]
+    dict set tables ota [dict create current [dict get $table i-sweep] reference [dict get $table v(v1)] \
+        fold [dict get $table v(vfr)] sink_vdsat [dict get $table [lindex $vdsat 0]] \
+        cascode_vdsat [dict get $table [lindex $vdsat 1]] \
+        averager [sizing::read_value [file join $folder ota_values.txt] averager] \
+        midpoint_load [sizing::read_value [file join $folder ota_values.txt] gm_cmfb]]
+
     dict set tables mim [sizing::read_value [file join $folder mim.txt] mim]
     dict set tables mim_small [sizing::read_value [file join $folder mim.txt] mim_small]
     return $tables
@@ -320,22 +328,37 @@ proc sizing::check_unit {w l units limits} {
 }
 
 # HEADROOM ROWS
-# The rows of the plan's operating-point table that carry a limit, at every corner.
+# The rows of the plan's operating-point table at every corner, at both ends of the window of VREF
+# within which the OTA's CMFB holds the output common mode, and so VS (review case C3). Rows that move
+# with the common mode carry the end they were taken at. The OTA's sinks keep the op-point margin at
+# the folding node, and its cascodes stay in saturation at the bottom of the output swing.
 proc sizing::headroom_rows {points plan} {
+    set vref [dict get $plan choice vref]
+    set window [dict get $plan choice cm_window]
+    set swing [dict get $plan choice output_swing]
+    set margin [dict get $plan limit ota_vds_margin]
     set rows {}
     foreach point $points {
         set corner [dict get $point corner]
-        lappend rows [dict create name "PMOS source VSD" corner $corner value [dict get $point source_vsd] \
-            min [dict get $plan limit source_vsd]]
-        lappend rows [dict create name "PMOS source VSD over VDSAT" corner $corner \
-            value [expr {[dict get $point source_vsd] - [dict get $point source_vdsat]}] min 0.0]
-        lappend rows [dict create name "OTA tail VSD" corner $corner value [dict get $point ota_tail_vsd] \
-            min [dict get $plan limit ota_tail_vsd]]
         lappend rows [dict create name "M1 drain swing" corner $corner value [dict get $point swing] \
             max [dict get $plan limit drain_swing]]
-        lappend rows [dict create name "OTA output low" corner $corner \
-            value [expr {[dict get $plan choice vref] - [dict get $plan choice output_swing]}] \
-            min [dict get $plan limit ota_output_low]]
+        lappend rows [dict create name "OTA sink VDS over VDSAT" corner $corner \
+            value [expr {[dict get $point ota_fold] - [dict get $point ota_sink_vdsat]}] min $margin]
+        lappend rows [dict create name "averager resistance" corner $corner value [dict get $point ota_averager] \
+            min [dict get $plan limit averager] unit Ohm]
+        foreach end [list [expr {-$window}] $window] {
+            set low [expr {$vref + $end - $swing}]
+            set source_vsd [expr {[dict get $point source_vsd] - $end}]
+            foreach {name value min} [list \
+                "PMOS source VSD" $source_vsd [dict get $plan limit source_vsd] \
+                "PMOS source VSD over VDSAT" [expr {$source_vsd - [dict get $point source_vdsat]}] 0.0 \
+                "OTA tail VSD" [expr {[dict get $point ota_tail_vsd] - $end}] [dict get $plan limit ota_tail_vsd] \
+                "OTA output low" $low [dict get $plan limit ota_output_low] \
+                "OTA cascode VDS over VDSAT at output low" \
+                    [expr {$low - [dict get $point ota_fold] - [dict get $point ota_cascode_vdsat]}] 0.0] {
+                lappend rows [dict create name $name corner $corner end $end value $value min $min]
+            }
+        }
     }
     return $rows
 }
@@ -346,13 +369,17 @@ proc sizing::check_headroom {rows} {
     set failures {}
     foreach row $rows {
         set value [dict get $row value]
-        if {[dict exists $row min] && $value < [dict get $row min]} {
-            lappend failures [format "%s at %s is %.4f V, below %.4f V" [dict get $row name] \
-                [dict get $row corner] $value [dict get $row min]]
+        set where [dict get $row corner]
+        if {[dict exists $row end]} {
+            append where [format ", VS = VREF %+.0f mV," [expr {1e3 * [dict get $row end]}]]
         }
-        if {[dict exists $row max] && $value > [dict get $row max]} {
-            lappend failures [format "%s at %s is %.4f V, above %.4f V" [dict get $row name] \
-                [dict get $row corner] $value [dict get $row max]]
+        set unit [expr {[dict exists $row unit] ? [dict get $row unit] : "V"}]
+        set format [expr {$unit eq "V" ? "%.4f" : "%.6g"}]
+        foreach {key sense test} {min below < max above >} {
+            if {[dict exists $row $key] && [expr "\$value $test [dict get $row $key]"]} {
+                lappend failures [format "%s at %s is $format %s, %s $format %s" [dict get $row name] $where \
+                    $value $unit $sense [dict get $row $key] $unit]
+            }
         }
     }
     if {[llength $failures]} {
@@ -532,5 +559,38 @@ proc sizing::check_mirror {mirror n} {
     set ratio [expr {double([dict get $mirror nir_units]) / [dict get $mirror ir_units]}]
     if {abs($ratio - $n) > 1e-9} {
         error "sizing: the mirror gives N = [dict get $mirror nir_units]/[dict get $mirror ir_units] = $ratio, not $n"
+    }
+}
+
+# OTA AT ONE CORNER
+# The unit current that IBIAS sets is twice the pair's current over the tail's units, and every branch
+# is a whole number of units of it. The folding node sits at the reference of the low-voltage stack,
+# and the table gives the VDSAT of a sink unit there and of a cascode unit at its share of the folding
+# current, with the averager's resistance and the load of the Gm cell's CMFB pair on the midpoint.
+proc sizing::ota_point {table plan pair_current} {
+    set ota [dict get $plan ota]
+    set unit [expr {2.0 * $pair_current / [dict get $ota tail_units]}]
+    set result [dict create ota_unit $unit \
+        ota_fold_current [expr {[dict get $ota load_units] * $unit}] \
+        ota_booster_current [expr {[dict get $ota booster_tail_units] * $unit}] \
+        ota_cmfb_current [expr {[dict get $ota cmfb_tail_units] * $unit}] \
+        ota_averager [dict get $table averager] ota_midpoint_load [dict get $table midpoint_load]]
+    foreach {key column} {ota_reference reference ota_fold fold ota_sink_vdsat sink_vdsat ota_cascode_vdsat cascode_vdsat} {
+        dict set result $key [sizing::interpolate [dict get $table current] [dict get $table $column] $unit "OTA $column"]
+    }
+    return $result
+}
+
+# UNIT COUNTS OF THE OTA
+# At balance each sink carries half the tail and the load, and the CMFB diodes carry half the CMFB tail,
+# both at the unit current.
+proc sizing::check_ota {ota} {
+    set sinks [expr {[dict get $ota sink_units] + [dict get $ota cmfb_sink_units]}]
+    set needed [expr {[dict get $ota tail_units] / 2.0 + [dict get $ota load_units]}]
+    if {$sinks != $needed} {
+        error "sizing: the OTA's sinks are $sinks units where half the tail and the load need $needed"
+    }
+    if {[dict get $ota cmfb_tail_units] != 2 * [dict get $ota cmfb_diode_units]} {
+        error "sizing: the OTA's CMFB tail is [dict get $ota cmfb_tail_units] units, not twice its diodes' [dict get $ota cmfb_diode_units]"
     }
 }

@@ -36,6 +36,11 @@ set choice(cm_window) 0.015
 set choice(summing_node) 0.8
 set choice(summing_swing) 0.1
 
+# The Gm cell's CMFB pair loads the averager's midpoint with one device of gm_cmfb_area at gm_cmfb_l,
+# the area that the plan gives for 1 mV of sigma.
+set choice(gm_cmfb_area) 54.0
+set choice(gm_cmfb_l) 0.5
+
 # LIMITS OF THE HEADROOM PLAN
 set limit(source_vsd) 0.20
 set limit(drain_swing) 0.030
@@ -46,6 +51,8 @@ set limit(ratio_high) 0.55
 set limit(length_min) 3.0
 set limit(area_low) 8.0
 set limit(area_high) 12.0
+set limit(ota_vds_margin) 0.05
+set limit(averager) 2e6
 
 # SHARE OF THE SWEEP ROW
 # The hand model leaves out the OTA's gain and bandwidth and the switch and wiring capacitance, so the
@@ -128,13 +135,16 @@ set mirror(bias_feed_units) 4
 # A folded cascode: the PMOS pair folds into NMOS sinks, NMOS cascodes whose gates two boosters drive
 # hold the folding nodes at the reference VFR, and cascoded PMOS sources load the outputs. Every current
 # is a whole number of source units at the unit current, which IBIAS sets through one sink unit, so the
-# pair's current fixes IBIAS. Each sink is sink_units fixed units and cmfb_sink_units units under the
+# pair's current fixes IBIAS. The tail's unit has sizes of its own, equal to the source unit's, so that
+# a change of the tail alone stays in one place. Each sink is sink_units fixed units and cmfb_sink_units units under the
 # CMFB, which at balance carry the same unit current; so sink_units + cmfb_sink_units equals half the
 # tail's units plus the load's, and cmfb_tail_units is twice cmfb_diode_units.
 # The averager's resistors set the OTA's gain together with its output resistance, and a small
 # capacitor across each lets the common-mode loop cross over above the pole of the midpoint.
 set ota(source_w) 10.0
 set ota(source_l) 1.0
+set ota(tail_w) 10.0
+set ota(tail_l) 1.0
 set ota(tail_units) 20
 set ota(load_units) 4
 set ota(booster_tail_units) 1

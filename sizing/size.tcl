@@ -124,7 +124,8 @@ proc size {limits_path plan_path runs sizes_path report_path} {
     }
     set rows [dict get $chosen rows]
 
-    # REFERENCE MIRROR
+    # OTA AND REFERENCE MIRROR
+    sizing::check_ota [dict get $plan ota]
     sizing::check_mirror [dict get $plan mirror] [dict get $plan target n]
     set points [lmap point $points {dict merge $point [sizing::mirror_nodes $point $plan]}]
 
@@ -228,6 +229,7 @@ proc sizing::corner_points {setting ratio pair_current} {
         dict set point pair_vsg [dict get $pair vgs]
         dict set point pair_gm [dict get $pair gm]
         dict set point ota_tail_vsd [expr {[dict get $corner vdd] - [dict get $plan choice vref] - [dict get $pair vgs]}]
+        set point [dict merge $point [sizing::ota_point [dict get $tables $name ota] $plan $pair_current]]
         set plain [sizing::figures_at_current [dict get $tables $name follower vss] $follower {gm gmbs gds} follower]
         dict set point follower_gain_vss [expr {[dict get $plain gm] / ([dict get $plain gm] + [dict get $plain gmbs] + 2 * [dict get $plain gds])}]
         lappend points $point
@@ -306,7 +308,8 @@ proc sizing::write_sizes {path plan chosen points follower_current pair_current 
         "" \
         "# OTA" \
         "set ota(pair_units) [dict get $pair ota_units]" \
-        [format "set ota(ibias) %.4g" [expr {2.0 * $pair_current / [dict get $plan ota tail_units]}]] \
+        [format "set ota(ibias) %.4g" [dict get $tt ota_unit]] \
+        [format "set ota(midpoint_load) %.4g" [dict get $tt ota_midpoint_load]] \
         {*}[lmap key [lsort [dict keys [dict get $plan ota]]] {
             format "set ota(%s) %s" $key [dict get $plan ota $key]
         }] \
@@ -375,14 +378,26 @@ proc sizing::write_report {path plan candidates chosen points rows ranges follow
     foreach name [lsort -unique [lmap row $rows {dict get $row name}]] {
         set named [lmap row $rows {expr {[dict get $row name] eq $name ? $row : [continue]}}]
         if {[dict exists [lindex $named 0] max]} {
-            set greatest [sizing::worst $named value greatest]
-            lappend lines [format "greatest %s: %.4f V at %s (limit %.3f V)" $name [dict get $greatest value] \
-                [dict get $greatest corner] [dict get $greatest max]]
+            set row [sizing::worst $named value greatest]
+            set sense greatest
+            set limit [dict get $row max]
         } else {
-            set least [sizing::worst $named value least]
-            lappend lines [format "least %s: %.4f V at %s (limit %.3f V)" $name [dict get $least value] \
-                [dict get $least corner] [dict get $least min]]
+            set row [sizing::worst $named value least]
+            set sense least
+            set limit [dict get $row min]
         }
+        set end [expr {[dict exists $row end] ? [format ", VS = VREF %+.0f mV" [expr {1e3 * [dict get $row end]}]] : ""}]
+        lappend lines [format "%s %s: %.4g at %s%s (limit %.4g)" $sense $name [dict get $row value] \
+            [dict get $row corner] $end $limit]
+    }
+    lappend lines "" "OTA (currents in uA, voltages in V, averager in MOhm, midpoint load in fF)"
+    lappend lines [format "%-8s %7s %7s %7s %7s %7s %8s %8s %8s %8s" corner unit fold booster cmfb VFR sink_sat casc_sat averager midpoint]
+    foreach point $points {
+        lappend lines [format "%-8s %7.2f %7.2f %7.2f %7.2f %7.4f %8.4f %8.4f %8.3f %8.1f" [dict get $point corner] \
+            [expr {1e6 * [dict get $point ota_unit]}] [expr {1e6 * [dict get $point ota_fold_current]}] \
+            [expr {1e6 * [dict get $point ota_booster_current]}] [expr {1e6 * [dict get $point ota_cmfb_current]}] \
+            [dict get $point ota_fold] [dict get $point ota_sink_vdsat] [dict get $point ota_cascode_vdsat] \
+            [expr {1e-6 * [dict get $point ota_averager]}] [expr {1e15 * [dict get $point ota_midpoint_load]}]]
     }
     lappend lines "" "REFERENCE MIRROR NODES (V): I_R outputs at the M1 and M2 drains, N*I_R outputs at the summing nodes"
     lappend lines [format "%-8s %8s %8s %8s %8s %8s %8s" corner drain_lo drain_mid drain_hi sum_lo sum_mid sum_hi]

@@ -40,6 +40,7 @@ set pair(units) 2
 # OTA
 set ota(pair_units) 40
 set ota(ibias) 1.06e-05
+set ota(midpoint_load) 3.91e-13
 set ota(averager_l) 500.0
 set ota(averager_w) 0.35
 set ota(bias_sink_units) 3
@@ -67,7 +68,9 @@ set ota(sink_units) 8
 set ota(sink_w) 10.0
 set ota(source_l) 1.0
 set ota(source_w) 10.0
+set ota(tail_l) 1.0
 set ota(tail_units) 20
+set ota(tail_w) 10.0
 
 # UNIT MIM CAPACITOR
 set capacitor(device) cap_mim_m3_1

@@ -11,7 +11,7 @@ proc sizing::read_table {path columns} {
     set lines [split [string trim [read $channel]] \n]
     close $channel
     set names [lindex $lines 0]
-    if {[llength $lines] < 3 || [lindex $names 0] ne "v-sweep"} {
+    if {[llength $lines] < 3 || [lindex $names 0] ni {v-sweep i-sweep}} {
         error "sizing: the device table $path has no header and rows"
     }
     foreach name $columns {

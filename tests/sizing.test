@@ -222,14 +222,15 @@ test sizing-4.7 {the rows of the plan at every corner of the sizing run meet the
     set rows [sizing::headroom_rows [built_points] $plan]
     sizing::check_headroom $rows
     list [llength $rows] [lsort -unique [lmap row $rows {expr {[dict exists $row max] ? "max [dict get $row name]" : [continue]}}]]
-} -result {35 {{max M1 drain swing}}}
+} -result {91 {{max M1 drain swing}}}
 
+# The PMOS source keeps least VSD where VS sits highest, at VREF + 15 mV.
 test sizing-4.8 {a point just past its limits fails the rows of the plan} -body {
     set point [lindex [built_points] 0]
-    dict set point source_vsd [expr {[dict get $plan limit source_vsd] - 0.0001}]
+    dict set point source_vsd [expr {[dict get $plan limit source_vsd] + [dict get $plan choice cm_window] - 0.0001}]
     dict set point swing [expr {[dict get $plan limit drain_swing] + 0.0001}]
     sizing::check_headroom [sizing::headroom_rows [list $point] $plan]
-} -returnCodes error -match glob -result {sizing: headroom: PMOS source VSD at * is 0.1999 V, below 0.2000 V; M1 drain swing at * is 0.0301 V, above 0.0300 V}
+} -returnCodes error -match glob -result {sizing: headroom: M1 drain swing at * is 0.0301 V, above 0.0300 V; PMOS source VSD at *, VS = VREF +15 mV, is 0.1999 V, below 0.2000 V}
 
 test sizing-4.13 {each bias serves the corner that needs most, and I_R is the largest step that fits} -body {
     set points [built_points]
@@ -248,6 +249,72 @@ test sizing-4.13 {each bias serves the corner that needs most, and I_R is the la
     list [expr {[dict get $slowest value] <= 2e-9}] [expr {[dict get $weakest value] >= 1.0}] \
         [expr {$ir / $least_g <= 0.030}] [expr {($ir + [dict get $plan choice ir_step]) / $least_g > 0.030}]
 } -result {1 1 1 1}
+
+# THE WINDOW OF THE OUTPUT COMMON MODE (review case C3)
+# The rows of one built point, as name, end in mV and value.
+proc ended_rows {point} {
+    set result {}
+    foreach row [sizing::headroom_rows [list $point] $::plan] {
+        if {[dict exists $row end]} {
+            lappend result [list [dict get $row name] [format %+.0f [expr {1e3 * [dict get $row end]}]] \
+                [format %.4f [dict get $row value]]]
+        }
+    }
+    return $result
+}
+
+test sizing-4.14 {the PMOS source VSD and the OTA output low are taken at both ends of the window} -body {
+    set point [lindex [built_points] 0]
+    set rows [ended_rows $point]
+    set found {}
+    foreach name {"PMOS source VSD" "OTA output low"} {
+        foreach end {-15 +15} {
+            lappend found [lindex [lsearch -inline -index 0 [lsearch -all -inline -index 1 $rows $end] $name] 2]
+        }
+    }
+    set vsd [dict get $point source_vsd]
+    list [expr {abs([lindex $found 0] - ($vsd + 0.015)) < 1e-4}] [expr {abs([lindex $found 1] - ($vsd - 0.015)) < 1e-4}] \
+        [lrange $found 2 3]
+} -result {1 1 {0.3550 0.3850}}
+
+test sizing-4.15 {an output low just under its limit at VREF - 15 mV fails, and passes at VREF + 15 mV} -body {
+    set narrow [dict replace $plan choice [dict merge [dict get $plan choice] [dict create output_swing 0.1051]]]
+    set rows [sizing::headroom_rows [list [sizing::find [built_points] corner tt]] $narrow]
+    list [catch {sizing::check_headroom [lmap row $rows {expr {[dict get $row name] eq "OTA output low" ? $row : [continue]}}]} message] \
+        $message
+} -result {1 {sizing: headroom: OTA output low at tt, VS = VREF -15 mV, is 0.3499 V, below 0.3500 V}}
+
+# OTA ROWS
+test sizing-4.16 {a sink just under its margin and a cascode just out of saturation at the bottom of the swing fail} -body {
+    set point [sizing::find [built_points] corner tt]
+    dict set point ota_sink_vdsat [expr {[dict get $point ota_fold] - 0.0499}]
+    set low [expr {[dict get $plan choice vref] - [dict get $plan choice cm_window] - [dict get $plan choice output_swing]}]
+    dict set point ota_cascode_vdsat [expr {$low - [dict get $point ota_fold] + 0.0001}]
+    sizing::check_headroom [sizing::headroom_rows [list $point] $plan]
+} -returnCodes error -result {sizing: headroom: OTA sink VDS over VDSAT at tt is 0.0499 V, below 0.0500 V; OTA cascode VDS over VDSAT at output low at tt, VS = VREF -15 mV, is -0.0001 V, below 0.0000 V}
+
+test sizing-4.17 {an averager just under 2 MOhm fails} -body {
+    set point [sizing::find [built_points] corner tt]
+    dict set point ota_averager 1.9999e6
+    sizing::check_headroom [sizing::headroom_rows [list $point] $plan]
+} -returnCodes error -result {sizing: headroom: averager resistance at tt is 1.9999e+06 Ohm, below 2e+06 Ohm}
+
+test sizing-4.18 {every OTA branch is a whole number of units of the current that the pair fixes} -body {
+    set table [dict create current {4e-6 24e-6} reference {0.7 0.9} fold {0.1 0.2} sink_vdsat {0.05 0.1} \
+        cascode_vdsat {0.06 0.12} averager 3e6 midpoint_load 4e-13]
+    set point [sizing::ota_point $table $plan 106e-6]
+    lmap key {ota_unit ota_fold_current ota_booster_current ota_cmfb_current ota_fold} {
+        format %.4g [dict get $point $key]
+    }
+} -result {1.06e-05 4.24e-05 1.06e-05 4.24e-05 0.133}
+
+test sizing-4.19 {sinks that do not carry half the tail and the load fail} -body {
+    sizing::check_ota [dict replace [dict get $plan ota] sink_units 7]
+} -returnCodes error -result {sizing: the OTA's sinks are 13 units where half the tail and the load need 14.0}
+
+test sizing-4.20 {a CMFB tail that is not twice its diodes fails} -body {
+    sizing::check_ota [dict replace [dict get $plan ota] cmfb_tail_units 3]
+} -returnCodes error -result {sizing: the OTA's CMFB tail is 3 units, not twice its diodes' 2}
 
 # TAU LIMITS
 proc tau_point {corner tau} {
