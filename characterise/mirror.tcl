@@ -4,13 +4,11 @@
 # cell netlist and the run folder.
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] layout lib sizes.tcl]
-source [file join $here ngspice.tcl]
+source [file join $here bench.tcl]
 
 namespace eval mirror {
     variable outputs {source_ir sink_ir source_nir sink_nir}
     variable points {low mid high}
-    # The combined models that sign-off's header includes need ngspice's HSPICE compatibility.
-    variable init {{set num_threads=1} {set ng_nomodcheck} {set norefvalue} {set numdgt=10} {set ngbehavior=hsa}}
 }
 
 # NODE VOLTAGES OF A CORNER
@@ -37,46 +35,6 @@ proc mirror::nodes {points_path corner} {
     return $nodes
 }
 
-# DECK
-# The model header and the cell netlist, the reference current and node voltages as parameters, and
-# the bench netlist without its title line.
-proc mirror::deck {header netlist bench ir nodes} {
-    foreach path [list $header $netlist $bench] {
-        if {![file isfile $path]} {
-            error "mirror: there is no file $path"
-        }
-    }
-    set channel [open $bench r]
-    set lines [split [read $channel] \n]
-    close $channel
-    if {![regexp -nocase {^\s*\.end\s*$} [lindex [lsearch -all -inline -not -regexp $lines {^\s*$}] end]]} {
-        error "mirror: the bench $bench does not end with .end"
-    }
-    set text "* reference mirror bench\n.include \"[file normalize $header]\"\n.include \"[file normalize $netlist]\"\n"
-    append text [format ".param ir=%.6g\n" $ir]
-    dict for {name value} $nodes {
-        append text ".param $name=$value\n"
-    }
-    append text [join [lrange $lines 1 end] \n]
-    return $text
-}
-
-# VALUES PRINTED BY THE BENCH
-# Every line "name = number" of the log. A name printed twice, or a value that is not a number, fails.
-proc mirror::values {log} {
-    set values [dict create]
-    foreach line [split $log \n] {
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} [string trim $line] -> name text]} {
-            continue
-        }
-        if {[dict exists $values $name]} {
-            error "mirror: the bench printed $name twice"
-        }
-        dict set values $name [ngspice::number $text "the bench's $name" mirror]
-    }
-    return $values
-}
-
 # FIGURES
 # Each output's ratio to IREF at the three points, its worst error against its nominal ratio in
 # percent as a magnitude, and the greatest supply current. nominal is N, the ratio of N*I_R to I_R.
@@ -86,12 +44,8 @@ proc mirror::figures {values nodes nominal} {
     variable outputs
     variable points
     foreach point $points {
-        foreach name [concat [list drain_$point summing_$point idd_ua_$point] \
-            [lmap output $outputs {string cat $output _ $point}]] {
-            if {![dict exists $values $name]} {
-                error "mirror: the bench printed no $name"
-            }
-        }
+        bench::require $values [concat [list drain_$point summing_$point idd_ua_$point] \
+            [lmap output $outputs {string cat $output _ $point}]] mirror
         foreach node {drain summing} {
             set asked [dict get $nodes ${node}_$point]
             set held [dict get $values ${node}_$point]
@@ -122,14 +76,14 @@ proc mirror::figures {values nodes nominal} {
 # ONE RUN
 # Returns the figures as lines "name = number".
 proc mirror::measure {bench points_path sizes_path corner header netlist folder} {
-    variable init
     set sizes [sizes::read $sizes_path]
     set bias [sizes::require $sizes bias {ir nir}]
     set nodes [mirror::nodes $points_path $corner]
-    set deck [mirror::deck $header $netlist $bench [dict get $bias ir] $nodes]
-    set log [ngspice::run $folder $deck mirror $init]
-    set figures [mirror::figures [mirror::values $log] $nodes [expr {[dict get $bias nir] / [dict get $bias ir]}]]
-    return [join [lmap {name value} $figures {format "%s = %.8g" $name $value}] \n]
+    set params [dict merge [dict create ir [format %.6g [dict get $bias ir]]] $nodes]
+    set deck [bench::deck "reference mirror bench" $header $netlist $bench $params mirror]
+    set log [ngspice::run $folder $deck mirror $bench::init]
+    set figures [mirror::figures [bench::values $log mirror] $nodes [expr {[dict get $bias nir] / [dict get $bias ir]}]]
+    return [bench::lines $figures]
 }
 
 # MAIN
@@ -139,15 +93,11 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts stderr "usage: tclsh characterise/mirror.tcl BENCH POINTS SIZES"
         exit 2
     }
-    set missing [lmap name {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        expr {[info exists ::env($name)] ? [continue] : $name}
-    }]
-    if {[llength $missing]} {
-        puts stderr "mirror: the environment has no [join $missing {, }]"
+    if {[catch {bench::environment mirror} environment]} {
+        puts stderr $environment
         exit 2
     }
-    if {[catch {mirror::measure {*}$::argv $::env(SIGNOFF_CORNER) $::env(SIGNOFF_HEADER) \
-            $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_DIR)} text]} {
+    if {[catch {mirror::measure {*}$::argv {*}$environment} text]} {
         puts stderr $text
         exit 1
     }

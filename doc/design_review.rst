@@ -38,7 +38,9 @@ First review
      - A gain-boosted folded cascode with a PMOS input pair of L 0.15 to 0.18 um.
      - Hand sizing finds the pair's VSG at ss, -40 C, 1.62 V to be 0.892 V at 88 uA for a pair of
        W 200 um and L 0.15 um, which leaves the tail 0.258 V. Test sizing-9.8 compares it with
-       ngspice. The OTA bench at every corner is open (step 3).
+       ngspice. The OTA is a folded cascode with boosted NMOS cascodes and this pair, now at
+       106 uA. Its bench on the schematic meets 60 dB, 200 MHz and 45 degrees at every corner
+       (the note OTA). The bench on the extracted netlist is open (step 3, the OTA's layout).
    * - R5
      - One common centroid for all triode devices with a unit device near 10 um2, and chopping
        from the start.
@@ -124,3 +126,51 @@ pending list.
        over a chop cycle, lies outside a band worth 1 % of tau around its held-loop value, and tau
        is measured after that time.
      - Not built yet (todo:bench:lock_flag).
+
+Review of the Gm cell's common-mode change
+------------------------------------------
+
+One reviewer read the plan after the Gm cell's CMFB was moved to follow the coupler's output
+common mode, and reported five cases. The plan carries the fix of each. The OTA covers C1 and C3.
+The others wait for the Gm cell, the recovery path and the lock bench, and each stands on the
+pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - case
+     - what it asks of the design
+     - covered by
+   * - C1
+     - No sensing gate on the outputs. One averager of two poly resistors of 2 MOhm or more from
+       OUTP and OUTN, whose midpoint the Gm cell's CMFB pair shares, and whose load counts in the
+       OTA's gain bench.
+     - The OTA's schematic carries the averager, two xhigh poly resistors of 2.77 to 4.71 MOhm
+       over the corners (hand sizing's row, 2 MOhm at least), and no gate on its outputs. The ota
+       bench loads the midpoint with hand sizing's estimate of the Gm CMFB pair, 0.39 pF, and
+       meets its rows at ff_hot on the schematic. The same bench on the extracted netlist is
+       open (the OTA's layout).
+   * - C2
+     - The midpoint carries no differential signal, so large outputs do not steer the sensing
+       pair.
+     - Open. The large-step case of the lock bench, with VS held within 1 mV of the midpoint
+       (todo:review:C2).
+   * - C3
+     - The OTA's CMFB holds its output within 15 mV of VREF, and hand sizing checks the PMOS
+       source VSD and the OTA output low at VREF - 15 mV and + 15 mV.
+     - Hand sizing takes every row that moves with the common mode at both ends of the window
+       (tests sizing-4.14 and 4.15). The PMOS source keeps 0.204 V at ss_hot with VS at
+       VREF + 15 mV, and the output low is 0.355 V with VS at VREF - 15 mV. The ota bench prints
+       the output common mode less VREF at every corner, held within 15 mV by the project row
+       ota_output_common_mode.
+   * - C4
+     - The recovery buffer only precharges the recovery gates, and a switch then ties them to
+       VTUNE.
+     - Open. The recovery path and recovery_ratio of the lock bench at seven corners and on 30
+       samples (todo:review:C4).
+   * - C5
+     - M101's PMOS source is not chopped, so hand sizing sizes the three sources for the spread
+       budget or rotates M101's source with the chop.
+     - Open. The Gm cell and the 30-sample Monte Carlo of the lock bench (todo:review:C5).
+

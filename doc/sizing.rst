@@ -71,11 +71,15 @@ VGS(M1) at Ip + I_R            0.844 V         loop solve
 VTUNE                          1.292 V         VREF + VGS(M101)
 overdrive of M1' (VGS - VT)    0.170 V         loop solve
 follower bias                  34 uA each      C1/gm of 2 ns at 0.7 pF on the high MiM corner
-OTA pair bias                  88 uA a device  gm for 250 MHz into its load at every corner
+OTA pair bias                  106 uA each     gm for 300 MHz into its load at every corner
 =============================  ==============  ==================================================
 
 The OTA pair's load is 0.25 pF of cload, Cf in series with Cin, and 0.1 pF of its own, which is
-0.65 pF at tt and 0.61 to 0.69 pF over the MiM corners. ff, 125 C needs the most current.
+0.65 pF at tt and 0.61 to 0.69 pF over the MiM corners. ff, 125 C needs the most current. Hand
+sizing takes gm for 1.5 times the specification's 200 MHz. With 1.25 times, 88 uA, the OTA's bench
+on the schematic gives 231 MHz at ff_hot (a run of characterise/ota.tcl on the OTA's schematic with
+ota(ibias) at 8.8 uA in a copy of the sizes source). That leaves 15 % for the parasitics of the
+layout, where 106 uA leaves 33 % (the note OTA).
 
 We lowered VREF from the plan's 0.50 V to 0.47 V. We ran the same programs once with a copy of the
 plan that held VREF at 0.50 V. Every candidate unit with a sweep change of 1 % or less then left its
@@ -124,10 +128,10 @@ unit W/L    area       M101 units  worst tau error  sweep change at tt  PMOS sou
 ==========  =========  ==========  ===============  ==================  ====================
 2.0/4.0     8.00 um2   20          7.07 %           0.748 %             meets 0.20 V
 2.2/4.0     8.80 um2   20          6.68 %           1.470 %             meets 0.20 V
-2.0/4.4     8.80 um2   20          5.68 %           1.263 %             0.187 V at ss_hot
+2.0/4.4     8.80 um2   20          5.68 %           1.263 %             0.172 V at ss_hot
 2.2/4.4     9.68 um2   20          5.76 %           0.840 %             meets 0.20 V
 2.4/4.4     10.56 um2  20          6.49 %           1.497 %             meets 0.20 V
-2.2/4.8     10.56 um2  20          5.81 %           1.104 %             0.191 V at ss_hot
+2.2/4.8     10.56 um2  20          5.81 %           1.104 %             0.176 V at ss_hot
 2.4/4.8     11.52 um2  20          6.60 %           0.947 %             meets 0.20 V
 2.3/4.6     10.58 um2  20          6.10 %           0.892 %             meets 0.20 V
 ==========  =========  ==========  ===============  ==================  ====================
@@ -226,17 +230,22 @@ Headroom
 --------
 
 The rows of the plan's operating-point table, at 1.80 V (tt corners), 1.62 V (ss corners) and
-1.98 V (ff corners). Every row that carries a limit meets it.
+1.98 V (ff corners). The OTA's CMFB holds the output common mode, and so VS, within 15 mV of
+VREF (review case C3), so every row that moves with it is taken at VREF - 15 mV and at
+VREF + 15 mV, and the table gives the worse end. Every row that carries a limit meets it.
 
-========================  ===========  ============  ==========  ===========
-row                       limit        worst value   corner      VDD
-========================  ===========  ============  ==========  ===========
-PMOS source VSD           0.20 V min   0.219 V       ss_hot      1.62 V
-same, over its VDSAT      0 V min      0.071 V       ss_hot      1.62 V
-M1 drain swing I_R/g      30 mV max    28.0 mV       ff_hot      1.98 V
-OTA tail VSD              0.17 V min   0.258 V       ss_cold     1.62 V
-OTA output low            0.35 V min   0.370 V       all         all
-========================  ===========  ============  ==========  ===========
+=======================================  ===========  ============  ==========  ================
+row                                      limit        worst value   corner      VS
+=======================================  ===========  ============  ==========  ================
+PMOS source VSD                          0.20 V min   0.204 V       ss_hot      VREF + 15 mV
+same, over its VDSAT                     0 V min      0.056 V       ss_hot      VREF + 15 mV
+M1 drain swing I_R/g                     30 mV max    28.0 mV       ff_hot
+OTA tail VSD                             0.17 V min   0.235 V       ss_cold     VREF + 15 mV
+OTA output low                           0.35 V min   0.355 V       all         VREF - 15 mV
+OTA sink VDS over VDSAT                  50 mV min    66.3 mV       ss_cold
+OTA cascode VDS over VDSAT, output low   0 V min      31.8 mV       ss_hot      VREF - 15 mV
+averager resistance                      2 MOhm min   2.77 MOhm     ff_hot
+=======================================  ===========  ============  ==========  ================
 
 At 1.80 V the PMOS sources keep 0.476 V or more and the OTA tail 0.521 V or more.
 
@@ -245,9 +254,13 @@ at 0.772 to 0.931 V and VTUNE at 1.217 to 1.379 V, both above the plan at the ss
 high MiM corner raises the gm that the loop needs by 13 %. So the VTUNE amplifier must drive its
 output to 1.379 V with a 1.62 V supply, 0.24 V under the rail.
 
-The OTA pair's VSG at ss, -40 C, 1.62 V is 0.892 V at 88 uA (review finding R4), and its tail keeps
-0.258 V. The OTA output row is only VREF less the swing. The OTA's own bench will hold the output
-stage once it is drawn.
+The OTA pair's VSG at ss, -40 C, 1.62 V is 0.900 V at 106 uA (review finding R4), and its tail
+keeps 0.250 V with the common mode at VREF. The OTA's rows come from a sweep of its bias stack in
+each corner's run. The folding node sits at the reference that a low-voltage stack of a sink unit
+and a cascode unit sets, 0.126 to 0.192 V, and the table gives the VDSAT of a sink unit there and of
+a cascode unit at its share of the folding current. The OTA keeps its sinks 50 mV over VDSAT at the
+operating point, as its bench holds every transistor, and its cascodes in saturation at the bottom
+of the output swing (the note OTA).
 
 Reference mirror
 ----------------
@@ -341,7 +354,7 @@ tau per volt on VGS of M1', tt         6.393 /V     6.400 /V       0.1 %
 g_ds/g_m of M101, tt                   0.4284 %     0.4286 %       0.05 %
 follower gain, body on source, tt      0.9868       0.9865         0.04 %
 follower gain, body on VSS, tt         0.8416       0.8421         0.06 %
-VSG of the OTA pair, ss_cold           0.89167 V    0.89167 V      0.0003 %
+VSG of the OTA pair, ss_cold           0.90011 V    0.90011 V      0.0001 %
 tau, tt                                31.75 ns     31.77 ns       0.08 %
 tau, ss_hot                            32.36 ns     32.37 ns       0.04 %
 =====================================  ===========  =============  ==========

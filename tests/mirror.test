@@ -64,24 +64,24 @@ test mirror-1.4 {a node voltage that is not a number fails} -body {
 
 # DECK
 test mirror-2.1 {a missing bench fails} -body {
-    mirror::deck $sizes_file $sizes_file [file join $cases mirror_missing.spice] 4.5e-7 $nodes
+    bench::deck "mirror" $sizes_file $sizes_file [file join $cases mirror_missing.spice] $nodes mirror
 } -returnCodes error -match glob -result {mirror: there is no file *mirror_missing.spice}
 
 test mirror-2.2 {a bench cut off before its .end fails} -body {
-    mirror::deck $sizes_file $sizes_file [file join $cases mirror_bench_cut.spice] 4.5e-7 $nodes
+    bench::deck "mirror" $sizes_file $sizes_file [file join $cases mirror_bench_cut.spice] $nodes mirror
 } -returnCodes error -match glob -result {mirror: the bench * does not end with .end}
 
 # VALUES AND FIGURES
 test mirror-3.1 {printed lines become values, and other lines are passed over} -body {
-    mirror::values "Doing analysis at TEMP = 27.000000\nsink_nir_low = 0.200021\n  idd_ua_low = 1.2\nNote: x"
+    bench::values "Doing analysis at TEMP = 27.000000\nsink_nir_low = 0.200021\n  idd_ua_low = 1.2\nNote: x" mirror
 } -result {sink_nir_low 0.200021 idd_ua_low 1.2}
 
 test mirror-3.2 {a value printed twice fails} -body {
-    mirror::values "sink_nir_low = 0.2\nsink_nir_low = 0.2"
+    bench::values "sink_nir_low = 0.2\nsink_nir_low = 0.2" mirror
 } -returnCodes error -result {mirror: the bench printed sink_nir_low twice}
 
 test mirror-3.3 {a value that is not a number fails} -body {
-    mirror::values "sink_nir_low = nan"
+    bench::values "sink_nir_low = nan" mirror
 } -returnCodes error -result {mirror: the bench's sink_nir_low has 'nan', not a number}
 
 test mirror-3.4 {a figure that the bench did not print fails} -body {
@@ -124,7 +124,7 @@ test mirror-5.1 {the bench reads the known ratios of the stand-in cell} -body {
     set folder [file join $runs stand_in]
     set text [mirror::measure $bench $points_file $sizes_file tt [header [file join $runs header_tt.spice] tt 27 1.8 1 0] \
         [file join $cases mirror_stand_in.spice] $folder]
-    set figures [mirror::values $text]
+    set figures [bench::values $text mirror]
     lmap name {source_ir_mid sink_ir_mid source_nir_mid sink_nir_mid source_ir_error_pct sink_ir_error_pct
         source_nir_error_pct sink_nir_error_pct idd_ua} {format %.4f [dict get $figures $name]}
 } -result {1.0120 0.9930 0.2006 0.1990 1.2000 0.7000 0.3000 0.5000 0.5457}
@@ -184,7 +184,7 @@ proc gm_over_id {sizes} {
     append deck ".control\nop\n"
     append deck "echo \"n = \$&@m.xn.msky130_fd_pr__[dict get $mirror n_device]\[gm\]\"\n"
     append deck "echo \"p = \$&@m.xp.msky130_fd_pr__[dict get $mirror p_device]\[gm\]\"\n.endc\n.end\n"
-    set values [mirror::values [ngspice::run [file join $::runs gm_over_id] $deck mirror $mirror::init]]
+    set values [bench::values [ngspice::run [file join $::runs gm_over_id] $deck mirror $bench::init] mirror]
     return [list [expr {[dict get $values n] / $current}] [expr {[dict get $values p] / $current}]]
 }
 
@@ -218,7 +218,7 @@ test mirror-7.1 {the spread of N*I_R over 30 mismatch samples agrees with a Pelg
     for {set seed 1} {$seed <= 30} {incr seed} {
         set text [mirror::measure $bench $points_file $sizes_file tt \
             [header [file join $runs sample_$seed.spice] tt 27 1.8 $seed 1] $schematic [file join $runs sample]]
-        set values [mirror::values $text]
+        set values [bench::values $text mirror]
         lappend sinks [dict get $values sink_nir_mid]
         lappend sources [dict get $values source_nir_mid]
     }

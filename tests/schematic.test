@@ -336,9 +336,9 @@ test schematic-6.3 {the bench's sources, probes and loads carry the names the co
     set lines [lrange $lines 0 [lsearch -exact $lines .control]-1]
     lsort [lsearch -all -inline -not -regexp $lines {^\s*\.|^X}]
 } -result {{C_LOAD_N OUTN 0 {cload} m=1} {C_LOAD_P OUTP 0 {cload} m=1} {C_MID MID 0 {c_mid} m=1}\
-    {I_BIAS VDD IBIAS {ibias}} {I_PROBE_N 0 OTAN dc 0 ac {-iprobe}} {I_PROBE_P 0 OTAP dc 0 ac {iprobe}}\
+    {I_BIAS VDD IBIAS {ibias}} {I_PROBE_N 0 OTAN dc 0 ac {iprobe_n}} {I_PROBE_P 0 OTAP dc 0 ac {iprobe}}\
     {VDD VDD 0 {vdd}} {V_IDD VDD VDD_DUT 0} {V_INN INN 0 {vref}} {V_INP INP 0 {vref}}\
-    {V_PROBE_N OUTN OTAN dc 0 ac {-vprobe}} {V_PROBE_P OUTP OTAP dc 0 ac {vprobe}} {V_VREF VREF 0 {vref}}\
+    {V_PROBE_N OUTN OTAN dc 0 ac {vprobe_n}} {V_PROBE_P OUTP OTAP dc 0 ac {vprobe}} {V_VREF VREF 0 {vref}}\
     {V_VTUNE VTUNE 0 {vtune}}}
 
 test schematic-6.4 {the bench leaves the runner's parameters undefined and holds one control section} -body {

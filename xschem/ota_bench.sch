@@ -40,9 +40,9 @@ C {devices/vsource.sym} 840 0 0 0 {name=V_INP value=\{vref\} savecurrent=false}
 C {devices/vsource.sym} 1000 0 0 0 {name=V_INN value=\{vref\} savecurrent=false}
 C {ota.sym} 1400 0 0 0 {name=XDUT}
 C {devices/vsource.sym} 1800 0 0 0 {name=V_PROBE_P value="dc 0 ac \{vprobe\}" savecurrent=false}
-C {devices/vsource.sym} 1960 0 0 0 {name=V_PROBE_N value="dc 0 ac \{-vprobe\}" savecurrent=false}
+C {devices/vsource.sym} 1960 0 0 0 {name=V_PROBE_N value="dc 0 ac \{vprobe_n\}" savecurrent=false}
 C {devices/isource.sym} 2120 0 0 0 {name=I_PROBE_P value="dc 0 ac \{iprobe\}"}
-C {devices/isource.sym} 2280 0 0 0 {name=I_PROBE_N value="dc 0 ac \{-iprobe\}"}
+C {devices/isource.sym} 2280 0 0 0 {name=I_PROBE_N value="dc 0 ac \{iprobe_n\}"}
 C {devices/capa.sym} 2440 0 0 0 {name=C_LOAD_P value=\{cload\} m=1}
 C {devices/capa.sym} 2600 0 0 0 {name=C_LOAD_N value=\{cload\} m=1}
 C {devices/capa.sym} 2760 0 0 0 {name=C_MID value=\{c_mid\} m=1}
@@ -122,7 +122,10 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/code.sym} 40 700 0 0 {name=CONTROL only_toplevel=false value=".param vprobe=0 iprobe=0
+C {devices/code.sym} 40 700 0 0 {name=CONTROL only_toplevel=false value=".param vprobe=0 iprobe=0 vprobe_n=0 iprobe_n=0
+* The outputs and summing nodes start at VREF, since a mismatch sample can otherwise leave the
+* operating point on a state outside the rails.
+.nodeset v(outp)=\{vref\} v(outn)=\{vref\} v(otap)=\{vref\} v(otan)=\{vref\} v(sump)=\{vref\} v(sumn)=\{vref\} v(mid)=\{vref\}
 .csparam vref = vref
 .control
 set num_threads=1
@@ -133,12 +136,15 @@ let supply = 1e6*i(v_idd)
 echo output_cm_mv = $&common
 echo offset_mv = $&offset
 echo idd_ua = $&supply
+* Differential injection by voltage and by current, for the loop gain.
 alterparam vprobe = 1
-alterparam iprobe = 0
+alterparam vprobe_n = -1
 reset
 ac dec 40 10 10g
 alterparam vprobe = 0
+alterparam vprobe_n = 0
 alterparam iprobe = 1
+alterparam iprobe_n = -1
 reset
 ac dec 40 10 10g
 let beta = -(ac1.v(sumn)-ac1.v(sump))/(ac1.v(outp)-ac1.v(outn))

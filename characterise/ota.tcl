@@ -1,0 +1,177 @@
+# Runs the OTA's bench at one corner or mismatch sample and prints its figures, as the command of
+# sign-off's bench "ota": tclsh characterise/ota.tcl BENCH POINTS SIZES CELL
+# SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR name the corner, the model header, the
+# cell netlist and the run folder. CELL is the subcircuit whose transistors the operating point lists.
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] layout lib sizes.tcl]
+source [file join $here bench.tcl]
+
+namespace eval ota {
+    variable figures {output_cm_mv offset_mv idd_ua dc_gain_db ugf_mhz pm_deg}
+}
+
+# PARAMETERS OF A CORNER
+# VREF and IBIAS from the sizes source, the hand estimate of the midpoint's load, and VTUNE of the
+# corner from hand sizing, each rounded to six digits.
+proc ota::parameters {sizes_path points_path corner} {
+    set sizes [sizes::read $sizes_path]
+    set bias [sizes::require $sizes bias vref]
+    set ota [sizes::require $sizes ota {ibias midpoint_load}]
+    set figures [sizes::read $points_path]
+    if {![dict exists $figures $corner vtune]} {
+        error "ota: hand sizing gives no vtune for corner $corner in $points_path"
+    }
+    set vtune [ngspice::number [dict get $figures $corner vtune] "$points_path ${corner}(vtune)" ota]
+    return [dict create vref [format %.6g [dict get $bias vref]] vtune [format %.6g $vtune] \
+        ibias [format %.6g [dict get $ota ibias]] c_mid [format %.6g [dict get $ota midpoint_load]]]
+}
+
+# TRANSISTORS OF THE CELL
+# The instance, model and drain and source nets of every transistor of the subcircuit, read from the
+# netlist with its continuation lines. A dummy, whose drain and source share a net, is left out.
+proc ota::transistors {netlist cell} {
+    if {![file isfile $netlist]} {
+        error "ota: there is no netlist $netlist"
+    }
+    set channel [open $netlist r]
+    set text [regsub -all {\n[ \t]*\+} [read $channel] " "]
+    close $channel
+    set inside 0
+    set found 0
+    set result {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            incr found $inside
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![regexp -nocase {^x} $keyword]} {
+            continue
+        }
+        set model [lindex $words 5]
+        if {![regexp {^sky130_fd_pr__([np]fet_01v8\w*)$} $model -> device]} {
+            continue
+        }
+        lassign [lrange $words 1 3] drain gate source
+        if {$drain eq $source} {
+            continue
+        }
+        lappend result [dict create instance [string tolower [lindex $words 0]] device $device]
+    }
+    if {!$found} {
+        error "ota: $netlist has no subcircuit $cell"
+    }
+    if {![llength $result]} {
+        error "ota: subcircuit $cell of $netlist has no transistor"
+    }
+    return $result
+}
+
+# OPERATING-POINT DECK
+# The bench with its control section replaced by one operating point that shows VDS and VDSAT of every
+# transistor of the cell instance.
+proc ota::margin_deck {deck instance transistors} {
+    set start [string first "\n.control" $deck]
+    set stop [string first "\n.endc" $deck]
+    if {$start < 0 || $stop < $start} {
+        error "ota: the bench has no control section"
+    }
+    set text "[string range $deck 0 $start].control\nset num_threads=1\nop\n"
+    foreach transistor $transistors {
+        append text "show m.$instance.[dict get $transistor instance].msky130_fd_pr__[dict get $transistor device] : vds vdsat\n"
+    }
+    return "$text[string range $deck [expr {$stop + 1}] end]"
+}
+
+# MARGINS
+# The VDS and VDSAT that ngspice shows for each transistor in turn, as magnitudes, and VDS less VDSAT.
+# Every transistor must have one block of each.
+proc ota::margins {log transistors} {
+    set rows {}
+    set vds {}
+    foreach line [split $log \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2} {
+            continue
+        }
+        lassign $words key value
+        if {$key eq "vds"} {
+            set vds [ngspice::number $value "the shown vds" ota]
+        } elseif {$key eq "vdsat"} {
+            if {$vds eq ""} {
+                error "ota: ngspice showed a vdsat without its vds"
+            }
+            set vdsat [ngspice::number $value "the shown vdsat" ota]
+            lappend rows [list [expr {abs($vds)}] [expr {abs($vdsat)}]]
+            set vds {}
+        }
+    }
+    if {[llength $rows] != [llength $transistors]} {
+        error "ota: ngspice showed [llength $rows] transistors of [llength $transistors]"
+    }
+    set result {}
+    foreach transistor $transistors row $rows {
+        lassign $row vds vdsat
+        lappend result [dict merge $transistor [dict create vds $vds vdsat $vdsat margin [expr {$vds - $vdsat}]]]
+    }
+    return $result
+}
+
+# The least margin, as a dict of the transistor's row.
+proc ota::least {rows} {
+    if {![llength $rows]} {
+        error "ota: there is no margin to take the least of"
+    }
+    set least [lindex $rows 0]
+    foreach row $rows {
+        if {[dict get $row margin] < [dict get $least margin]} {
+            set least $row
+        }
+    }
+    return $least
+}
+
+# ONE RUN
+# The bench's figures and the least VDS over VDSAT in mV, as lines "name = number". The margin of every
+# transistor goes to margins.txt in the folder.
+proc ota::measure {bench points_path sizes_path cell corner header netlist folder} {
+    variable figures
+    set params [ota::parameters $sizes_path $points_path $corner]
+    set deck [bench::deck "OTA bench" $header $netlist $bench $params ota]
+    set values [bench::require [bench::values [ngspice::run [file join $folder bench] $deck ota $bench::init] ota] \
+        $figures ota]
+
+    set transistors [ota::transistors $netlist $cell]
+    set deck [ota::margin_deck $deck xdut $transistors]
+    set rows [ota::margins [ngspice::run [file join $folder margins] $deck ota $bench::init] $transistors]
+    set lines [lmap row $rows {
+        format "%-40s %9.4f %9.4f %9.4f" [dict get $row instance] [dict get $row vds] [dict get $row vdsat] [dict get $row margin]
+    }]
+    ngspice::write [file join $folder margins.txt] [join [concat [list "transistor vds vdsat margin"] $lines] \n]\n
+    dict set values margin_mv [expr {1e3 * [dict get [ota::least $rows] margin]}]
+    return [bench::lines $values]
+}
+
+# MAIN
+# Runs only when tclsh runs this file, so that the tests can source it.
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] != 4} {
+        puts stderr "usage: tclsh characterise/ota.tcl BENCH POINTS SIZES CELL"
+        exit 2
+    }
+    if {[catch {bench::environment ota} environment]} {
+        puts stderr $environment
+        exit 2
+    }
+    if {[catch {ota::measure {*}$::argv {*}$environment} text]} {
+        puts stderr $text
+        exit 1
+    }
+    puts $text
+}

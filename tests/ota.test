@@ -1,0 +1,270 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $project characterise ota.tcl]
+
+set program [file join $project characterise ota.tcl]
+set bench [file join $project build bench ota_bench.spice]
+set schematic [file join $project build netlist ota.spice]
+set points_file [file join $project build sizing points.tcl]
+set sizes_file [file join $project sizing sizes.tcl]
+set runs [file join $project build decks ota]
+set combined [file join $env(PDK_ROOT) sky130A libs.tech combined]
+
+# A model header as sign-off writes it for one corner of the specification.
+set corners {tt {tt 27 1.8 nom typical} tt_cold {tt -40 1.8 nom typical} tt_hot {tt 125 1.8 nom typical}
+    ss_cold {ss -40 1.62 high high} ss_hot {ss 125 1.62 high high} ff_cold {ff -40 1.98 low low}
+    ff_hot {ff 125 1.98 low low}}
+proc corner_header {path corner} {
+    lassign [dict get $::corners $corner] process temp vdd parameters rescap
+    set lines [list ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
+        ".param process_mc_factor=1" ".param mismatch_factor=1"]
+    foreach file [list parameters_fet_$process parameters_res_$parameters parameters_cap_$parameters models_global \
+        models_fet models_bjt models_diodes models_resistors models_capacitors] {
+        lappend lines ".include [file join $::combined continuous $file.spice]"
+    }
+    lappend lines ".include [file join $::combined corners $process.spice]" \
+        ".include [file join $::combined corners $process specialized_cells.spice]" \
+        ".include [file join $::combined rescap res_${rescap}__cap_$rescap.spice]" \
+        ".include [file join $::combined rescap res_${rescap}__cap_${rescap}__lin.spice]" \
+        ".option seed=1" ".temp $temp" ".param vdd=$vdd" ".param cload=2.5e-13"
+    file mkdir [file dirname $path]
+    ngspice::write $path [join $lines \n]\n
+    return $path
+}
+
+proc typical_header {path} {
+    return [corner_header $path tt]
+}
+
+# PARAMETERS
+test ota-1.1 {the parameters of a corner come from the sizes source and hand sizing} -body {
+    set sizes [sizes::read $sizes_file]
+    set params [ota::parameters $sizes_file [file join $cases ota_points.tcl] tt]
+    list [dict get $params vtune] [expr {[dict get $params vref] == [dict get $sizes bias vref]}] \
+        [expr {[dict get $params ibias] == [dict get $sizes ota ibias]}]
+} -result {1.29169 1 1}
+
+test ota-1.2 {a corner without VTUNE fails} -body {
+    ota::parameters $sizes_file [file join $cases ota_points.tcl] nocorner
+} -returnCodes error -match glob -result {ota: hand sizing gives no vtune for corner nocorner in *ota_points.tcl}
+
+test ota-1.3 {a VTUNE that is not a number fails} -body {
+    ota::parameters $sizes_file [file join $cases ota_points.tcl] ff_hot
+} -returnCodes error -match glob -result {ota: *ff_hot(vtune) has '1.21x', not a number}
+
+# TRANSISTORS
+test ota-2.1 {the cell's transistors, without its dummy, its passives and other subcircuits} -body {
+    ota::transistors [file join $cases ota_cell.spice] ota
+} -result {{instance {xm1[1]} device pfet_01v8} {instance {xmsn[0]} device nfet_01v8}}
+
+test ota-2.2 {a netlist without the cell fails} -body {
+    ota::transistors [file join $cases ota_cell.spice] nocell
+} -returnCodes error -match glob -result {ota: *ota_cell.spice has no subcircuit nocell}
+
+test ota-2.3 {a cell without transistors fails} -body {
+    ota::transistors [file join $cases ota_no_transistor.spice] ota
+} -returnCodes error -match glob -result {ota: subcircuit ota of * has no transistor}
+
+test ota-2.4 {a missing netlist fails} -body {
+    ota::transistors [file join $cases ota_missing.spice] ota
+} -returnCodes error -match glob -result {ota: there is no netlist *ota_missing.spice}
+
+# MARGINS
+set two {{instance xa device nfet_01v8} {instance xb device pfet_01v8}}
+set shown "device m.xdut.xa\n  vds 0.2\n  vdsat 0.12\ndevice m.xdut.xb\n  vds -0.9\n  vdsat -0.25\n"
+
+test ota-3.1 {margins are VDS over VDSAT as magnitudes, a transistor each} -body {
+    lmap row [ota::margins $shown $two] {format %.3f [dict get $row margin]}
+} -result {0.080 0.650}
+
+test ota-3.2 {a VDSAT without its VDS fails} -body {
+    ota::margins "  vdsat 0.12\n" $two
+} -returnCodes error -result {ota: ngspice showed a vdsat without its vds}
+
+test ota-3.3 {fewer shown transistors than the cell has fail} -body {
+    ota::margins "  vds 0.2\n  vdsat 0.12\n" $two
+} -returnCodes error -result {ota: ngspice showed 1 transistors of 2}
+
+test ota-3.4 {a shown value that is not a number fails} -body {
+    ota::margins "  vds 0.2\n  vdsat ?????\n" $two
+} -returnCodes error -result {ota: the shown vdsat has '?????', not a number}
+
+foreach {number order} {5 {0.08 0.05 0.3} 6 {0.3 0.08 0.05} 7 {0.05 0.3 0.08}} {
+    test ota-3.$number "the least margin of $order is 0.05" -body {
+        dict get [ota::least [lmap margin $order {dict create margin $margin}]] margin
+    } -result 0.05
+}
+
+test ota-3.8 {a bench without a control section fails} -body {
+    ota::margin_deck "* deck\nv1 a 0 1\n.end\n" xdut $two
+} -returnCodes error -result {ota: the bench has no control section}
+
+# THE PROGRAM
+test ota-4.1 {the program fails without sign-off's environment} -body {
+    catch {exec env -u SIGNOFF_CORNER -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_DIR \
+        tclsh $program $bench $points_file $sizes_file ota 2>@1} output options
+    list [lindex [dict get $options -errorcode] 2] [lindex [split $output \n] 0]
+} -result {2 {ota: the environment has no SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR}}
+
+# THE LOOP GAIN AGAINST A BROKEN LOOP
+# The bench's probe gives the coupler's differential loop gain. A second deck breaks the loop at the
+# OTA's inputs with a large inductor, which closes it at DC, drives the inputs differentially through
+# large capacitors, and loads the summing nodes with the input pair's gate capacitance at its operating
+# point in place of the inputs. Both must agree within 1 dB and 2 degrees from 1 MHz past the crossover.
+proc probe_loop {header} {
+    set params [ota::parameters $::sizes_file $::points_file tt]
+    set deck [bench::deck "OTA bench" $header $::schematic $::bench $params ota]
+    set deck [string map [list "\n.endc" "\nset wr_singlescale\nwrdata loop.txt loop_db loop_phase\n.endc"] $deck]
+    set folder [file join $::runs probe]
+    ngspice::run $folder $deck ota $bench::init
+    return [loop_table [file join $folder loop.txt]]
+}
+
+proc loop_table {path} {
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    return [lmap line $lines {lrange $line 0 2}]
+}
+
+# The input pair's gate capacitance, from one operating point of the bench.
+proc pair_capacitance {header} {
+    set params [ota::parameters $::sizes_file $::points_file tt]
+    set deck [bench::deck "OTA bench" $header $::schematic $::bench $params ota]
+    set start [string first "\n.control" $deck]
+    set stop [string first "\n.endc" $deck]
+    set deck "[string range $deck 0 $start].control\nop\nshow m.xdut.xm1\[0\].msky130_fd_pr__pfet_01v8 : cgg\n[string range $deck [expr {$stop + 1}] end]"
+    set log [ngspice::run [file join $::runs capacitance] $deck ota $bench::init]
+    if {![regexp -line {^\s*cgg\s+(\S+)\s*$} $log -> cgg]} {
+        error "no gate capacitance in the log"
+    }
+    return [expr {abs($cgg) * [dict get [sizes::read $::sizes_file] ota pair_units]}]
+}
+
+proc broken_loop {header capacitance} {
+    set params [ota::parameters $::sizes_file $::points_file tt]
+    set deck [bench::deck "OTA bench" $header $::schematic $::bench $params ota]
+    set start [string first "\n.control" $deck]
+    set stop [string first "\n.endc" $deck]
+    set body [string range $deck 0 $start]
+    # The OTA takes its inputs from the gates GN and GP, and the probes carry nothing.
+    regsub -line {^XDUT SUMN SUMP } $body "XDUT GN GP " body
+    append body "L_BREAK_N SUMN GN 1e9\nL_BREAK_P SUMP GP 1e9\n"
+    append body "C_DRIVE_N GN DRIVEN 1\nC_DRIVE_P GP DRIVEP 1\n"
+    append body "V_DRIVE_N DRIVEN 0 dc 0 ac 0.5\nV_DRIVE_P DRIVEP 0 dc 0 ac -0.5\n"
+    append body "C_GATES_N SUMN 0 $capacitance\nC_GATES_P SUMP 0 $capacitance\n"
+    append body ".control\nset num_threads=1\nop\nac dec 40 10 10g\n"
+    append body "let loop = -(v(sumn)-v(sump))/(v(gn)-v(gp))\nlet loop_db = db(loop)\nlet loop_phase = 180*cph(loop)/pi\n"
+    append body "set wr_singlescale\nwrdata loop.txt loop_db loop_phase\n.endc\n.end\n"
+    set folder [file join $::runs broken]
+    ngspice::run $folder $body ota $bench::init
+    return [loop_table [file join $folder loop.txt]]
+}
+
+test ota-5.1 {the probe's loop gain agrees with a broken loop within 1 dB and 2 degrees at tt} -body {
+    set header [typical_header [file join $runs header_tt.spice]]
+    set probe [probe_loop $header]
+    set broken [broken_loop $header [pair_capacitance $header]]
+    set crossover {}
+    foreach row $probe {
+        if {[lindex $row 1] < 0} {
+            set crossover [lindex $row 0]
+            break
+        }
+    }
+    set misses {}
+    set worst_db 0.0
+    set worst_degrees 0.0
+    foreach one $probe two $broken {
+        lassign $one frequency db phase
+        if {$frequency < 1e6 || $frequency > 2 * $crossover} {
+            continue
+        }
+        set db_error [expr {abs($db - [lindex $two 1])}]
+        set degrees [expr {abs(fmod($phase - [lindex $two 2] + 540.0, 360.0) - 180.0)}]
+        set worst_db [expr {max($worst_db, $db_error)}]
+        set worst_degrees [expr {max($worst_degrees, $degrees)}]
+        if {$db_error > 1.0 || $degrees > 2.0} {
+            lappend misses [format "%.3g Hz: %.2f dB, %.2f degrees" $frequency $db_error $degrees]
+        }
+    }
+    puts [format "ota-5.1: crossover %.1f MHz, worst difference %.3f dB and %.3f degrees from 1 MHz to twice it" \
+        [expr {$crossover / 1e6}] $worst_db $worst_degrees]
+    list [expr {$crossover ne ""}] $misses
+} -result {1 {}}
+
+# THE UNITY-GAIN FREQUENCY AGAINST HAND SIZING
+# gm of the pair at its current over 2 pi times the load that hand sizing counts: cload, Cf in series
+# with Cin, and the OTA's own load.
+test ota-5.2 {the bench's unity-gain frequency agrees with gm over the counted load within 20 % at tt} -body {
+    set header [typical_header [file join $runs header_tt.spice]]
+    set values [bench::values [ota::measure $bench $points_file $sizes_file ota tt $header $schematic \
+        [file join $runs typical]] ota]
+    set point [dict get [sizes::read $points_file] tt]
+    set plan [sizes::read [file join $project sizing plan.tcl]]
+    set cf [dict get $point c1]
+    set cin [expr {[dict get $plan choice cin] * [dict get $point capacitance]}]
+    set load [expr {2.5e-13 + $cf * $cin / ($cf + $cin) + [dict get $plan choice ota_self_load]}]
+    set hand [expr {[dict get $point pair_gm] / (2 * acos(-1) * $load) / 1e6}]
+    set ratio [expr {[dict get $values ugf_mhz] / $hand}]
+    puts [format "ota-5.2: %.1f MHz in the bench against %.1f MHz by hand, ratio %.3f" [dict get $values ugf_mhz] $hand $ratio]
+    expr {$ratio > 0.8 && $ratio < 1.2}
+} -result 1
+
+# THE COMMON-MODE LOOP
+# The common-mode loop runs from the outputs through the averager to the CMFB pair inside the OTA, so
+# the bench's probes cannot break it. A copy of the schematic netlist takes the CMFB pair's gates off
+# the midpoint onto a net of their own, and a probe between the two gives the loop gain by the same
+# two injections as the bench's.
+proc common_mode_margin {corner} {
+    set folder [file join $::runs common_mode $corner]
+    file mkdir $folder
+    set channel [open $::schematic r]
+    set text [read $channel]
+    close $channel
+    set count 0
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^XMCA\[\d+\] CDA MID } $line]} {
+            regsub {^(XMCA\[\d+\] CDA) MID } $line {\1 MID_SENSE } line
+            incr count
+        }
+        if {[string tolower [string trim $line]] eq ".ends"} {
+            lappend lines "V_CM_PROBE MID_SENSE MID dc 0 ac {cmv}" "I_CM_PROBE 0 MID dc 0 ac {cmi}"
+        }
+        lappend lines $line
+    }
+    if {$count == 0} {
+        error "no CMFB pair device on MID in $::schematic"
+    }
+    set netlist [file join $folder ota.spice]
+    ngspice::write $netlist [join $lines \n]
+    set header [corner_header [file join $folder header.spice] $corner]
+    set params [ota::parameters $::sizes_file $::points_file $corner]
+    set deck [bench::deck "OTA bench" $header $netlist $::bench $params ota]
+    set start [string first "\n.control" $deck]
+    set stop [string first "\n.endc" $deck]
+    set body "[string range $deck 0 $start].param cmv=0 cmi=0\n"
+    append body ".control\nset num_threads=1\nop\n"
+    append body "alterparam cmv = 1\nreset\nac dec 40 1 1g\nalterparam cmv = 0\nalterparam cmi = 1\nreset\nac dec 40 1 1g\n"
+    append body "let tv = -ac1.v(mid)/ac1.v(xdut.mid_sense)\nlet ti = -(1 + ac2.i(v.xdut.v_cm_probe))/ac2.i(v.xdut.v_cm_probe)\n"
+    append body "let loop = (tv*ti - 1)/(tv + ti + 2)\nlet loop_db = db(loop)\nlet loop_phase = 180*cph(loop)/pi\n"
+    append body "meas ac dc_loop find loop_db at=1\nmeas ac crossover when loop_db=0\n"
+    append body "meas ac crossover_phase find loop_phase when loop_db=0\nlet margin = 180 + crossover_phase\n"
+    append body "let crossover_mhz = crossover/1e6\n"
+    append body "echo cm_loop_db = \$&dc_loop\necho cm_crossover_mhz = \$&crossover_mhz\necho cm_pm_deg = \$&margin\n.endc\n.end\n"
+    return [bench::require [bench::values [ngspice::run $folder $body ota $bench::init] ota] \
+        {cm_loop_db cm_crossover_mhz cm_pm_deg} ota]
+}
+
+test ota-6.1 {the common-mode loop keeps 45 degrees of phase margin at every corner} -body {
+    set misses {}
+    foreach corner [dict keys $corners] {
+        set values [common_mode_margin $corner]
+        puts [format "ota-6.1: %-8s loop %.1f dB, crossover %.2f MHz, margin %.1f degrees" $corner \
+            [dict get $values cm_loop_db] [dict get $values cm_crossover_mhz] [dict get $values cm_pm_deg]]
+        if {[dict get $values cm_pm_deg] < 45} {
+            lappend misses $corner
+        }
+    }
+    set misses
+} -result {}
