@@ -70,3 +70,23 @@ proc bench::environment {what} {
 proc bench::lines {figures} {
     return [join [lmap {name value} $figures {format "%s = %.8g" $name $value}] \n]
 }
+
+# MAIN OF A COMMAND BENCH
+# Checks the arguments against the usage and sign-off's environment, runs the measurement with the
+# arguments and then the corner, header, netlist and folder, and prints its figures. Exits 2 on a wrong
+# call and 1 when the measurement fails.
+proc bench::main {what usage measure} {
+    if {[llength $::argv] != [llength [lrange $usage 2 end]]} {
+        puts stderr "usage: $usage"
+        exit 2
+    }
+    if {[catch {bench::environment $what} environment]} {
+        puts stderr $environment
+        exit 2
+    }
+    if {[catch {$measure {*}$::argv {*}$environment} text]} {
+        puts stderr $text
+        exit 1
+    }
+    puts $text
+}

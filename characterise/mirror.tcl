@@ -89,17 +89,5 @@ proc mirror::measure {bench points_path sizes_path corner header netlist folder}
 # MAIN
 # Runs only when tclsh runs this file, so that the tests can source it.
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 3} {
-        puts stderr "usage: tclsh characterise/mirror.tcl BENCH POINTS SIZES"
-        exit 2
-    }
-    if {[catch {bench::environment mirror} environment]} {
-        puts stderr $environment
-        exit 2
-    }
-    if {[catch {mirror::measure {*}$::argv {*}$environment} text]} {
-        puts stderr $text
-        exit 1
-    }
-    puts $text
+    bench::main mirror {tclsh characterise/mirror.tcl BENCH POINTS SIZES} mirror::measure
 }

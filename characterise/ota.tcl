@@ -161,17 +161,5 @@ proc ota::measure {bench points_path sizes_path cell corner header netlist folde
 # MAIN
 # Runs only when tclsh runs this file, so that the tests can source it.
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 4} {
-        puts stderr "usage: tclsh characterise/ota.tcl BENCH POINTS SIZES CELL"
-        exit 2
-    }
-    if {[catch {bench::environment ota} environment]} {
-        puts stderr $environment
-        exit 2
-    }
-    if {[catch {ota::measure {*}$::argv {*}$environment} text]} {
-        puts stderr $text
-        exit 1
-    }
-    puts $text
+    bench::main ota {tclsh characterise/ota.tcl BENCH POINTS SIZES CELL} ota::measure
 }

@@ -186,6 +186,14 @@ sign-off run. A run of the bench on the schematic netlisted from the patched siz
 139 MHz at ff_hot. The
 specification's own faults on spec:ota_dc_gain and spec:ota_ugf wait for the top cell.
 
+Run time
+--------
+
+One run of the bench takes about 4 s on one core, half for the AC analyses and half for the
+operating point that lists the margins. A sign-off run holds it at seven corners and on 30
+samples. On a clean clone with an empty HOME, ``.ci/run`` took 164 s on the commit that added the
+OTA's bench runner, where its sign-off group spec took about 20 s and faults 21 s.
+
 What is not covered yet
 -----------------------
 

@@ -105,6 +105,11 @@ test ota-4.1 {the program fails without sign-off's environment} -body {
     list [lindex [dict get $options -errorcode] 2] [lindex [split $output \n] 0]
 } -result {2 {ota: the environment has no SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR}}
 
+test ota-4.2 {the program fails without its cell argument and prints its usage} -body {
+    catch {exec tclsh $program $bench $points_file $sizes_file 2>@1} output options
+    list [lindex [dict get $options -errorcode] 2] [lindex [split $output \n] 0]
+} -result {2 {usage: tclsh characterise/ota.tcl BENCH POINTS SIZES CELL}}
+
 # THE LOOP GAIN AGAINST A BROKEN LOOP
 # The bench's probe gives the coupler's differential loop gain. A second deck breaks the loop at the
 # OTA's inputs with a large inductor, which closes it at DC, drives the inputs differentially through
