@@ -467,7 +467,7 @@ proc structure::bands {units axis} {
     set low [expr {$axis == 0 ? 0 : 1}]
     set high [expr {$low + 2}]
     set other [expr {$axis == 0 ? "y" : "x"}]
-    set sorted [lsort -integer -command [list apply {{low a b} {
+    set sorted [lsort -command [list apply {{low a b} {
         expr {[lindex [dict get $a region] $low] - [lindex [dict get $b region] $low]}
     }} $low] $units]
     set bands {}
@@ -488,7 +488,7 @@ proc structure::bands {units axis} {
         lappend bands $band
     }
     return [lmap band $bands {
-        lsort -integer -command [list apply {{key a b} {
+        lsort -command [list apply {{key a b} {
             expr {[dict get $a $key] - [dict get $b $key]}
         }} $other] $band
     }]
