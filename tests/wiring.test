@@ -141,4 +141,109 @@ test wiring-5.4 {the program fails without its cell argument and prints its usag
     run_program [file join $cases wiring_good.spice]
 } -result {2 {usage: tclsh characterise/wiring.tcl CELL}}
 
+# THE SUMS AGAINST AN AC MEASUREMENT
+# ngspice drives one net at 1 V and holds every other at AC ground, and the capacitance on the net is
+# the imaginary part of its source's current over 2 pi f. The nets here are the groups of nodes that
+# resistors join, found apart from the reader's rule on names, so a piece counted twice, a net swapped
+# or a factor of 2 shows as a difference.
+proc resistor_groups {lines} {
+    set parent [dict create]
+    foreach item $lines {
+        set words [regexp -all -inline {\S+} [string tolower [lindex $item 1]]]
+        if {![regexp {^[rc]} [lindex $words 0]]} {
+            continue
+        }
+        foreach node [lrange $words 1 2] {
+            if {$node ne "0" && ![dict exists $parent $node]} {
+                dict set parent $node $node
+            }
+        }
+        if {[string index [lindex $words 0] 0] eq "r" && "0" ni [lrange $words 1 2]} {
+            set roots [lmap node [lrange $words 1 2] {group_root $parent $node}]
+            dict set parent [lindex $roots 0] [lindex $roots 1]
+        }
+    }
+    return [dict map {node root} $parent {group_root $parent $node}]
+}
+
+proc group_root {parent node} {
+    while {[dict get $parent $node] ne $node} {
+        set node [dict get $parent $node]
+    }
+    return $node
+}
+
+# The subcircuit's resistors and capacitors at the top level, a source on each group of nodes, and
+# one AC run a driven net. Each source sits on the net's own node where the group has it.
+proc ac_deck {path cell driven frequency} {
+    set lines [lsearch -all -inline -regexp -index 1 [wiring::subcircuit $path $cell] {^\s*[RrCc]}]
+    set groups [resistor_groups $lines]
+    set sources [dict create]
+    foreach net [lmap net $driven {string tolower $net}] {
+        if {![dict exists $groups $net]} {
+            error "no node $net in $path"
+        }
+        dict set sources [dict get $groups $net] $net
+    }
+    foreach {node root} $groups {
+        if {![dict exists $sources $root]} {
+            dict set sources $root $node
+        }
+    }
+
+    set text "* wiring of $cell in AC\n[join [lmap item $lines {lindex $item 1}] \n]\n"
+    set names [dict create]
+    set index 0
+    dict for {root node} $sources {
+        incr index
+        append text "v$index $node 0 dc 0 ac 0\n"
+        dict set names $node v$index
+    }
+    append text ".control\nset num_threads=1\n"
+    foreach net $driven {
+        set source [dict get $names [string tolower $net]]
+        append text "alter $source acmag = 1\nac lin 1 $frequency $frequency\n"
+        append text "let ac_[string tolower $net]_ff = -imag($source#branch) / (2 * pi * $frequency) * 1e15\n"
+        append text "print ac_[string tolower $net]_ff\nalter $source acmag = 0\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Each net's capacitance by the reader and in AC, in fF, and the nets on which they differ by more
+# than 1 %.
+proc compare_ac {path cell driven folder} {
+    set sums [wiring::measure_nets $path $cell $driven]
+    set log [ngspice::run $folder [ac_deck $path $cell $driven 1e3] wiring]
+    set values [bench::values $log wiring]
+    set rows {}
+    set misses {}
+    foreach net $driven {
+        set read [expr {1e15 * [dict get $sums $net]}]
+        set measured [dict get $values ac_[string tolower $net]_ff]
+        lappend rows [format "%s %.4f %.4f" $net $read $measured]
+        if {abs($measured / $read - 1.0) > 0.01} {
+            lappend misses $net
+        }
+    }
+    return [list $rows $misses]
+}
+
+test wiring-6.1 {the groups of nodes that resistors join} -body {
+    set groups [resistor_groups [wiring::subcircuit [file join $cases wiring_ac.spice] ota]]
+    list [expr {[dict get $groups outp__a_10_20n2] eq [dict get $groups outp]}] \
+        [expr {[dict get $groups inn__a_5_7n1] eq [dict get $groups inn]}] \
+        [expr {[dict get $groups outp] ne [dict get $groups outn]}] [dict exists $groups 0]
+} -result {1 1 1 0}
+
+# OUTP: 2.31 + 1.17 + 0.62 + 0.27 + 1.02 = 5.39 fF, without the 4.4 fF between its pieces.
+# OUTN: 3.05 + 0.89 + 0.27 = 4.21 fF. INP: 1.93 + 0.12 + 0.33 = 2.38 fF. INN: 1.41 + 0.76 + 0.12 = 2.29 fF.
+test wiring-6.2 {the sums of the AC cell by hand, by the reader and in AC at 1 kHz agree within 1 %} -body {
+    lassign [compare_ac [file join $cases wiring_ac.spice] ota $nets [file join $runs ac]] rows misses
+    foreach row $rows {
+        puts "wiring-6.2: reader against AC in fF: $row"
+    }
+    list [sums_ff wiring_ac.spice] $misses
+} -result {{5.39 4.21 2.38 2.29} {}}
+
 cleanupTests
