@@ -52,7 +52,8 @@ proc wiring::subcircuit {path cell} {
 
 # CAPACITOR VALUES
 # A capacitance in SPICE notation, in farads: a number, a scale factor and an F, as in 3e-15, 1.2f or
-# 0.5fF. SPICE reads a bare F as femto, so 3F is 3 fF, and we read it so too.
+# 0.5fF. Sign-off writes the first form and Magic's own netlist the second. SPICE reads a bare F as
+# femto, so 3F is 3 fF, and we read it so too.
 proc wiring::farads {text where} {
     variable scales
     if {![regexp -nocase {^((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpfa])?f?$} $text -> number scale]} {
