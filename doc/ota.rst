@@ -176,6 +176,42 @@ Checks of the bench
   carry the midpoint's pole near 200 kHz besides the outputs' own, two poles far below the
   crossover.
 
+Wiring balance
+--------------
+
+The coupler's CMRR rests on the P and N halves of the OTA seeing equal wiring. The bench ``wiring``
+(``characterise/wiring.tcl``) reads the flat netlist that sign-off extracts with R and C and sums,
+for each of OUTP, OUTN, INP and INN, every capacitor with a node on the net or on one of its pieces
+NET__*, which resistors join to it.
+
+- A capacitor between two of the four nets counts for both.
+- A capacitor between two pieces of the same net stores no charge and counts for none.
+- The MiM bypass capacitors and the devices' own capacitance are in the kit's models, not in
+  capacitor lines, and do not count.
+
+=====================  ==============================================================
+figure                 meaning
+=====================  ==============================================================
+outp_ff, outn_ff       capacitance on each output, in fF
+inp_ff, inn_ff         capacitance on each input, the coupler's summing nodes, in fF
+output_mismatch_pct    difference of OUTP and OUTN over the larger, in %
+input_mismatch_pct     difference of INP and INN over the larger, in %
+=====================  ==============================================================
+
+The project rows ota_output_wiring and ota_input_wiring hold each mismatch to 2 %. The capacitors
+do not change with the corner, so the bench has no_corners. A missing netlist or subcircuit, a
+capacitor line or value that does not parse, and a net without a capacitor each fail the run. The
+schematic has no wiring capacitors, so both rows are pending until the layout is drawn.
+
+Test wiring-6.2 checks the sums against ngspice. It drives each net of a cell of capacitors and
+resistors at 1 V and 1 kHz, holds every other group of nodes that resistors join at AC ground, and
+takes the capacitance from the imaginary part of the source's current. The groups come from the
+resistors and not from the names, so a piece counted twice, a swapped net or a factor of 2 shows.
+The four nets agree to four digits. We ran the same comparison once on the reference mirror
+extracted with R and C, with its transistors left out, on the commit that added the bench. It gave
+39.191 fF on SINK_NIR and 26.2505 fF on SOURCE_NIR by the sums, against 39.191 fF and 26.2506 fF
+in AC.
+
 The tail device halved
 ----------------------
 
@@ -197,7 +233,8 @@ OTA's bench runner, where its sign-off group spec took about 20 s and faults 21 
 What is not covered yet
 -----------------------
 
-- The OTA's layout, its extraction with R and C, and the bench on the extracted netlist.
+- The OTA's layout, its extraction with R and C, and the benches ota and wiring on the extracted
+  netlist.
 - The output common mode on mismatch samples. In a run of eight samples at tt it lay 3 mV below to
   19 mV above VREF, where the corner rows hold 15 mV. The CMFB pair's offset lands on it directly.
 - The bypass capacitors are MiM units in the schematic. The layout may draw them otherwise.
