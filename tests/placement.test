@@ -325,4 +325,100 @@ test placement-7.2 {a search cut short keeps its cheapest grid with every centro
     set placement::iterations $iterations
 } -result {1 1}
 
+# MIRRORED COMMON CENTROID
+# Whether every unit of each pair's first device has a unit of the second at its mirror image in the
+# same row, and every device of its own is its own image.
+proc mirrored {placement pairs selves} {
+    set slots [dict get $placement slots]
+    set columns [dict get $placement columns]
+    set images [dict create]
+    foreach {first second count} $pairs {
+        dict set images $first $second
+        dict set images $second $first
+    }
+    foreach {name count} $selves {
+        dict set images $name $name
+    }
+    foreach row $slots {
+        foreach slot $row image [lreverse $row] {
+            if {$slot ne "" && [dict exists $images $slot] && [dict get $images $slot] ne $image} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+test placement-8.1 {two devices on an even grid make a checkerboard} -body {
+    dict get [placement::mirrored {A B 8} {} 2 8] slots
+} -result {{A B A B A B A B} {B A B A B A B A}}
+
+test placement-8.2 {every pair is mirrored and every device keeps the centre} -body {
+    set pairs {SP SN 8 CP CN 6 DA DB 2}
+    set placement [placement::mirrored $pairs {} 4 9]
+    list [mirrored $placement $pairs {}] [lsort -unique [lmap name {SP SN CP CN DA DB} {
+        placement::centroid $placement $name
+    }]] [llength [placement::positions $placement SP]]
+} -result {1 {{1.5 4.0}} 8}
+
+test placement-8.3 {a device of its own takes the middle column where its count needs two slots} -body {
+    set placement [placement::mirrored {LP LN 4} {CT 6} 2 7]
+    list [mirrored $placement {LP LN 4} {CT 6}] [placement::centroid $placement CT] \
+        [lsort -unique [lmap position [placement::positions $placement CT] {
+            expr {[lindex $position 1] == 3 ? "middle" : "side"}
+        }]]
+} -result {1 {0.5 3.0} {middle side}}
+
+test placement-8.4 {a device of its own takes two middle-column orbits where no whole orbit is left} -body {
+    dict get [placement::mirrored {} {T 20} 4 5] slots
+} -result [lrepeat 4 {T T T T T}]
+
+test placement-8.5 {an odd number of rows is refused} -body {
+    placement::mirrored {A B 6} {} 3 4
+} -returnCodes error -result {placement: a mirrored placement needs an even number of rows, not 3}
+
+test placement-8.6 {an odd unit count is refused} -body {
+    placement::mirrored {A B 3} {} 2 4
+} -returnCodes error -result {placement: device A has unit count '3', not a positive even integer}
+
+test placement-8.7 {a grid too small for the units is refused} -body {
+    placement::mirrored {A B 6} {} 2 4
+} -returnCodes error -result {placement: device A finds no free slots for its units on a 2 x 4 grid}
+
+test placement-8.8 {a repeated name is refused} -body {
+    placement::mirrored {A B 2} {A 4} 2 4
+} -returnCodes error -result {placement: device name 'A' is empty or repeated}
+
+test placement-8.9 {a garbled request is refused} -body {
+    placement::mirrored {A B} {} 2 4
+} -returnCodes error -match glob -result {placement: pairs must be a list of two names and a unit count*}
+
+# FILL AND GIVEN SLOTS
+test placement-9.1 {fill puts single units into spare slots} -body {
+    dict get [placement::fill [placement::mirrored {A B 2} {} 2 3] {X {0 1} Y {1 1}}] slots
+} -result {{A X B} {B Y A}}
+
+test placement-9.2 {fill refuses a slot that a device holds} -body {
+    placement::fill [placement::mirrored {A B 2} {} 2 3] {X {0 0}}
+} -returnCodes error -result {placement: slot 0 0 of device X holds A already}
+
+test placement-9.3 {fill refuses a slot outside the grid} -body {
+    placement::fill [placement::mirrored {A B 2} {} 2 3] {X {2 1}}
+} -returnCodes error -result {placement: slot 2 1 of device X lies outside the 2 x 3 grid}
+
+test placement-9.4 {given slots with the counts of the devices are a placement} -body {
+    set placement [placement::given {{A B ""} {B A C}} {A 2 B 2 C 1}]
+    list [dict get $placement rows] [dict get $placement columns] [placement::positions $placement C]
+} -result {2 3 {{1 2}}}
+
+test placement-9.5 {given slots with one unit too few or too many are refused, either device first} -body {
+    list [catch {placement::given {{A B ""} {B A C}} {A 2 B 3 C 1}} one] $one \
+        [catch {placement::given {{A B ""} {B A C}} {A 1 B 2 C 1}} other] $other
+} -result {1 {placement: device B has 3 units but 2 given slots} 1 {placement: device A has 1 units but 2 given slots}}
+
+test placement-9.6 {given slots naming no device or rows of two lengths are refused} -body {
+    list [catch {placement::given {{A B Z}} {A 1 B 1}} one] $one \
+        [catch {placement::given {{A B} {A}} {A 2 B 1}} other] $other
+} -result {1 {placement: the given slots name Z, which are no devices} 1 {placement: the given rows are not all of one length: '{A B} {A}'}}
+
 cleanupTests

@@ -11,7 +11,9 @@ namespace eval common_centroid {
 # dummies), ports (in order), and its matched devices in one of two forms. One group is given by w and l
 # of one unit in um, rows, and devices, an ordered dict of device name to a dict of units, d, g and s.
 # Several groups stacked top to bottom are given by groups, a list of dicts of name, w, l, rows and
-# devices as above, each group with its own unit and its own centre. Device names are unique across the
+# devices as above, each group with its own unit and its own centre. A group may give slots, its
+# placement row by row (see placement::given), in place of rows; the structure check reads its keys
+# matched and mirror. Device names are unique across the
 # groups. Optional keys: internal lists nets that join devices through a spine but are not ports; right
 # lists the nets whose spines stand at the right; order gives every port and internal net once in the
 # order of the routing tracks, top first (default: ports, then internal nets); it may repeat the body net
@@ -77,10 +79,13 @@ proc common_centroid::placements {cell} {
     set requests {}
     foreach group $groups {
         if {[dict exists $cell groups]} {
-            foreach key {name w l rows devices} {
+            foreach key {name w l devices} {
                 if {![dict exists $group $key]} {
                     error "common centroid: $name: a group has no $key"
                 }
+            }
+            if {[dict exists $group rows] == [dict exists $group slots]} {
+                error "common centroid: $name, group [dict get $group name]: a group has either rows or slots"
             }
             set where "$name, group [dict get $group name]"
         } else {
@@ -112,7 +117,11 @@ proc common_centroid::placements {cell} {
             }
             lappend counts $device [dict get $terminals units]
         }
-        lappend requests $counts [dict get $group rows]
+        if {[dict exists $group slots]} {
+            lappend requests $counts [list slots [dict get $group slots]]
+        } else {
+            lappend requests $counts [list rows [dict get $group rows]]
+        }
     }
 
     # SPINES AND TRACKS
@@ -137,8 +146,13 @@ proc common_centroid::placements {cell} {
         }
     }
     set placements {}
-    foreach {counts rows} $requests {
-        lappend placements [placement::common_centroid $counts $rows]
+    foreach {counts request} $requests {
+        lassign $request kind value
+        if {$kind eq "slots"} {
+            lappend placements [placement::given $value $counts]
+        } else {
+            lappend placements [placement::common_centroid $counts $value]
+        }
     }
     return $placements
 }

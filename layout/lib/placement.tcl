@@ -1,5 +1,5 @@
 namespace eval placement {
-    namespace export common_centroid centroid moments positions
+    namespace export common_centroid mirrored fill given centroid moments positions
     variable iterations 300
     variable tenures {2 3 4 5 6}
 }
@@ -108,6 +108,200 @@ proc placement::common_centroid {devices rows} {
     }
     set grid [balance $grid $devices $fixed]
     return [dict create rows $rows columns $columns slots $grid]
+}
+
+# MIRRORED COMMON CENTROID
+# Places pairs of devices so that each device keeps the grid's centre and each device of a pair is the
+# other's mirror image about the grid's vertical axis, as the two halves of a differential circuit need.
+# The four slots (r, c), (r, C-1-c), (R-1-r, c) and (R-1-r, C-1-c) form an orbit. A pair takes a whole
+# orbit, its first device the two slots on one diagonal and its second the other two, so a pair's count
+# is even and the grid has an even number of rows. The first device takes the slots where row plus
+# column is even, which makes a checkerboard where the columns are even too. A device of its own takes
+# whole orbits, and the two slots of an orbit in the middle column of a grid with an odd number of
+# columns where its count is not a multiple of four or no whole orbit is left. Devices take orbits in turn from the centre outward, and slots left over stay spare ("").
+# pairs: list of first device, second device and the units of each; selves: list of name and units.
+# Returns a dict with rows, columns and slots as common_centroid does.
+proc placement::mirrored {pairs selves rows columns} {
+    foreach {name value} [list rows $rows columns $columns] {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "placement: $name must be a positive integer, not '$value'"
+        }
+    }
+    if {$rows % 2} {
+        error "placement: a mirrored placement needs an even number of rows, not $rows"
+    }
+    if {[llength $pairs] % 3 || [llength $selves] % 2 || [llength $pairs] + [llength $selves] == 0} {
+        error "placement: pairs must be a list of two names and a unit count, selves of a name and a unit\
+            count, not '$pairs' and '$selves'"
+    }
+
+    # REQUESTS
+    set requests {}
+    set names {}
+    foreach {first second count} $pairs {
+        lappend requests [list pair $first $second $count]
+        lappend names $first $second
+    }
+    foreach {name count} $selves {
+        lappend requests [list self $name "" $count]
+        lappend names $name
+    }
+    foreach name $names {
+        if {$name eq "" || [llength [lsearch -all -exact $names $name]] > 1} {
+            error "placement: device name '$name' is empty or repeated"
+        }
+    }
+    set need {}
+    foreach request $requests {
+        lassign $request kind first second count
+        if {![string is integer -strict $count] || $count < 1 || $count % 2} {
+            error "placement: device $first has unit count '$count', not a positive even integer"
+        }
+        lappend need $count
+    }
+
+    # ORBITS FROM THE CENTRE OUTWARD
+    set centre_row [expr {($rows - 1) / 2.0}]
+    set centre_column [expr {($columns - 1) / 2.0}]
+    set orbits {}
+    for {set row 0} {$row < $rows / 2} {incr row} {
+        for {set column 0} {$column < ($columns + 1) / 2} {incr column} {
+            set image_row [expr {$rows - 1 - $row}]
+            set image_column [expr {$columns - 1 - $column}]
+            set distance [expr {hypot($row - $centre_row, $column - $centre_column)}]
+            if {$column == $image_column} {
+                lappend orbits [list $distance $row $column 2]
+            } else {
+                lappend orbits [list $distance $row $column 4]
+            }
+        }
+    }
+    set orbits [lsort -real -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $orbits]]]
+
+    # ASSIGN
+    # need counts the units still owed to each request, to each device of a pair alike.
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend grid [lrepeat $columns ""]
+    }
+    set taken [lrepeat [llength $orbits] 0]
+    set owed [expr {[tcl::mathop::+ {*}$need] > 0}]
+    while {$owed} {
+        set owed 0
+        set progress 0
+        foreach request $requests index [lsearch -all $requests *] {
+            lassign $request kind first second count
+            set left [lindex $need $index]
+            if {$left == 0} {
+                continue
+            }
+            # A device of its own takes the two slots of a middle-column orbit where its count needs them,
+            # and otherwise a whole orbit, or two middle-column orbits where no whole one is left.
+            set chosen -1
+            set sizes [expr {$kind eq "pair" ? {4} : ($left % 4 ? {2} : {4 2})}]
+            foreach size_wanted $sizes {
+                foreach orbit $orbits slot [lsearch -all $orbits *] {
+                    lassign $orbit distance row column size
+                    if {![lindex $taken $slot] && $size == $size_wanted} {
+                        set chosen $slot
+                        break
+                    }
+                }
+                if {$chosen >= 0} {
+                    break
+                }
+            }
+            if {$chosen < 0} {
+                error "placement: device $first finds no free slots for its units on a $rows x $columns grid"
+            }
+            lset taken $chosen 1
+            lassign [lindex $orbits $chosen] distance row column size
+            set image_row [expr {$rows - 1 - $row}]
+            set image_column [expr {$columns - 1 - $column}]
+            if {$kind eq "self"} {
+                foreach {r c} [list $row $column $row $image_column $image_row $column $image_row $image_column] {
+                    lset grid $r $c $first
+                }
+                lset need $index [expr {$left - $size}]
+            } else {
+                if {($row + $column) % 2 == 0} {
+                    set one [list $row $column $image_row $image_column]
+                    set other [list $row $image_column $image_row $column]
+                } else {
+                    set one [list $row $image_column $image_row $column]
+                    set other [list $row $column $image_row $image_column]
+                }
+                foreach {r c} $one {
+                    lset grid $r $c $first
+                }
+                foreach {r c} $other {
+                    lset grid $r $c $second
+                }
+                lset need $index [expr {$left - 2}]
+            }
+            set progress 1
+            if {[lindex $need $index] > 0} {
+                set owed 1
+            }
+        }
+    }
+    return [dict create rows $rows columns $columns slots $grid]
+}
+
+# FILL SPARE SLOTS
+# Places single units of devices that no centroid holds, such as bias devices of one unit, into spare
+# slots of a placement. units: list of device name and a list of row and column pairs.
+proc placement::fill {placement units} {
+    set grid [dict get $placement slots]
+    set rows [dict get $placement rows]
+    set columns [dict get $placement columns]
+    foreach {name slots} $units {
+        if {$name eq "" || [llength $slots] == 0 || [llength $slots] % 2} {
+            error "placement: fill needs a device name and row and column pairs, not '$name' '$slots'"
+        }
+        foreach {row column} $slots {
+            if {![string is integer -strict $row] || ![string is integer -strict $column]
+                || $row < 0 || $row >= $rows || $column < 0 || $column >= $columns} {
+                error "placement: slot $row $column of device $name lies outside the $rows x $columns grid"
+            }
+            if {[lindex $grid $row $column] ne ""} {
+                error "placement: slot $row $column of device $name holds [lindex $grid $row $column] already"
+            }
+            lset grid $row $column $name
+        }
+    }
+    return [dict replace $placement slots $grid]
+}
+
+# GIVEN PLACEMENT
+# Checks slots given row by row against the devices' unit counts and returns them as a placement.
+# devices: list of name and unit count.
+proc placement::given {slots devices} {
+    if {[llength $slots] == 0} {
+        error "placement: the given slots hold no row"
+    }
+    set columns [llength [lindex $slots 0]]
+    foreach row $slots {
+        if {[llength $row] != $columns || $columns == 0} {
+            error "placement: the given rows are not all of one length: '$slots'"
+        }
+    }
+    set counts [dict create]
+    foreach slot [concat {*}$slots] {
+        if {$slot ne ""} {
+            dict incr counts $slot
+        }
+    }
+    foreach {name count} $devices {
+        set found [expr {[dict exists $counts $name] ? [dict get $counts $name] : 0}]
+        if {$found != $count} {
+            error "placement: device $name has $count units but $found given slots"
+        }
+        dict unset counts $name
+    }
+    if {[dict size $counts]} {
+        error "placement: the given slots name [join [dict keys $counts] {, }], which are no devices"
+    }
+    return [dict create rows [llength $slots] columns $columns slots $slots]
 }
 
 # BALANCE THE MOMENTS
