@@ -493,6 +493,61 @@ test structure-8.1 {the built reference mirror has its groups where the placemen
     file delete -force $folder
 } -result {{} {bias 1 0 cascode 1 0 mirror 3 1 mirror 2 1 cascode 1 0 bias 1 0}}
 
+# RESISTORS
+# A poly resistor's record names its body node and its two ends, as Magic writes it for the kit's xhigh
+# poly resistor. Resistors are no matched units, but lie inside a guard ring.
+test structure-9.1 {a resistor record reads as a resistor with its body node and two ends} -body {
+    lindex [structure::read_ext [file join $cases structure_resistor.ext]] end
+} -result {kind res model sky130_fd_pr__res_xhigh_po_0p35 x 160 y 30 nets {r a_160_30# a R1 b R2}}
+
+test structure-9.2 {a resistor inside the ring beside a pair passes and stands in no row} -body {
+    set result [structure::check $pair [file join $cases structure_resistor.mag] [file join $cases structure_resistor.ext]]
+    list [dict get $result breaks] [dict get $result units] [dict get $result dummies] [dict get $result rows] \
+        [dict get $result rings] [dict get $result resistors]
+} -result {{} 8 4 2 1 1}
+
+test structure-9.3 {a resistor outside every ring is a break} -body {
+    breaks $pair resistor_outside
+} -result {{the device at (0.925, 0.275) um lies inside no guard ring}}
+
+test structure-9.4 {a resistor record with one end fails} -body {
+    breaks $pair resistor resistor_garbled
+} -returnCodes error -match glob -result {*structure_resistor_garbled.ext:16: a resistor needs its body and two ends: *}
+
+test structure-9.5 {a resistor record on no resistor body fails} -body {
+    breaks $pair resistor resistor_outside
+} -returnCodes error -result {structure: the resistor record at 180 30 lies on no resistor layer of the layout}
+
+test structure-9.6 {a device record of a kind the check does not know still fails} -body {
+    breaks $pair closed diode
+} -returnCodes error -match glob -result {*structure_diode.ext:16: device kind 'dsubckt' is neither a transistor, a capacitor nor a resistor}
+
+test structure-9.7 {the flat layout of a kit resistor holds its body on xpolyres} -body {
+    set folder [file join [temporaryDirectory] structure_resistor]
+    file delete -force $folder
+    file mkdir $folder
+    write_text [file join $folder draw.tcl] [join {
+        {units default}
+        {set unit [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 25 nx 2 snake 0 guard 0 full_metal 1]}
+        {load resistor}
+        {box 0 0 0 0}
+        {getcell $unit}
+        {gds write resistor.gds}
+        {quit -noprompt}} \n]
+    exec sh -c "cd [list $folder] && magic -dnull -noconsole -rcfile [list $magicrc] draw.tcl" < /dev/null 2>@1
+    exec magic -dnull -noconsole -rcfile $magicrc [file join $project layout flatten.tcl] resistor \
+        [file join $folder resistor.gds] $folder < /dev/null 2>@1
+    set flat [file join $folder resistor_flat]
+    set units [structure::units [structure::read_mag $flat.mag] [structure::read_ext $flat.ext] VSS]
+    lmap unit $units {
+        lassign [dict get $unit region] x0 y0 x1 y1
+        list [dict get $unit kind] [dict get $unit dummy] [structure::micron [expr {2 * ($x1 - $x0)}]] \
+            [structure::micron [expr {2 * ($y1 - $y0)}]]
+    }
+} -cleanup {
+    file delete -force $folder
+} -result {{res 0 0.350 24.840} {res 0 0.350 24.840}}
+
 # THE PROGRAM
 test structure-6.1 {the program fails on a cell whose flat files are missing, and prints its line and the summary} -body {
     set folder [file join [temporaryDirectory] structure_empty_folder]

@@ -3,6 +3,8 @@ namespace eval structure {
         off_line row_ends ring guard_rings check
     # Layers of the .mag file that make up a device's region, a tap and the metal1 of a ring.
     variable channels {nmos pmos nmoslvt pmoslvt pmoshvt mvnmos mvpmos mimcap mimcapcontact mimcap2 mimcap2contact}
+    # Layers of the .mag file that make up the body of a poly resistor, which holds a resistor's record.
+    variable resistors {xpolyres ppolyres}
     variable taps {psubdiff psubdiffcont nsubdiff nsubdiffcont}
     variable metal1 {metal1 viali via1}
     # Lengths in half units of the 0.005 um grid; a centroid may lie one grid step off the centre.
@@ -66,8 +68,9 @@ proc structure::read_mag {path} {
 }
 
 # READ A .EXT FILE
-# Returns the list of device records, each a dict of kind (mos or mim), model, the point of the record
-# and its terminal nets: g, s and d of a transistor, top and bottom of a capacitor.
+# Returns the list of device records, each a dict of kind (mos, mim or res), model, the point of the
+# record and its terminal nets: g, s and d of a transistor, top and bottom of a capacitor, and r, a and b
+# of a resistor, whose record names the node of its body first and then its two ends.
 proc structure::read_ext {path} {
     variable records
     set devices {}
@@ -125,8 +128,17 @@ proc structure::read_ext {path} {
                 set nets [dict create top $top bottom $bottom]
                 set type mim
             }
+            rsubckt {
+                if {[llength $terminals] != 3} {
+                    error "structure: $path:$number: a resistor needs its body and two ends: '$line'"
+                }
+                lassign $terminals r a b
+                set nets [dict create r $r a $a b $b]
+                set type res
+            }
             default {
-                error "structure: $path:$number: device kind '$kind' is neither a transistor nor a capacitor"
+                error "structure: $path:$number: device kind '$kind' is neither a transistor, a capacitor nor\
+                    a resistor"
             }
         }
         lappend devices [dict create kind $type model $model x $x0 y $y0 nets $nets]
@@ -358,24 +370,32 @@ proc structure::layers {layout names} {
 
 # UNITS OF THE LAYOUT
 # Each device record with its region, the bounds of the device layers that hold its point, and the
-# region's centre in half units. A unit with every terminal on one of the body nets is a dummy.
+# region's centre in half units. A unit with every terminal on one of the body nets is a dummy. The
+# region of a resistor is its body on the resistor layers; a resistor is never a dummy.
 proc structure::units {layout devices bodies} {
     variable channels
-    set regions {}
-    foreach component [components [merge [layers $layout $channels]]] {
-        lappend regions [bounds $component]
+    variable resistors
+    foreach {kind names} [list device $channels res $resistors] {
+        set regions($kind) {}
+        foreach component [components [merge [layers $layout $names]]] {
+            lappend regions($kind) [bounds $component]
+        }
     }
     set units {}
     foreach device $devices {
         set x [dict get $device x]
         set y [dict get $device y]
+        set kind [dict get $device kind]
         set found {}
-        foreach region $regions {
+        foreach region $regions([expr {$kind eq "res" ? "res" : "device"}]) {
             lassign $region x0 y0 x1 y1
             if {$x >= $x0 && $x < $x1 && $y >= $y0 && $y < $y1} {
                 set found $region
                 break
             }
+        }
+        if {$found eq "" && $kind eq "res"} {
+            error "structure: the resistor record at $x $y lies on no resistor layer of the layout"
         }
         if {$found eq ""} {
             error "structure: the device record at $x $y lies on no device layer of the layout"
@@ -383,20 +403,23 @@ proc structure::units {layout devices bodies} {
         lassign $found x0 y0 x1 y1
         set nets [dict get $device nets]
         set on [lsort -unique [dict values $nets]]
-        set dummy [expr {[llength $on] == 1 && $on in $bodies}]
-        lappend units [dict create kind [dict get $device kind] region $found \
+        set dummy [expr {$kind ne "res" && [llength $on] == 1 && $on in $bodies}]
+        lappend units [dict create kind $kind region $found \
             x [expr {$x0 + $x1}] y [expr {$y0 + $y1}] nets $nets dummy $dummy \
-            signature [signature [dict get $device kind] $nets]]
+            signature [signature $kind $nets]]
     }
     return $units
 }
 
 # SIGNATURE OF A UNIT
 # The terminal nets that tell devices apart: gate and the unordered source and drain of a transistor,
-# top and bottom of a capacitor.
+# top and bottom of a capacitor, the unordered ends of a resistor.
 proc structure::signature {kind nets} {
     if {$kind eq "mos"} {
         return [list g [dict get $nets g] sd [lsort [list [dict get $nets s] [dict get $nets d]]]]
+    }
+    if {$kind eq "res"} {
+        return [list ends [lsort [list [dict get $nets a] [dict get $nets b]]]]
     }
     return [list top [dict get $nets top] bottom [dict get $nets bottom]]
 }
@@ -621,14 +644,17 @@ proc structure::check {cell mag ext} {
         }
     }
     foreach unit $units {
-        if {![dict get $unit dummy] && ![dict exists $names [dict get $unit signature]]} {
+        if {[dict get $unit kind] ne "res" && ![dict get $unit dummy]
+            && ![dict exists $names [dict get $unit signature]]} {
             lappend breaks "the unit at [place $unit] on [dict values [dict get $unit nets]] is neither a device of the group nor a dummy"
         }
     }
 
     # DUMMIES
+    # Resistors are no matched units: they stand in no row.
     set mos {}
     set mim {}
+    set res {}
     foreach unit $units {
         lappend [dict get $unit kind] $unit
     }
@@ -659,8 +685,8 @@ proc structure::check {cell mag ext} {
     foreach unit $units {
         incr dummies [dict get $unit dummy]
     }
-    return [dict create breaks $breaks worst $worst units [llength $units] dummies $dummies \
-        rows $row_count rings [dict get $rings count]]
+    return [dict create breaks $breaks worst $worst units [expr {[llength $mos] + [llength $mim]}] \
+        dummies $dummies rows $row_count rings [dict get $rings count] resistors [llength $res]]
 }
 
 # ROW ENDS
@@ -734,10 +760,10 @@ proc structure::row_height {row} {
 }
 
 # GUARD RINGS
-# A ring is a connected piece of tap whose bounds hold device regions. Every device lies inside a ring,
-# and a fill from outside each ring, walled by its tap alone and then by the metal1 that lies on its
-# tap alone, reaches none of the devices inside. The units inside one ring that carry a body net
-# share one. Returns the count of rings and the breaks.
+# A ring is a connected piece of tap whose bounds hold device regions. Every device, resistors too, lies
+# inside a ring, and a fill from outside each ring, walled by its tap alone and then by the metal1 that
+# lies on its tap alone, reaches none of the devices inside. The units inside one ring that carry a body
+# net share one. Returns the count of rings and the breaks.
 proc structure::guard_rings {layout units} {
     variable taps
     variable metal1
