@@ -548,6 +548,60 @@ test structure-9.7 {the flat layout of a kit resistor holds its body on xpolyres
     file delete -force $folder
 } -result {{res 0 0.350 24.840} {res 0 0.350 24.840}}
 
+# MATCHED DEVICES
+# One row D A B B A C C D in a ring, as in the case structure_matched: MA and MB share a centre, and MC
+# stands 0.3 um to the right of the centre of all three.
+set three {name case body VSS devices {
+    MA {units 2 d DA g GA s S} MB {units 2 d DB g GB s S} MC {units 2 d DC g GC s S}}}
+
+test structure-10.1 {a device left out of matched stands far off the centre of the matched devices and passes} -body {
+    set result [structure::check [dict replace $three matched {MA MB}] [file join $cases structure_matched.mag] \
+        [file join $cases structure_matched.ext]]
+    set worst [dict get $result worst]
+    list [dict get $result breaks] [dict get $result units] [dict get $worst device] [dict get $worst offset]
+} -result {{} 8 MA 0.0}
+
+test structure-10.2 {without matched every device is held to the centre of all} -body {
+    breaks $three matched
+} -result {{centroid of MA is -0.1500 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um} {centroid of MB is -0.1500 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um} {centroid of MC is 0.3000 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um}}
+
+test structure-10.3 {matched devices off the centre of the matched devices are breaks, and the free one is not named} -body {
+    breaks [dict replace $three matched {MA MC}] matched
+} -result {{centroid of MA is -0.2250 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um} {centroid of MC is 0.2250 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um}}
+
+test structure-10.4 {matched on a group inside groups inside blocks} -body {
+    set group [dict create name a w 1 l 1 rows 1 devices [dict get $three devices]]
+    set cell [dict create name case blocks [list [dict create name n body VSS groups [list \
+        [dict replace $group matched {MA MB}]]]]]
+    set loose [dict create name case blocks [list [dict create name n body VSS groups [list $group]]]]
+    list [breaks $cell matched] [llength [breaks $loose matched]]
+} -result {{} 3}
+
+test structure-10.5 {matched {} holds no device to a centre} -body {
+    set result [structure::check [dict replace $three matched {}] [file join $cases structure_matched.mag] \
+        [file join $cases structure_matched.ext]]
+    list [dict get $result breaks] [dict get $result worst] [dict get [lindex [structure::groups [dict replace $three matched {}]] 0] matched]
+} -result {{} {} {}}
+
+test structure-10.6 {units of devices left out of matched are still units of the group, not strangers} -body {
+    breaks [dict replace $three matched {MA}] matched
+} -result {}
+
+test structure-10.7 {matched naming a device that is not in the group fails} -body {
+    structure::groups [dict replace $three matched {MA MD}]
+} -returnCodes error -result {structure: case: matched names MD, which is not a device of the group}
+
+test structure-10.8 {matched naming one of two devices on the same nets fails, and naming both holds their one device} -body {
+    set cell [dict create name triode body VSS devices {
+        MR0 {units 2 d O g R s S} MR1 {units 2 d O g R s S} MF {units 2 d O g T s S}}]
+    list [catch {structure::groups [dict replace $cell matched {MR0 MF}]} message] $message \
+        [dict get [lindex [structure::groups [dict replace $cell matched {MR1 MR0}]] 0] matched]
+} -result {1 {structure: triode: matched names MR0 but not MR1, which shares its nets as MR0+MR1, so their units can't be told apart} MR0+MR1}
+
+test structure-10.9 {matched on a description of several groups, rather than on a group, fails} -body {
+    structure::groups [dict replace $groups matched {MA}]
+} -returnCodes error -result {structure: case: matched belongs to a group, not to a description of several groups}
+
 # THE PROGRAM
 test structure-6.1 {the program fails on a cell whose flat files are missing, and prints its line and the summary} -body {
     set folder [file join [temporaryDirectory] structure_empty_folder]

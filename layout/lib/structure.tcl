@@ -425,12 +425,23 @@ proc structure::signature {kind nets} {
 }
 
 # MATCHED GROUPS OF A CELL DESCRIPTION
-# Each group with its name, kind, body net and devices. A description holds one group (devices or
-# capacitors), several groups of one body (groups), or blocks, each a description of one or several
-# groups with its own body. Devices with the same terminal nets are one device in the layout, so they
-# join under a name such as "MRP0+MRP1".
+# Each group with its name, kind, body net, devices and matched devices. A description holds one group
+# (devices or capacitors), several groups of one body (groups), or blocks, each a description of one or
+# several groups with its own body. Devices with the same terminal nets are one device in the layout, so
+# they join under a name such as "MRP0+MRP1".
+# A group, or a description of one group, may carry matched, the list of its devices that are held to
+# the common centroid; without it every device is. A device left out is still a device of the group,
+# only not held to the centre, and "matched {}" holds none. Devices joined under one name are listed
+# all or none, since their units can't be told apart. A name that is not a device of the group fails.
 proc structure::groups {cell} {
     set name [dict get $cell name]
+    if {[dict exists $cell blocks] || [dict exists $cell groups]} {
+        foreach key {matched} {
+            if {[dict exists $cell $key]} {
+                error "structure: $name: $key belongs to a group, not to a description of several groups"
+            }
+        }
+    }
     if {[dict exists $cell blocks]} {
         set result {}
         foreach block [dict get $cell blocks] {
@@ -438,12 +449,12 @@ proc structure::groups {cell} {
         }
     } elseif {[dict exists $cell groups]} {
         set result [lmap group [dict get $cell groups] {
-            group "$name [dict get $group name]" mos $cell [dict get $group devices]
+            group "$name [dict get $group name]" mos $cell [dict get $group devices] $group
         }]
     } elseif {[dict exists $cell devices] && [dict size [dict get $cell devices]]} {
-        set result [list [group $name mos $cell [dict get $cell devices]]]
+        set result [list [group $name mos $cell [dict get $cell devices] $cell]]
     } elseif {[dict exists $cell capacitors] && [dict size [dict get $cell capacitors]]} {
-        set result [list [group $name mim $cell [dict get $cell capacitors]]]
+        set result [list [group $name mim $cell [dict get $cell capacitors] $cell]]
     } else {
         set result {}
     }
@@ -453,7 +464,8 @@ proc structure::groups {cell} {
     return $result
 }
 
-proc structure::group {name kind cell entries} {
+# One group from its entries, the description's devices or capacitors, and the group's own keys.
+proc structure::group {name kind cell entries keys} {
     if {![dict exists $cell body]} {
         error "structure: $name: the description has no body net"
     }
@@ -464,11 +476,36 @@ proc structure::group {name kind cell entries} {
     dict for {device terminals} $entries {
         dict lappend names [signature $kind $terminals] $device
     }
+    # joined maps each device of the description to its name in the layout.
     set devices [dict create]
+    set joined [dict create]
     dict for {signature list} $names {
         dict set devices [join $list +] $signature
+        foreach device $list {
+            dict set joined $device [join $list +]
+        }
     }
-    return [dict create name $name kind $kind body [dict get $cell body] devices $devices]
+
+    set matched [dict keys $devices]
+    if {[dict exists $keys matched]} {
+        set listed [dict get $keys matched]
+        foreach device $listed {
+            if {![dict exists $joined $device]} {
+                error "structure: $name: matched names $device, which is not a device of the group"
+            }
+            foreach other [dict get $names [dict get $devices [dict get $joined $device]]] {
+                if {$other ni $listed} {
+                    error "structure: $name: matched names $device but not $other, which shares its nets as\
+                        [dict get $joined $device], so their units can't be told apart"
+                }
+            }
+        }
+        set matched [lmap device [dict keys $devices] {
+            if {[lindex [dict get $names [dict get $devices $device]] 0] ni $listed} continue
+            set device
+        }]
+    }
+    return [dict create name $name kind $kind body [dict get $cell body] devices $devices matched $matched]
 }
 
 # ROWS OF UNITS
@@ -557,18 +594,45 @@ proc structure::off_line {rows names} {
 }
 
 # CENTROIDS OF A GROUP
-# Each device's centroid, the mean centre of its units, against the group's common centre, the mean
-# centre of all its units. Returns a list of dicts: device, units, x and y in half units, dx and dy in
-# um, and past_x and past_y, true where the centroid lies more than one grid step off the centre. The
-# bound is compared in whole numbers, so a centroid exactly one step off passes. A device without units
-# fails.
+# Each matched device's centroid, the mean centre of its units, against the group's common centre, the
+# mean centre of all the units of its matched devices. Returns a list of dicts: device, units, x and y in
+# half units, dx and dy in um, and past_x and past_y, true where the centroid lies more than one grid
+# step off the centre. The bound is compared in whole numbers, so a centroid exactly one step off passes.
+# A device without units fails, matched or not.
 proc structure::centroids {group units} {
     variable step
     variable micron_per_half_unit
-    set sums [dict create]
+    set sums [sums $group $units]
+    set matched [expr {[dict exists $group matched] ? [dict get $group matched] : [dict keys $sums]}]
     set total_x 0
     set total_y 0
     set total 0
+    foreach device $matched {
+        lassign [dict get $sums $device] count sx sy
+        incr total $count
+        incr total_x $sx
+        incr total_y $sy
+    }
+    set result {}
+    foreach device $matched {
+        lassign [dict get $sums $device] count sx sy
+        # Offsets times count and total, in half units.
+        set scaled_x [expr {$sx * $total - $total_x * $count}]
+        set scaled_y [expr {$sy * $total - $total_y * $count}]
+        set bound [expr {$step * $count * $total}]
+        lappend result [dict create device $device units $count \
+            x [expr {double($sx) / $count}] y [expr {double($sy) / $count}] \
+            dx [expr {$scaled_x * $micron_per_half_unit / ($count * $total)}] \
+            dy [expr {$scaled_y * $micron_per_half_unit / ($count * $total)}] \
+            past_x [expr {abs($scaled_x) > $bound}] past_y [expr {abs($scaled_y) > $bound}]]
+    }
+    return $result
+}
+
+# Each device of a group with the count of its units and the sums of their centres in half units, as a
+# list {count sx sy}. A device without units fails.
+proc structure::sums {group units} {
+    set sums [dict create]
     dict for {device signature} [dict get $group devices] {
         set count 0
         set sx 0
@@ -584,24 +648,8 @@ proc structure::centroids {group units} {
             error "structure: [dict get $group name]: device $device has no unit in the layout"
         }
         dict set sums $device [list $count $sx $sy]
-        incr total $count
-        incr total_x $sx
-        incr total_y $sy
     }
-    set result {}
-    dict for {device sum} $sums {
-        lassign $sum count sx sy
-        # Offsets times count and total, in half units.
-        set scaled_x [expr {$sx * $total - $total_x * $count}]
-        set scaled_y [expr {$sy * $total - $total_y * $count}]
-        set bound [expr {$step * $count * $total}]
-        lappend result [dict create device $device units $count \
-            x [expr {double($sx) / $count}] y [expr {double($sy) / $count}] \
-            dx [expr {$scaled_x * $micron_per_half_unit / ($count * $total)}] \
-            dy [expr {$scaled_y * $micron_per_half_unit / ($count * $total)}] \
-            past_x [expr {abs($scaled_x) > $bound}] past_y [expr {abs($scaled_y) > $bound}]]
-    }
-    return $result
+    return $sums
 }
 
 # CHECK ONE CELL
