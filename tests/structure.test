@@ -602,6 +602,96 @@ test structure-10.9 {matched on a description of several groups, rather than on 
     structure::groups [dict replace $groups matched {MA}]
 } -returnCodes error -result {structure: case: matched belongs to a group, not to a description of several groups}
 
+# MIRROR PAIRS
+# Two rows D A C C B D over D E C C F D in a ring, as in the case structure_mirror: B is the mirror image
+# of A and F of E about the axis at x = 0.55 um, the mean of all eight units. Its variants move B across
+# and a unit of C the other way, so that the axis stays: structure_mirror_step by one grid step off the
+# mirror image of A, structure_mirror_past by two steps right and structure_mirror_near by two steps
+# left. In structure_mirror_y, B and F trade rows. No device is held to the common centre.
+set quad {name case body VSS matched {} mirror {MA MB ME MF} devices {
+    MA {units 1 d DA g GA s S} MB {units 1 d DB g GB s S} MC {units 4 d DC g GC s S}
+    ME {units 1 d DE g GE s S} MF {units 1 d DF g GF s S}}}
+
+test structure-11.1 {two mirrored pairs pass, and the mirror test reads their offsets as none} -body {
+    set result [structure::check $quad [file join $cases structure_mirror.mag] [file join $cases structure_mirror.ext]]
+    set group [lindex [structure::groups $quad] 0]
+    set units [structure::units [structure::read_mag [file join $cases structure_mirror.mag]] \
+        [structure::read_ext [file join $cases structure_mirror.ext]] VSS]
+    list [dict get $result breaks] [dict get $group mirror] [lmap pair [structure::mirrors $group $units] {
+        list [dict get $pair a] [dict get $pair b] [structure::micron [dict get $pair axis]] [dict get $pair dx] \
+            [dict get $pair dy]
+    }]
+} -result {{} {{MA MB} {ME MF}} {{MA MB 0.550 0.0 0.0} {ME MF 0.550 0.0 0.0}}}
+
+test structure-11.2 {a pair one grid step off the mirror image in x passes} -body {
+    set pair [lindex [structure::mirrors [lindex [structure::groups $quad] 0] \
+        [structure::units [structure::read_mag [file join $cases structure_mirror_step.mag]] \
+        [structure::read_ext [file join $cases structure_mirror_step.ext]] VSS]] 0]
+    list [breaks $quad mirror_step] [dict get $pair dx] [dict get $pair past_x]
+} -result {{} 0.005 0}
+
+test structure-11.3 {a pair two grid steps off the mirror image in x is a break that names both devices} -body {
+    breaks $quad mirror_past
+} -result {{MB is 0.0100 um off the mirror image of MA about the axis at x = 0.550 um in x and 0.0000 um in y, past one grid step of 0.005 um}}
+
+test structure-11.4 {a pair off in y is a break} -body {
+    breaks $quad mirror_y
+} -result {{MB is 0.0000 um off the mirror image of MA about the axis at x = 0.550 um in x and -0.2000 um in y, past one grid step of 0.005 um} {MF is 0.0000 um off the mirror image of ME about the axis at x = 0.550 um in x and 0.2000 um in y, past one grid step of 0.005 um}}
+
+# B farther from the axis than A (mirror_past) and A farther than B (mirror_near), each pair named in
+# both orders: the offset is the same from either side.
+foreach {number case order expected} {
+    5 mirror_past {MA MB} {MB is 0.0100 um off the mirror image of MA}
+    6 mirror_past {MB MA} {MA is 0.0100 um off the mirror image of MB}
+    7 mirror_near {MA MB} {MB is -0.0100 um off the mirror image of MA}
+    8 mirror_near {MB MA} {MA is -0.0100 um off the mirror image of MB}
+} {
+    test structure-11.$number "$case with the pair named as $order is a break" -body {
+        set found [breaks [dict replace $quad mirror $order] $case]
+        list [llength $found] [string match "$expected about the axis at x = 0.550 um in x and 0.0000 um in y,*" \
+            [lindex $found 0]]
+    } -result {1 1}
+}
+
+test structure-11.9 {mirror on a group inside groups inside blocks} -body {
+    set group [dict create name a w 1 l 1 rows 1 matched {} mirror {MA MB} devices [dict get $quad devices]]
+    set cell [dict create name case blocks [list [dict create name n body VSS groups [list $group]]]]
+    breaks $cell mirror_past
+} -result {{MB is 0.0100 um off the mirror image of MA about the axis at x = 0.550 um in x and 0.0000 um in y, past one grid step of 0.005 um}}
+
+test structure-11.10 {a device named in no pair is not held by the mirror test} -body {
+    breaks [dict replace $quad mirror {ME MF}] mirror_past
+} -result {}
+
+test structure-11.11 {a pair naming a device that is not in the group fails} -body {
+    breaks [dict replace $quad mirror {MA MB ME MX}] mirror
+} -returnCodes error -result {structure: case: the mirror pair ME MX names MX, which is not a device of the group}
+
+test structure-11.12 {a pair naming a device of another group fails} -body {
+    set cell [dict create name case body VSS groups [list \
+        {name a w 1 l 1 rows 1 mirror {MA MC} devices {MA {units 2 d DA g GA s S} MB {units 2 d DB g GB s S}}} \
+        {name b w 2 l 1 rows 1 devices {MC {units 2 d DC g GC s S} MD {units 2 d DD g GD s S}}}]]
+    structure::groups $cell
+} -returnCodes error -result {structure: case a: the mirror pair MA MC names MC, which is not a device of the group}
+
+test structure-11.13 {a mirror list of an odd count fails} -body {
+    structure::groups [dict replace $quad mirror {MA MB ME}]
+} -returnCodes error -result {structure: case: mirror lists 3 devices, which do not make pairs}
+
+test structure-11.14 {a pair naming a device that shares its nets with another fails} -body {
+    set cell [dict create name triode body VSS mirror {MF MR1} devices {
+        MR0 {units 2 d O g R s S} MR1 {units 2 d O g R s S} MF {units 2 d O g T s S}}]
+    structure::groups $cell
+} -returnCodes error -result {structure: triode: the mirror pair MF MR1 names MR1, which shares its nets as MR0+MR1, so its units can't be told apart}
+
+test structure-11.15 {a pair naming one device twice fails} -body {
+    structure::groups [dict replace $quad mirror {MC MC}]
+} -returnCodes error -result {structure: case: the mirror pair MC MC names one device twice}
+
+test structure-11.16 {mirror on a description of several groups, rather than on a group, fails} -body {
+    structure::groups [dict replace $groups mirror {MA MB}]
+} -returnCodes error -result {structure: case: mirror belongs to a group, not to a description of several groups}
+
 # THE PROGRAM
 test structure-6.1 {the program fails on a cell whose flat files are missing, and prints its line and the summary} -body {
     set folder [file join [temporaryDirectory] structure_empty_folder]

@@ -433,10 +433,15 @@ proc structure::signature {kind nets} {
 # the common centroid; without it every device is. A device left out is still a device of the group,
 # only not held to the centre, and "matched {}" holds none. Devices joined under one name are listed
 # all or none, since their units can't be told apart. A name that is not a device of the group fails.
+# It may also carry mirror, a flat list of pairs of its devices {A B C D ...}: B is the mirror image of A
+# about the group's vertical axis, and D of C. A device named in a pair stands alone in the layout, not
+# joined with another, and is paired with another device; a pair that names a device of no group, of
+# another name in the layout or twice fails. A device named in no pair is not held by the mirror test.
+# Both keys sit on a group or on a description of one group, never on a description of several.
 proc structure::groups {cell} {
     set name [dict get $cell name]
     if {[dict exists $cell blocks] || [dict exists $cell groups]} {
-        foreach key {matched} {
+        foreach key {matched mirror} {
             if {[dict exists $cell $key]} {
                 error "structure: $name: $key belongs to a group, not to a description of several groups"
             }
@@ -505,7 +510,31 @@ proc structure::group {name kind cell entries keys} {
             set device
         }]
     }
-    return [dict create name $name kind $kind body [dict get $cell body] devices $devices matched $matched]
+
+    set pairs {}
+    if {[dict exists $keys mirror]} {
+        set listed [dict get $keys mirror]
+        if {[llength $listed] % 2} {
+            error "structure: $name: mirror lists [llength $listed] devices, which do not make pairs"
+        }
+        foreach {a b} $listed {
+            foreach device [list $a $b] {
+                if {![dict exists $joined $device]} {
+                    error "structure: $name: the mirror pair $a $b names $device, which is not a device of the group"
+                }
+                if {[dict get $joined $device] ne $device} {
+                    error "structure: $name: the mirror pair $a $b names $device, which shares its nets as\
+                        [dict get $joined $device], so its units can't be told apart"
+                }
+            }
+            if {$a eq $b} {
+                error "structure: $name: the mirror pair $a $b names one device twice"
+            }
+            lappend pairs [list $a $b]
+        }
+    }
+    return [dict create name $name kind $kind body [dict get $cell body] devices $devices matched $matched \
+        mirror $pairs]
 }
 
 # ROWS OF UNITS
@@ -629,6 +658,42 @@ proc structure::centroids {group units} {
     return $result
 }
 
+# MIRROR PAIRS OF A GROUP
+# Each pair {A B} of the group's mirror list against the group's vertical axis, the mean x centre of all
+# the units of all its devices. B's x centroid lies at the mirror image of A's about the axis, and its y
+# centroid at A's. Returns a list of dicts: a, b, axis (x in half units), dx, the offset of B's x
+# centroid from the mirror image of A's, which is A's from the mirror image of B's, and dy, B's y
+# centroid less A's, in um, and past_x and past_y, true where an offset is more than one grid step. As
+# in the centroids, the bound is compared in whole numbers.
+proc structure::mirrors {group units} {
+    variable step
+    variable micron_per_half_unit
+    set sums [sums $group $units]
+    set total 0
+    set total_x 0
+    dict for {device sum} $sums {
+        lassign $sum count sx
+        incr total $count
+        incr total_x $sx
+    }
+    set result {}
+    foreach pair [expr {[dict exists $group mirror] ? [dict get $group mirror] : {}}] {
+        lassign $pair a b
+        lassign [dict get $sums $a] count_a sx_a sy_a
+        lassign [dict get $sums $b] count_b sx_b sy_b
+        # Offsets times both counts and the total, in half units: x_a + x_b - 2 axis, and y_b - y_a.
+        set scale [expr {$count_a * $count_b * $total}]
+        set scaled_x [expr {($sx_a * $count_b + $sx_b * $count_a) * $total - 2 * $total_x * $count_a * $count_b}]
+        set scaled_y [expr {($sy_b * $count_a - $sy_a * $count_b) * $total}]
+        set bound [expr {$step * $scale}]
+        lappend result [dict create a $a b $b axis [expr {double($total_x) / $total}] \
+            dx [expr {$scaled_x * $micron_per_half_unit / $scale}] \
+            dy [expr {$scaled_y * $micron_per_half_unit / $scale}] \
+            past_x [expr {abs($scaled_x) > $bound}] past_y [expr {abs($scaled_y) > $bound}]]
+    }
+    return $result
+}
+
 # Each device of a group with the count of its units and the sums of their centres in half units, as a
 # list {count sx sy}. A device without units fails.
 proc structure::sums {group units} {
@@ -688,6 +753,13 @@ proc structure::check {cell mag ext} {
                 lappend breaks [format "centroid of %s is %.4f um off the common centre in x and %.4f um in y,\
                     past one grid step of %.3f um" [dict get $centroid device] [dict get $centroid dx] \
                     [dict get $centroid dy] [micron $step]]
+            }
+        }
+        foreach pair [mirrors $group $units] {
+            if {[dict get $pair past_x] || [dict get $pair past_y]} {
+                lappend breaks [format "%s is %.4f um off the mirror image of %s about the axis at x = %s um in x\
+                    and %.4f um in y, past one grid step of %.3f um" [dict get $pair b] [dict get $pair dx] \
+                    [dict get $pair a] [micron [dict get $pair axis]] [dict get $pair dy] [micron $step]]
             }
         }
     }
