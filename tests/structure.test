@@ -692,6 +692,38 @@ test structure-11.16 {mirror on a description of several groups, rather than on 
     structure::groups [dict replace $groups mirror {MA MB}]
 } -returnCodes error -result {structure: case: mirror belongs to a group, not to a description of several groups}
 
+# CAPACITORS HELD TO NO CENTRE
+# The capacitor units of a group that holds no matched device are not held to the ring of dummies, as
+# the OTA's two bypass capacitors, one mirrored pair in a p-tap ring: structure_mim_pair holds that pair
+# alone, and structure_mim_free holds it beside the ring of dummy capacitors of structure_mim_ring.
+set bypass {name bypass body VSS matched {} mirror {CC CD} capacitors {
+    CC {units 1 top TC bottom VSS} CD {units 1 top TD bottom VSS}}}
+
+test structure-12.1 {a mirrored pair of capacitors with matched {} passes without a ring of dummies} -body {
+    set result [structure::check $bypass [file join $cases structure_mim_pair.mag] [file join $cases structure_mim_pair.ext]]
+    list [dict get $result breaks] [dict get $result units] [dict get $result dummies] [dict get $result rows] \
+        [dict get $result rings]
+} -result {{} 2 0 1 1}
+
+test structure-12.2 {the same pair with its devices matched is held to the ring of dummies} -body {
+    lsearch -all -inline -glob [breaks [dict remove $bypass matched] mim_pair] *dummy*
+} -result {{the dummy ring's top row holds a capacitor unit at (0.175, 0.175) um} {the dummy ring's top row holds a capacitor unit at (0.325, 0.175) um} {the dummy ring's bottom row holds a capacitor unit at (0.175, 0.175) um} {the dummy ring's bottom row holds a capacitor unit at (0.325, 0.175) um} {the row at y = 0.175 um has no dummy at its left end} {the row at y = 0.175 um has no dummy at its right end}}
+
+test structure-12.3 {capacitors with matched {} beside a ring of dummy capacitors leave the ring whole} -body {
+    set cell [dict create name case blocks [list [dict merge $capacitors {name array}] $bypass]]
+    set result [structure::check $cell [file join $cases structure_mim_free.mag] [file join $cases structure_mim_free.ext]]
+    list [dict get $result breaks] [dict get $result units] [dict get $result dummies] [dict get $result rows]
+} -result {{} 18 12 5}
+
+test structure-12.4 {the same capacitors with their devices matched stand in the ring's rows} -body {
+    set cell [dict create name case blocks [list [dict merge $capacitors {name array}] [dict remove $bypass matched]]]
+    lsearch -all -inline -glob [breaks $cell mim_free] *dummy*
+} -result {{the dummy ring's top row has no unit in the column at x = 0.925 um} {the dummy ring's top row has no unit in the column at x = 1.075 um} {the dummy ring's bottom row has no unit in the column at x = 0.925 um} {the dummy ring's bottom row has no unit in the column at x = 1.075 um} {the dummy ring's right side has no unit in the row at y = 0.625 um} {the dummy ring's right side has no unit in the row at y = 0.475 um} {the dummy ring's right side has no unit in the row at y = 0.175 um} {the row at y = 0.325 um has no dummy at its right end}}
+
+test structure-12.5 {capacitors with matched {} still lie inside a guard ring} -body {
+    breaks $bypass mim_pair_bare mim_pair
+} -result {{the device at (0.175, 0.175) um lies inside no guard ring} {the device at (0.325, 0.175) um lies inside no guard ring}}
+
 # THE PROGRAM
 test structure-6.1 {the program fails on a cell whose flat files are missing, and prints its line and the summary} -body {
     set folder [file join [temporaryDirectory] structure_empty_folder]

@@ -771,21 +771,37 @@ proc structure::check {cell mag ext} {
     }
 
     # DUMMIES
-    # Resistors are no matched units: they stand in no row.
+    # Resistors are no matched units: they stand in no row. The capacitor units of a group that holds no
+    # matched device stand in rows of their own, on their lines, but not in the ring of dummies.
+    set free [dict create]
+    foreach group $groups {
+        if {[dict get $group kind] eq "mim" && [llength [dict get $group matched]] == 0} {
+            foreach signature [dict values [dict get $group devices]] {
+                dict set free $signature 1
+            }
+        }
+    }
     set mos {}
     set mim {}
     set res {}
+    set mim_free {}
     foreach unit $units {
-        lappend [dict get $unit kind] $unit
+        if {[dict get $unit kind] eq "mim" && ![dict get $unit dummy]
+            && [dict exists $free [dict get $unit signature]]} {
+            lappend mim_free $unit
+        } else {
+            lappend [dict get $unit kind] $unit
+        }
     }
     set mos_rows [rows $mos]
     set mim_rows [rows $mim]
-    lappend breaks {*}[off_line $mos_rows $names] {*}[off_line $mim_rows $names]
+    set free_rows [rows $mim_free]
+    lappend breaks {*}[off_line $mos_rows $names] {*}[off_line $mim_rows $names] {*}[off_line $free_rows $names]
     lappend breaks {*}[row_ends $mos_rows]
     if {[llength $mim_rows]} {
         lappend breaks {*}[ring $mim_rows [columns $mim]]
     }
-    set row_count [expr {[llength $mos_rows] + [llength $mim_rows]}]
+    set row_count [expr {[llength $mos_rows] + [llength $mim_rows] + [llength $free_rows]}]
 
     # GUARD RINGS
     # A unit's body is its group's, or a dummy's net; a unit of no group has none.
@@ -805,7 +821,8 @@ proc structure::check {cell mag ext} {
     foreach unit $units {
         incr dummies [dict get $unit dummy]
     }
-    return [dict create breaks $breaks worst $worst units [expr {[llength $mos] + [llength $mim]}] \
+    set unit_count [expr {[llength $mos] + [llength $mim] + [llength $mim_free]}]
+    return [dict create breaks $breaks worst $worst units $unit_count \
         dummies $dummies rows $row_count rings [dict get $rings count] resistors [llength $res]]
 }
 
