@@ -425,19 +425,22 @@ proc structure::signature {kind nets} {
 }
 
 # MATCHED GROUPS OF A CELL DESCRIPTION
-# Each group with its name, kind, body net, devices and matched devices. A description holds one group
-# (devices or capacitors), several groups of one body (groups), or blocks, each a description of one or
-# several groups with its own body. Devices with the same terminal nets are one device in the layout, so
-# they join under a name such as "MRP0+MRP1".
-# A group, or a description of one group, may carry matched, the list of its devices that are held to
-# the common centroid; without it every device is. A device left out is still a device of the group,
-# only not held to the centre, and "matched {}" holds none. Devices joined under one name are listed
-# all or none, since their units can't be told apart. A name that is not a device of the group fails.
-# It may also carry mirror, a flat list of pairs of its devices {A B C D ...}: B is the mirror image of A
-# about the group's vertical axis, and D of C. A device named in a pair stands alone in the layout, not
-# joined with another, and is paired with another device; a pair that names a device of no group, of
-# another name in the layout or twice fails. A device named in no pair is not held by the mirror test.
-# Both keys sit on a group or on a description of one group, never on a description of several.
+# Each group with its name, kind, body net, devices, matched devices and mirror pairs. A description
+# holds one group (devices or capacitors), several groups of one body (groups), or blocks, each a
+# description of one or several groups with its own body. Devices with the same terminal nets are one
+# device in the layout, so they join under a name such as "MRP0+MRP1".
+# A group, or a description of one group, may carry two keys:
+#   matched  the list of its devices that are held to the common centroid; without it every device is.
+#            The common centre is the mean centre of the units of the matched devices. A device left out
+#            is still a device of the group, only not held to the centre; "matched {}" holds none, and
+#            the capacitor units of such a group are not held to a ring of dummies. Devices joined under
+#            one name are listed all or none, since their units can't be told apart.
+#   mirror   a flat list of pairs of its devices {A B C D ...}: B is the mirror image of A about the
+#            group's vertical axis, the mean x centre of the units of all its devices, and D of C. A
+#            device named in no pair is not held by the mirror test. A paired device must stand alone
+#            in the layout, not joined with another, and be paired with another device.
+# A name that is not a device of the group fails, and so does either key on a description of several
+# groups, so that a garbled description never passes.
 proc structure::groups {cell} {
     set name [dict get $cell name]
     if {[dict exists $cell blocks] || [dict exists $cell groups]} {
@@ -719,8 +722,13 @@ proc structure::sums {group units} {
 
 # CHECK ONE CELL
 # Reads the flat layout and the device records of one cell and checks its matched groups against the
-# description's membership and body nets. Returns a dict: breaks (a list of messages) and the
-# figures of the summary line. A file that cannot be read fails.
+# description's membership and body nets: each group's matched devices on its common centre and its
+# mirror pairs about its vertical axis (structure::groups tells the keys matched and mirror), every row
+# of transistors between two dummies, the capacitor units of a group with matched devices in a ring of
+# dummy capacitors, and every device, resistors too, inside a closed guard ring. Resistors are no
+# matched units and stand in no row. Returns a dict: breaks (a list of messages) and the figures of the
+# summary line: worst (the centroid furthest off its centre, "" where no device is matched), units (of
+# transistors and capacitors), dummies, rows, rings and resistors. A file that cannot be read fails.
 proc structure::check {cell mag ext} {
     variable step
     set layout [read_mag $mag]
@@ -734,8 +742,8 @@ proc structure::check {cell mag ext} {
     set units [units $layout $devices $bodies]
     set breaks {}
 
-    # CENTROIDS
-    # Each group's devices against the group's own centre.
+    # CENTROIDS AND MIRROR PAIRS
+    # Each group's matched devices against the group's own centre, and its pairs about its own axis.
     set worst {}
     set names [dict create]
     set owners [dict create]
