@@ -27,10 +27,16 @@ foreach name $cells {
         incr broken
         continue
     }
+    # A cell whose groups hold no matched device has no worst centroid.
     set worst [dict get $result worst]
-    set figures [format "units %d, dummies %d, rows %d, guard rings %d, worst centroid %s %.4f um" \
+    if {$worst eq ""} {
+        set worst_figure none
+    } else {
+        set worst_figure [format "%s %.4f um" [dict get $worst device] [dict get $worst offset]]
+    }
+    set figures [format "units %d, dummies %d, rows %d, guard rings %d, worst centroid %s" \
         [dict get $result units] [dict get $result dummies] [dict get $result rows] [dict get $result rings] \
-        [dict get $worst device] [dict get $worst offset]]
+        $worst_figure]
     set breaks [dict get $result breaks]
     if {[llength $breaks]} {
         puts [format "%-16s break %s; %s" $name [join $breaks "; "] $figures]
