@@ -526,15 +526,11 @@ test structure-9.7 {the flat layout of a kit resistor holds its body on xpolyres
     set folder [file join [temporaryDirectory] structure_resistor]
     file delete -force $folder
     file mkdir $folder
-    write_text [file join $folder draw.tcl] [join {
-        {units default}
-        {set unit [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 25 nx 2 snake 0 guard 0 full_metal 1]}
-        {load resistor}
-        {box 0 0 0 0}
-        {getcell $unit}
-        {gds write resistor.gds}
-        {quit -noprompt}} \n]
-    exec sh -c "cd [list $folder] && magic -dnull -noconsole -rcfile [list $magicrc] draw.tcl" < /dev/null 2>@1
+    write_text [file join $folder draw.tcl] [join [list {units default} \
+        {set unit [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 25 nx 2 snake 0 guard 0 full_metal 1]} \
+        {load resistor} {box 0 0 0 0} {getcell $unit} "gds write [list [file join $folder resistor.gds]]" \
+        {quit -noprompt}] \n]
+    exec magic -dnull -noconsole -rcfile $magicrc [file join $folder draw.tcl] < /dev/null 2>@1
     exec magic -dnull -noconsole -rcfile $magicrc [file join $project layout flatten.tcl] resistor \
         [file join $folder resistor.gds] $folder < /dev/null 2>@1
     set flat [file join $folder resistor_flat]
