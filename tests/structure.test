@@ -493,6 +493,233 @@ test structure-8.1 {the built reference mirror has its groups where the placemen
     file delete -force $folder
 } -result {{} {bias 1 0 cascode 1 0 mirror 3 1 mirror 2 1 cascode 1 0 bias 1 0}}
 
+# RESISTORS
+# A poly resistor's record names its body node and its two ends, as Magic writes it for the kit's xhigh
+# poly resistor. Resistors are no matched units, but lie inside a guard ring.
+test structure-9.1 {a resistor record reads as a resistor with its body node and two ends} -body {
+    lindex [structure::read_ext [file join $cases structure_resistor.ext]] end
+} -result {kind res model sky130_fd_pr__res_xhigh_po_0p35 x 160 y 30 nets {r a_160_30# a R1 b R2}}
+
+test structure-9.2 {a resistor inside the ring beside a pair passes and stands in no row} -body {
+    set result [structure::check $pair [file join $cases structure_resistor.mag] [file join $cases structure_resistor.ext]]
+    list [dict get $result breaks] [dict get $result units] [dict get $result dummies] [dict get $result rows] \
+        [dict get $result rings] [dict get $result resistors]
+} -result {{} 8 4 2 1 1}
+
+test structure-9.3 {a resistor outside every ring is a break} -body {
+    breaks $pair resistor_outside
+} -result {{the device at (0.925, 0.275) um lies inside no guard ring}}
+
+test structure-9.4 {a resistor record with one end fails} -body {
+    breaks $pair resistor resistor_garbled
+} -returnCodes error -match glob -result {*structure_resistor_garbled.ext:16: a resistor needs its body and two ends: *}
+
+test structure-9.5 {a resistor record on no resistor body fails} -body {
+    breaks $pair resistor resistor_outside
+} -returnCodes error -result {structure: the resistor record at 180 30 lies on no resistor layer of the layout}
+
+test structure-9.6 {a device record of a kind the check does not know still fails} -body {
+    breaks $pair closed diode
+} -returnCodes error -match glob -result {*structure_diode.ext:16: device kind 'dsubckt' is neither a transistor, a capacitor nor a resistor}
+
+test structure-9.7 {the flat layout of a kit resistor holds its body on xpolyres} -body {
+    set folder [file join [temporaryDirectory] structure_resistor]
+    file delete -force $folder
+    file mkdir $folder
+    write_text [file join $folder draw.tcl] [join [list {units default} \
+        {set unit [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 25 nx 2 snake 0 guard 0 full_metal 1]} \
+        {load resistor} {box 0 0 0 0} {getcell $unit} "gds write [list [file join $folder resistor.gds]]" \
+        {quit -noprompt}] \n]
+    exec magic -dnull -noconsole -rcfile $magicrc [file join $folder draw.tcl] < /dev/null 2>@1
+    exec magic -dnull -noconsole -rcfile $magicrc [file join $project layout flatten.tcl] resistor \
+        [file join $folder resistor.gds] $folder < /dev/null 2>@1
+    set flat [file join $folder resistor_flat]
+    set units [structure::units [structure::read_mag $flat.mag] [structure::read_ext $flat.ext] VSS]
+    lmap unit $units {
+        lassign [dict get $unit region] x0 y0 x1 y1
+        list [dict get $unit kind] [dict get $unit dummy] [structure::micron [expr {2 * ($x1 - $x0)}]] \
+            [structure::micron [expr {2 * ($y1 - $y0)}]]
+    }
+} -cleanup {
+    file delete -force $folder
+} -result {{res 0 0.350 24.840} {res 0 0.350 24.840}}
+
+# MATCHED DEVICES
+# One row D A B B A C C D in a ring, as in the case structure_matched: MA and MB share a centre, and MC
+# stands 0.3 um to the right of the centre of all three.
+set three {name case body VSS devices {
+    MA {units 2 d DA g GA s S} MB {units 2 d DB g GB s S} MC {units 2 d DC g GC s S}}}
+
+test structure-10.1 {a device left out of matched stands far off the centre of the matched devices and passes} -body {
+    set result [structure::check [dict replace $three matched {MA MB}] [file join $cases structure_matched.mag] \
+        [file join $cases structure_matched.ext]]
+    set worst [dict get $result worst]
+    list [dict get $result breaks] [dict get $result units] [dict get $worst device] [dict get $worst offset]
+} -result {{} 8 MA 0.0}
+
+test structure-10.2 {without matched every device is held to the centre of all} -body {
+    breaks $three matched
+} -result {{centroid of MA is -0.1500 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um} {centroid of MB is -0.1500 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um} {centroid of MC is 0.3000 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um}}
+
+test structure-10.3 {matched devices off the centre of the matched devices are breaks, and the free one is not named} -body {
+    breaks [dict replace $three matched {MA MC}] matched
+} -result {{centroid of MA is -0.2250 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um} {centroid of MC is 0.2250 um off the common centre in x and 0.0000 um in y, past one grid step of 0.005 um}}
+
+test structure-10.4 {matched on a group inside groups inside blocks} -body {
+    set group [dict create name a w 1 l 1 rows 1 devices [dict get $three devices]]
+    set cell [dict create name case blocks [list [dict create name n body VSS groups [list \
+        [dict replace $group matched {MA MB}]]]]]
+    set loose [dict create name case blocks [list [dict create name n body VSS groups [list $group]]]]
+    list [breaks $cell matched] [llength [breaks $loose matched]]
+} -result {{} 3}
+
+test structure-10.5 {matched {} holds no device to a centre} -body {
+    set result [structure::check [dict replace $three matched {}] [file join $cases structure_matched.mag] \
+        [file join $cases structure_matched.ext]]
+    list [dict get $result breaks] [dict get $result worst] [dict get [lindex [structure::groups [dict replace $three matched {}]] 0] matched]
+} -result {{} {} {}}
+
+test structure-10.6 {units of devices left out of matched are still units of the group, not strangers} -body {
+    breaks [dict replace $three matched {MA}] matched
+} -result {}
+
+test structure-10.7 {matched naming a device that is not in the group fails} -body {
+    structure::groups [dict replace $three matched {MA MD}]
+} -returnCodes error -result {structure: case: matched names MD, which is not a device of the group}
+
+test structure-10.8 {matched naming one of two devices on the same nets fails, and naming both holds their one device} -body {
+    set cell [dict create name triode body VSS devices {
+        MR0 {units 2 d O g R s S} MR1 {units 2 d O g R s S} MF {units 2 d O g T s S}}]
+    list [catch {structure::groups [dict replace $cell matched {MR0 MF}]} message] $message \
+        [dict get [lindex [structure::groups [dict replace $cell matched {MR1 MR0}]] 0] matched]
+} -result {1 {structure: triode: matched names MR0 but not MR1, which shares its nets as MR0+MR1, so their units can't be told apart} MR0+MR1}
+
+test structure-10.9 {matched on a description of several groups, rather than on a group, fails} -body {
+    structure::groups [dict replace $groups matched {MA}]
+} -returnCodes error -result {structure: case: matched belongs to a group, not to a description of several groups}
+
+# MIRROR PAIRS
+# Two rows D A C C B D over D E C C F D in a ring, as in the case structure_mirror: B is the mirror image
+# of A and F of E about the axis at x = 0.55 um, the mean of all eight units. Its variants move B across
+# and a unit of C the other way, so that the axis stays: structure_mirror_step by one grid step off the
+# mirror image of A, structure_mirror_past by two steps right and structure_mirror_near by two steps
+# left. In structure_mirror_y, B and F trade rows. No device is held to the common centre.
+set quad {name case body VSS matched {} mirror {MA MB ME MF} devices {
+    MA {units 1 d DA g GA s S} MB {units 1 d DB g GB s S} MC {units 4 d DC g GC s S}
+    ME {units 1 d DE g GE s S} MF {units 1 d DF g GF s S}}}
+
+test structure-11.1 {two mirrored pairs pass, and the mirror test reads their offsets as none} -body {
+    set result [structure::check $quad [file join $cases structure_mirror.mag] [file join $cases structure_mirror.ext]]
+    set group [lindex [structure::groups $quad] 0]
+    set units [structure::units [structure::read_mag [file join $cases structure_mirror.mag]] \
+        [structure::read_ext [file join $cases structure_mirror.ext]] VSS]
+    list [dict get $result breaks] [dict get $group mirror] [lmap pair [structure::mirrors $group $units] {
+        list [dict get $pair a] [dict get $pair b] [structure::micron [dict get $pair axis]] [dict get $pair dx] \
+            [dict get $pair dy]
+    }]
+} -result {{} {{MA MB} {ME MF}} {{MA MB 0.550 0.0 0.0} {ME MF 0.550 0.0 0.0}}}
+
+test structure-11.2 {a pair one grid step off the mirror image in x passes} -body {
+    set pair [lindex [structure::mirrors [lindex [structure::groups $quad] 0] \
+        [structure::units [structure::read_mag [file join $cases structure_mirror_step.mag]] \
+        [structure::read_ext [file join $cases structure_mirror_step.ext]] VSS]] 0]
+    list [breaks $quad mirror_step] [dict get $pair dx] [dict get $pair past_x]
+} -result {{} 0.005 0}
+
+test structure-11.3 {a pair two grid steps off the mirror image in x is a break that names both devices} -body {
+    breaks $quad mirror_past
+} -result {{MB is 0.0100 um off the mirror image of MA about the axis at x = 0.550 um in x and 0.0000 um in y, past one grid step of 0.005 um}}
+
+test structure-11.4 {a pair off in y is a break} -body {
+    breaks $quad mirror_y
+} -result {{MB is 0.0000 um off the mirror image of MA about the axis at x = 0.550 um in x and -0.2000 um in y, past one grid step of 0.005 um} {MF is 0.0000 um off the mirror image of ME about the axis at x = 0.550 um in x and 0.2000 um in y, past one grid step of 0.005 um}}
+
+# B farther from the axis than A (mirror_past) and A farther than B (mirror_near), each pair named in
+# both orders: the offset is the same from either side.
+foreach {number case order expected} {
+    5 mirror_past {MA MB} {MB is 0.0100 um off the mirror image of MA}
+    6 mirror_past {MB MA} {MA is 0.0100 um off the mirror image of MB}
+    7 mirror_near {MA MB} {MB is -0.0100 um off the mirror image of MA}
+    8 mirror_near {MB MA} {MA is -0.0100 um off the mirror image of MB}
+} {
+    test structure-11.$number "$case with the pair named as $order is a break" -body {
+        set found [breaks [dict replace $quad mirror $order] $case]
+        list [llength $found] [string match "$expected about the axis at x = 0.550 um in x and 0.0000 um in y,*" \
+            [lindex $found 0]]
+    } -result {1 1}
+}
+
+test structure-11.9 {mirror on a group inside groups inside blocks} -body {
+    set group [dict create name a w 1 l 1 rows 1 matched {} mirror {MA MB} devices [dict get $quad devices]]
+    set cell [dict create name case blocks [list [dict create name n body VSS groups [list $group]]]]
+    breaks $cell mirror_past
+} -result {{MB is 0.0100 um off the mirror image of MA about the axis at x = 0.550 um in x and 0.0000 um in y, past one grid step of 0.005 um}}
+
+test structure-11.10 {a device named in no pair is not held by the mirror test} -body {
+    breaks [dict replace $quad mirror {ME MF}] mirror_past
+} -result {}
+
+test structure-11.11 {a pair naming a device that is not in the group fails} -body {
+    breaks [dict replace $quad mirror {MA MB ME MX}] mirror
+} -returnCodes error -result {structure: case: the mirror pair ME MX names MX, which is not a device of the group}
+
+test structure-11.12 {a pair naming a device of another group fails} -body {
+    set cell [dict create name case body VSS groups [list \
+        {name a w 1 l 1 rows 1 mirror {MA MC} devices {MA {units 2 d DA g GA s S} MB {units 2 d DB g GB s S}}} \
+        {name b w 2 l 1 rows 1 devices {MC {units 2 d DC g GC s S} MD {units 2 d DD g GD s S}}}]]
+    structure::groups $cell
+} -returnCodes error -result {structure: case a: the mirror pair MA MC names MC, which is not a device of the group}
+
+test structure-11.13 {a mirror list of an odd count fails} -body {
+    structure::groups [dict replace $quad mirror {MA MB ME}]
+} -returnCodes error -result {structure: case: mirror lists 3 devices, which do not make pairs}
+
+test structure-11.14 {a pair naming a device that shares its nets with another fails} -body {
+    set cell [dict create name triode body VSS mirror {MF MR1} devices {
+        MR0 {units 2 d O g R s S} MR1 {units 2 d O g R s S} MF {units 2 d O g T s S}}]
+    structure::groups $cell
+} -returnCodes error -result {structure: triode: the mirror pair MF MR1 names MR1, which shares its nets as MR0+MR1, so its units can't be told apart}
+
+test structure-11.15 {a pair naming one device twice fails} -body {
+    structure::groups [dict replace $quad mirror {MC MC}]
+} -returnCodes error -result {structure: case: the mirror pair MC MC names one device twice}
+
+test structure-11.16 {mirror on a description of several groups, rather than on a group, fails} -body {
+    structure::groups [dict replace $groups mirror {MA MB}]
+} -returnCodes error -result {structure: case: mirror belongs to a group, not to a description of several groups}
+
+# CAPACITORS HELD TO NO CENTRE
+# The capacitor units of a group that holds no matched device are not held to the ring of dummies, as
+# the OTA's two bypass capacitors, one mirrored pair in a p-tap ring: structure_mim_pair holds that pair
+# alone, and structure_mim_free holds it beside the ring of dummy capacitors of structure_mim_ring.
+set bypass {name bypass body VSS matched {} mirror {CC CD} capacitors {
+    CC {units 1 top TC bottom VSS} CD {units 1 top TD bottom VSS}}}
+
+test structure-12.1 {a mirrored pair of capacitors with matched {} passes without a ring of dummies} -body {
+    set result [structure::check $bypass [file join $cases structure_mim_pair.mag] [file join $cases structure_mim_pair.ext]]
+    list [dict get $result breaks] [dict get $result units] [dict get $result dummies] [dict get $result rows] \
+        [dict get $result rings]
+} -result {{} 2 0 1 1}
+
+test structure-12.2 {the same pair with its devices matched is held to the ring of dummies} -body {
+    lsearch -all -inline -glob [breaks [dict remove $bypass matched] mim_pair] *dummy*
+} -result {{the dummy ring's top row holds a capacitor unit at (0.175, 0.175) um} {the dummy ring's top row holds a capacitor unit at (0.325, 0.175) um} {the dummy ring's bottom row holds a capacitor unit at (0.175, 0.175) um} {the dummy ring's bottom row holds a capacitor unit at (0.325, 0.175) um} {the row at y = 0.175 um has no dummy at its left end} {the row at y = 0.175 um has no dummy at its right end}}
+
+test structure-12.3 {capacitors with matched {} beside a ring of dummy capacitors leave the ring whole} -body {
+    set cell [dict create name case blocks [list [dict merge $capacitors {name array}] $bypass]]
+    set result [structure::check $cell [file join $cases structure_mim_free.mag] [file join $cases structure_mim_free.ext]]
+    list [dict get $result breaks] [dict get $result units] [dict get $result dummies] [dict get $result rows]
+} -result {{} 18 12 5}
+
+test structure-12.4 {the same capacitors with their devices matched stand in the ring's rows} -body {
+    set cell [dict create name case blocks [list [dict merge $capacitors {name array}] [dict remove $bypass matched]]]
+    lsearch -all -inline -glob [breaks $cell mim_free] *dummy*
+} -result {{the dummy ring's top row has no unit in the column at x = 0.925 um} {the dummy ring's top row has no unit in the column at x = 1.075 um} {the dummy ring's bottom row has no unit in the column at x = 0.925 um} {the dummy ring's bottom row has no unit in the column at x = 1.075 um} {the dummy ring's right side has no unit in the row at y = 0.625 um} {the dummy ring's right side has no unit in the row at y = 0.475 um} {the dummy ring's right side has no unit in the row at y = 0.175 um} {the row at y = 0.325 um has no dummy at its right end}}
+
+test structure-12.5 {capacitors with matched {} still lie inside a guard ring} -body {
+    breaks $bypass mim_pair_bare mim_pair
+} -result {{the device at (0.175, 0.175) um lies inside no guard ring} {the device at (0.325, 0.175) um lies inside no guard ring}}
+
 # THE PROGRAM
 test structure-6.1 {the program fails on a cell whose flat files are missing, and prints its line and the summary} -body {
     set folder [file join [temporaryDirectory] structure_empty_folder]

@@ -3,6 +3,8 @@ namespace eval structure {
         off_line row_ends ring guard_rings check
     # Layers of the .mag file that make up a device's region, a tap and the metal1 of a ring.
     variable channels {nmos pmos nmoslvt pmoslvt pmoshvt mvnmos mvpmos mimcap mimcapcontact mimcap2 mimcap2contact}
+    # Layers of the .mag file that make up the body of a poly resistor, which holds a resistor's record.
+    variable resistors {xpolyres ppolyres}
     variable taps {psubdiff psubdiffcont nsubdiff nsubdiffcont}
     variable metal1 {metal1 viali via1}
     # Lengths in half units of the 0.005 um grid; a centroid may lie one grid step off the centre.
@@ -66,8 +68,9 @@ proc structure::read_mag {path} {
 }
 
 # READ A .EXT FILE
-# Returns the list of device records, each a dict of kind (mos or mim), model, the point of the record
-# and its terminal nets: g, s and d of a transistor, top and bottom of a capacitor.
+# Returns the list of device records, each a dict of kind (mos, mim or res), model, the point of the
+# record and its terminal nets: g, s and d of a transistor, top and bottom of a capacitor, and r, a and b
+# of a resistor, whose record names the node of its body first and then its two ends.
 proc structure::read_ext {path} {
     variable records
     set devices {}
@@ -125,8 +128,17 @@ proc structure::read_ext {path} {
                 set nets [dict create top $top bottom $bottom]
                 set type mim
             }
+            rsubckt {
+                if {[llength $terminals] != 3} {
+                    error "structure: $path:$number: a resistor needs its body and two ends: '$line'"
+                }
+                lassign $terminals r a b
+                set nets [dict create r $r a $a b $b]
+                set type res
+            }
             default {
-                error "structure: $path:$number: device kind '$kind' is neither a transistor nor a capacitor"
+                error "structure: $path:$number: device kind '$kind' is neither a transistor, a capacitor nor\
+                    a resistor"
             }
         }
         lappend devices [dict create kind $type model $model x $x0 y $y0 nets $nets]
@@ -358,24 +370,32 @@ proc structure::layers {layout names} {
 
 # UNITS OF THE LAYOUT
 # Each device record with its region, the bounds of the device layers that hold its point, and the
-# region's centre in half units. A unit with every terminal on one of the body nets is a dummy.
+# region's centre in half units. A unit with every terminal on one of the body nets is a dummy. The
+# region of a resistor is its body on the resistor layers; a resistor is never a dummy.
 proc structure::units {layout devices bodies} {
     variable channels
-    set regions {}
-    foreach component [components [merge [layers $layout $channels]]] {
-        lappend regions [bounds $component]
+    variable resistors
+    foreach {kind names} [list device $channels res $resistors] {
+        set regions($kind) {}
+        foreach component [components [merge [layers $layout $names]]] {
+            lappend regions($kind) [bounds $component]
+        }
     }
     set units {}
     foreach device $devices {
         set x [dict get $device x]
         set y [dict get $device y]
+        set kind [dict get $device kind]
         set found {}
-        foreach region $regions {
+        foreach region $regions([expr {$kind eq "res" ? "res" : "device"}]) {
             lassign $region x0 y0 x1 y1
             if {$x >= $x0 && $x < $x1 && $y >= $y0 && $y < $y1} {
                 set found $region
                 break
             }
+        }
+        if {$found eq "" && $kind eq "res"} {
+            error "structure: the resistor record at $x $y lies on no resistor layer of the layout"
         }
         if {$found eq ""} {
             error "structure: the device record at $x $y lies on no device layer of the layout"
@@ -383,31 +403,53 @@ proc structure::units {layout devices bodies} {
         lassign $found x0 y0 x1 y1
         set nets [dict get $device nets]
         set on [lsort -unique [dict values $nets]]
-        set dummy [expr {[llength $on] == 1 && $on in $bodies}]
-        lappend units [dict create kind [dict get $device kind] region $found \
+        set dummy [expr {$kind ne "res" && [llength $on] == 1 && $on in $bodies}]
+        lappend units [dict create kind $kind region $found \
             x [expr {$x0 + $x1}] y [expr {$y0 + $y1}] nets $nets dummy $dummy \
-            signature [signature [dict get $device kind] $nets]]
+            signature [signature $kind $nets]]
     }
     return $units
 }
 
 # SIGNATURE OF A UNIT
 # The terminal nets that tell devices apart: gate and the unordered source and drain of a transistor,
-# top and bottom of a capacitor.
+# top and bottom of a capacitor, the unordered ends of a resistor.
 proc structure::signature {kind nets} {
     if {$kind eq "mos"} {
         return [list g [dict get $nets g] sd [lsort [list [dict get $nets s] [dict get $nets d]]]]
+    }
+    if {$kind eq "res"} {
+        return [list ends [lsort [list [dict get $nets a] [dict get $nets b]]]]
     }
     return [list top [dict get $nets top] bottom [dict get $nets bottom]]
 }
 
 # MATCHED GROUPS OF A CELL DESCRIPTION
-# Each group with its name, kind, body net and devices. A description holds one group (devices or
-# capacitors), several groups of one body (groups), or blocks, each a description of one or several
-# groups with its own body. Devices with the same terminal nets are one device in the layout, so they
-# join under a name such as "MRP0+MRP1".
+# Each group with its name, kind, body net, devices, matched devices and mirror pairs. A description
+# holds one group (devices or capacitors), several groups of one body (groups), or blocks, each a
+# description of one or several groups with its own body. Devices with the same terminal nets are one
+# device in the layout, so they join under a name such as "MRP0+MRP1".
+# A group, or a description of one group, may carry two keys:
+#   matched  the list of its devices that are held to the common centroid; without it every device is.
+#            The common centre is the mean centre of the units of the matched devices. A device left out
+#            is still a device of the group, only not held to the centre; "matched {}" holds none, and
+#            the capacitor units of such a group are not held to a ring of dummies. Devices joined under
+#            one name are listed all or none, since their units can't be told apart.
+#   mirror   a flat list of pairs of its devices {A B C D ...}: B is the mirror image of A about the
+#            group's vertical axis, the mean x centre of the units of all its devices, and D of C. A
+#            device named in no pair is not held by the mirror test. A paired device must stand alone
+#            in the layout, not joined with another, and be paired with another device.
+# A name that is not a device of the group fails, and so does either key on a description of several
+# groups, so that a garbled description never passes.
 proc structure::groups {cell} {
     set name [dict get $cell name]
+    if {[dict exists $cell blocks] || [dict exists $cell groups]} {
+        foreach key {matched mirror} {
+            if {[dict exists $cell $key]} {
+                error "structure: $name: $key belongs to a group, not to a description of several groups"
+            }
+        }
+    }
     if {[dict exists $cell blocks]} {
         set result {}
         foreach block [dict get $cell blocks] {
@@ -415,12 +457,12 @@ proc structure::groups {cell} {
         }
     } elseif {[dict exists $cell groups]} {
         set result [lmap group [dict get $cell groups] {
-            group "$name [dict get $group name]" mos $cell [dict get $group devices]
+            group "$name [dict get $group name]" mos $cell [dict get $group devices] $group
         }]
     } elseif {[dict exists $cell devices] && [dict size [dict get $cell devices]]} {
-        set result [list [group $name mos $cell [dict get $cell devices]]]
+        set result [list [group $name mos $cell [dict get $cell devices] $cell]]
     } elseif {[dict exists $cell capacitors] && [dict size [dict get $cell capacitors]]} {
-        set result [list [group $name mim $cell [dict get $cell capacitors]]]
+        set result [list [group $name mim $cell [dict get $cell capacitors] $cell]]
     } else {
         set result {}
     }
@@ -430,7 +472,8 @@ proc structure::groups {cell} {
     return $result
 }
 
-proc structure::group {name kind cell entries} {
+# One group from its entries, the description's devices or capacitors, and the group's own keys.
+proc structure::group {name kind cell entries keys} {
     if {![dict exists $cell body]} {
         error "structure: $name: the description has no body net"
     }
@@ -441,11 +484,60 @@ proc structure::group {name kind cell entries} {
     dict for {device terminals} $entries {
         dict lappend names [signature $kind $terminals] $device
     }
+    # joined maps each device of the description to its name in the layout.
     set devices [dict create]
+    set joined [dict create]
     dict for {signature list} $names {
         dict set devices [join $list +] $signature
+        foreach device $list {
+            dict set joined $device [join $list +]
+        }
     }
-    return [dict create name $name kind $kind body [dict get $cell body] devices $devices]
+
+    set matched [dict keys $devices]
+    if {[dict exists $keys matched]} {
+        set listed [dict get $keys matched]
+        foreach device $listed {
+            if {![dict exists $joined $device]} {
+                error "structure: $name: matched names $device, which is not a device of the group"
+            }
+            foreach other [dict get $names [dict get $devices [dict get $joined $device]]] {
+                if {$other ni $listed} {
+                    error "structure: $name: matched names $device but not $other, which shares its nets as\
+                        [dict get $joined $device], so their units can't be told apart"
+                }
+            }
+        }
+        set matched [lmap device [dict keys $devices] {
+            if {[lindex [dict get $names [dict get $devices $device]] 0] ni $listed} continue
+            set device
+        }]
+    }
+
+    set pairs {}
+    if {[dict exists $keys mirror]} {
+        set listed [dict get $keys mirror]
+        if {[llength $listed] % 2} {
+            error "structure: $name: mirror lists [llength $listed] devices, which do not make pairs"
+        }
+        foreach {a b} $listed {
+            foreach device [list $a $b] {
+                if {![dict exists $joined $device]} {
+                    error "structure: $name: the mirror pair $a $b names $device, which is not a device of the group"
+                }
+                if {[dict get $joined $device] ne $device} {
+                    error "structure: $name: the mirror pair $a $b names $device, which shares its nets as\
+                        [dict get $joined $device], so its units can't be told apart"
+                }
+            }
+            if {$a eq $b} {
+                error "structure: $name: the mirror pair $a $b names one device twice"
+            }
+            lappend pairs [list $a $b]
+        }
+    }
+    return [dict create name $name kind $kind body [dict get $cell body] devices $devices matched $matched \
+        mirror $pairs]
 }
 
 # ROWS OF UNITS
@@ -534,18 +626,81 @@ proc structure::off_line {rows names} {
 }
 
 # CENTROIDS OF A GROUP
-# Each device's centroid, the mean centre of its units, against the group's common centre, the mean
-# centre of all its units. Returns a list of dicts: device, units, x and y in half units, dx and dy in
-# um, and past_x and past_y, true where the centroid lies more than one grid step off the centre. The
-# bound is compared in whole numbers, so a centroid exactly one step off passes. A device without units
-# fails.
+# Each matched device's centroid, the mean centre of its units, against the group's common centre, the
+# mean centre of all the units of its matched devices. Returns a list of dicts: device, units, x and y in
+# half units, dx and dy in um, and past_x and past_y, true where the centroid lies more than one grid
+# step off the centre. The bound is compared in whole numbers, so a centroid exactly one step off passes.
+# A device without units fails, matched or not.
 proc structure::centroids {group units} {
     variable step
     variable micron_per_half_unit
-    set sums [dict create]
+    set sums [sums $group $units]
+    set matched [expr {[dict exists $group matched] ? [dict get $group matched] : [dict keys $sums]}]
     set total_x 0
     set total_y 0
     set total 0
+    foreach device $matched {
+        lassign [dict get $sums $device] count sx sy
+        incr total $count
+        incr total_x $sx
+        incr total_y $sy
+    }
+    set result {}
+    foreach device $matched {
+        lassign [dict get $sums $device] count sx sy
+        # Offsets times count and total, in half units.
+        set scaled_x [expr {$sx * $total - $total_x * $count}]
+        set scaled_y [expr {$sy * $total - $total_y * $count}]
+        set bound [expr {$step * $count * $total}]
+        lappend result [dict create device $device units $count \
+            x [expr {double($sx) / $count}] y [expr {double($sy) / $count}] \
+            dx [expr {$scaled_x * $micron_per_half_unit / ($count * $total)}] \
+            dy [expr {$scaled_y * $micron_per_half_unit / ($count * $total)}] \
+            past_x [expr {abs($scaled_x) > $bound}] past_y [expr {abs($scaled_y) > $bound}]]
+    }
+    return $result
+}
+
+# MIRROR PAIRS OF A GROUP
+# Each pair {A B} of the group's mirror list against the group's vertical axis, the mean x centre of all
+# the units of all its devices. B's x centroid lies at the mirror image of A's about the axis, and its y
+# centroid at A's. Returns a list of dicts: a, b, axis (x in half units), dx, the offset of B's x
+# centroid from the mirror image of A's, which is A's from the mirror image of B's, and dy, B's y
+# centroid less A's, in um, and past_x and past_y, true where an offset is more than one grid step. As
+# in the centroids, the bound is compared in whole numbers.
+proc structure::mirrors {group units} {
+    variable step
+    variable micron_per_half_unit
+    set sums [sums $group $units]
+    set total 0
+    set total_x 0
+    dict for {device sum} $sums {
+        lassign $sum count sx
+        incr total $count
+        incr total_x $sx
+    }
+    set result {}
+    foreach pair [expr {[dict exists $group mirror] ? [dict get $group mirror] : {}}] {
+        lassign $pair a b
+        lassign [dict get $sums $a] count_a sx_a sy_a
+        lassign [dict get $sums $b] count_b sx_b sy_b
+        # Offsets times both counts and the total, in half units: x_a + x_b - 2 axis, and y_b - y_a.
+        set scale [expr {$count_a * $count_b * $total}]
+        set scaled_x [expr {($sx_a * $count_b + $sx_b * $count_a) * $total - 2 * $total_x * $count_a * $count_b}]
+        set scaled_y [expr {($sy_b * $count_a - $sy_a * $count_b) * $total}]
+        set bound [expr {$step * $scale}]
+        lappend result [dict create a $a b $b axis [expr {double($total_x) / $total}] \
+            dx [expr {$scaled_x * $micron_per_half_unit / $scale}] \
+            dy [expr {$scaled_y * $micron_per_half_unit / $scale}] \
+            past_x [expr {abs($scaled_x) > $bound}] past_y [expr {abs($scaled_y) > $bound}]]
+    }
+    return $result
+}
+
+# Each device of a group with the count of its units and the sums of their centres in half units, as a
+# list {count sx sy}. A device without units fails.
+proc structure::sums {group units} {
+    set sums [dict create]
     dict for {device signature} [dict get $group devices] {
         set count 0
         set sx 0
@@ -561,30 +716,19 @@ proc structure::centroids {group units} {
             error "structure: [dict get $group name]: device $device has no unit in the layout"
         }
         dict set sums $device [list $count $sx $sy]
-        incr total $count
-        incr total_x $sx
-        incr total_y $sy
     }
-    set result {}
-    dict for {device sum} $sums {
-        lassign $sum count sx sy
-        # Offsets times count and total, in half units.
-        set scaled_x [expr {$sx * $total - $total_x * $count}]
-        set scaled_y [expr {$sy * $total - $total_y * $count}]
-        set bound [expr {$step * $count * $total}]
-        lappend result [dict create device $device units $count \
-            x [expr {double($sx) / $count}] y [expr {double($sy) / $count}] \
-            dx [expr {$scaled_x * $micron_per_half_unit / ($count * $total)}] \
-            dy [expr {$scaled_y * $micron_per_half_unit / ($count * $total)}] \
-            past_x [expr {abs($scaled_x) > $bound}] past_y [expr {abs($scaled_y) > $bound}]]
-    }
-    return $result
+    return $sums
 }
 
 # CHECK ONE CELL
 # Reads the flat layout and the device records of one cell and checks its matched groups against the
-# description's membership and body nets. Returns a dict: breaks (a list of messages) and the
-# figures of the summary line. A file that cannot be read fails.
+# description's membership and body nets: each group's matched devices on its common centre and its
+# mirror pairs about its vertical axis (structure::groups tells the keys matched and mirror), every row
+# of transistors between two dummies, the capacitor units of a group with matched devices in a ring of
+# dummy capacitors, and every device, resistors too, inside a closed guard ring. Resistors are no
+# matched units and stand in no row. Returns a dict: breaks (a list of messages) and the figures of the
+# summary line: worst (the centroid furthest off its centre, "" where no device is matched), units (of
+# transistors and capacitors), dummies, rows, rings and resistors. A file that cannot be read fails.
 proc structure::check {cell mag ext} {
     variable step
     set layout [read_mag $mag]
@@ -598,8 +742,8 @@ proc structure::check {cell mag ext} {
     set units [units $layout $devices $bodies]
     set breaks {}
 
-    # CENTROIDS
-    # Each group's devices against the group's own centre.
+    # CENTROIDS AND MIRROR PAIRS
+    # Each group's matched devices against the group's own centre, and its pairs about its own axis.
     set worst {}
     set names [dict create]
     set owners [dict create]
@@ -619,27 +763,53 @@ proc structure::check {cell mag ext} {
                     [dict get $centroid dy] [micron $step]]
             }
         }
+        foreach pair [mirrors $group $units] {
+            if {[dict get $pair past_x] || [dict get $pair past_y]} {
+                lappend breaks [format "%s is %.4f um off the mirror image of %s about the axis at x = %s um in x\
+                    and %.4f um in y, past one grid step of %.3f um" [dict get $pair b] [dict get $pair dx] \
+                    [dict get $pair a] [micron [dict get $pair axis]] [dict get $pair dy] [micron $step]]
+            }
+        }
     }
     foreach unit $units {
-        if {![dict get $unit dummy] && ![dict exists $names [dict get $unit signature]]} {
+        if {[dict get $unit kind] ne "res" && ![dict get $unit dummy]
+            && ![dict exists $names [dict get $unit signature]]} {
             lappend breaks "the unit at [place $unit] on [dict values [dict get $unit nets]] is neither a device of the group nor a dummy"
         }
     }
 
     # DUMMIES
+    # Resistors are no matched units: they stand in no row. The capacitor units of a group that holds no
+    # matched device stand in rows of their own, on their lines, but not in the ring of dummies.
+    set free [dict create]
+    foreach group $groups {
+        if {[dict get $group kind] eq "mim" && [llength [dict get $group matched]] == 0} {
+            foreach signature [dict values [dict get $group devices]] {
+                dict set free $signature 1
+            }
+        }
+    }
     set mos {}
     set mim {}
+    set res {}
+    set mim_free {}
     foreach unit $units {
-        lappend [dict get $unit kind] $unit
+        if {[dict get $unit kind] eq "mim" && ![dict get $unit dummy]
+            && [dict exists $free [dict get $unit signature]]} {
+            lappend mim_free $unit
+        } else {
+            lappend [dict get $unit kind] $unit
+        }
     }
     set mos_rows [rows $mos]
     set mim_rows [rows $mim]
-    lappend breaks {*}[off_line $mos_rows $names] {*}[off_line $mim_rows $names]
+    set free_rows [rows $mim_free]
+    lappend breaks {*}[off_line $mos_rows $names] {*}[off_line $mim_rows $names] {*}[off_line $free_rows $names]
     lappend breaks {*}[row_ends $mos_rows]
     if {[llength $mim_rows]} {
         lappend breaks {*}[ring $mim_rows [columns $mim]]
     }
-    set row_count [expr {[llength $mos_rows] + [llength $mim_rows]}]
+    set row_count [expr {[llength $mos_rows] + [llength $mim_rows] + [llength $free_rows]}]
 
     # GUARD RINGS
     # A unit's body is its group's, or a dummy's net; a unit of no group has none.
@@ -659,8 +829,9 @@ proc structure::check {cell mag ext} {
     foreach unit $units {
         incr dummies [dict get $unit dummy]
     }
-    return [dict create breaks $breaks worst $worst units [llength $units] dummies $dummies \
-        rows $row_count rings [dict get $rings count]]
+    set unit_count [expr {[llength $mos] + [llength $mim] + [llength $mim_free]}]
+    return [dict create breaks $breaks worst $worst units $unit_count \
+        dummies $dummies rows $row_count rings [dict get $rings count] resistors [llength $res]]
 }
 
 # ROW ENDS
@@ -734,10 +905,10 @@ proc structure::row_height {row} {
 }
 
 # GUARD RINGS
-# A ring is a connected piece of tap whose bounds hold device regions. Every device lies inside a ring,
-# and a fill from outside each ring, walled by its tap alone and then by the metal1 that lies on its
-# tap alone, reaches none of the devices inside. The units inside one ring that carry a body net
-# share one. Returns the count of rings and the breaks.
+# A ring is a connected piece of tap whose bounds hold device regions. Every device, resistors too, lies
+# inside a ring, and a fill from outside each ring, walled by its tap alone and then by the metal1 that
+# lies on its tap alone, reaches none of the devices inside. The units inside one ring that carry a body
+# net share one. Returns the count of rings and the breaks.
 proc structure::guard_rings {layout units} {
     variable taps
     variable metal1
