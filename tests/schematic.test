@@ -174,8 +174,8 @@ set ota_devices {
 
 # The averager resistors and bypass capacitors as name, model, size keys in the group ota, and nets.
 set ota_passives {
-    RAP res_xhigh_po averager_w  averager_l  {OUTP MID VSS}
-    RAN res_xhigh_po averager_w  averager_l  {OUTN MID VSS}
+    RAP res_xhigh_po_0p35 averager_w  averager_l  {OUTP MID VSS}
+    RAN res_xhigh_po_0p35 averager_w  averager_l  {OUTN MID VSS}
     CAP cap_mim_m3_1 bypass_side bypass_side {MID OUTP}
     CAN cap_mim_m3_1 bypass_side bypass_side {MID OUTN}
 }
@@ -234,14 +234,24 @@ proc ota_expected_passives {sizes_path} {
 
 # The element lines of a netlist that name a kit device, as "nets model w l" without instance names.
 proc kit_units {path} {
+    return [kit_units_of [lsearch -all -inline -not -regexp [spice_lines $path] {^\s*\.}]]
+}
+
+proc kit_units_of {lines} {
     set units {}
-    foreach line [lsearch -all -inline -not -regexp [spice_lines $path] {^\s*\.}] {
+    foreach line $lines {
         set model [lsearch -glob $line sky130_fd_pr__*]
         if {$model < 0} {
             continue
         }
-        if {![regexp {\mW=(\S+)} $line -> w] || ![regexp {\mL=(\S+)} $line -> l]} {
-            error "no W or L in: $line"
+        # A resistor of fixed width, such as res_xhigh_po_0p35, gives its width in its model's name.
+        if {[regexp {_(\d+)p(\d+)$} [lindex $line $model] -> whole fraction]} {
+            set w $whole.$fraction
+        } elseif {![regexp {\mW=(\S+)} $line -> w]} {
+            error "no W in: $line"
+        }
+        if {![regexp {\mL=(\S+)} $line -> l]} {
+            error "no L in: $line"
         }
         lappend units [list {*}[lrange $line 1 $model] [expr {double($w)}] [expr {double($l)}]]
     }
@@ -271,12 +281,10 @@ test schematic-4.3 {every OTA device has the unit count of the sizes source} -bo
     instance_counts $ota_made
 } -result [ota_expected_counts $sizes_file]
 
-test schematic-4.4 {the averager and bypass lines name the generic kit devices with their own W and L} -body {
+test schematic-4.4 {the averager and bypass lines name their kit devices, the resistors at the width of their model} -body {
     set lines [lsearch -all -inline -regexp [spice_lines $ota_made] {^X(RA|CA)[PN] }]
     lmap line $lines {
-        regexp {\mW=(\S+)} $line -> w
-        regexp {\mL=(\S+)} $line -> l
-        list {*}[lrange $line 0 [lsearch -glob $line sky130_fd_pr__*]] [expr {double($w)}] [expr {double($l)}]
+        list [lindex $line 0] {*}[lindex [kit_units_of [list $line]] 0]
     }
 } -result [ota_expected_passives $sizes_file]
 
@@ -286,7 +294,7 @@ test schematic-4.5 {every OTA element is a kit device with no multiplier other t
         [lsort -unique [lmap line $elements {lsearch -inline -glob $line sky130_fd_pr__*}]] \
         [lsort -unique [regexp -all -inline -nocase {\m(?:m|mf|mult)=\S+} [join $elements \n]]]
 } -result {X {sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8\
-    sky130_fd_pr__res_xhigh_po} {MF=1 m=1 mult=1}}
+    sky130_fd_pr__res_xhigh_po_0p35} {MF=1 m=1 mult=1}}
 
 test schematic-5.1 {a wider OTA sink unit in the sizes file widens the netlist's sink units} -body {
     set wide [file join $cases sizes_ota_sink_wide.tcl]

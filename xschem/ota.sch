@@ -505,17 +505,15 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/res_xhigh_po.sym} 2800 0 0 0 {name=RAP
-W="tcleval([sizes::value ota averager_w])"
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2800 0 0 0 {name=RAP
 L="tcleval([sizes::value ota averager_l])"
-model=res_xhigh_po
+model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
 }
-C {sky130_fd_pr/res_xhigh_po.sym} 2800 200 0 0 {name=RAN
-W="tcleval([sizes::value ota averager_w])"
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2800 200 0 0 {name=RAN
 L="tcleval([sizes::value ota averager_l])"
-model=res_xhigh_po
+model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
 }
