@@ -112,4 +112,29 @@ test netlist-2.11 {a port named twice} -body {
     common_centroid::check $cell
 } -returnCodes error -result {common centroid: small: the ports D G S D VSS repeat a name}
 
+test netlist-2.12 {orders that the rows take in turn, each listing every port once} -body {
+    set cell [small_cell]
+    dict set cell orders {{D G S VSS} {S G D VSS}}
+    dict get [common_centroid::check $cell] columns
+} -result 2
+
+test netlist-2.13 {orders of which the second leaves out a port} -body {
+    set cell [small_cell]
+    dict set cell orders {{D G S VSS} {S G VSS}}
+    common_centroid::check $cell
+} -returnCodes error -result {common centroid: small: the track order S G VSS does not list each port once}
+
+test netlist-2.14 {both order and orders} -body {
+    set cell [small_cell]
+    dict set cell order {D G S VSS}
+    dict set cell orders {{D G S VSS}}
+    common_centroid::check $cell
+} -returnCodes error -result {common centroid: small: the description gives both order and orders}
+
+test netlist-2.15 {orders that hold no order} -body {
+    set cell [small_cell]
+    dict set cell orders {}
+    common_centroid::check $cell
+} -returnCodes error -result {common centroid: small: the description gives no order in orders}
+
 cleanupTests

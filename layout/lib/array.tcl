@@ -48,7 +48,8 @@ proc array_layout::unit {cell} {
 # around all. Several groups stack from the top, each centred on the widest, and share the channels at
 # their seams, the spines and the ring. The body net (dummies, ring) has no spine; its tracks, and the
 # shield tracks where the track order repeats it, run onto the ring at both ends. The description may set
-# spine_pitch, the spacing of the spines, which is the track pitch by default.
+# spine_pitch, the spacing of the spines, which is the track pitch by default, and mirrored, which flips
+# the units of the right half of each row.
 proc array_layout::draw {cell} {
     variable gap
     variable track_width
@@ -62,6 +63,7 @@ proc array_layout::draw {cell} {
     set internal [expr {[dict exists $cell internal] ? [dict get $cell internal] : {}}]
     set nets [concat $ports $internal]
     set spine_pitch [expr {[dict exists $cell spine_pitch] ? [dict get $cell spine_pitch] : $track_pitch}]
+    set mirrored [expr {[dict exists $cell mirrored] && [dict get $cell mirrored]}]
     if {![string is double -strict $spine_pitch] || $spine_pitch < $track_pitch} {
         error "array: [dict get $cell name]: spine_pitch is '$spine_pitch', not a number of at least\
             $track_pitch um"
@@ -96,10 +98,14 @@ proc array_layout::draw {cell} {
 
     # NETS OF EACH ROW
     # gate_nets and sd_nets list, per row, the nets its straps reach above and below, in track order.
-    set order [expr {[dict exists $cell order] ? [dict get $cell order] : $nets}]
+    # The description's orders, where it gives them, serve the rows in turn, so that two nets that trade
+    # places from one row to the next see the same neighbours.
+    set orders [expr {[dict exists $cell orders] ? [dict get $cell orders]
+        : [list [expr {[dict exists $cell order] ? [dict get $cell order] : $nets}]]}]
     set gate_nets {}
     set sd_nets {}
-    foreach slots $rows index $row_group {
+    foreach slots $rows index $row_group row [lsearch -all $rows *] {
+        set order [lindex $orders [expr {$row % [llength $orders]}]]
         set devices [dict get [lindex $groups $index] devices]
         set gates {}
         set sources {}
@@ -173,6 +179,8 @@ proc array_layout::draw {cell} {
 
     # UNITS AND STRAPS
     # Every unit is placed in the same orientation; straps are metal1 from each terminal to its track.
+    # Where the description sets mirrored, the units right of each row's middle stand flipped, so that
+    # their source and drain straps are the mirror images of those at the left.
     set spans {}
     # Straps and tracks reach this far past the centre of their via.
     set via_reach [expr {$draw::via / 2.0 + $draw::via_extension}]
@@ -187,8 +195,14 @@ proc array_layout::draw {cell} {
         set yc [lindex $row_centres $row]
         set column 0
         foreach device $slots {
-            set xc [expr {$offset + $column * $pitch - $ux0}]
-            getcell [dict get $unit name] child 0 0 parent [draw::grid $xc] [draw::grid $yc]
+            set flipped [expr {$mirrored && 2 * $column > [llength $slots] - 1}]
+            if {$flipped} {
+                set xc [expr {$offset + $column * $pitch + $ux1}]
+                getcell [dict get $unit name] h child 0 0 parent [draw::grid $xc] [draw::grid $yc]
+            } else {
+                set xc [expr {$offset + $column * $pitch - $ux0}]
+                getcell [dict get $unit name] child 0 0 parent [draw::grid $xc] [draw::grid $yc]
+            }
             identify [expr {$device eq "" ? "DUMMY" : $device}]_r${row}_c$column
             if {$device eq ""} {
                 set terminals [dict create d $body g $body s $body]
@@ -198,7 +212,7 @@ proc array_layout::draw {cell} {
             foreach terminal {s d g} {
                 lassign [dict get $unit $terminal] tx0 ty0 tx1 ty1
                 set net [dict get $terminals $terminal]
-                set x [expr {$xc + ($tx0 + $tx1) / 2.0}]
+                set x [expr {$flipped ? $xc - ($tx0 + $tx1) / 2.0 : $xc + ($tx0 + $tx1) / 2.0}]
                 if {$terminal eq "g"} {
                     set track [dict get $tracks gate,$row,$net]
                     draw::rect metal1 [expr {$x - $half_strap}] [expr {$yc + $ty0}] \
@@ -289,7 +303,8 @@ proc array_layout::draw {cell} {
         }
     }
     draw::label $body metal1 {*}[dict get $strips left]
-    return [dict create units $units strips $strips tracks $tracks spines $spine_x]
+    return [dict create units $units strips $strips tracks $tracks spines $spine_x \
+        array [list $array_left $array_right]]
 }
 
 # NETS IN TRACK ORDER

@@ -17,7 +17,7 @@ namespace eval common_centroid {
 # groups. Optional keys: internal lists nets that join devices through a spine but are not ports; right
 # lists the nets whose spines stand at the right; order gives every port and internal net once in the
 # order of the routing tracks, top first (default: ports, then internal nets); it may repeat the body net
-# to add shield tracks.
+# to add shield tracks. orders, in place of order, gives several such orders that the rows take in turn.
 # Returns the placement of the units of a description of one group.
 proc common_centroid::check {cell} {
     set placements [placements $cell]
@@ -132,8 +132,16 @@ proc common_centroid::placements {cell} {
             }
         }
     }
+    if {[dict exists $cell order] && [dict exists $cell orders]} {
+        error "common centroid: $name: the description gives both order and orders"
+    }
+    set orders [expr {[dict exists $cell orders] ? [dict get $cell orders] : {}}]
     if {[dict exists $cell order]} {
-        set order [dict get $cell order]
+        set orders [list [dict get $cell order]]
+    } elseif {[dict exists $cell orders] && [llength $orders] == 0} {
+        error "common centroid: $name: the description gives no order in orders"
+    }
+    foreach order $orders {
         set others [lsearch -all -inline -exact -not $order $body]
         if {[lsort -unique $order] ne [lsort $nets] || [llength $others] != [llength $nets] - 1} {
             error "common centroid: $name: the track order $order does not list each $listed once"
