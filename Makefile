@@ -1,8 +1,8 @@
 # Hand sizing, netlists and layouts of the cells, characterisation of the capacitor array, the project's
 # own tests, and sign-off.
 
-CELLS := cc_pair triode_array capacitor_array reference_mirror
-MATCHED := cc_pair triode_array capacitor_array reference_mirror
+CELLS := cc_pair triode_array capacitor_array reference_mirror ota
+MATCHED := cc_pair triode_array capacitor_array reference_mirror ota
 # Cells whose schematic netlist xschem writes from a drawn schematic; the others take theirs from their
 # descriptions. Every cell's description also writes its own netlist under build/description.
 DRAWN := reference_mirror ota

@@ -5,6 +5,7 @@ source [file join $here lib sizes.tcl]
 source [file join $here lib array.tcl]
 source [file join $here lib cascoded_mirror.tcl]
 source [file join $here lib mim_array.tcl]
+source [file join $here lib assembly.tcl]
 namespace eval cell {}
 
 proc build {name sizes_path build} {
@@ -19,9 +20,18 @@ proc build {name sizes_path build} {
             file delete [dict get $mirror name].mag
         }
     }
+    if {[dict exists $cell tiers]} {
+        foreach tier [dict get $cell tiers] {
+            foreach block $tier {
+                file delete [dict get $block [expr {[dict get $block kind] eq "array" ? "description" : "spec"}] name].mag
+            }
+        }
+    }
     drc off
     units microns
-    if {[dict exists $cell mirrors]} {
+    if {[dict exists $cell tiers]} {
+        assembly::draw $cell
+    } elseif {[dict exists $cell mirrors]} {
         cascoded_mirror::draw_cell $cell
     } elseif {[dict get $cell device] eq $mim_array::device} {
         mim_array::draw $cell

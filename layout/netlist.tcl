@@ -4,6 +4,7 @@ source [file join $here lib sizes.tcl]
 source [file join $here lib common_centroid.tcl]
 source [file join $here lib cascoded_mirror.tcl]
 source [file join $here lib mim_array.tcl]
+source [file join $here lib assembly.tcl]
 namespace eval cell {}
 
 lassign $argv name sizes_path output
@@ -14,7 +15,9 @@ if {[llength $argv] != 3} {
 if {[catch {
     source [file join $here cells $name.tcl]
     set cell [cell::$name [sizes::read $sizes_path]]
-    if {[dict exists $cell mirrors]} {
+    if {[dict exists $cell tiers]} {
+        assembly::netlist $cell $output
+    } elseif {[dict exists $cell mirrors]} {
         cascoded_mirror::netlist $cell $output
     } elseif {[dict get $cell device] eq $mim_array::device} {
         mim_array::netlist $cell $output

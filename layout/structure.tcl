@@ -4,6 +4,7 @@ set here [file dirname [info script]]
 source [file join $here lib sizes.tcl]
 source [file join $here lib structure.tcl]
 source [file join $here lib cascoded_mirror.tcl]
+source [file join $here lib assembly.tcl]
 namespace eval cell {}
 
 if {[llength $argv] < 3} {
@@ -18,7 +19,9 @@ foreach name $cells {
     if {[catch {
         source [file join $here cells $name.tcl]
         set cell [cell::$name [sizes::read $sizes_path]]
-        if {[dict exists $cell mirrors]} {
+        if {[dict exists $cell tiers]} {
+            dict set cell blocks [assembly::blocks $cell]
+        } elseif {[dict exists $cell mirrors]} {
             dict set cell blocks [cascoded_mirror::blocks $cell]
         }
         set result [structure::check $cell $flat.mag $flat.ext]

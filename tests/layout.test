@@ -102,4 +102,19 @@ test layout-1.4 {the reference mirror draws each unit of its sizes once in each 
     file delete -force $build
 } -result {1 1}
 
+test layout-1.5 {the OTA labels its nine ports in order and flips the right half of the pair's rows} -body {
+    set build [build_layout ota [file join $project sizing sizes.tcl]]
+    set channel [open [file join $build layout ota.mag] r]
+    set top [read $channel]
+    close $channel
+    set channel [open [file join $build layout ota_pair.mag] r]
+    set pair [read $channel]
+    close $channel
+    set ports [lmap {all name} [regexp -all -inline -line {^rlabel metal3 \S+ \S+ \S+ \S+ 0 (\S+)\nport } $top] {set name}]
+    list [file exists [file join $build gds ota.gds]] $ports \
+        [llength [regexp -all -line -inline {^transform -1 0 } $pair]] [llength [regexp -all -line -inline {^transform 1 0 } $pair]]
+} -cleanup {
+    file delete -force $build
+} -result {1 {INP INN OUTP OUTN MID VREF IBIAS VDD VSS} 48 48}
+
 cleanupTests

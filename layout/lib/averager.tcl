@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] guard_ring.tcl]
 source [file join [file dirname [info script]] mim_array.tcl]
 
 namespace eval averager {
-    namespace export draw instances
+    namespace export check draw instances describe
     variable resistor res_xhigh_po_0p35
     variable capacitor cap_mim_m3_1
     # The kit generator draws this resistor at one width only, and no segment under its least length.
@@ -313,4 +313,18 @@ proc averager::instances {spec} {
         "XRAN $right $middle $body sky130_fd_pr__$resistor L=$l" \
         "XCAP $middle $left sky130_fd_pr__$capacitor W=$side L=$side" \
         "XCAN $middle $right sky130_fd_pr__$capacitor W=$side L=$side"]
+}
+
+# DESCRIPTION FOR THE STRUCTURE CHECK
+# The two capacitors as one group that no centre holds, each the other's mirror image, in the ring of the
+# body net. The resistors are held to the ring alone.
+proc averager::describe {spec} {
+    check $spec
+    set nets [dict get $spec nets]
+    set middle [dict get $nets middle]
+    return [dict create name [dict get $spec name] body [dict get $nets body] \
+        capacitors [dict create \
+            CAP [dict create units 1 top $middle bottom [dict get $nets left]] \
+            CAN [dict create units 1 top $middle bottom [dict get $nets right]]] \
+        matched {} mirror {CAP CAN}]
 }
