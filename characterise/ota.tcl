@@ -28,7 +28,8 @@ proc ota::parameters {sizes_path points_path corner} {
 
 # TRANSISTORS OF THE CELL
 # The instance, model and drain and source nets of every transistor of the subcircuit, read from the
-# netlist with its continuation lines. A dummy, whose drain and source share a net, is left out.
+# netlist with its continuation lines. A dummy, whose drain and source share a net, is left out, also
+# where they sit on two pieces of the net.
 proc ota::transistors {netlist cell} {
     if {![file isfile $netlist]} {
         error "ota: there is no netlist $netlist"
@@ -59,7 +60,7 @@ proc ota::transistors {netlist cell} {
             continue
         }
         lassign [lrange $words 1 3] drain gate source
-        if {$drain eq $source} {
+        if {[net $drain] eq [net $source]} {
             continue
         }
         lappend result [dict create instance [string tolower [lindex $words 0]] device $device]
@@ -71,6 +72,13 @@ proc ota::transistors {netlist cell} {
         error "ota: subcircuit $cell of $netlist has no transistor"
     }
     return $result
+}
+
+# NET OF A NODE
+# With R and C extraction a net's other pieces are NET__*, so a node names its net up to the first
+# double underscore, in capitals as ngspice reads it.
+proc ota::net {node} {
+    return [string toupper [regsub {__.*$} $node ""]]
 }
 
 # OPERATING-POINT DECK

@@ -56,6 +56,10 @@ test ota-2.1 {the cell's transistors, without its dummy, its passives and other 
     ota::transistors [file join $cases ota_cell.spice] ota
 } -result {{instance {xm1[1]} device pfet_01v8} {instance {xmsn[0]} device nfet_01v8}}
 
+test ota-2.5 {a dummy on two pieces of one net is left out, and nets that only begin alike are two} -body {
+    ota::transistors [file join $cases ota_cell_pieces.spice] ota
+} -result {{instance x0 device pfet_01v8} {instance x2 device pfet_01v8}}
+
 test ota-2.2 {a netlist without the cell fails} -body {
     ota::transistors [file join $cases ota_cell.spice] nocell
 } -returnCodes error -match glob -result {ota: *ota_cell.spice has no subcircuit nocell}
