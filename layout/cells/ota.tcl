@@ -10,7 +10,9 @@
 # a mirrored common centroid, in which each device of a P and N pair is the other's mirror image. Bias
 # devices of one unit fill spare slots and are held to no centre.
 proc cell::ota {sizes} {
-    # P and N nets trade places in the tracks of every other row.
+    # P and N nets trade places in the tracks of every other row. In the pair's gate channels the body
+    # track of the dummies' gates stands between the two inputs, and the body track of the channel
+    # below them between the inputs and the folding nodes.
     set partners {INN INP INP INN FOLDP FOLDN FOLDN FOLDP OUTP OUTN OUTN OUTP LP LN LN LP BTP BTN BTN BTP
         GP GN GN GP BAP BAN BAN BAP CDA VCMFB VCMFB CDA YA YB YB YA MID VREF VREF MID}
 
@@ -81,7 +83,7 @@ proc cell::ota {sizes} {
         mirrored 1 \
         body TAIL \
         ports $input_ports \
-        orders [cell::alternating $input_ports $partners] \
+        orders [cell::alternating {FOLDP FOLDN INN TAIL INP} $partners] \
         right {INP FOLDN} \
         groups [list [dict create name pair w [dict get $pair w] l [dict get $pair l] \
             slots [dict get [placement::mirrored [list M2 M1 $units] {} 8 [expr {$units / 4}]] slots] \
@@ -184,21 +186,22 @@ proc cell::ota {sizes} {
                 slots {{MNH}} devices [dict create MNH [dict create units 1 d V1 g V1 s VSS]]]]]
 
     # AVERAGER
+    # The averager stands no wider than the NMOS block, so that the buses stand close to every block.
     set averager [dict create name ota_averager w [dict get $ota averager_w] l [dict get $ota averager_l] \
-        side [dict get $ota bypass_side] nets {left OUTP right OUTN middle MID body VSS}]
+        side [dict get $ota bypass_side] widest 24 nets {left OUTP right OUTN middle MID body VSS}]
 
     return [dict create \
         name ota \
         ports {INP INN OUTP OUTN MID VREF IBIAS VDD VSS} \
         buses {
-            left {VSS VDD OUTP TAIL FOLDP VBP GP BTP BAP VFR INN MID CT CDA VREF}
-            right {VSS VDD OUTN IBIAS FOLDN V1 GN BTN BAN VFR INP MID VBPC VCMFB}
+            left {VSS OUTP VDD TAIL FOLDP VBP GP BTP BAP VFR INN MID CT CDA VREF}
+            right {VSS OUTN VDD TAIL FOLDN V1 GN BTN BAN VFR INP MID IBIAS VBPC VCMFB}
         } \
         bus_pitch 1.2 \
         bus_widths {VDD 4.0 VSS 4.0} \
         tiers [list \
             [list [dict create kind array description $sources body_exits {left right}]] \
-            [list [dict create kind array description $input body_exits {left}]] \
+            [list [dict create kind array description $input body_exits {left right}]] \
             [list [dict create kind array description $booster_p body_exits {left}] \
                 [dict create kind array description $booster_n body_exits {right}]] \
             [list [dict create kind array description $nmos body_exits {left right}]] \
@@ -207,7 +210,7 @@ proc cell::ota {sizes} {
 }
 
 # TRACK ORDERS
-# The order of the ports, then the same with each net of a pair in its partner's place.
-proc cell::alternating {ports partners} {
-    return [list $ports [lmap net $ports {expr {[dict exists $partners $net] ? [dict get $partners $net] : $net}}]]
+# An order, then the same with each net of a pair in its partner's place.
+proc cell::alternating {order partners} {
+    return [list $order [lmap net $order {expr {[dict exists $partners $net] ? [dict get $partners $net] : $net}}]]
 }

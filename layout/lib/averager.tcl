@@ -40,7 +40,7 @@ namespace eval averager {
 # A spec is a dict: name (the Magic cell), w and l (the width and total length of each resistor), side
 # (the side of each MiM) and nets, a dict of left, right, middle and body. The left resistor and
 # capacitor join the left net to the middle one, their mirror images the right net to the middle one,
-# and the guard ring is on the body net.
+# and the guard ring is on the body net. widest, where given, bounds the block's width inside its ring.
 proc averager::check {spec} {
     variable width
     variable resistor
@@ -64,6 +64,12 @@ proc averager::check {spec} {
     set side [dict get $spec side]
     if {![string is double -strict $side] || $side < $mim_array::side_min || $side > $mim_array::side_max} {
         error "averager: $name: side is '$side', not a side from $mim_array::side_min to $mim_array::side_max um"
+    }
+    if {[dict exists $spec widest]} {
+        set widest [dict get $spec widest]
+        if {![string is double -strict $widest] || $widest <= 0} {
+            error "averager: $name: widest is '$widest', not a positive width in um"
+        }
     }
     set nets [dict get $spec nets]
     if {[catch {dict size $nets}]} {
@@ -89,9 +95,10 @@ proc averager::check {spec} {
 # 10 nm grid, at which Magic extracts the total length l. The kit generator centres each segment on its
 # origin; a length of an odd number of 5 nm steps puts the segment ends off the grid, and Magic then
 # extracts the snake about 1.8 um long. Of the counts that reach l within 0.1 %, the one is chosen whose
-# block inside the ring comes closest to square, given the height that the block takes below the snakes.
+# block inside the ring comes closest to square, given the height that the block takes below the snakes,
+# among those no wider inside the ring than widest where it is given.
 # Returns a dict of segments, length and extracted (the length Magic will extract).
-proc averager::snake {l below} {
+proc averager::snake {l below {widest ""}} {
     variable width
     variable segment_min
     variable pitch
@@ -112,6 +119,9 @@ proc averager::snake {l below} {
         }
         set block_width [expr {2 * (($segments - 1) * $pitch + $width) + $axis_gap + 2 * $ring_margin}]
         set block_height [expr {$ring_margin + $length + $snake_ends + $below}]
+        if {$widest ne "" && $block_width > $widest} {
+            continue
+        }
         set score [expr {abs($block_width - $block_height)}]
         if {$best eq "" || $score < [dict get $best score]} {
             set best [dict create segments $segments length $length extracted [format %.3f $extracted] \
@@ -202,7 +212,7 @@ proc averager::draw {spec} {
     lassign [dict get $mim box] cx0 cy0 cx1 cy1
     set half [expr {$wire / 2.0}]
     set below [expr {$track_drop + $half + $capacitor_margin + $cy1 - $cy0 + $ring_margin}]
-    set snake [snake [dict get $spec l] $below]
+    set snake [snake [dict get $spec l] $below [expr {[dict exists $spec widest] ? [dict get $spec widest] : ""}]]
     set unit [resistor_unit [dict get $spec w] $snake]
     lassign [dict get $unit box] rx0 ry0 rx1 ry1
 
