@@ -81,20 +81,24 @@ proc ota::net {node} {
     return [string toupper [regsub {__.*$} $node ""]]
 }
 
-# OPERATING-POINT DECK
-# The bench with its control section replaced by one operating point that shows VDS and VDSAT of every
-# transistor of the cell instance.
+# MARGIN LISTING
+# The bench with lines after the first operating point of its control section that show VDS and VDSAT
+# of every transistor of the cell instance, so that one run gives the figures and the margins.
 proc ota::margin_deck {deck instance transistors} {
     set start [string first "\n.control" $deck]
     set stop [string first "\n.endc" $deck]
     if {$start < 0 || $stop < $start} {
         error "ota: the bench has no control section"
     }
-    set text "[string range $deck 0 $start].control\nset num_threads=1\nop\n"
-    foreach transistor $transistors {
-        append text "show m.$instance.[dict get $transistor instance].msky130_fd_pr__[dict get $transistor device] : vds vdsat\n"
+    if {![regexp -indices -start $start -line {^op\s*$} $deck found] || [lindex $found 0] > $stop} {
+        error "ota: the bench's control section has no operating point"
     }
-    return "$text[string range $deck [expr {$stop + 1}] end]"
+    set shown ""
+    foreach transistor $transistors {
+        append shown "show m.$instance.[dict get $transistor instance].msky130_fd_pr__[dict get $transistor device] : vds vdsat\n"
+    }
+    set end [expr {[lindex $found 1] + 1}]
+    return "[string range $deck 0 $end]$shown[string range $deck [expr {$end + 1}] end]"
 }
 
 # MARGINS
@@ -152,12 +156,10 @@ proc ota::measure {bench points_path sizes_path cell corner header netlist folde
     variable figures
     set params [ota::parameters $sizes_path $points_path $corner]
     set deck [bench::deck "OTA bench" $header $netlist $bench $params ota]
-    set values [bench::require [bench::values [ngspice::run [file join $folder bench] $deck ota $bench::init] ota] \
-        $figures ota]
-
     set transistors [ota::transistors $netlist $cell]
-    set deck [ota::margin_deck $deck xdut $transistors]
-    set rows [ota::margins [ngspice::run [file join $folder margins] $deck ota $bench::init] $transistors]
+    set log [ngspice::run [file join $folder bench] [ota::margin_deck $deck xdut $transistors] ota $bench::init]
+    set values [bench::require [bench::values $log ota] $figures ota]
+    set rows [ota::margins $log $transistors]
     set lines [lmap row $rows {
         format "%-40s %9.4f %9.4f %9.4f" [dict get $row instance] [dict get $row vds] [dict get $row vdsat] [dict get $row margin]
     }]

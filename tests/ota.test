@@ -102,6 +102,15 @@ test ota-3.8 {a bench without a control section fails} -body {
     ota::margin_deck "* deck\nv1 a 0 1\n.end\n" xdut $two
 } -returnCodes error -result {ota: the bench has no control section}
 
+test ota-3.9 {the listing follows the first operating point and nothing else moves} -body {
+    set deck [ota::margin_deck "* deck\nv1 a 0 1\n.control\nop\necho a = 1\nop\n.endc\n.end\n" xdut $two]
+    lrange [split $deck \n] 3 8
+} -result {op {show m.xdut.xa.msky130_fd_pr__nfet_01v8 : vds vdsat} {show m.xdut.xb.msky130_fd_pr__pfet_01v8 : vds vdsat} {echo a = 1} op .endc}
+
+test ota-3.10 {a control section without an operating point fails} -body {
+    ota::margin_deck "* deck\n.control\nac dec 10 1 10\n.endc\n.end\nop\n" xdut $two
+} -returnCodes error -result {ota: the bench's control section has no operating point}
+
 # THE PROGRAM
 test ota-4.1 {the program fails without sign-off's environment} -body {
     catch {exec env -u SIGNOFF_CORNER -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_DIR \
