@@ -71,15 +71,23 @@ VGS(M1) at Ip + I_R            0.844 V         loop solve
 VTUNE                          1.292 V         VREF + VGS(M101)
 overdrive of M1' (VGS - VT)    0.170 V         loop solve
 follower bias                  34 uA each      C1/gm of 2 ns at 0.7 pF on the high MiM corner
-OTA pair bias                  106 uA each     gm for 300 MHz into its load at every corner
+OTA pair bias                  114 uA each     gm for 322 MHz into its load at every corner
 =============================  ==============  ==================================================
 
 The OTA pair's load is 0.25 pF of cload, Cf in series with Cin, and 0.1 pF of its own, which is
 0.65 pF at tt and 0.61 to 0.69 pF over the MiM corners. ff, 125 C needs the most current. Hand
-sizing takes gm for 1.5 times the specification's 200 MHz. With 1.25 times, 88 uA, the OTA's bench
-on the schematic gives 231 MHz at ff_hot (a run of characterise/ota.tcl on the OTA's schematic with
-ota(ibias) at 8.8 uA in a copy of the sizes source). That leaves 15 % for the parasitics of the
-layout, where 106 uA leaves 33 % (the note OTA).
+sizing takes gm for 1.61 times the specification's 200 MHz, a margin for the layout's wiring.
+
+- With 1.25 times, 88 uA, the OTA's bench on the schematic gave 231 MHz at ff_hot (a run of
+  characterise/ota.tcl on the OTA's schematic with ota(ibias) at 8.8 uA in a copy of the sizes
+  source).
+- With 1.5 times, 106 uA, the schematic gave 266 MHz at ff_hot, but the extracted layout gave 188 to
+  195 MHz there in our runs while we drew it. The capacitance of the wiring on the folding nodes and
+  the cascode gates takes about a quarter (the note OTA, section Layout).
+- With 1.8 times, 128 uA, the extracted OTA gave 218 MHz at its slowest corner in a sign-off run,
+  but the booster tails kept only 24 mV over VDSAT at ss_cold, under the project row's 50 mV.
+- 1.61 times gives 114 uA, the most current at which the booster tails keep 50 mV, and the extracted
+  OTA meets 200 MHz with little to spare (the note OTA).
 
 We lowered VREF from the plan's 0.50 V to 0.47 V. We ran the same programs once with a copy of the
 plan that held VREF at 0.50 V. Every candidate unit with a sweep change of 1 % or less then left its
@@ -254,8 +262,8 @@ at 0.772 to 0.931 V and VTUNE at 1.217 to 1.379 V, both above the plan at the ss
 high MiM corner raises the gm that the loop needs by 13 %. So the VTUNE amplifier must drive its
 output to 1.379 V with a 1.62 V supply, 0.24 V under the rail.
 
-The OTA pair's VSG at ss, -40 C, 1.62 V is 0.900 V at 106 uA (review finding R4), and its tail
-keeps 0.250 V with the common mode at VREF. The OTA's rows come from a sweep of its bias stack in
+The OTA pair's VSG at ss, -40 C, 1.62 V is 0.903 V at 114 uA (review finding R4), and its tail
+keeps 0.247 V with the common mode at VREF. The OTA's rows come from a sweep of its bias stack in
 each corner's run. The folding node sits at the reference that a low-voltage stack of a sink unit
 and a cascode unit sets, 0.126 to 0.192 V, and the table gives the VDSAT of a sink unit there and of
 a cascode unit at its share of the folding current. The OTA keeps its sinks 50 mV over VDSAT at the
@@ -354,7 +362,7 @@ tau per volt on VGS of M1', tt         6.393 /V     6.400 /V       0.1 %
 g_ds/g_m of M101, tt                   0.4284 %     0.4286 %       0.05 %
 follower gain, body on source, tt      0.9868       0.9865         0.04 %
 follower gain, body on VSS, tt         0.8416       0.8421         0.06 %
-VSG of the OTA pair, ss_cold           0.90011 V    0.90011 V      0.0001 %
+VSG of the OTA pair, ss_cold           0.90345 V    0.90346 V      0.002 %
 tau, tt                                31.75 ns     31.77 ns       0.08 %
 tau, ss_hot                            32.36 ns     32.37 ns       0.04 %
 =====================================  ===========  =============  ==========

@@ -4,11 +4,12 @@ set target(c1) 0.6e-12
 set target(n) 0.2
 set target(tau) 32e-9
 set target(follower_tau) 2e-9
-# The OTA's pair takes the gm for its unity-gain frequency with a margin for the layout's wiring. At 1.5
-# the extracted OTA reached 188 to 195 MHz at ff_hot against 266 MHz on its schematic, the capacitance
-# on the folding nodes and the cascode gates costing most, so the margin is 1.8.
+# The OTA's pair takes the gm for its unity-gain frequency with a margin for the layout's wiring, whose
+# capacitance on the folding nodes and the cascode gates costs about a quarter of it at the hot corners.
+# More current would take the booster tails under the VDS margin at ss_cold, so the margin is 1.61,
+# which holds both on the extracted OTA (the OTA note, section Layout).
 set target(ota_ugf) 200e6
-set target(ota_ugf_margin) 1.8
+set target(ota_ugf_margin) 1.61
 set target(sweep) {0.5e-12 0.6e-12 0.7e-12}
 
 # CHOICES

@@ -9,7 +9,7 @@ set bias(ip) 1.734e-06
 set bias(gm_tail) 3.469e-06
 set bias(vtune) 1.2917
 set bias(follower) 3.4e-05
-set bias(ota_pair) 0.000128
+set bias(ota_pair) 0.000114
 
 # TRIODE UNIT
 set triode(device) nfet_01v8
@@ -39,7 +39,7 @@ set pair(units) 2
 
 # OTA
 set ota(pair_units) 40
-set ota(ibias) 1.28e-05
+set ota(ibias) 1.14e-05
 set ota(midpoint_load) 3.91e-13
 set ota(averager_l) 500.0
 set ota(averager_w) 0.35
