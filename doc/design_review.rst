@@ -149,8 +149,8 @@ pending list.
      - The OTA's schematic carries the averager, two xhigh poly resistors of 2.77 to 4.71 MOhm
        over the corners (hand sizing's row, 2 MOhm at least), and no gate on its outputs. The ota
        bench loads the midpoint with hand sizing's estimate of the Gm CMFB pair, 0.39 pF, and
-       meets its rows at ff_hot on the schematic. The same bench on the extracted netlist is
-       open (the OTA's layout).
+       meets its rows at every corner on the OTA extracted with R and C, 63.5 dB and 200.5 MHz
+       at ff_hot (the note OTA, section Bench).
    * - C2
      - The midpoint carries no differential signal, so large outputs do not steer the sensing
        pair.

@@ -27,6 +27,27 @@ both (test placement-4.1). The search is deterministic, so a request always give
 cc_pair and triode_array keep the grids they had, since with one pair a device every assignment has
 the same moments.
 
+Mirrored placement
+~~~~~~~~~~~~~~~~~~
+
+The two halves of a differential circuit must also see equal wiring, which a centroid alone does not
+give. The mirrored placement takes devices in pairs, such as M1 and M2 of the OTA's input pair, and
+places each device of a pair as the other's mirror image about the grid's vertical axis while every
+device keeps the centre.
+
+- The four slots (r, c), (r, C-1-c), (R-1-r, c) and (R-1-r, C-1-c) form an orbit. A pair takes a
+  whole orbit, its first device on one diagonal and its second on the other, so the grid has an even
+  number of rows and each count is even.
+- The first device takes the slots where row plus column is even. On an even grid the pair becomes
+  a checkerboard (test placement-8.1).
+- A device of its own takes whole orbits, or the two slots of an orbit in the middle column of a
+  grid with an odd number of columns (test placement-8.3).
+- Devices take orbits in turn from the centre outward, and slots left over stay spare.
+
+Bias devices of one unit have no centre to share. The cell fills them into spare slots by hand, and
+the description lists them outside the group's matched devices. A group may also give its slots row
+by row, which the primitive checks against every device's unit count.
+
 Common-centroid array
 ---------------------
 
@@ -60,6 +81,13 @@ ports, and each device with its unit count and its drain, gate and source nets.
 - **Netlist.** The netlist writer works from the description alone, never from the layout. It
   writes one kit device instance for each unit and each dummy, at its group's size, with no
   multiplier.
+- **Mirrored rows.** Every unit has its source at the left and its drain at the right, so the
+  straps of a unit and of its mirror image do not mirror. Where the description sets ``mirrored``,
+  the units right of each row's middle stand flipped, and their straps are the mirror images of
+  those at the left.
+- **Alternating tracks.** A description may give several track orders, which the rows take in
+  turn. The OTA swaps each P net with its N partner from one row to the next, so that both see the
+  same neighbours in the channels.
 
 Cells
 -----
@@ -407,6 +435,37 @@ towards its left neighbour, which leaves its MiM 1.1 um from the neighbour's bot
 build remakes the layouts, and drc of capacitor_array must fail. In the sign-off run Magic's rules
 report 45 violations of capm.11 there.
 
+Assembly of blocks
+------------------
+
+A cell of several matched blocks, such as the OTA, is drawn by ``layout/lib/assembly.tcl``. Its
+description lists tiers from the top and the buses of each side.
+
+- **Tiers.** A tier holds one block on the cell's vertical axis, or two blocks either side of it,
+  the right one the mirror image of the left. A block is a common-centroid array in its own guard
+  ring, or the OTA's averager (``layout/lib/averager.tcl``). Tiers stand 2 um apart, more than the
+  1.27 um between n-wells of different nets.
+- **Buses.** Vertical metal3 buses stand in a channel at each side of the widest block, the two
+  sides as mirror images, nearest the blocks first. A P net and its N partner take the same slot on
+  their sides. A net with a bus on each side has a metal4 line across the top of the cell that
+  joins the two. The description may space the buses wider than the least pitch and give wider
+  buses to chosen nets, such as the supplies.
+- **Exits.** A net leaves an array along one of its metal2 tracks, run straight out from its spine
+  through the guard ring to its bus, and meets the bus through a via2. Of the net's tracks it takes
+  the one nearest the other blocks' exits of the net, so the bus runs no farther than it must. The
+  body net, which carries the block's supply current, leaves along every body track on the sides
+  the block names.
+- **Labels.** Each port is labelled on its bus, in the cell's port order, and every other net on a
+  bus is labelled without a port.
+- **Netlist.** The description netlist holds every block's units and dummies and the averager's
+  devices. Test assembly-2.1 holds it equal to the xschem netlist of the OTA, dummies aside.
+
+The averager draws two xhigh poly resistors as the kit's snake and two MiM units, all mirrored about
+the axis inside one p-tap ring. Of the even segment counts whose snake Magic extracts within 0.1 % of
+the resistor's length, it takes the one whose block comes closest to square, or no wider than a
+given width. The OTA's snakes are 12 segments of 41.45 um, which Magic extracts as one resistor of
+500.03 um. Its exits leave on metal2 and, for the midpoint, on metal4.
+
 Structure check
 ---------------
 
@@ -443,9 +502,22 @@ body net. A cell of two cascoded mirrors has six groups and two bodies, VSS and 
   one ring must share one body net, so that one ring around both mirrors, or a dummy of the other
   body inside a ring, is a break.
 
+- **Matched devices.** A group may list the devices that its centre holds under ``matched``. The
+  common centre is then the mean of their units alone, and the other devices, such as the OTA's
+  bias units of one unit each, are held to no centre. They are still devices of the group.
+- **Mirror pairs.** A group may list pairs under ``mirror``. Each device of a pair must have its
+  centroid at the mirror image of the other's about the group's vertical axis, the mean x of all
+  its units, and at the same height, within one grid step. For a pair alone in its group the axis
+  is the pair's own middle, so only the height can break.
+- **Resistors.** Magic writes a poly resistor as a record of its body node and its two ends. The
+  check reads it, holds it to a guard ring alone and leaves it out of rows, centroids and dummies.
+  MiM units of a group with no matched device, as the OTA's two bypass capacitors, are held to
+  their guard ring and their mirror pair but not to a ring of dummies.
+
 A unit on nets of no device and no dummy is also a break. A missing or unreadable file, a subcell
 in the flat layout, a cell without devices, a description without a group, a block without a body
-net and a group without devices fail the check.
+net, a group without devices, a pair or a matched device that the group does not hold, and a device
+kind other than a transistor, a MiM or a poly resistor fail the check.
 
 The figures below come from ``make structure`` with the reference mirror, which took 1.6 s for the
 four cells with Magic, two at a time. All four cells show a worst centroid offset of 0.0000 um.

@@ -32,7 +32,7 @@ runs `make test`, `make`, `make structure` and the whole sign-off, and prints th
 | folder | contents |
 |---|---|
 | `sizing/` | the hand-sizing plan and programs, and `sizes.tcl`, the one sizes source that layouts and netlists read |
-| `layout/lib/` | the primitives: common-centroid placement, guard ring, transistor and MiM array drawing, the cascoded mirror, netlist writers, and the structure check |
+| `layout/lib/` | the primitives: common-centroid and mirrored placement, guard ring, transistor and MiM array drawing, the cascoded mirror, the OTA's averager, the assembly of blocks joined by buses, netlist writers, and the structure check |
 | `layout/cells/` | one description for each cell, built from the sizes |
 | `xschem/` | drawn schematics and their symbols, benches drawn in xschem, and the project's xschemrc |
 | `characterise/` | measurements of built cells, such as the capacitance between the ports of an extracted cell, and the runners of command benches |
