@@ -150,7 +150,24 @@ test averager-2.2 {a length that no snake of two segments reaches} -body {
     averager::snake 2.0 5.0
 } -returnCodes error -result {averager: no snake of segments of at least 0.50 um extracts as 2.0 um within 0.1 %}
 
+test averager-2.3 {a bound on the width takes a narrower snake that still extracts as the length} -body {
+    set free [averager::snake 500.0 5.0]
+    set bound [averager::snake 500.0 5.0 24]
+    set width [expr {2 * (([dict get $bound segments] - 1) * $averager::pitch + $averager::width) \
+        + $averager::axis_gap + 2 * $averager::ring_margin}]
+    list [expr {[dict get $bound segments] < [dict get $free segments]}] [expr {$width <= 24}] \
+        [expr {abs([dict get $bound extracted] - 500.0) <= 0.5}]
+} -result {1 1 1}
+
+test averager-2.4 {a bound narrower than any snake fails} -body {
+    averager::snake 500.0 5.0 3
+} -returnCodes error -result {averager: no snake of segments of at least 0.50 um extracts as 500.0 um within 0.1 % in a block no wider than 3 um}
+
 # SPEC
+test averager-3.7 {a bound on the width that is no number} -body {
+    averager::draw [dict replace $spec widest wide]
+} -returnCodes error -result {averager: averager: widest is 'wide', not a positive width in um}
+
 test averager-3.1 {a spec without its side} -body {
     averager::draw [dict remove $spec side]
 } -returnCodes error -result {averager: the spec has no side}

@@ -129,7 +129,8 @@ proc averager::snake {l below {widest ""}} {
         }
     }
     if {$best eq ""} {
-        error "averager: no snake of segments of at least $segment_min um extracts as $l um within 0.1 %"
+        set bound [expr {$widest eq "" ? "" : " in a block no wider than $widest um"}]
+        error "averager: no snake of segments of at least $segment_min um extracts as $l um within 0.1 %$bound"
     }
     return [dict remove $best score]
 }
