@@ -29,6 +29,55 @@ proc bench::deck {title header netlist bench params what} {
     return $text
 }
 
+# LINES OF THE CELL
+# The lines of the first subcircuit of that name, each with its continuation lines joined, as pairs of
+# the number of its first line and its text. Comments and blank lines are left out.
+proc bench::subcircuit {path cell what} {
+    if {![file isfile $path]} {
+        error "$what: there is no netlist $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set joined {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $joined]} {
+            lset joined end 1 "[lindex $joined end 1] $rest"
+        } elseif {![regexp {^\s*(\*.*)?$} $line]} {
+            lappend joined [list $number $line]
+        }
+    }
+
+    set inside 0
+    set result {}
+    foreach item $joined {
+        set words [regexp -all -inline {\S+} [lindex $item 1]]
+        set keyword [string tolower [lindex $words 0]]
+        if {!$inside} {
+            set inside [expr {$keyword eq ".subckt" && [lindex $words 1] eq $cell}]
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            return $result
+        }
+        lappend result $item
+    }
+    if {$inside} {
+        error "$what: subcircuit $cell of $path has no .ends"
+    }
+    error "$what: $path has no subcircuit $cell"
+}
+
+# NET OF A NODE
+# With R and C extraction a net's other pieces are NET__*, so a node names its net up to the first
+# double underscore, in capitals as ngspice reads names without case.
+proc bench::net {node} {
+    return [string toupper [regsub {__.*$} $node ""]]
+}
+
 # VALUES PRINTED BY A BENCH
 # Every line "name = number" of the log. A name printed twice, or a value that is not a number, fails.
 proc bench::values {log what} {

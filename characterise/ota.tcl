@@ -27,32 +27,13 @@ proc ota::parameters {sizes_path points_path corner} {
 }
 
 # TRANSISTORS OF THE CELL
-# The instance, model and drain and source nets of every transistor of the subcircuit, read from the
-# netlist with its continuation lines. A dummy, whose drain and source share a net, is left out, also
-# where they sit on two pieces of the net.
+# The instance and model of every transistor of the subcircuit. A dummy, whose drain and source share a
+# net, is left out, also where they sit on two pieces of the net.
 proc ota::transistors {netlist cell} {
-    if {![file isfile $netlist]} {
-        error "ota: there is no netlist $netlist"
-    }
-    set channel [open $netlist r]
-    set text [regsub -all {\n[ \t]*\+} [read $channel] " "]
-    close $channel
-    set inside 0
-    set found 0
     set result {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-            incr found $inside
-            continue
-        }
-        if {$keyword eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside || ![regexp -nocase {^x} $keyword]} {
+    foreach item [bench::subcircuit $netlist $cell ota] {
+        set words [regexp -all -inline {\S+} [lindex $item 1]]
+        if {![regexp -nocase {^x} [lindex $words 0]]} {
             continue
         }
         set model [lindex $words 5]
@@ -60,25 +41,15 @@ proc ota::transistors {netlist cell} {
             continue
         }
         lassign [lrange $words 1 3] drain gate source
-        if {[net $drain] eq [net $source]} {
+        if {[bench::net $drain] eq [bench::net $source]} {
             continue
         }
         lappend result [dict create instance [string tolower [lindex $words 0]] device $device]
-    }
-    if {!$found} {
-        error "ota: $netlist has no subcircuit $cell"
     }
     if {![llength $result]} {
         error "ota: subcircuit $cell of $netlist has no transistor"
     }
     return $result
-}
-
-# NET OF A NODE
-# With R and C extraction a net's other pieces are NET__*, so a node names its net up to the first
-# double underscore, in capitals as ngspice reads it.
-proc ota::net {node} {
-    return [string toupper [regsub {__.*$} $node ""]]
 }
 
 # MARGIN LISTING

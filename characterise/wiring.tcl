@@ -8,48 +8,6 @@ namespace eval wiring {
     variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
 }
 
-# LINES OF THE CELL
-# The lines of the first subcircuit of that name, each with its continuation lines joined, as pairs of
-# the number of its first line and its text. Comments and blank lines are left out.
-proc wiring::subcircuit {path cell} {
-    if {![file isfile $path]} {
-        error "wiring: there is no netlist $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set joined {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $joined]} {
-            lset joined end 1 "[lindex $joined end 1] $rest"
-        } elseif {![regexp {^\s*(\*.*)?$} $line]} {
-            lappend joined [list $number $line]
-        }
-    }
-
-    set inside 0
-    set result {}
-    foreach item $joined {
-        set words [regexp -all -inline {\S+} [lindex $item 1]]
-        set keyword [string tolower [lindex $words 0]]
-        if {!$inside} {
-            set inside [expr {$keyword eq ".subckt" && [lindex $words 1] eq $cell}]
-            continue
-        }
-        if {$keyword eq ".ends"} {
-            return $result
-        }
-        lappend result $item
-    }
-    if {$inside} {
-        error "wiring: subcircuit $cell of $path has no .ends"
-    }
-    error "wiring: $path has no subcircuit $cell"
-}
-
 # CAPACITOR VALUES
 # A capacitance in SPICE notation, in farads: a number, a scale factor and an F, as in 3e-15, 1.2f or
 # 0.5fF. Sign-off writes the first form and Magic's own netlist the second. SPICE reads a bare F as
@@ -89,14 +47,12 @@ proc wiring::capacitors {path lines} {
 }
 
 # NETS OF THE NODES
-# The net among nets that the node is or is a piece NET__* of, or "" for none. ngspice reads names
-# without case, so we compare them without case.
+# The net among nets that the node is or is a piece NET__* of, or "" for none.
 proc wiring::net {node nets} {
-    set node [string tolower $node]
-    foreach net $nets {
-        set name [string tolower $net]
-        if {$node eq $name || [string first ${name}__ $node] == 0} {
-            return $net
+    set net [bench::net $node]
+    foreach name $nets {
+        if {[string equal -nocase $name $net]} {
+            return $name
         }
     }
     return ""
@@ -137,7 +93,7 @@ proc wiring::sums {capacitors nets what} {
 
 # The sums of the nets in a subcircuit of the netlist.
 proc wiring::measure_nets {path cell nets} {
-    set capacitors [wiring::capacitors $path [wiring::subcircuit $path $cell]]
+    set capacitors [wiring::capacitors $path [bench::subcircuit $path $cell wiring]]
     return [wiring::sums $capacitors $nets "subcircuit $cell of $path"]
 }
 

@@ -176,7 +176,7 @@ proc group_root {parent node} {
 # The subcircuit's resistors and capacitors at the top level, a source on each group of nodes, and
 # one AC run a driven net. Each source sits on the net's own node where the group has it.
 proc ac_deck {path cell driven frequency} {
-    set lines [lsearch -all -inline -regexp -index 1 [wiring::subcircuit $path $cell] {^\s*[RrCc]}]
+    set lines [lsearch -all -inline -regexp -index 1 [bench::subcircuit $path $cell wiring] {^\s*[RrCc]}]
     set groups [resistor_groups $lines]
     set sources [dict create]
     foreach net [lmap net $driven {string tolower $net}] {
@@ -230,7 +230,7 @@ proc compare_ac {path cell driven folder} {
 }
 
 test wiring-6.1 {the groups of nodes that resistors join} -body {
-    set groups [resistor_groups [wiring::subcircuit [file join $cases wiring_ac.spice] ota]]
+    set groups [resistor_groups [bench::subcircuit [file join $cases wiring_ac.spice] ota wiring]]
     list [expr {[dict get $groups outp__a_10_20n2] eq [dict get $groups outp]}] \
         [expr {[dict get $groups inn__a_5_7n1] eq [dict get $groups inn]}] \
         [expr {[dict get $groups outp] ne [dict get $groups outn]}] [dict exists $groups 0]
