@@ -19,9 +19,8 @@ namespace eval assembly {
     # Metal4 lines across the cell, 0.40 um wide.
     variable cross_width 0.40
     variable cross_pitch 0.80
-    # Metal2 beyond a via2 along a stub, on both sides (via2.4a), and metal4 beyond a via3 as Magic draws
-    # it, which holds metal3's enclosure but 5 nm less than metal4's (met4.3).
-    variable via2_reach 0.185
+    # Metal4 beyond a via3 as Magic draws it, which holds metal3's enclosure but 5 nm less than
+    # metal4's (met4.3).
     variable via3_margin 0.005
 }
 
@@ -381,24 +380,17 @@ proc assembly::draw {cell} {
 # A wire on the exit's metal and width from the exit to the bus, and the via up to metal3 there on a pad
 # of the exit's metal that encloses it.
 proc assembly::stub {layer width x bus y} {
-    variable via2_reach
     variable via3_margin
-    switch -- $layer {
-        metal2 {
-            set via via2
-            set reach $via2_reach
-        }
-        metal4 {
-            set via via3
-            set reach [expr {[dict get $draw::contacts via3] / 2.0 + $via3_margin}]
-        }
-        default {
-            error "assembly: an exit on $layer is on neither metal2 nor metal4"
-        }
+    if {$layer ni {metal2 metal4}} {
+        error "assembly: an exit on $layer is on neither metal2 nor metal4"
     }
     set half [expr {$width / 2.0}]
-    set via_half [expr {[dict get $draw::contacts $via] / 2.0 + ($layer eq "metal4" ? $via3_margin : 0.0)}]
     draw::rect $layer [expr {min($x, $bus)}] [expr {$y - $half}] [expr {max($x, $bus)}] [expr {$y + $half}]
-    draw::rect $layer [expr {$bus - $reach}] [expr {$y - $via_half}] [expr {$bus + $reach}] [expr {$y + $via_half}]
-    draw::contact $via $bus $y
+    if {$layer eq "metal2"} {
+        draw::via2_pad $bus $y
+    } else {
+        set pad [expr {[dict get $draw::contacts via3] / 2.0 + $via3_margin}]
+        draw::rect metal4 [expr {$bus - $pad}] [expr {$y - $pad}] [expr {$bus + $pad}] [expr {$y + $pad}]
+        draw::contact via3 $bus $y
+    }
 }

@@ -7,8 +7,6 @@ namespace eval cascoded_mirror {
     # the next (met3.2). 0.34 um holds a via2 with its metal3 enclosure (met3.4).
     variable spine_pitch 0.65
     variable metal3_width 0.34
-    # Metal2 beyond a via2 along a track, on both sides (via2.4a).
-    variable via2_reach 0.185
     # Space between the outer edges of the two mirrors of a cell, n-well included.
     variable gap 1.00
 }
@@ -227,8 +225,8 @@ proc cascoded_mirror::draw_cell {cell} {
         set y0 [expr {[lindex [draw::centres [dict get $lower tracks] 2 $net] end] + $lower_offset}]
         set y1 [expr {[lindex [draw::centres [dict get $upper tracks] 2 $net] 0] + $upper_offset}]
         set box [list [expr {$x - $half}] [expr {$y0 - $half}] [expr {$x + $half}] [expr {$y1 + $half}]]
-        via2 $x $y0
-        via2 $x $y1
+        draw::via2_pad $x $y0
+        draw::via2_pad $x $y1
         draw::rect metal3 {*}$box
         dict set labels $net [list metal3 {*}$box]
     }
@@ -248,7 +246,7 @@ proc cascoded_mirror::draw_cell {cell} {
                 set y [expr {[lindex $centres end] + $offset}]
                 set box [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] $edge]
             }
-            via2 $x $y
+            draw::via2_pad $x $y
             draw::rect metal3 {*}$box
             dict set labels $net [list metal3 {*}$box]
         }
@@ -278,15 +276,4 @@ proc cascoded_mirror::draw_cell {cell} {
         }
     }
     return [dict create mirrors $drawn offsets $offsets]
-}
-
-# VIA2 ON A TRACK END
-# A track ends 0.02 um past a via2 over its spine, so a metal2 pad gives the via2 the metal2 it needs on
-# both sides along the track.
-proc cascoded_mirror::via2 {x y} {
-    variable via2_reach
-    set half [expr {[dict get $draw::contacts via2] / 2.0}]
-    draw::rect metal2 [expr {$x - $via2_reach}] [expr {$y - $half}] \
-        [expr {$x + $via2_reach}] [expr {$y + $half}]
-    draw::contact via2 $x $y
 }

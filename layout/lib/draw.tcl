@@ -1,10 +1,12 @@
 namespace eval draw {
-    namespace export grid rect via1 contact label box_of centres
+    namespace export grid rect via1 via2_pad contact label box_of centres
     # Via1 as Magic draws it (cut with its enclosure) and the metal beyond it in one direction.
     variable via 0.26
     variable via_extension 0.03
     # Each via as Magic draws it, a square of the cut with its least enclosure.
     variable contacts {via1 0.26 via2 0.28 via3 0.32}
+    # Metal2 beyond a via2 along a track, on both sides (via2.4a).
+    variable via2_reach 0.185
 }
 
 # GRID
@@ -34,6 +36,16 @@ proc draw::contact {layer x y} {
 
 proc draw::via1 {x y} {
     contact via1 $x $y
+}
+
+# VIA2 ON A TRACK END
+# A track ends just past a via2, so a metal2 pad gives the via2 the metal2 it needs on both sides along
+# the track.
+proc draw::via2_pad {x y} {
+    variable via2_reach
+    set half [expr {[dict get $draw::contacts via2] / 2.0}]
+    rect metal2 [expr {$x - $via2_reach}] [expr {$y - $half}] [expr {$x + $via2_reach}] [expr {$y + $half}]
+    contact via2 $x $y
 }
 
 # PORT LABEL
