@@ -12,12 +12,12 @@ namespace eval common_centroid {
 # of one unit in um, rows, and devices, an ordered dict of device name to a dict of units, d, g and s.
 # Several groups stacked top to bottom are given by groups, a list of dicts of name, w, l, rows and
 # devices as above, each group with its own unit and its own centre. A group may give slots, its
-# placement row by row (see placement::given), in place of rows; the structure check reads its keys
-# matched and mirror. Device names are unique across the
-# groups. Optional keys: internal lists nets that join devices through a spine but are not ports; right
-# lists the nets whose spines stand at the right; order gives every port and internal net once in the
-# order of the routing tracks, top first (default: ports, then internal nets); it may repeat the body net
-# to add shield tracks. orders, in place of order, gives several such orders that the rows take in turn.
+# placement row by row (see placement::given), in place of rows, and the structure check reads its keys
+# matched and mirror. Device names are unique across the groups. Optional keys: internal lists nets
+# that join devices through a spine but are not ports; right lists the nets whose spines stand at the
+# right; order gives every port and internal net once in the order of the routing tracks, top first
+# (default: ports, then internal nets); it may repeat the body net to add shield tracks. orders, in place
+# of order, gives several such orders that the rows take in turn.
 # Returns the placement of the units of a description of one group.
 proc common_centroid::check {cell} {
     set placements [placements $cell]
