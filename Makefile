@@ -10,7 +10,10 @@ DESCRIBED := $(filter-out $(DRAWN),$(CELLS))
 SIZES := sizing/sizes.tcl
 PLAN := sizing/plan.tcl
 LIMITS := signoff/accoupler.limits.toml
-CORNERS := $(shell tclsh sizing/characterise.tcl --names $(LIMITS))
+CONFIG := signoff/accoupler.toml
+# Hand sizing runs at every corner of the configuration: the specification's and the crossings that
+# the project keeps as corners of its own.
+CORNERS := $(shell tclsh sizing/characterise.tcl --names $(CONFIG))
 TABLES := $(CORNERS:%=build/sizing/%/done)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIBRARY := $(wildcard layout/lib/*.tcl)
@@ -22,7 +25,6 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 # The corner runs of hand sizing are independent, one folder each, so two go at once.
 MAKEFLAGS += --jobs=2
 
-CONFIG := signoff/accoupler.toml
 CAPACITANCE := build/capacitance/capacitor_array
 
 .PHONY: all tools sizing sizes netlists layouts characterise structure test signoff clean
@@ -33,17 +35,17 @@ all: tools sizing netlists layouts characterise
 tools:
 	@for tool in tclsh magic ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f $(MAGICRC) || { echo "missing process kit: $(MAGICRC)"; exit 1; }
-	@test -n "$(CORNERS)" || { echo "no corners in $(LIMITS)"; exit 1; }
+	@test -n "$(CORNERS)" || { echo "no corners in $(CONFIG)"; exit 1; }
 
 # HAND SIZING
 # The sizes source is committed; make checks it against what hand sizing writes now, and make sizes
 # takes the new one. Netlists and layouts read the committed source and do not wait for the check, so
 # that make netlists layouts builds a patched copy of it.
-build/sizing/%/done: sizing/characterise.tcl sizing/deck.tcl sizing/limits.tcl sizing/tables.tcl $(PLAN) $(LIMITS) | tools
-	tclsh sizing/characterise.tcl $* $(LIMITS) $(PLAN) build/sizing/$*
+build/sizing/%/done: sizing/characterise.tcl sizing/deck.tcl sizing/limits.tcl sizing/tables.tcl $(PLAN) $(CONFIG) $(LIMITS) | tools
+	tclsh sizing/characterise.tcl $* $(CONFIG) $(PLAN) build/sizing/$*
 
 build/sizing/sizes.tcl: $(TABLES) sizing/size.tcl sizing/hand.tcl sizing/tables.tcl
-	tclsh sizing/size.tcl $(LIMITS) $(PLAN) build/sizing $@ build/sizing/report.txt
+	tclsh sizing/size.tcl $(CONFIG) $(PLAN) build/sizing $@ build/sizing/report.txt
 
 sizing: build/sizing/sizes.tcl
 	@cmp -s $< $(SIZES) || { diff $(SIZES) $<; echo "sizing: $(SIZES) differs from what hand sizing writes; make sizes takes the new one"; exit 1; }

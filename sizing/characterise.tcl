@@ -1,13 +1,14 @@
 # Runs the device tables of one corner in its own folder and marks it done.
 # tclsh sizing/characterise.tcl CORNER LIMITS PLAN FOLDER
+# LIMITS is the limits file or a configuration that includes it, with paths from the project's root.
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] layout lib sizes.tcl]
 source [file join $here limits.tcl]
 source [file join $here tables.tcl]
 source [file join $here deck.tcl]
 
-proc characterise {name limits_path plan_path folder} {
-    lassign [sizing::corners $limits_path] kit corners
+proc characterise {name limits plan_path folder} {
+    lassign $limits kit corners
     set corner [sizing::corner $corners $name]
     set plan [sizes::read $plan_path]
     set deck [sizing::deck $kit $corner $plan]
@@ -57,11 +58,14 @@ if {[llength $argv] != 4} {
 }
 lassign $argv name limits_path plan_path folder
 set folder [file normalize $folder]
-set limits_path [file normalize $limits_path]
 set plan_path [file normalize $plan_path]
+if {[catch {sizing::corners $limits_path} limits]} {
+    puts stderr $limits
+    exit 1
+}
 file mkdir $folder
 cd $folder
-if {[catch {characterise $name $limits_path $plan_path $folder} message]} {
+if {[catch {characterise $name $limits $plan_path $folder} message]} {
     puts stderr $message
     exit 1
 }

@@ -1,7 +1,9 @@
-# Hand sizing: tclsh sizing/size.tcl LIMITS PLAN RUNS SIZES REPORT
+# Hand sizing: tclsh sizing/size.tcl CONFIG PLAN RUNS SIZES REPORT
 # Reads the device tables that sizing/characterise.tcl left in RUNS/CORNER, picks the triode unit and the
 # centring, solves the operating point at every corner, checks the headroom plan, and writes the sizes
-# source and a report.
+# source and a report. The sizes are chosen and the plan is held at the specification's corners, those
+# of the limits file that CONFIG includes; the corners that CONFIG adds get their operating points for
+# the benches, and the report lists their rows.
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] layout lib sizes.tcl]
 source [file join $here limits.tcl]
@@ -13,20 +15,20 @@ proc round_up {value step} {
     return [expr {ceil($value / $step - 1e-9) * $step}]
 }
 
-proc size {limits_path plan_path runs sizes_path report_path} {
-    lassign [sizing::corners $limits_path] kit corners specification
+proc size {config_path plan_path runs sizes_path report_path} {
+    lassign [sizing::specification_corners $config_path] kit corners specification added
     set plan [sizes::read $plan_path]
     set nominal [dict get $plan target c1]
 
     # DEVICE TABLES
     set tables [dict create]
-    foreach corner $corners {
+    foreach corner [concat $corners $added] {
         set name [dict get $corner name]
         dict set tables $name [sizing::device_tables [file join $runs $name] $plan $corner]
     }
     set typical_mim [dict get $tables tt mim]
     set capacitance [dict create]
-    foreach corner $corners {
+    foreach corner [concat $corners $added] {
         set name [dict get $corner name]
         dict set capacitance $name [expr {[dict get $tables $name mim] / $typical_mim}]
     }
@@ -124,10 +126,35 @@ proc size {limits_path plan_path runs sizes_path report_path} {
     }
     set rows [dict get $chosen rows]
 
+    # ADDED CORNERS
+    # The chosen sizes at the corners that the configuration adds, with their rows, which are listed
+    # and not held.
+    set added_points {}
+    set added_failures {}
+    if {[llength $added]} {
+        set setting [dict create tables $tables plan $plan corners $added capacitance $capacitance \
+            index $index ir $ir follower $follower_current]
+        set changes [sizing::sweep $setting $ratio]
+        foreach point [sizing::corner_points $setting $ratio $pair_current] {
+            set change [sizing::find $changes corner [dict get $point corner]]
+            lappend added_points [dict merge $point [dict create change [dict get $change change] taus [dict get $change taus]]]
+        }
+        foreach check [list [list sizing::check_headroom [sizing::headroom_rows $added_points $plan]] \
+            [list sizing::check_tau $added_points [dict get $tau_row min] [dict get $tau_row max]]] {
+            if {[catch $check message]} {
+                if {![regexp {^sizing: (headroom|tau): (.*)$} $message -> kind failures]} {
+                    error $message $::errorInfo
+                }
+                lappend added_failures {*}[lmap failure [split $failures ";"] {string cat "$kind: " [string trim $failure]}]
+            }
+        }
+    }
+
     # OTA AND REFERENCE MIRROR
     sizing::check_ota [dict get $plan ota]
     sizing::check_mirror [dict get $plan mirror] [dict get $plan target n]
     set points [lmap point $points {dict merge $point [sizing::mirror_nodes $point $plan]}]
+    set added_points [lmap point $added_points {dict merge $point [sizing::mirror_nodes $point $plan]}]
 
     # I_R STUDY
     set study {}
@@ -161,7 +188,7 @@ proc size {limits_path plan_path runs sizes_path report_path} {
 
     # FIGURES FOR THE TESTS
     set lines {"# Written by sizing/size.tcl: the hand figures of every corner for the tests."}
-    foreach point $points {
+    foreach point [concat $points $added_points] {
         foreach key [lsort [dict keys $point]] {
             if {$key ni {corner taus}} {
                 lappend lines [format "set %s(%s) %.10g" [dict get $point corner] $key [dict get $point $key]]
@@ -184,7 +211,7 @@ proc size {limits_path plan_path runs sizes_path report_path} {
 
     sizing::write_sizes $sizes_path $plan $chosen $points $follower_current $pair_current $capacitor
     sizing::write_report $report_path $plan [concat $report [list ""] $study] $chosen $points $rows $ranges \
-        $follower_current $pair_current $capacitor
+        $follower_current $pair_current $capacitor $added_points $added_failures
 }
 
 # POINTS AT EVERY CORNER
@@ -332,8 +359,11 @@ proc sizing::write_sizes {path plan chosen points follower_current pair_current 
 }
 
 # REPORT
-proc sizing::write_report {path plan candidates chosen points rows ranges follower_current pair_current capacitor} {
+proc sizing::write_report {path plan candidates chosen points rows ranges follower_current pair_current capacitor
+    added_points added_failures} {
     set lines {}
+    set specification $points
+    set points [concat $points $added_points]
     lappend lines "HAND SIZING" ""
     lappend lines [format "gm target C1/(N*T) at tt: %.4g uA/V" [expr {1e6 * [dict get $plan target c1] / [dict get $plan target tau]}]]
     lappend lines "" "TRIODE CANDIDATES" {*}$candidates ""
@@ -343,10 +373,10 @@ proc sizing::write_report {path plan candidates chosen points rows ranges follow
     lappend lines [format "follower bias %.3g uA a follower, OTA pair %.3g uA a device" \
         [expr {1e6 * $follower_current}] [expr {1e6 * $pair_current}]] ""
 
-    lappend lines "SEVEN CORNERS AT C1 = Cf = 0.6 pF (scaled by the MiM corner)"
-    lappend lines [format "%-8s %6s %7s %7s %7s %7s %7s %7s %7s %7s %7s %7s" corner Cmim g_uS Ip_uA VGS1 VGS101 VTUNE Vov g0/gd chord tau_ns sweep%]
+    lappend lines "CORNERS AT C1 = Cf = 0.6 pF (scaled by the MiM corner)"
+    lappend lines [format "%-16s %6s %7s %7s %7s %7s %7s %7s %7s %7s %7s %7s" corner Cmim g_uS Ip_uA VGS1 VGS101 VTUNE Vov g0/gd chord tau_ns sweep%]
     foreach point $points {
-        lappend lines [format "%-8s %6.3f %7.3f %7.3f %7.4f %7.4f %7.4f %7.4f %7.4f %7.4f %7.3f %7.3f" \
+        lappend lines [format "%-16s %6.3f %7.3f %7.3f %7.4f %7.4f %7.4f %7.4f %7.4f %7.4f %7.3f %7.3f" \
             [dict get $point corner] [dict get $point capacitance] [expr {1e6 * [dict get $point g]}] \
             [expr {1e6 * [dict get $point ip]}] [dict get $point vgs_m1] [dict get $point vgs_m101] \
             [dict get $point vtune] [dict get $point overdrive] [dict get $point ratio_g0] \
@@ -354,13 +384,13 @@ proc sizing::write_report {path plan candidates chosen points rows ranges follow
     }
     lappend lines "" "SWEEP OF C1 = Cf (tau in ns at 0.5, 0.6 and 0.7 pF times the MiM corner)"
     foreach point $points {
-        lappend lines [format "%-8s %s  change %.3f %%" [dict get $point corner] \
+        lappend lines [format "%-16s %s  change %.3f %%" [dict get $point corner] \
             [join [lmap tau [dict get $point taus] {format %.3f [expr {1e9 * $tau}]}] " "] [dict get $point change]]
     }
     lappend lines "" "TERMS"
-    lappend lines [format "%-8s %8s %8s %8s %9s %8s %8s %9s %9s %8s %8s" corner gain_src gain_vss tau_f_ns unsettled sampled Cx_fF Cgg/6_fF gds_p_nS %/mV_vgs %/mV_amp]
+    lappend lines [format "%-16s %8s %8s %8s %9s %8s %8s %9s %9s %8s %8s" corner gain_src gain_vss tau_f_ns unsettled sampled Cx_fF Cgg/6_fF gds_p_nS %/mV_vgs %/mV_amp]
     foreach point $points {
-        lappend lines [format "%-8s %8.5f %8.5f %8.3f %9.2e %8.5f %8.2f %9.2f %9.3f %8.3f %8.4f" \
+        lappend lines [format "%-16s %8.5f %8.5f %8.3f %9.2e %8.5f %8.2f %9.2f %9.3f %8.3f %8.4f" \
             [dict get $point corner] [dict get $point follower_gain] [dict get $point follower_gain_vss] \
             [expr {1e9 * [dict get $point follower_tau]}] [dict get $point unsettled] [dict get $point sampled] \
             [expr {1e15 * [dict get $point channel]}] [expr {1e15 * [dict get $point cgg] / 6.0}] \
@@ -368,9 +398,9 @@ proc sizing::write_report {path plan candidates chosen points rows ranges follow
             [expr {0.1 * [dict get $point sensitivity_vgs]}] [expr {0.1 * [dict get $point sensitivity_amplifier]}]]
     }
     lappend lines "" "HEADROOM (V)"
-    lappend lines [format "%-8s %6s %8s %8s %8s %8s %8s %8s %8s %8s" corner VDD VGS1 VTUNE swing src_VSD src_sat pair_VSG tail_VSD fol_out]
+    lappend lines [format "%-16s %6s %8s %8s %8s %8s %8s %8s %8s %8s" corner VDD VGS1 VTUNE swing src_VSD src_sat pair_VSG tail_VSD fol_out]
     foreach point $points {
-        lappend lines [format "%-8s %6.2f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f" \
+        lappend lines [format "%-16s %6.2f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f" \
             [dict get $point corner] [dict get $point vdd] [dict get $point vgs_m1] [dict get $point vtune] [dict get $point swing] \
             [dict get $point source_vsd] [dict get $point source_vdsat] [dict get $point pair_vsg] \
             [dict get $point ota_tail_vsd] [dict get $point follower_output]]
@@ -390,19 +420,23 @@ proc sizing::write_report {path plan candidates chosen points rows ranges follow
         lappend lines [format "%s %s: %.4g at %s%s (limit %.4g)" $sense $name [dict get $row value] \
             [dict get $row corner] $end $limit]
     }
+    if {[llength $added_points]} {
+        lappend lines "" "ROWS OF THE PLAN AT THE ADDED CORNERS (listed, not held)"
+        lappend lines {*}[expr {[llength $added_failures] ? $added_failures : [list "every row holds"]}]
+    }
     lappend lines "" "OTA (currents in uA, voltages in V, averager in MOhm, midpoint load in fF)"
-    lappend lines [format "%-8s %7s %7s %7s %7s %7s %8s %8s %8s %8s" corner unit fold booster cmfb VFR sink_sat casc_sat averager midpoint]
+    lappend lines [format "%-16s %7s %7s %7s %7s %7s %8s %8s %8s %8s" corner unit fold booster cmfb VFR sink_sat casc_sat averager midpoint]
     foreach point $points {
-        lappend lines [format "%-8s %7.2f %7.2f %7.2f %7.2f %7.4f %8.4f %8.4f %8.3f %8.1f" [dict get $point corner] \
+        lappend lines [format "%-16s %7.2f %7.2f %7.2f %7.2f %7.4f %8.4f %8.4f %8.3f %8.1f" [dict get $point corner] \
             [expr {1e6 * [dict get $point ota_unit]}] [expr {1e6 * [dict get $point ota_fold_current]}] \
             [expr {1e6 * [dict get $point ota_booster_current]}] [expr {1e6 * [dict get $point ota_cmfb_current]}] \
             [dict get $point ota_fold] [dict get $point ota_sink_vdsat] [dict get $point ota_cascode_vdsat] \
             [expr {1e-6 * [dict get $point ota_averager]}] [expr {1e15 * [dict get $point ota_midpoint_load]}]]
     }
     lappend lines "" "REFERENCE MIRROR NODES (V): I_R outputs at the M1 and M2 drains, N*I_R outputs at the summing nodes"
-    lappend lines [format "%-8s %8s %8s %8s %8s %8s %8s" corner drain_lo drain_mid drain_hi sum_lo sum_mid sum_hi]
+    lappend lines [format "%-16s %8s %8s %8s %8s %8s %8s" corner drain_lo drain_mid drain_hi sum_lo sum_mid sum_hi]
     foreach point $points {
-        lappend lines [format "%-8s %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f" [dict get $point corner] \
+        lappend lines [format "%-16s %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f" [dict get $point corner] \
             {*}[lmap key {drain_low drain_mid drain_high summing_low summing_mid summing_high} {
                 dict get $point mirror_$key
             }]]
