@@ -209,7 +209,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MLN[3:0]
+C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 0 {name=MLN[5:0]
 L="tcleval([sizes::value ota source_l])"
 W="tcleval([sizes::value ota source_w])"
 nf=1
@@ -217,7 +217,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 400 320 0 0 {name=MLP[3:0]
+C {sky130_fd_pr/pfet_01v8.sym} 400 320 0 0 {name=MLP[5:0]
 L="tcleval([sizes::value ota source_l])"
 W="tcleval([sizes::value ota source_w])"
 nf=1
@@ -225,7 +225,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=MBTN
+C {sky130_fd_pr/pfet_01v8.sym} 400 480 0 0 {name=MBTN[1:0]
 L="tcleval([sizes::value ota source_l])"
 W="tcleval([sizes::value ota source_w])"
 nf=1
@@ -233,7 +233,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=MBTP
+C {sky130_fd_pr/pfet_01v8.sym} 400 640 0 0 {name=MBTP[1:0]
 L="tcleval([sizes::value ota source_l])"
 W="tcleval([sizes::value ota source_w])"
 nf=1
@@ -273,7 +273,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MQN[3:0]
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MQN[5:0]
 L="tcleval([sizes::value ota pcascode_l])"
 W="tcleval([sizes::value ota pcascode_w])"
 nf=1
@@ -281,7 +281,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 800 160 0 0 {name=MQP[3:0]
+C {sky130_fd_pr/pfet_01v8.sym} 800 160 0 0 {name=MQP[5:0]
 L="tcleval([sizes::value ota pcascode_l])"
 W="tcleval([sizes::value ota pcascode_w])"
 nf=1
@@ -297,7 +297,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MSN[7:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MSN[3:0]
 L="tcleval([sizes::value ota sink_l])"
 W="tcleval([sizes::value ota sink_w])"
 nf=1
@@ -305,7 +305,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=MSP[7:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=MSP[3:0]
 L="tcleval([sizes::value ota sink_l])"
 W="tcleval([sizes::value ota sink_w])"
 nf=1
@@ -313,7 +313,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1200 320 0 0 {name=MCN[5:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1200 320 0 0 {name=MCN[11:0]
 L="tcleval([sizes::value ota sink_l])"
 W="tcleval([sizes::value ota sink_w])"
 nf=1
@@ -321,7 +321,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=MCP[5:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=MCP[11:0]
 L="tcleval([sizes::value ota sink_l])"
 W="tcleval([sizes::value ota sink_w])"
 nf=1
@@ -369,7 +369,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MKN[1:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MKN[2:0]
 L="tcleval([sizes::value ota ncascode_l])"
 W="tcleval([sizes::value ota ncascode_w])"
 nf=1
@@ -377,7 +377,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1600 160 0 0 {name=MKP[1:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1600 160 0 0 {name=MKP[2:0]
 L="tcleval([sizes::value ota ncascode_l])"
 W="tcleval([sizes::value ota ncascode_w])"
 nf=1
@@ -434,16 +434,16 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2000 320 0 0 {name=MBMN
-L="tcleval([sizes::value ota booster_l])"
-W="tcleval([sizes::value ota booster_w])"
+L="tcleval([sizes::value ota booster_load_l])"
+W="tcleval([sizes::value ota booster_load_w])"
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2000 480 0 0 {name=MBON
-L="tcleval([sizes::value ota booster_l])"
-W="tcleval([sizes::value ota booster_w])"
+L="tcleval([sizes::value ota booster_load_l])"
+W="tcleval([sizes::value ota booster_load_w])"
 nf=1
 mult=1
 model=nfet_01v8
@@ -466,22 +466,22 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2000 960 0 0 {name=MBMP
-L="tcleval([sizes::value ota booster_l])"
-W="tcleval([sizes::value ota booster_w])"
+L="tcleval([sizes::value ota booster_load_l])"
+W="tcleval([sizes::value ota booster_load_w])"
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1120 0 0 {name=MBOP
-L="tcleval([sizes::value ota booster_l])"
-W="tcleval([sizes::value ota booster_w])"
+L="tcleval([sizes::value ota booster_load_l])"
+W="tcleval([sizes::value ota booster_load_w])"
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MCA[1:0]
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MCA[3:0]
 L="tcleval([sizes::value ota cmfb_l])"
 W="tcleval([sizes::value ota cmfb_w])"
 nf=1
@@ -489,7 +489,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 2400 160 0 0 {name=MCB[1:0]
+C {sky130_fd_pr/pfet_01v8.sym} 2400 160 0 0 {name=MCB[3:0]
 L="tcleval([sizes::value ota cmfb_l])"
 W="tcleval([sizes::value ota cmfb_w])"
 nf=1
