@@ -1,11 +1,14 @@
 namespace eval ngspice {}
 
 # NGSPICE RUN
-# Runs the deck in batch in the folder, which gets deck.sp and ngspice.log, and a .spiceinit of the
-# given lines where there are any. Returns what ngspice printed. what names the caller in messages.
+# Runs the deck in batch in the folder, which gets deck.sp, ngspice.log and ngspice.err, and a .spiceinit
+# of the given lines where there are any. Returns what ngspice printed on its standard output. what names
+# the caller in messages.
+# ngspice writes its notes, such as those of gmin stepping, on standard error, which is kept apart
+# because a note can land inside a line of the output that a caller reads.
 proc ngspice::run {folder deck what {init {}}} {
     file mkdir $folder
-    foreach output {deck.sp ngspice.log .spiceinit} {
+    foreach output {deck.sp ngspice.log ngspice.err .spiceinit} {
         file delete [file join $folder $output]
     }
     write [file join $folder deck.sp] $deck
@@ -15,20 +18,28 @@ proc ngspice::run {folder deck what {init {}}} {
 
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b deck.sp >& ngspice.log} message options]
+    set status [catch {exec ngspice -b deck.sp > ngspice.log 2> ngspice.err} message options]
     cd $here
     if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
         error "$what: ngspice did not run: $message"
     }
     set log [file join $folder ngspice.log]
+    set errors [file join $folder ngspice.err]
     if {$status} {
-        error "$what: ngspice failed, see $log"
+        error "$what: ngspice failed, see $log and $errors"
     }
-    set channel [open $log r]
+    set text [ngspice::checked $log $what]
+    ngspice::checked $errors $what
+    return $text
+}
+
+# What ngspice wrote to a file, which must hold no error.
+proc ngspice::checked {path what} {
+    set channel [open $path r]
     set text [read $channel]
     close $channel
     if {[regexp -line {^.*(Error|error:|Fatal).*$} $text line]} {
-        error "$what: ngspice reported '[string trim $line]', see $log"
+        error "$what: ngspice reported '[string trim $line]', see $path"
     }
     return $text
 }

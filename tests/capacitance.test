@@ -116,12 +116,27 @@ test capacitance-2.3 {a kit that is not on this machine} -body {
 # NGSPICE RUN
 test capacitance-3.1 {ngspice stops on a deck with an unknown subcircuit} -body {
     capacitance::run [file join $decks unknown_cell] "* unknown cell\nxcell port1 0 nosuch\n.end\n"
-} -returnCodes error -match glob -result {capacitance: ngspice failed, see */unknown_cell/ngspice.log}
+} -returnCodes error -match glob -result {capacitance: ngspice failed, see */unknown_cell/ngspice.log and */unknown_cell/ngspice.err}
 
 test capacitance-3.2 {ngspice prints an error but exits with zero} -body {
     capacitance::run [file join $decks no_vector] \
         "* no vector\nv1 port1 0 dc 0 ac 1\nr1 port1 0 1k\n.control\nset num_threads=1\nac lin 1 1e6 1e6\nwrdata currents.txt v9#branch\n.endc\n.end\n"
-} -returnCodes error -match glob -result {capacitance: ngspice reported 'Error: no such vector v9#branch', see */no_vector/ngspice.log}
+} -returnCodes error -match glob -result {capacitance: ngspice reported 'Error: no such vector v9#branch', see */no_vector/ngspice.err}
+
+# The diode's operating point needs gmin stepping, whose notes ngspice writes on standard error.
+set stepped "* stepped\nv1 a 0 1\nr1 a b 1k\nd1 b 0 dmod\n.model dmod d\n.option noopiter\n.control\nop\necho value = 1\n.endc\n.end\n"
+
+test capacitance-3.5 {notes on standard error stay out of the output that the caller reads} -body {
+    set text [ngspice::run [file join $decks stepped] $stepped capacitance]
+    set channel [open [file join $decks stepped ngspice.err] r]
+    set errors [read $channel]
+    close $channel
+    list [regexp -line {^value = 1$} $text] [string match *gmin* $text] [string match {*Note: Starting dynamic gmin stepping*} $errors]
+} -result {1 0 1}
+
+test capacitance-3.6 {an error on standard error fails the run} -body {
+    ngspice::run [file join $decks stepped_error] [string map {"echo value = 1" "echo value = 1\nwrdata values.txt v9#branch"} $stepped] capacitance
+} -returnCodes error -match glob -result {capacitance: ngspice reported '*', see */stepped_error/ngspice.err}
 
 test capacitance-3.3 {no ngspice on the path} -setup {
     set saved_path $env(PATH)
