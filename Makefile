@@ -130,10 +130,10 @@ build/structure/%_flat.ext: build/gds/%.gds layout/flatten.tcl
 structure: tools $(MATCHED:%=build/structure/%_flat.ext)
 	tclsh layout/structure.tcl $(SIZES) build/structure $(MATCHED)
 
-# The tests read the sizing runs, the measured capacitor array and the netlists that xschem writes, so
-# they build them first.
-test: tools build/sizing/sizes.tcl $(CAPACITANCE)/capacitance.txt $(DRAWN:%=build/netlist/%.spice) \
-		$(BENCHES:%=build/bench/%.spice)
+# The tests read the sizing runs, the measured capacitor array, the extracted triode array and the
+# netlists that xschem writes, so they build them first.
+test: tools build/sizing/sizes.tcl $(CAPACITANCE)/capacitance.txt build/extracted/triode_array.spice \
+		$(DRAWN:%=build/netlist/%.spice) $(BENCHES:%=build/bench/%.spice)
 	tclsh tests/all.tcl
 
 signoff: all

@@ -11,19 +11,22 @@ namespace eval ota {
 }
 
 # PARAMETERS OF A CORNER
-# VREF and IBIAS from the sizes source, the hand estimate of the midpoint's load, and VTUNE of the
-# corner from hand sizing, each rounded to six digits.
+# VREF and IBIAS from the sizes source, the hand estimates of the midpoint's load and of the top cell's
+# wiring on the outputs and summing nodes, and VTUNE of the corner from hand sizing, each rounded to six
+# digits.
 proc ota::parameters {sizes_path points_path corner} {
     set sizes [sizes::read $sizes_path]
     set bias [sizes::require $sizes bias vref]
-    set ota [sizes::require $sizes ota {ibias midpoint_load}]
+    set ota [sizes::require $sizes ota {ibias midpoint_load top_output_load top_summing_load}]
     set figures [sizes::read $points_path]
     if {![dict exists $figures $corner vtune]} {
         error "ota: hand sizing gives no vtune for corner $corner in $points_path"
     }
     set vtune [ngspice::number [dict get $figures $corner vtune] "$points_path ${corner}(vtune)" ota]
     return [dict create vref [format %.6g [dict get $bias vref]] vtune [format %.6g $vtune] \
-        ibias [format %.6g [dict get $ota ibias]] c_mid [format %.6g [dict get $ota midpoint_load]]]
+        ibias [format %.6g [dict get $ota ibias]] c_mid [format %.6g [dict get $ota midpoint_load]] \
+        c_top_output [format %.6g [dict get $ota top_output_load]] \
+        c_top_summing [format %.6g [dict get $ota top_summing_load]]]
 }
 
 # TRANSISTORS OF THE CELL

@@ -581,6 +581,39 @@ proc sizing::ota_point {table plan pair_current} {
     return $result
 }
 
+# TOP WIRING
+# The estimated wiring of the top cell on one OTA output and on one summing node, in F, and the
+# capacitance of the route's track per um: its area and two fringes to the substrate and its sidewall to
+# a shield on each side.
+proc sizing::top_wiring {top} {
+    foreach key {route track_width area_cap fringe_cap sidewall_cap} {
+        if {![dict exists $top $key]} {
+            error "sizing: top($key) is missing from the plan"
+        }
+        set value [dict get $top $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "sizing: top($key) is '$value', not a positive number"
+        }
+    }
+    set track [expr {[dict get $top track_width] * [dict get $top area_cap] + 2.0 * [dict get $top fringe_cap] \
+        + 2.0 * [dict get $top sidewall_cap]}]
+    set result [dict create track $track]
+    foreach {name key} {output output_ports summing summing_ports} {
+        if {![dict exists $top $key]} {
+            error "sizing: top($key) is missing from the plan"
+        }
+        set ports 0.0
+        foreach {cell value} [dict get $top $key] {
+            if {![string is double -strict $value] || $value < 0} {
+                error "sizing: the port wiring of $cell in top($key) is '$value', not a capacitance"
+            }
+            set ports [expr {$ports + $value}]
+        }
+        dict set result $name [expr {$ports + [dict get $top route] * $track}]
+    }
+    return $result
+}
+
 # UNIT COUNTS OF THE OTA
 # At balance each sink carries half the tail and the load, and the CMFB diodes carry half the CMFB tail,
 # both at the unit current.

@@ -5,11 +5,12 @@ set target(n) 0.2
 set target(tau) 32e-9
 set target(follower_tau) 2e-9
 # The OTA's pair takes the gm for its unity-gain frequency with a margin for the layout's wiring, whose
-# capacitance on the folding nodes and the cascode gates costs about a quarter of it at the hot corners.
-# More current would take the booster tails under the VDS margin at ss_cold, so the margin is 1.61,
-# which holds both on the extracted OTA (the OTA note, section Layout).
+# capacitance costs about a fifth of it at the hot corners, for the top cell's wiring and for mismatch,
+# which spreads the unity-gain frequency by about 3 % sigma through the bias branch. The margin is 1.75,
+# which keeps every mismatch sample at the slowest crossing over 200 MHz on the extracted OTA (the OTA
+# note, section Mismatch).
 set target(ota_ugf) 200e6
-set target(ota_ugf_margin) 1.61
+set target(ota_ugf_margin) 1.75
 set target(sweep) {0.5e-12 0.6e-12 0.7e-12}
 
 # CHOICES
@@ -44,6 +45,22 @@ set choice(summing_swing) 0.1
 # the area that the plan gives for 1 mV of sigma.
 set choice(gm_cmfb_area) 54.0
 set choice(gm_cmfb_l) 0.5
+
+# TOP WIRING
+# The top cell's wiring on each OTA output and summing node, which the ota bench carries. The plan's
+# Layout section puts the triode array between the OTA and the Gm cell and the capacitor array beside
+# it, so each net runs about route um on metal2 between VSS shields, from the OTA's exit across the
+# triode array to the capacitor array's spine, and takes the port wiring of both arrays. The track takes
+# the metal2 coefficients of the kit's Magic extraction rules: area and fringe to the substrate, and the
+# sidewall to each shield at the least spacing. The port figures are the larger side's on the extracted
+# arrays, rounded up to the fF, which a test holds within 5 %.
+set top(route) 150.0
+set top(track_width) 0.3
+set top(area_cap) 17.5e-18
+set top(fringe_cap) 37.76e-18
+set top(sidewall_cap) 50.0e-18
+set top(output_ports) {capacitor_array 80e-15 triode_array 23e-15}
+set top(summing_ports) {capacitor_array 91e-15 triode_array 24e-15}
 
 # LIMITS OF THE HEADROOM PLAN
 set limit(source_vsd) 0.20
@@ -152,7 +169,7 @@ set ota(tail_l) 1.0
 set ota(tail_units) 20
 set ota(load_units) 6
 set ota(booster_tail_units) 2
-set ota(cmfb_tail_units) 4
+set ota(cmfb_tail_units) 8
 set ota(pcascode_w) 5.0
 set ota(pcascode_l) 0.25
 set ota(load_cascode_units) 6
@@ -160,18 +177,18 @@ set ota(sink_w) 10.0
 set ota(sink_l) 0.5
 set ota(sink_units) 4
 set ota(cmfb_sink_units) 12
-set ota(cmfb_diode_units) 2
+set ota(cmfb_diode_units) 4
 set ota(bias_sink_units) 3
 set ota(ncascode_w) 6.0
 set ota(ncascode_l) 0.35
-set ota(ncascode_units) 3
+set ota(ncascode_units) 4
 set ota(booster_w) 10.0
 set ota(booster_l) 0.6
 set ota(booster_load_w) 2.5
 set ota(booster_load_l) 0.6
 set ota(cmfb_w) 20.0
 set ota(cmfb_l) 0.15
-set ota(cmfb_units) 4
+set ota(cmfb_units) 8
 set ota(reference_w) 2.0
 set ota(reference_l) 2.0
 set ota(averager_w) 0.35

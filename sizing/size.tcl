@@ -209,9 +209,12 @@ proc size {config_path plan_path runs sizes_path report_path} {
     set cin_units [expr {max(1, round([dict get $plan choice cin] / $unit))}]
     set capacitor [dict create area $area perimeter $perimeter side $side unit $unit units $units cin_units $cin_units]
 
-    sizing::write_sizes $sizes_path $plan $chosen $points $follower_current $pair_current $capacitor
+    # TOP WIRING
+    set top [sizing::top_wiring [dict get $plan top]]
+
+    sizing::write_sizes $sizes_path $plan $chosen $points $follower_current $pair_current $capacitor $top
     sizing::write_report $report_path $plan [concat $report [list ""] $study] $chosen $points $rows $ranges \
-        $follower_current $pair_current $capacitor $added_points $added_failures
+        $follower_current $pair_current $capacitor $added_points $added_failures $top
 }
 
 # POINTS AT EVERY CORNER
@@ -287,7 +290,7 @@ proc sizing::sweep {setting ratio} {
 }
 
 # SIZES SOURCE
-proc sizing::write_sizes {path plan chosen points follower_current pair_current capacitor} {
+proc sizing::write_sizes {path plan chosen points follower_current pair_current capacitor top} {
     set tt [sizing::find $points corner tt]
     set triode [dict get $plan triode]
     set source [dict get $plan source]
@@ -337,6 +340,8 @@ proc sizing::write_sizes {path plan chosen points follower_current pair_current 
         "set ota(pair_units) [dict get $pair ota_units]" \
         [format "set ota(ibias) %.4g" [dict get $tt ota_unit]] \
         [format "set ota(midpoint_load) %.4g" [dict get $tt ota_midpoint_load]] \
+        [format "set ota(top_output_load) %.4g" [dict get $top output]] \
+        [format "set ota(top_summing_load) %.4g" [dict get $top summing]] \
         {*}[lmap key [lsort [dict keys [dict get $plan ota]]] {
             format "set ota(%s) %s" $key [dict get $plan ota $key]
         }] \
@@ -360,7 +365,7 @@ proc sizing::write_sizes {path plan chosen points follower_current pair_current 
 
 # REPORT
 proc sizing::write_report {path plan candidates chosen points rows ranges follower_current pair_current capacitor
-    added_points added_failures} {
+    added_points added_failures top} {
     set lines {}
     set specification $points
     set points [concat $points $added_points]
@@ -433,6 +438,10 @@ proc sizing::write_report {path plan candidates chosen points rows ranges follow
             [dict get $point ota_fold] [dict get $point ota_sink_vdsat] [dict get $point ota_cascode_vdsat] \
             [expr {1e-6 * [dict get $point ota_averager]}] [expr {1e15 * [dict get $point ota_midpoint_load]}]]
     }
+    lappend lines "" "TOP WIRING (fF), which the ota bench carries"
+    lappend lines [format "track %.3f fF/um over %g um; each output %.1f fF, each summing node %.1f fF" \
+        [expr {1e15 * [dict get $top track]}] [dict get $plan top route] [expr {1e15 * [dict get $top output]}] \
+        [expr {1e15 * [dict get $top summing]}]]
     lappend lines "" "REFERENCE MIRROR NODES (V): I_R outputs at the M1 and M2 drains, N*I_R outputs at the summing nodes"
     lappend lines [format "%-16s %8s %8s %8s %8s %8s %8s" corner drain_lo drain_mid drain_hi sum_lo sum_mid sum_hi]
     foreach point $points {

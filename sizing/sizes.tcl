@@ -9,7 +9,7 @@ set bias(ip) 1.734e-06
 set bias(gm_tail) 3.469e-06
 set bias(vtune) 1.2917
 set bias(follower) 3.4e-05
-set bias(ota_pair) 0.000114
+set bias(ota_pair) 0.000124
 
 # TRIODE UNIT
 set triode(device) nfet_01v8
@@ -39,8 +39,10 @@ set pair(units) 2
 
 # OTA
 set ota(pair_units) 40
-set ota(ibias) 1.14e-05
+set ota(ibias) 1.24e-05
 set ota(midpoint_load) 3.91e-13
+set ota(top_output_load) 1.301e-13
+set ota(top_summing_load) 1.421e-13
 set ota(averager_l) 500.0
 set ota(averager_w) 0.35
 set ota(bias_sink_units) 3
@@ -50,16 +52,16 @@ set ota(booster_load_w) 2.5
 set ota(booster_tail_units) 2
 set ota(booster_w) 10.0
 set ota(bypass_side) 2.7
-set ota(cmfb_diode_units) 2
+set ota(cmfb_diode_units) 4
 set ota(cmfb_l) 0.15
 set ota(cmfb_sink_units) 12
-set ota(cmfb_tail_units) 4
-set ota(cmfb_units) 4
+set ota(cmfb_tail_units) 8
+set ota(cmfb_units) 8
 set ota(cmfb_w) 20.0
 set ota(load_cascode_units) 6
 set ota(load_units) 6
 set ota(ncascode_l) 0.35
-set ota(ncascode_units) 3
+set ota(ncascode_units) 4
 set ota(ncascode_w) 6.0
 set ota(pcascode_l) 0.25
 set ota(pcascode_w) 5.0

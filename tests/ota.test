@@ -211,20 +211,25 @@ test ota-5.1 {the probe's loop gain agrees with a broken loop within 1 dB and 2 
 } -result {1 {}}
 
 # THE UNITY-GAIN FREQUENCY AGAINST HAND SIZING
-# gm of the pair at its current over 2 pi times the load that hand sizing counts: cload, Cf in series
-# with Cin, and the OTA's own load.
-test ota-5.2 {the bench's unity-gain frequency agrees with gm over the counted load within 20 % at tt} -body {
+# The load that hand sizing counts is cload, the top cell's wiring, Cf in series with Cin and the
+# summing node's wiring, and the OTA's own load. A in place also carries Cf from input to output, a
+# right-half-plane zero at gm over Cf, so abs(A) = gm * sqrt(1 + (w Cf / gm)^2) / (w C) is 1 at
+# w = gm / sqrt(C^2 - Cf^2).
+test ota-5.2 {the bench's unity-gain frequency agrees with gm over the counted load and Cf within 20 % at tt} -body {
     set header [typical_header [file join $runs header_tt.spice]]
     set values [bench::values [ota::measure $bench $points_file $sizes_file ota tt $header $schematic \
         [file join $runs typical]] ota]
     set point [dict get [sizes::read $points_file] tt]
     set plan [sizes::read [file join $project sizing plan.tcl]]
+    set sizes [sizes::read $sizes_file]
     set cf [dict get $point c1]
-    set cin [expr {[dict get $plan choice cin] * [dict get $point capacitance]}]
-    set load [expr {2.5e-13 + $cf * $cin / ($cf + $cin) + [dict get $plan choice ota_self_load]}]
-    set hand [expr {[dict get $point pair_gm] / (2 * acos(-1) * $load) / 1e6}]
+    set cin [expr {[dict get $plan choice cin] * [dict get $point capacitance] + [dict get $sizes ota top_summing_load]}]
+    set load [expr {2.5e-13 + [dict get $sizes ota top_output_load] + $cf * $cin / ($cf + $cin) \
+        + [dict get $plan choice ota_self_load]}]
+    set hand [expr {[dict get $point pair_gm] / (2 * acos(-1) * sqrt($load ** 2 - $cf ** 2)) / 1e6}]
     set ratio [expr {[dict get $values ugf_mhz] / $hand}]
-    puts [format "ota-5.2: %.1f MHz in the bench against %.1f MHz by hand, ratio %.3f" [dict get $values ugf_mhz] $hand $ratio]
+    puts [format "ota-5.2: %.1f MHz in the bench against %.1f MHz by hand (load %.0f fF, Cf %.0f fF), ratio %.3f" \
+        [dict get $values ugf_mhz] $hand [expr {1e15 * $load}] [expr {1e15 * $cf}] $ratio]
     expr {$ratio > 0.8 && $ratio < 1.2}
 } -result 1
 

@@ -161,12 +161,12 @@ set ota_devices {
     MNPC n ota  ncascode_  1                  VBP   V1    XP    VSS
     MBAN p ota  booster_   1                  BAN   VFR   BTN   BTN
     MBBN p ota  booster_   1                  GN    FOLDN BTN   BTN
-    MBMN n ota  booster_   1                  BAN   BAN   VSS   VSS
-    MBON n ota  booster_   1                  GN    BAN   VSS   VSS
+    MBMN n ota  booster_load_ 1                 BAN   BAN   VSS   VSS
+    MBON n ota  booster_load_ 1                 GN    BAN   VSS   VSS
     MBAP p ota  booster_   1                  BAP   VFR   BTP   BTP
     MBBP p ota  booster_   1                  GP    FOLDP BTP   BTP
-    MBMP n ota  booster_   1                  BAP   BAP   VSS   VSS
-    MBOP n ota  booster_   1                  GP    BAP   VSS   VSS
+    MBMP n ota  booster_load_ 1                 BAP   BAP   VSS   VSS
+    MBOP n ota  booster_load_ 1                 GP    BAP   VSS   VSS
     MCA  p ota  cmfb_      cmfb_units         CDA   MID   CT    CT
     MCB  p ota  cmfb_      cmfb_units         VCMFB VREF  CT    CT
     MNH  n ota  reference_ 1                  V1    V1    VSS   VSS
@@ -184,8 +184,8 @@ proc ota_sizes {sizes_path} {
     set sizes [sizes::read $sizes_path]
     set pair [sizes::require $sizes pair {w l}]
     set ota [sizes::require $sizes ota {source_w source_l tail_w tail_l pcascode_w pcascode_l sink_w sink_l ncascode_w
-        ncascode_l booster_w booster_l cmfb_w cmfb_l reference_w reference_l averager_w averager_l
-        bypass_side} {pair_units tail_units load_units booster_tail_units cmfb_tail_units load_cascode_units
+        ncascode_l booster_w booster_l booster_load_w booster_load_l cmfb_w cmfb_l reference_w reference_l
+        averager_w averager_l bypass_side} {pair_units tail_units load_units booster_tail_units cmfb_tail_units load_cascode_units
         sink_units cmfb_sink_units cmfb_diode_units bias_sink_units ncascode_units cmfb_units}]
     return [dict create pair $pair ota $ota]
 }
@@ -344,6 +344,8 @@ test schematic-6.3 {the bench's sources, probes and loads carry the names the co
     set lines [lrange $lines 0 [lsearch -exact $lines .control]-1]
     lsort [lsearch -all -inline -not -regexp $lines {^\s*\.|^X}]
 } -result {{C_LOAD_N OUTN 0 {cload} m=1} {C_LOAD_P OUTP 0 {cload} m=1} {C_MID MID 0 {c_mid} m=1}\
+    {C_TOP_OUTN OUTN 0 {c_top_output} m=1} {C_TOP_OUTP OUTP 0 {c_top_output} m=1}\
+    {C_TOP_SUMN SUMN 0 {c_top_summing} m=1} {C_TOP_SUMP SUMP 0 {c_top_summing} m=1}\
     {I_BIAS VDD IBIAS {ibias}} {I_PROBE_N 0 OTAN dc 0 ac {iprobe_n}} {I_PROBE_P 0 OTAP dc 0 ac {iprobe}}\
     {VDD VDD 0 {vdd}} {V_IDD VDD VDD_DUT 0} {V_INN INN 0 {vref}} {V_INP INP 0 {vref}}\
     {V_PROBE_N OUTN OTAN dc 0 ac {vprobe_n}} {V_PROBE_P OUTP OTAP dc 0 ac {vprobe}} {V_VREF VREF 0 {vref}}\
@@ -351,7 +353,7 @@ test schematic-6.3 {the bench's sources, probes and loads carry the names the co
 
 test schematic-6.4 {the bench leaves the runner's parameters undefined and holds one control section} -body {
     set lines [spice_lines $ota_bench]
-    list [lsearch -all -inline -regexp -nocase $lines {^\s*\.param.*\m(vdd|vref|vtune|ibias|cload|c_mid)\s*=}] \
+    list [lsearch -all -inline -regexp -nocase $lines {^\s*\.param.*\m(vdd|vref|vtune|ibias|cload|c_mid|c_top_output|c_top_summing)\s*=}] \
         [llength [lsearch -all -exact $lines .control]] [llength [lsearch -all -exact $lines .endc]]
 } -result {{} 1 1}
 

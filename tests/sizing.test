@@ -3,6 +3,7 @@ source [file join $project sizing limits.tcl]
 source [file join $project sizing deck.tcl]
 source [file join $project sizing tables.tcl]
 source [file join $project sizing hand.tcl]
+source [file join $project characterise wiring.tcl]
 
 set limits_path [file join $project signoff accoupler.limits.toml]
 set runs [file join $project build sizing]
@@ -218,11 +219,12 @@ proc built_points {} {
     return $points
 }
 
+# Thirteen rows at each of the seven corners of the specification and the four that the project adds.
 test sizing-4.7 {the rows of the plan at every corner of the sizing run meet their limits} -body {
     set rows [sizing::headroom_rows [built_points] $plan]
     sizing::check_headroom $rows
     list [llength $rows] [lsort -unique [lmap row $rows {expr {[dict exists $row max] ? "max [dict get $row name]" : [continue]}}]]
-} -result {91 {{max M1 drain swing}}}
+} -result {143 {{max M1 drain swing}}}
 
 # The PMOS source keeps least VSD where VS sits highest, at VREF + 15 mV.
 test sizing-4.8 {a point just past its limits fails the rows of the plan} -body {
@@ -232,8 +234,9 @@ test sizing-4.8 {a point just past its limits fails the rows of the plan} -body 
     sizing::check_headroom [sizing::headroom_rows [list $point] $plan]
 } -returnCodes error -match glob -result {sizing: headroom: M1 drain swing at * is 0.0301 V, above 0.0300 V; PMOS source VSD at *, VS = VREF +15 mV, is 0.1999 V, below 0.2000 V}
 
-test sizing-4.13 {each bias serves the corner that needs most, and I_R is the largest step that fits} -body {
-    set points [built_points]
+test sizing-4.13 {each bias serves the specification's corner that needs most, and I_R is the largest step that fits} -body {
+    set names [lmap corner [lindex [sizing::corners $limits_path] 1] {dict get $corner name}]
+    set points [lmap point [built_points] {expr {[dict get $point corner] in $names ? $point : [continue]}}]
     set slowest [sizing::worst [lmap point $points {dict create corner [dict get $point corner] \
         value [expr {[dict get $point follower_tau] * 0.7 / 0.6}]}] value greatest]
     set corners [lindex [sizing::corners $limits_path] 1]
@@ -306,15 +309,15 @@ test sizing-4.18 {every OTA branch is a whole number of units of the current tha
     lmap key {ota_unit ota_fold_current ota_booster_current ota_cmfb_current ota_fold} {
         format %.4g [dict get $point $key]
     }
-} -result {1.06e-05 4.24e-05 1.06e-05 4.24e-05 0.133}
+} -result {1.06e-05 6.36e-05 2.12e-05 8.48e-05 0.133}
 
 test sizing-4.19 {sinks that do not carry half the tail and the load fail} -body {
-    sizing::check_ota [dict replace [dict get $plan ota] sink_units 7]
-} -returnCodes error -result {sizing: the OTA's sinks are 13 units where half the tail and the load need 14.0}
+    sizing::check_ota [dict replace [dict get $plan ota] sink_units [expr {[dict get $plan ota sink_units] - 1}]]
+} -returnCodes error -result {sizing: the OTA's sinks are 15 units where half the tail and the load need 16.0}
 
 test sizing-4.20 {a CMFB tail that is not twice its diodes fails} -body {
     sizing::check_ota [dict replace [dict get $plan ota] cmfb_tail_units 3]
-} -returnCodes error -result {sizing: the OTA's CMFB tail is 3 units, not twice its diodes' 2}
+} -returnCodes error -result {sizing: the OTA's CMFB tail is 3 units, not twice its diodes' 4}
 
 # TAU LIMITS
 proc tau_point {corner tau} {
@@ -738,5 +741,86 @@ test sizing-11.6 {the tt run gives the kit's typical coefficients} -body {
     # less what the fit takes up of the shrink's constant term.
     list [format %.3f [expr {1e15 * $area}]] [expr {abs(1e15 * $perimeter / 0.165 - 1.0) < 0.02}]
 } -result {2.000 1}
+
+# TOP WIRING
+# A route of 100 um on a 0.3 um track with 10 aF/um2 of area, 20 aF/um of fringe and 30 aF/um of sidewall
+# holds 3 + 40 + 60 aF/um, 10.3 fF in all.
+set top_case {route 100.0 track_width 0.3 area_cap 10e-18 fringe_cap 20e-18 sidewall_cap 30e-18
+    output_ports {capacitor_array 10e-15 triode_array 5e-15} summing_ports {capacitor_array 12e-15 triode_array 0}}
+
+test sizing-12.1 {the top wiring of an output and a summing node against its hand value} -body {
+    set top [sizing::top_wiring $top_case]
+    list [format %.4g [dict get $top track]] [format %.4g [dict get $top output]] [format %.4g [dict get $top summing]]
+} -result {1.03e-16 2.53e-14 2.23e-14}
+
+test sizing-12.2 {a plan without the route fails} -body {
+    sizing::top_wiring [dict remove $top_case route]
+} -returnCodes error -result {sizing: top(route) is missing from the plan}
+
+test sizing-12.3 {a coefficient that is not a number fails} -body {
+    sizing::top_wiring [dict replace $top_case sidewall_cap 5e-17x]
+} -returnCodes error -result {sizing: top(sidewall_cap) is '5e-17x', not a positive number}
+
+test sizing-12.4 {a port figure that is not a capacitance fails} -body {
+    sizing::top_wiring [dict replace $top_case output_ports {capacitor_array -1e-15}]
+} -returnCodes error -result {sizing: the port wiring of capacitor_array in top(output_ports) is '-1e-15', not a capacitance}
+
+test sizing-12.5 {the sizes source carries the top wiring of the plan} -body {
+    set top [sizing::top_wiring [dict get $plan top]]
+    set ota [dict get [sizes::read [file join $project sizing sizes.tcl]] ota]
+    list [expr {abs([dict get $ota top_output_load] / [dict get $top output] - 1) < 1e-3}] \
+        [expr {abs([dict get $ota top_summing_load] / [dict get $top summing] - 1) < 1e-3}]
+} -result {1 1}
+
+# The plan's port figures against the wiring of the extracted arrays, the larger of the P and N sides.
+test sizing-12.6 {the plan's port wiring of each array lies within 5 % of the extracted arrays} -body {
+    set misses {}
+    foreach {key positive negative} {output_ports OUTP OUTN summing_ports SUMP SUMN} {
+        foreach {cell value} [dict get $plan top $key] {
+            set sums [wiring::measure_nets [file join $project build extracted $cell.spice] $cell [list $positive $negative]]
+            set larger [expr {max([dict get $sums $positive], [dict get $sums $negative])}]
+            puts [format "sizing-12.6: %s %s/%s %.2f fF extracted, %.2f fF in the plan" $cell $positive $negative \
+                [expr {1e15 * $larger}] [expr {1e15 * $value}]]
+            if {abs($value / $larger - 1.0) > 0.05} {
+                lappend misses $cell $positive
+            }
+        }
+    }
+    set misses
+} -result {}
+
+# CORNERS OF THE CONFIGURATION
+test sizing-13.1 {the configuration adds its own corners to those of the limits file it includes} -body {
+    lassign [sizing::specification_corners [file join $cases limits_include.toml]] kit specification rows added
+    list $kit [lmap corner $specification {dict get $corner name}] [lmap corner $added {dict get $corner name}] \
+        [dict get [lindex $added 0] cap]
+} -result {sky130 {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot} hot_low_supply high}
+
+test sizing-13.2 {the corners of a configuration are the specification's and the added ones in turn} -body {
+    lmap corner [lindex [sizing::corners [file join $cases limits_include.toml]] 1] {dict get $corner name}
+} -result {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot hot_low_supply}
+
+test sizing-13.3 {a file without includes holds the specification's corners alone} -body {
+    lassign [sizing::specification_corners $limits_path] kit specification rows added
+    list [llength $specification] [llength $added]
+} -result {7 0}
+
+test sizing-13.4 {an included file that is not there fails} -body {
+    sizing::corners [file join $cases limits_include_missing.toml]
+} -returnCodes error -match glob -result {limits: there is no limits file tests/cases/no_such_limits.toml}
+
+test sizing-13.5 {a corner that the configuration names again fails} -body {
+    sizing::corners [file join $cases limits_include_twice.toml]
+} -returnCodes error -match glob -result {limits: corner ss_hot stands twice in */limits_include_twice.toml and what it includes}
+
+test sizing-13.6 {a file that includes itself fails} -body {
+    sizing::corners [file join $cases limits_include_self.toml]
+} -returnCodes error -match glob -result {limits: tests/cases/limits_include_self.toml includes itself}
+
+test sizing-13.7 {the sizing run gives points at every corner of the project's configuration} -body {
+    set names [lmap corner [lindex [sizing::corners [file join $project signoff accoupler.toml]] 1] {dict get $corner name}]
+    set built [dict keys [sizes::read [file join $runs points.tcl]]]
+    list [expr {[llength $names] > 7}] [expr {[lsort $names] eq [lsort $built]}]
+} -result {1 1}
 
 cleanupTests

@@ -241,7 +241,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MCT[3:0]
+C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MCT[7:0]
 L="tcleval([sizes::value ota source_l])"
 W="tcleval([sizes::value ota source_w])"
 nf=1
@@ -329,7 +329,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=MCDA[1:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=MCDA[3:0]
 L="tcleval([sizes::value ota sink_l])"
 W="tcleval([sizes::value ota sink_w])"
 nf=1
@@ -337,7 +337,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MCDB[1:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MCDB[3:0]
 L="tcleval([sizes::value ota sink_l])"
 W="tcleval([sizes::value ota sink_w])"
 nf=1
@@ -369,7 +369,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MKN[2:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MKN[3:0]
 L="tcleval([sizes::value ota ncascode_l])"
 W="tcleval([sizes::value ota ncascode_w])"
 nf=1
@@ -377,7 +377,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1600 160 0 0 {name=MKP[2:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1600 160 0 0 {name=MKP[3:0]
 L="tcleval([sizes::value ota ncascode_l])"
 W="tcleval([sizes::value ota ncascode_w])"
 nf=1
@@ -385,7 +385,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1600 320 0 0 {name=MCAC[1:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1600 320 0 0 {name=MCAC[3:0]
 L="tcleval([sizes::value ota ncascode_l])"
 W="tcleval([sizes::value ota ncascode_w])"
 nf=1
@@ -393,7 +393,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1600 480 0 0 {name=MCBC[1:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1600 480 0 0 {name=MCBC[3:0]
 L="tcleval([sizes::value ota ncascode_l])"
 W="tcleval([sizes::value ota ncascode_w])"
 nf=1
@@ -481,7 +481,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MCA[3:0]
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MCA[7:0]
 L="tcleval([sizes::value ota cmfb_l])"
 W="tcleval([sizes::value ota cmfb_w])"
 nf=1
@@ -489,7 +489,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 2400 160 0 0 {name=MCB[3:0]
+C {sky130_fd_pr/pfet_01v8.sym} 2400 160 0 0 {name=MCB[7:0]
 L="tcleval([sizes::value ota cmfb_l])"
 W="tcleval([sizes::value ota cmfb_w])"
 nf=1

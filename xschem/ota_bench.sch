@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {The runner defines vdd, vref, vtune, ibias, cload and c_mid in front of this bench and supplies the netlist
-of ota. The coupler around the cell takes its devices and sizes from sizing/sizes.tcl, groups capacitor and
-triode. The recovery devices have their gates on VREF, as with REC low.} 0 -380 0 0 0.3 0.3 {}
+T {The runner defines vdd, vref, vtune, ibias, cload, c_mid, c_top_output and c_top_summing in front of this
+bench and supplies the netlist of ota. The coupler around the cell takes its devices and sizes from
+sizing/sizes.tcl, groups capacitor and triode. The recovery devices have their gates on VREF, as with REC
+low. C_TOP_* stand for the top cell's wiring on the outputs and summing nodes, which hand sizing estimates.} 0 -380 0 0 0.3 0.3 {}
 N 780 400 820 400 {lab=VTUNE}
 N 860 370 920 370 {lab=OUTP}
 N 860 400 920 400 {lab=0}
@@ -46,6 +47,10 @@ C {devices/isource.sym} 2280 0 0 0 {name=I_PROBE_N value="dc 0 ac \{iprobe_n\}"}
 C {devices/capa.sym} 2440 0 0 0 {name=C_LOAD_P value=\{cload\} m=1}
 C {devices/capa.sym} 2600 0 0 0 {name=C_LOAD_N value=\{cload\} m=1}
 C {devices/capa.sym} 2760 0 0 0 {name=C_MID value=\{c_mid\} m=1}
+C {devices/capa.sym} 2920 0 0 0 {name=C_TOP_OUTP value=\{c_top_output\} m=1}
+C {devices/capa.sym} 3080 0 0 0 {name=C_TOP_OUTN value=\{c_top_output\} m=1}
+C {devices/capa.sym} 3240 0 0 0 {name=C_TOP_SUMP value=\{c_top_summing\} m=1}
+C {devices/capa.sym} 3400 0 0 0 {name=C_TOP_SUMN value=\{c_top_summing\} m=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 40 400 0 0 {name=CINP[3:0]
 W="tcleval([sizes::value capacitor w])"
 L="tcleval([sizes::value capacitor l])"
@@ -203,6 +208,14 @@ C {devices/lab_pin.sym} 2600 -30 0 0 {name=p25 sig_type=std_logic lab=OUTN}
 C {devices/gnd.sym} 2600 30 0 0 {name=l10 lab=0}
 C {devices/lab_pin.sym} 2760 -30 0 0 {name=p26 sig_type=std_logic lab=MID}
 C {devices/gnd.sym} 2760 30 0 0 {name=l11 lab=0}
+C {devices/lab_pin.sym} 2920 -30 0 0 {name=p53 sig_type=std_logic lab=OUTP}
+C {devices/gnd.sym} 2920 30 0 0 {name=l18 lab=0}
+C {devices/lab_pin.sym} 3080 -30 0 0 {name=p54 sig_type=std_logic lab=OUTN}
+C {devices/gnd.sym} 3080 30 0 0 {name=l19 lab=0}
+C {devices/lab_pin.sym} 3240 -30 0 0 {name=p55 sig_type=std_logic lab=SUMP}
+C {devices/gnd.sym} 3240 30 0 0 {name=l20 lab=0}
+C {devices/lab_pin.sym} 3400 -30 0 0 {name=p56 sig_type=std_logic lab=SUMN}
+C {devices/gnd.sym} 3400 30 0 0 {name=l21 lab=0}
 C {devices/lab_pin.sym} 40 370 0 0 {name=p27 sig_type=std_logic lab=SUMP}
 C {devices/lab_pin.sym} 40 430 0 0 {name=p28 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 240 370 0 0 {name=p29 sig_type=std_logic lab=SUMN}

@@ -18,7 +18,7 @@ proc cell::ota {sizes} {
 
     set ota [sizes::require $sizes ota {
         tail_w tail_l source_w source_l pcascode_w pcascode_l sink_w sink_l ncascode_w ncascode_l
-        booster_w booster_l cmfb_w cmfb_l reference_w reference_l averager_w averager_l bypass_side
+        booster_w booster_l booster_load_w booster_load_l cmfb_w cmfb_l reference_w reference_l averager_w averager_l bypass_side
     } {
         pair_units tail_units load_units load_cascode_units sink_units cmfb_sink_units cmfb_diode_units
         ncascode_units cmfb_units cmfb_tail_units bias_sink_units booster_tail_units
@@ -27,8 +27,8 @@ proc cell::ota {sizes} {
     if {[dict get $ota tail_units] % 2} {
         error "ota: ota(tail_units) is [dict get $ota tail_units], not even, so the tail has no common centroid"
     }
-    if {[dict get $ota booster_tail_units] != 1 || [dict get $ota bias_sink_units] != 3} {
-        error "ota: the layout places one booster tail unit and three bias sink units, not\
+    if {[dict get $ota booster_tail_units] != 2 || [dict get $ota bias_sink_units] != 3} {
+        error "ota: the layout places two booster tail units and three bias sink units, not\
             [dict get $ota booster_tail_units] and [dict get $ota bias_sink_units]"
     }
 
@@ -42,8 +42,8 @@ proc cell::ota {sizes} {
     set source [placement::mirrored [list MLP MLN $load] [list MCT $cmfb_tail] 4 [expr {(2 * $load + $cmfb_tail) / 4 + 2}]]
     set middle [expr {([dict get $source columns] - 1) / 2}]
     set last [expr {[dict get $source columns] - 1}]
-    set source [placement::fill $source [list MBTP {0 0} MBTN [list 0 $last] MPC [list 0 $middle] \
-        MPD [list 1 $middle] MPH [list 2 $middle]]]
+    set source [placement::fill $source [list MBTP {0 0 3 0} MBTN [list 0 $last 3 $last] \
+        MPC [list 0 $middle] MPD [list 1 $middle] MPH [list 2 $middle]]]
     set sources_ports {OUTP OUTN LP LN BTP BTN TAIL VBPC VBP V1 CT ZP VDD}
     set sources [dict create \
         name ota_sources \
@@ -63,8 +63,8 @@ proc cell::ota {sizes} {
                 MLP [dict create units $load d LP g VBP s VDD] \
                 MLN [dict create units $load d LN g VBP s VDD] \
                 MCT [dict create units $cmfb_tail d CT g VBP s VDD] \
-                MBTP [dict create units 1 d BTP g VBP s VDD] \
-                MBTN [dict create units 1 d BTN g VBP s VDD] \
+                MBTP [dict create units 2 d BTP g VBP s VDD] \
+                MBTN [dict create units 2 d BTN g VBP s VDD] \
                 MPD [dict create units 1 d ZP g VBP s VDD] \
                 MPH [dict create units 1 d V1 g VBP s VDD] \
                 MPC [dict create units 1 d VBPC g VBPC s VDD]]] \
@@ -135,11 +135,12 @@ proc cell::ota {sizes} {
 
     # NMOS
     set ncascode [dict get $ota ncascode_units]
-    set cascodes [placement::fill [placement::mirrored [list MKP MKN $ncascode MCAC MCBC $ncascode] {} 2 \
-        [expr {2 * $ncascode + 1}]] [list MNPC [list 0 $ncascode] MRC [list 1 $ncascode]]]
+    set diode [dict get $ota cmfb_diode_units]
+    set cascodes [placement::fill [placement::mirrored [list MKP MKN $ncascode MCAC MCBC $diode] {} 2 \
+        [expr {$ncascode + $diode + 1}]] [list MNPC [list 0 [expr {($ncascode + $diode) / 2}]] \
+        MRC [list 1 [expr {($ncascode + $diode) / 2}]]]]
     set sink [dict get $ota sink_units]
     set steered [dict get $ota cmfb_sink_units]
-    set diode [dict get $ota cmfb_diode_units]
     set sinks [placement::mirrored [list MSP MSN $sink MCP MCN $steered MCDA MCDB $diode] {} 4 \
         [expr {($sink + $steered + $diode) / 2 + 1}]]
     set middle [expr {([dict get $sinks columns] - 1) / 2}]
@@ -154,7 +155,7 @@ proc cell::ota {sizes} {
         orders [cell::alternating $nmos_ports $partners] \
         right {OUTN FOLDN GN BAN VCMFB YB IBIAS V1 VBPC} \
         groups [list \
-            [dict create name booster w [dict get $ota booster_w] l [dict get $ota booster_l] \
+            [dict create name booster w [dict get $ota booster_load_w] l [dict get $ota booster_load_l] \
                 slots {{MBOP MBMP MBMN MBON}} matched {} mirror {MBOP MBON MBMP MBMN} devices [dict create \
                 MBOP [dict create units 1 d GP g BAP s VSS] \
                 MBMP [dict create units 1 d BAP g BAP s VSS] \
@@ -165,8 +166,8 @@ proc cell::ota {sizes} {
                 devices [dict create \
                 MKP [dict create units $ncascode d OUTP g GP s FOLDP] \
                 MKN [dict create units $ncascode d OUTN g GN s FOLDN] \
-                MCAC [dict create units $ncascode d CDA g V1 s YA] \
-                MCBC [dict create units $ncascode d VCMFB g V1 s YB] \
+                MCAC [dict create units $diode d CDA g V1 s YA] \
+                MCBC [dict create units $diode d VCMFB g V1 s YB] \
                 MNPC [dict create units 1 d VBP g V1 s XP] \
                 MRC [dict create units 1 d IBIAS g V1 s VFR]]] \
             [dict create name sink w [dict get $ota sink_w] l [dict get $ota sink_l] \

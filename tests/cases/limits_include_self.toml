@@ -1,0 +1,2 @@
+include = "tests/cases/limits_include_self.toml"
+kit = "sky130"
