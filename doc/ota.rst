@@ -26,27 +26,27 @@ VDD, VSS      supply and ground, n-wells and substrate
 Devices and sizes
 -----------------
 
-Each device is a number of unit instances, no multiplier. The table gives the units at the sizes of
-the commit that added the OTA's layout. I is the unit current that IBIAS sets, 11.4 uA, twice the
-pair's 114 uA over the tail's 20 units (the note Hand sizing, section Operating point at tt).
+Each device is a number of unit instances, no multiplier. The table gives the units of the sizes
+source. I is the unit current that IBIAS sets, 12.4 uA, twice the pair's 124 uA over the tail's 20
+units (the note Hand sizing, section Operating point at tt).
 
 ======================  =====================  ======  =====  =================================
 device                  unit (W/L in um)       units   each   role
 ======================  =====================  ======  =====  =================================
 M1, M2                  pfet 5/0.15            40      1      input pair, n-wells on TAIL
 MT                      pfet 10/1              20      1      tail, 20 I
-MLN, MLP                pfet 10/1              4       2      loads, 4 I each
-MQN, MQP                pfet 5/0.25            4       2      load cascodes
-MSN, MSP                nfet 10/0.5            8       2      fixed sinks
-MCN, MCP                nfet 10/0.5            6       2      sinks under the CMFB
-MKN, MKP                nfet 6/0.35            2       2      cascodes, gates from the boosters
-MBTN, MBTP              pfet 10/1              1       2      booster tails, I each
-MBAN, MBBN, MBAP, MBBP  pfet 2.5/0.6           1       4      booster pairs
+MLN, MLP                pfet 10/1              6       2      loads, 6 I each
+MQN, MQP                pfet 5/0.25            6       2      load cascodes
+MSN, MSP                nfet 10/0.5            4       2      fixed sinks
+MCN, MCP                nfet 10/0.5            12      2      sinks under the CMFB
+MKN, MKP                nfet 6/0.35            4       2      cascodes, gates from the boosters
+MBTN, MBTP              pfet 10/1              2       2      booster tails, 2 I each
+MBAN, MBBN, MBAP, MBBP  pfet 10/0.6            1       4      booster pairs
 MBMN, MBON, MBMP, MBOP  nfet 2.5/0.6           1       4      booster mirror loads
-MCT                     pfet 10/1              4       1      CMFB tail, 4 I
-MCA, MCB                pfet 20/0.15           2       2      CMFB pair, MID against VREF
-MCDA, MCDB              nfet 10/0.5            2       2      CMFB diodes, MCDB gives VCMFB
-MCAC, MCBC              nfet 6/0.35            2       2      cascodes of the CMFB diodes
+MCT                     pfet 10/1              8       1      CMFB tail, 8 I
+MCA, MCB                pfet 20/0.15           8       2      CMFB pair, MID against VREF
+MCDA, MCDB              nfet 10/0.5            4       2      CMFB diodes, MCDB gives VCMFB
+MCAC, MCBC              nfet 6/0.35            4       2      cascodes of the CMFB diodes
 MRS, MRC                nfet 10/0.5, 6/0.35    1       2      IBIAS input and VFR
 MNH, MPH                nfet 2/2, pfet 10/1    1       2      reference diode V1 and its feed
 MPD, MPDC, MNP, MNPC    source, p-cascode,     1       4      the PMOS bias VBP
@@ -61,10 +61,13 @@ CAP, CAN                MiM 2.7 x 2.7          1       2      bypass of each ave
   The node between them is VFR, the boosters' reference. VBP comes the same way from a PMOS unit
   under its cascode, so the loads carry their share at their own VSD.
 - **Boosters.** Each is a PMOS pair with an NMOS mirror load. The folding node drives the
-  inverting side and VFR the other, and the output drives its cascode's gate.
+  inverting side and VFR the other, and the output drives its cascode's gate. The pair's units are
+  four times as wide as its loads', so that the booster's own pole stays well above the OTA's
+  unity-gain frequency.
 - **CMFB.** MCB takes VREF and MCA the midpoint. MCDB, a diode under its cascode, sets VCMFB, so
   a midpoint above VREF raises VCMFB and the sinks pull the outputs down. At balance the CMFB
-  carries 6 I of each 14 I sink.
+  carries 12 I of each 16 I sink. Its diodes are four units each, since the ratio of MCDB to the
+  24 units it steers sets most of the output common mode's spread on mismatch (section Mismatch).
 - **Averager.** Two xhigh poly resistors of 3.7 MOhm at tt, with no gate on the outputs
   (review case C1). Hand sizing holds them at 2 MOhm or more at every corner (2.77 MOhm at
   ff_hot). The common-mode loop runs through them to a midpoint loaded by the Gm cell's CMFB pair,
@@ -78,43 +81,43 @@ Operating point
 The bench ``ota`` lists VDS less VDSAT of every transistor of the cell at the operating point of
 the coupler (``characterise/ota.tcl``, its table margins.txt in each run's folder). The table gives
 the least of each device's units in mV, from ``signoff sim signoff/accoupler.toml ota --schematic``
-on the commit that added the OTA's layout, on the schematic. Every device keeps 50 mV or more at
-every corner. The booster tails MBTN and MBTP are the closest, at 58 mV at ss_cold, where the
-boosters' pairs take their largest VSG. The sinks and the diodes of the bias stack, which sit at the
-folding node's VDS, follow.
+on the commit that repaired the OTA for the corner crossings, on the schematic. Every device keeps
+50 mV or more at every corner. The loads MLN and MLP are the closest, at 63 mV at ss_cold, where
+1.62 V leaves the least room above the load cascodes. The booster tails, which set the margin before
+they were two units, keep 75 mV there.
 
 ==========  ========  ========  ========  ========  ========  ========  ========
 device      tt        tt_cold   tt_hot    ss_cold   ss_hot    ff_cold   ff_hot
 ==========  ========  ========  ========  ========  ========  ========  ========
-M1, M2      899       1085      633       1154      708       994       544
-MT          489       366       672       113       413       640       944
-MLN, MLP    103       88        125       64        101       112       149
-MQN, MQP    909       968       830       808       671       1128      989
-MSN, MSP    84        74        92        76        94        73        90
-MCN, MCP    82        74        90        76        92        71        87
-MKN, MKP    211       258       150       253       143       262       156
-MBTN, MBTP  300       257       378       58        176       457       581
-MBAN, MBAP  424       477       330       476       330       479       331
-MBBN, MBBP  206       291       71        287       67        295       75
-MBMN, MBMP  598       656       523       673       540       638       505
-MBON, MBOP  812       839       776       860       798       819       755
-MCT         435       306       626       69        376       556       882
-MCA         454       578       266       618       317       526       207
-MCB         450       575       260       616       312       522       200
-MCAC        414       500       302       512       314       487       289
-MCBC        418       503       307       515       319       491       296
-MCDA        89        78        100       81        102       76        97
-MCDB        85        75        94        79        98        73        91
-MRC         414       500       302       514       314       487       289
-MRS         88        78        100       80        102       76        97
-MNH         610       670       534       688       552       652       516
-MPH         745       760       724       558       521       962       928
-MPD         101       87        119       67        100       107       139
-MPDC        770       916       561       947       592       886       529
-MPC         1040      1148      883       1159      895       1136      872
-MNP         88        76        101       75        101       77        102
-MNPC        370       325       442       130       246       520       639
-MNC         386       333       470       147       281       521       659
+M1, M2      890       1078      620       1148      696       986       530
+MT          480       358       663       104       403       633       936
+MLN, MLP    102       87        124       63        99        111       148
+MQN, MQP    903       961       825       801       665       1122      986
+MSN, MSP    92        81        102       83        104       79        100
+MCN, MCP    91        81        101       83        103       79        98
+MKN, MKP    204       252       139       249       134       255       144
+MBTN, MBTP  322       272       405       75        205       471       606
+MBAN, MBAP  387       452       280       450       278       454       281
+MBBN, MBBP  229       319       92        314       87        323       96
+MBMN, MBMP  619       677       544       694       562       659       526
+MBON, MBOP  775       808       729       829       750       789       708
+MCT         465       329       666       92        417       578       921
+MCA         423       555       223       595       274       503       166
+MCB         423       555       223       594       274       503       166
+MCAC        411       497       297       509       309       485       286
+MCBC        410       497       297       509       309       484       285
+MCDA        92        82        104       85        107       79        101
+MCDB        93        82        104       85        107       79        101
+MRC         408       496       294       509       307       482       282
+MRS         95        83        107       85        109       81        104
+MNH         614       673       539       691       557       656       521
+MPH         725       742       699       540       495       944       903
+MPD         99        86        118       65        98        106       138
+MPDC        769       914       560       945       591       884       528
+MPC         1042      1150      886       1161      898       1138      875
+MNP         94        81        108       79        108       81        108
+MNPC        351       310       419       115       222       505       617
+MNC         371       320       451       134       263       508       641
 ==========  ========  ========  ========  ========  ========  ========  ========
 
 Bench
@@ -123,8 +126,10 @@ Bench
 The bench ``xschem/ota_bench.sch`` puts the OTA in the coupler's own network: Cin and Cf of four
 MiM units each, M1'p and M1'n of the triode unit with their gates at hand sizing's VTUNE for the
 corner, the four recovery units on each side parked at VREF, cload of 0.25 pF on each output, and
-C_MID, hand sizing's estimate of the Gm CMFB pair on the midpoint. Sign-off runs it through
-``characterise/ota.tcl``, which puts the corner's parameters in front.
+C_MID, hand sizing's estimate of the Gm CMFB pair on the midpoint. C_TOP_OUTP and C_TOP_OUTN add
+130.1 fF on each output and C_TOP_SUMP and C_TOP_SUMN 142.1 fF on each summing node, hand sizing's
+estimate of the top cell's wiring (the note Hand sizing, section Top wiring). Sign-off runs the bench
+through ``characterise/ota.tcl``, which puts the corner's parameters in front.
 
 - **Loop gain.** A probe at each output, a voltage source in series and a current source beside
   it, gives the differential loop gain T from two AC analyses, one with the voltage driven and one
@@ -132,44 +137,166 @@ C_MID, hand sizing's estimate of the Gm CMFB pair on the midpoint. Sign-off runs
   abs(T) is 1.
 - **Gain.** A = v(out)/v(in) of the OTA in place is T over the network's feedback factor from the
   first analysis. dc_gain_db is A at 10 Hz, where M1' closes the loop and carries no current, and
-  ugf_mhz is where abs(A) is 1.
+  ugf_mhz is where abs(A) is 1. A in place carries Cf from the input to the output, a right-half-plane
+  zero at gm over Cf, so abs(A) falls more slowly than one over f above about 100 MHz.
 - **Operating point.** The output common mode less VREF, the offset between the outputs, which M1'
   refers to the input at unity gain, and the supply current of the cell with its bias branch.
 
 Each cell of the table gives the schematic's figure and then the extracted OTA's. The schematic's
 come from ``signoff sim signoff/accoupler.toml ota --schematic`` and the extracted OTA's from
-``signoff run signoff/accoupler.toml``, both on the commit that added the OTA's layout.
+``signoff run signoff/accoupler.toml``, both on the commit that repaired the OTA for the corner
+crossings. The last four corners are the crossings that the project keeps (section Corner
+crossings).
 
-========  ============  ==========  ===========  ============  ============  =============
-corner    gain (dB)     UGF (MHz)   PM (deg)     CM - VREF     VDS margin    supply (uA)
-                                                 (mV)          (mV)
-========  ============  ==========  ===========  ============  ============  =============
-tt        69.5 / 69.3   357 / 251   63.1 / 53.2  3.8 / 6.3     82.5 / 76.2   456.2 / 459.2
-tt_cold   71.4 / 71.1   415 / 295   57.7 / 49.8  2.8 / 5.2     73.6 / 67.3   455.4 / 458.8
-tt_hot    65.0 / 65.0   292 / 203   68.2 / 57.7  6.1 / 8.7     71.1 / 72.9   458.0 / 460.5
-ss_cold   71.1 / 70.8   411 / 291   57.8 / 48.4  1.8 / 4.1     58.0 / 52.9   446.9 / 449.9
-ss_hot    65.8 / 65.7   292 / 200   69.0 / 56.4  4.6 / 7.0     66.8 / 68.6   453.6 / 456.1
-ff_cold   70.5 / 70.2   400 / 292   57.6 / 51.8  3.9 / 6.8     71.4 / 65.1   460.6 / 464.1
-ff_hot    63.6 / 63.5   281 / 200   67.3 / 59.1  7.6 / 10.6    75.0 / 76.9   461.6 / 464.1
-========  ============  ==========  ===========  ============  ============  =============
+================  ============  ==========  ===========  ===========  ============  =============
+corner            gain (dB)     UGF (MHz)   PM (deg)     CM - VREF    VDS margin    supply (uA)
+                                                         (mV)         (mV)
+================  ============  ==========  ===========  ===========  ============  =============
+tt                69.3 / 69.0   449 / 317   79.0 / 73.4  -0.3 / 0.9   91.2 / 83.7   621.8 / 627.9
+tt_cold           70.9 / 70.5   538 / 376   77.4 / 70.3  -0.2 / 1.0   80.7 / 73.2   620.5 / 627.6
+tt_hot            65.6 / 65.4   347 / 253   80.1 / 75.7  -0.5 / 0.8   91.5 / 93.3   624.2 / 629.3
+ss_cold           69.9 / 69.3   541 / 372   78.7 / 71.3  0.1 / 1.2    62.6 / 57.6   609.8 / 616.1
+ss_hot            65.9 / 65.7   357 / 252   80.7 / 76.2  -0.5 / 0.7   86.7 / 88.5   618.7 / 623.7
+ff_cold           70.5 / 70.2   507 / 369   75.8 / 69.5  -0.3 / 1.1   78.6 / 71.0   626.9 / 634.1
+ff_hot            64.4 / 64.2   322 / 248   79.2 / 75.1  -0.5 / 0.9   96.0 / 90.7   628.6 / 633.8
+ff_hot_1v62_high  64.8 / 64.6   285 / 231   79.7 / 75.7  -0.3 / 1.1   96.1 / 89.0   620.4 / 625.4
+ff_hot_1v62_low   63.9 / 63.8   318 / 245   79.3 / 75.2  -0.3 / 1.1   96.1 / 89.0   620.4 / 625.4
+tt_hot_1v62_high  65.6 / 65.4   329 / 245   80.4 / 76.1  -0.4 / 0.9   91.6 / 92.5   619.5 / 624.5
+tt_hot_1v98_high  66.2 / 66.0   334 / 248   80.3 / 76.0  -0.6 / 0.7   91.5 / 93.3   628.0 / 633.1
+================  ============  ==========  ===========  ===========  ============  =============
 
 The project rows hold 60 dB, 200 MHz and 45 degrees, the specification's limits for the OTA, with
 15 mV on the output common mode and 50 mV on every VDS margin. Every row holds at every corner on
 the extracted OTA, which is what sign-off judges.
 
-- **Unity-gain frequency.** The extracted OTA loses about 30 % of it, and the hot corners keep
-  200.39 MHz (ss_hot) and 200.48 MHz (ff_hot), under 0.3 % above the row. The section Layout gives
-  the cause.
-- **Phase margin.** The extracted OTA keeps 48.4 degrees at ss_cold, 9.4 degrees less than the
+- **Unity-gain frequency.** The extracted OTA keeps 231.0 MHz at ff_hot_1v62_high, its slowest
+  corner, 15.5 % over the row. Its wiring costs 19 % there against the schematic.
+- **Phase margin.** The extracted OTA keeps 69.5 degrees at ff_cold, 6.2 degrees less than the
   schematic.
-- **Common mode and supply.** The wiring's resistance moves the output common mode by up to 3 mV
-  and the supply current by up to 3.5 uA.
-- **VDS margin.** The booster tails set it on both netlists, 52.9 mV at ss_cold on the extracted
-  one.
+- **Gain.** The least is 63.8 dB at ff_hot_1v62_low, where the averager's resistors are lowest.
+- **Common mode and supply.** The output common mode sits 0.7 to 1.3 mV above VREF on the extracted
+  OTA, about 1.3 mV above the schematic's, and the supply current is 616 to 628 uA.
+- **VDS margin.** The loads set it on both netlists, 57.6 mV at ss_cold on the extracted one.
 
-On 30 fixed-seed mismatch samples at tt the offset has a 3-sigma of 7.9 mV on the schematic and
-9.7 mV on the extracted OTA, inside the stretch row's 10 mV, from the same runs (the schematic's
-with ``--samples 30``).
+Corner crossings
+----------------
+
+The specification's ranges allow process tt, ss or ff, 1.62 to 1.98 V, -40 to 125 C, and passives
+high or low apart from the transistors. Of those 24 crossings the seven corners hold four. We ran the
+OTA's bench at all 24 on the extracted OTA of the commit that repaired it, outside CI, through
+``characterise/ota.tcl`` with model headers written as sign-off writes them and hand sizing's VTUNE
+for each crossing from a copy of the configuration that adds them as corners. The eight crossings
+that are corners of the configuration take the sign-off run's figures. In an earlier run of the same
+programs on the OTA before its last change, ss_cold ran both ways and gave the same figures to five
+digits.
+
+The table lists the crossings by unity-gain frequency, with the name of the corner where the
+configuration holds one.
+
+=======  =====  =====  ========  ================  =========  =========  ========  ==========  ========
+process  temp   VDD    passives  corner            gain (dB)  UGF (MHz)  PM (deg)  VDS        CM - VREF
+         (C)    (V)                                                                margin     (mV)
+                                                                                   (mV)
+=======  =====  =====  ========  ================  =========  =========  ========  ==========  ========
+ff       125    1.62   high      ff_hot_1v62_high  64.6       231.0      75.7      89.0        1.1
+ff       125    1.98   high                        65.1       233.8      75.6      90.7        0.9
+tt       125    1.62   high      tt_hot_1v62_high  65.4       244.8      76.1      92.5        0.9
+ff       125    1.62   low       ff_hot_1v62_low   63.8       245.0      75.2      89.0        1.1
+tt       125    1.98   high      tt_hot_1v98_high  66.0       247.9      76.0      93.3        0.7
+ff       125    1.98   low       ff_hot            64.2       247.9      75.1      90.7        0.9
+ss       125    1.62   high      ss_hot            65.7       252.1      76.2      88.5        0.7
+ss       125    1.98   high                        66.5       255.2      76.0      88.4        0.6
+tt       125    1.62   low                         64.5       257.7      75.5      92.5        0.9
+tt       125    1.98   low                         65.1       260.8      75.4      93.3        0.7
+ss       125    1.62   low                         64.8       263.9      75.5      88.5        0.7
+ss       125    1.98   low                         65.6       267.1      75.4      88.4        0.6
+ff       -40    1.62   high                        70.1       345.2      70.4      69.9        1.5
+ff       -40    1.98   high                        71.3       350.8      70.2      71.0        1.1
+ff       -40    1.62   low                         69.2       363.4      69.7      69.9        1.5
+tt       -40    1.62   high                        70.0       363.8      71.0      72.2        1.3
+ff       -40    1.98   low       ff_cold           70.2       369.1      69.5      71.0        1.1
+tt       -40    1.98   high                        71.5       370.1      70.7      73.7        0.9
+ss       -40    1.62   high      ss_cold           69.3       372.3      71.3      57.6        1.2
+ss       -40    1.98   high                        71.3       379.4      70.7      73.3        0.7
+tt       -40    1.62   low                         69.1       380.6      70.2      72.2        1.3
+tt       -40    1.98   low                         70.5       387.0      69.8      73.7        0.9
+ss       -40    1.62   low                         68.5       387.9      70.3      57.6        1.2
+ss       -40    1.98   low                         70.3       395.0      69.7      73.3        0.7
+=======  =====  =====  ========  ================  =========  =========  ========  ==========  ========
+
+The first draw of the OTA missed 200 MHz at four crossings hot at the low supply or with high
+passives, by up to 15 MHz at ff_hot_1v62_high, and mismatch samples at ss_hot missed it too.
+The configuration keeps those four crossings as corners, so every row of the OTA and the reference
+mirror holds there in every sign-off run.
+
+- **Unity-gain frequency.** Every process is slowest hot with high passives, whose MiM capacitance is
+  13 % above typical and loads the outputs through Cf and Cin. ff_hot_1v62_high is the least of all.
+  ff at 125 C and 1.98 V with high passives comes within 2.8 MHz of it, as the supply moves the
+  unity-gain frequency by little. We hold the samples at the lower supply, where the first draw
+  missed most.
+- **Gain.** The averager's resistance is least hot with low passives, and ff_hot_1v62_low keeps the
+  least gain, 63.8 dB. It is a corner of the configuration.
+- **Phase margin and VDS margin.** Both are least cold, at ff_cold and ss_cold, which are corners of
+  the specification. The passives leave the VDS margin as it is, so ss_cold with low passives keeps
+  the same 57.6 mV, and every other cold crossing keeps 69.7 degrees or more.
+- **Common mode.** Every crossing keeps it within 1.5 mV of VREF.
+
+What we changed
+~~~~~~~~~~~~~~~
+
+The slow crossings came from a complex pole pair of the boosted cascodes, set by the folding node's
+capacitance of about 440 fF and the booster's own output pole, and from the wiring on the cascode
+gates GP and GN. We worked on the schematic with the extracted wiring capacitance of the first layout
+lumped on its nets, outside ``make``, then on the extracted OTA.
+
+- The fold current went from 4 I to 6 I a side, with loads and load cascodes of six units and NMOS
+  cascodes of four, so that the folding node's pole moves out with its conductance. The NMOS
+  cascodes carry 1.5 I a unit, against 2 I before, since three units would have no common centroid
+  in the mirrored placement.
+- The booster tails are two units and the booster pairs 10/0.6, which moves the booster's pole out.
+  One unit at twice the current gained 15 % of unity-gain frequency in one run but cost 14 mV of
+  VDS margin, and was not kept.
+- The sinks are four fixed units and twelve under the CMFB, where eight and six were. In the lumped
+  runs this cut the output common mode's sigma on 30 samples from 8.3 mV to 5.3 mV.
+- The CMFB's diodes are four units on a tail of 8 I, and its pair eight units, which keeps the pair's
+  VSG and so the tail's VSD at ss_cold. With four units the tail kept 45 mV over VDSAT there on the
+  extracted OTA.
+- Hand sizing's pair current went from 114 uA to 124 uA (the note Hand sizing, section Operating
+  point at tt).
+- Hand sizing takes its sizes at the specification's seven corners. With the crossings among its
+  choices the pair current rose until the NMOS cascodes left saturation at ss_hot, so the crossings
+  only get operating points.
+
+Mismatch
+--------
+
+The configuration holds the OTA's gain, unity-gain frequency, phase margin and VDS margin on 30
+fixed-seed mismatch samples at ff_hot_1v62_high, its slowest crossing, and its output common mode on
+those samples and on the 30 at tt. The table gives the extracted OTA's figures from the sign-off
+run on the commit that repaired the OTA.
+
+==================  =================  =========  ==========  =======  =======
+figure              corner             least      greatest    mean     sigma
+==================  =================  =========  ==========  =======  =======
+gain (dB)           ff_hot_1v62_high   64.1       65.2        64.6     0.2
+UGF (MHz)           ff_hot_1v62_high   210.8      242.5       228.9    6.6
+PM (deg)            ff_hot_1v62_high   75.4       75.9        75.7     0.1
+VDS margin (mV)     ff_hot_1v62_high   60.8       94.8        82.9     7.1
+CM - VREF (mV)      ff_hot_1v62_high   -8.53      9.25        1.35     4.15
+CM - VREF (mV)      tt                 -8.09      8.66        1.08     3.81
+==================  =================  =========  ==========  =======  =======
+
+- **Unity-gain frequency.** It follows the supply current, since the tail and the loads copy IBIAS
+  through one unit each of MRS, MNP and MPD. On 30 schematic samples at ff_hot_1v62_high, four units
+  of each with four times IBIAS cut sigma from 8.4 MHz to 6.3 MHz for 68 uA more. A pair current
+  8.8 % higher raised the mean by 7.5 % for 50 uA more, so we kept the single units and raised the
+  pair current.
+- **Common mode.** On 30 schematic samples at ff_hot_1v62_high of the earlier sizes, the output
+  common mode followed the error of MCDB's two units against the 24 units that they steer, with a
+  correlation of -0.84. The ratios of the tail and the loads to the bias units showed 0.22 or less,
+  and twice the CMFB pair's units left sigma where it was. With four diode units on a CMFB tail of
+  8 I, sigma on the extracted OTA at ff_hot_1v62_high fell from 4.90 mV to 4.15 mV and the greatest
+  sample from 15.10 mV to 9.25 mV.
 
 Checks of the bench
 -------------------
@@ -177,17 +304,19 @@ Checks of the bench
 - **Loop gain.** Test ota-5.1 breaks the loop at the OTA's inputs with a 1 GH inductor, which
   closes it at DC, drives the inputs through 1 F, and loads the summing nodes with the input
   pair's gate capacitance at its operating point in place of the inputs. At tt it agrees with the
-  probe within 0.39 dB and 0.43 degrees from 1 MHz to twice the crossover of 178 MHz, on the
+  probe within 0.24 dB and 0.27 degrees from 1 MHz to twice the crossover of 133 MHz, on the
   schematic.
-- **Unity-gain frequency.** Test ota-5.2 compares ugf_mhz with gm of the pair over 2 pi times the
-  load that hand sizing counts (cload, Cf in series with Cin, and 0.1 pF of the OTA's own). At tt
-  the bench gives 357 MHz on the schematic against 423 MHz by hand, 0.844 of it. The folding
-  node's pole and the junction capacitance of the OTA's own devices take the rest.
+- **Unity-gain frequency.** Test ota-5.2 compares ugf_mhz with a hand figure. The load that hand
+  sizing counts is cload, the top cell's wiring, Cf in series with Cin and the summing node's wiring,
+  and 0.1 pF of the OTA's own, 812 fF at tt. With the zero of Cf, abs(A) is
+  gm * sqrt(1 + (w Cf / gm)^2) / (w C), which is 1 at w = gm / sqrt(C^2 - Cf^2), 545 MHz at tt. The
+  bench gives 449 MHz on the schematic, 0.825 of it, and the folding node's pole takes the rest.
+  Below the zero abs(A) follows gm over the counted load within 6 %.
 - **Common-mode loop.** The common-mode loop runs inside the OTA, from the outputs through the
   averager to the CMFB pair, so the bench's probes cannot break it. Test ota-6.1 takes the CMFB
   pair's gates off the midpoint in a copy of the schematic netlist and puts the same probe between
-  the two. At every corner the loop has 31 to 44 dB at low frequency, crosses over at 5.7 to
-  9.7 MHz and keeps 71 to 100 degrees of phase margin. Without the bypass capacitors the loop would
+  the two. At every corner the loop has 37 to 50 dB at low frequency, crosses over at 8.5 to
+  17.1 MHz and keeps 72 to 89 degrees of phase margin. Without the bypass capacitors the loop would
   carry the midpoint's pole near 200 kHz besides the outputs' own, two poles far below the
   crossover.
 
@@ -203,21 +332,22 @@ the right.
 ==========  ================  ==============================================  ====  =============
 tier        block             groups (devices)                                ring  size (um)
 ==========  ================  ==============================================  ====  =============
-1           ota_sources       tail (MT), sources (MLP, MLN, MCT and the       VDD   24.80 x 133.12
+1           ota_sources       tail (MT), sources (MLP, MLN, MCT and the       VDD   29.48 x 134.12
                               bias PMOS), load cascodes (MQP, MQN, MPDC)
 2           ota_pair          pair (M2, M1) as a checkerboard of 8 x 10       TAIL  22.30 x 75.70
-3           ota_booster_p     MBBP, MBAP                                      BTP   11.78 x 8.73
-3           ota_booster_n     MBAN, MBBN, the mirror image of the P side      BTN   11.78 x 8.73
-4           ota_sinks         booster loads, cascodes (MKP, MKN, MCAC, MCBC,  VSS   27.56 x 118.61
+3           ota_booster_p     MBBP, MBAP                                      BTP   11.78 x 16.23
+3           ota_booster_n     MBAN, MBBN, the mirror image of the P side      BTN   11.78 x 16.23
+4           ota_sinks         booster loads, cascodes (MKP, MKN, MCAC, MCBC,  VSS   30.52 x 120.11
                               MNPC, MRC), sinks (MSP, MSN, MCP, MCN, MCDA,
                               MCDB, MNC, MRS), MNP, MNH
 5           ota_averager      RAP, RAN, CAP, CAN                              VSS   22.44 x 50.91
-6           ota_cmfb          MCA, MCB                                        CT    10.38 x 50.44
+6           ota_cmfb          MCA, MCB                                        CT    19.32 x 50.44
 ==========  ================  ==============================================  ====  =============
 
 - **Matching.** Every matched group is a mirrored common centroid. The bias devices of one unit
-  fill spare slots and are held to no centre, and the booster tails MBTP and MBTN stand at the two
-  ends of one row as mirror images. The units right of each row's middle stand flipped.
+  fill spare slots and are held to no centre. The booster tails MBTP and MBTN stand at the two ends
+  of the sources' first and last rows as mirror images, and the spare slots of the middle column
+  hold MPC, MPD and MPH. The units right of each row's middle stand flipped.
 - **Tracks.** P and N nets trade places in the channels from one row to the next. In the pair the
   dummies' gate track stands between INN and INP, and a body track between the inputs and the
   folding nodes.
@@ -227,10 +357,10 @@ tier        block             groups (devices)                                ri
 - **Averager.** Each resistor is a snake of 12 segments of 41.45 um, which Magic extracts as
   500.03 um, so the block is no wider than the NMOS block and the buses stand close to every block.
 
-The cell is 78.10 um by 451.69 um, 35,277 um2. In the sign-off run on the commit that added it,
+The cell is 81.06 um by 461.69 um, 37,425 um2. In the sign-off run on the commit that repaired it,
 drc (the KLayout deck and Magic's full rules), lvs against the xschem netlist and pex pass, and
-``make structure`` passes with 254 units, 66 dummies, 31 rows, 7 guard rings and every centroid
-0.0000 um off its centre. The extracted netlist holds 2143 fF of wiring and 10,787 resistors.
+``make structure`` passes with 294 units, 64 dummies, 31 rows, 7 guard rings and every centroid
+0.0000 um off its centre. The extracted netlist holds 2551 fF of wiring and 12,145 resistors.
 
 What the extraction costs
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -286,12 +416,12 @@ capacitor line or value that does not parse, and a net without a capacitor each 
 =========  ==========  ==========  ==========
 pair       P (fF)      N (fF)      mismatch
 =========  ==========  ==========  ==========
-outputs    58.37       58.10       0.46 %
-inputs     56.51       55.81       1.24 %
+outputs    68.84       68.24       0.87 %
+inputs     56.69       55.98       1.24 %
 =========  ==========  ==========  ==========
 
-The figures come from the sign-off run on the commit that added the OTA's layout. The outputs are
-wired as mirror images but for the units of one unit, which no pair mirrors. The inputs differ most
+The figures come from the sign-off run on the commit that repaired the OTA. The outputs are wired
+as mirror images but for the bias devices of one unit, which no pair mirrors. The inputs differ most
 where each leaves the pair's block, beside the dummies' gate track on one side and the channel's
 edge on the other.
 
@@ -328,11 +458,13 @@ corners each. The sign-off run took 3 min 9 s on 8 cores, its spec group 90 s an
 What is not covered yet
 -----------------------
 
-- The output common mode on mismatch samples. In the 30 samples of the schematic at tt it lay
-  19.1 mV below to 19.4 mV above VREF, where the corner rows hold 15 mV. The CMFB pair's offset
-  lands on it directly.
 - Test ota-6.1 breaks the common-mode loop on the schematic only.
-- The unity-gain frequency keeps under 0.3 % at the hot corners and the booster tails 2.9 mV of
-  VDS margin at ss_cold, and more pair current trades one for the other (the note Hand sizing). A
-  booster tail with more headroom, or less capacitance on the folding nodes, would free both.
-- The cell is 78.10 um wide and 451.69 um tall, as the tiers stand one under another.
+- Mismatch takes VDS margin where no row holds samples. On 30 schematic samples at ss_cold the least
+  margin was 40.2 mV against 62.6 mV at the corner, in a run of ``signoff sim signoff/accoupler.toml
+  ota --schematic --corner ss_cold`` on the commit that repaired the OTA. The configuration holds
+  margins on samples at ff_hot_1v62_high only, where the extracted OTA keeps 60.8 mV.
+- The unity-gain frequency spreads by about 3 % sigma through the single bias units MRS, MNP and
+  MPD, which the pair current's margin covers rather than removes.
+- ff at 125 C and 1.98 V with high passives keeps 2.8 MHz more than the slowest crossing and holds
+  no samples.
+- The cell is 81.06 um wide and 461.69 um tall, as the tiers stand one under another.

@@ -3,8 +3,8 @@ Hand sizing
 
 Hand sizing sets the operating point of the coupler and its tuning loop at 1.8 V, chooses the triode
 unit, and writes ``sizing/sizes.tcl``, the one sizes source that the layouts and netlists read. It
-works from device tables that ngspice measures on the kit's models at the seven corners of the
-specification, not from square law.
+works from device tables that ngspice measures on the kit's models at every corner of the
+configuration, not from square law.
 
 How it runs
 -----------
@@ -16,9 +16,14 @@ How it runs
   device at VDS = +1 mV and -1 mV, the source follower with its body on VSS and on its source, one
   finger of the OTA input pair, one unit of the Gm-cell PMOS source over VSG and VSD, and square
   MiM capacitors of 5 um and 10 um. ``make`` runs two corners at a time.
-- ``sizing/size.tcl`` reads the seven tables, solves the loop at every corner, picks the unit and
-  the centring, checks the headroom plan and writes ``build/sizing/sizes.tcl``, a report and the
-  hand figures of every corner for the tests.
+- ``sizing/size.tcl`` reads the tables, solves the loop at every corner, picks the unit and the
+  centring, checks the headroom plan and writes ``build/sizing/sizes.tcl``, a report and the hand
+  figures of every corner for the tests.
+- Both read their corners from the configuration ``signoff/accoupler.toml`` and the files it
+  includes. The specification's seven corners choose the sizes. At the corners that the project adds
+  (the note OTA, section Corner crossings) hand sizing gives the operating point that the benches
+  take there, VTUNE among it, and its report lists any row of the headroom plan that misses there
+  without holding it. At the four added corners every row holds.
 - ``make`` fails when the committed ``sizing/sizes.tcl`` differs from what hand sizing writes.
   ``make sizes`` takes the new one.
 
@@ -71,12 +76,13 @@ VGS(M1) at Ip + I_R            0.844 V         loop solve
 VTUNE                          1.292 V         VREF + VGS(M101)
 overdrive of M1' (VGS - VT)    0.170 V         loop solve
 follower bias                  34 uA each      C1/gm of 2 ns at 0.7 pF on the high MiM corner
-OTA pair bias                  114 uA each     gm for 322 MHz into its load at every corner
+OTA pair bias                  124 uA each     gm for 350 MHz into its load at every corner
 =============================  ==============  ==================================================
 
 The OTA pair's load is 0.25 pF of cload, Cf in series with Cin, and 0.1 pF of its own, which is
 0.65 pF at tt and 0.61 to 0.69 pF over the MiM corners. ff, 125 C needs the most current. Hand
-sizing takes gm for 1.61 times the specification's 200 MHz, a margin for the layout's wiring.
+sizing takes gm for 1.75 times the specification's 200 MHz, a margin for the OTA's own wiring, the
+top cell's wiring and mismatch.
 
 - With 1.25 times, 88 uA, the OTA's bench on the schematic gave 231 MHz at ff_hot (a run of
   characterise/ota.tcl on the OTA's schematic with ota(ibias) at 8.8 uA in a copy of the sizes
@@ -86,8 +92,11 @@ sizing takes gm for 1.61 times the specification's 200 MHz, a margin for the lay
   the cascode gates takes about a quarter (the note OTA, section Layout).
 - With 1.8 times, 128 uA, the extracted OTA gave 218 MHz at its slowest corner in a sign-off run,
   but the booster tails kept only 24 mV over VDSAT at ss_cold, under the project row's 50 mV.
-- 1.61 times gives 114 uA, the most current at which the booster tails keep 50 mV, and the extracted
-  OTA meets 200 MHz with little to spare (the note OTA).
+- 1.61 times gave 114 uA, the most current at which the booster tails of one unit kept 50 mV. With
+  that margin the extracted OTA missed 200 MHz at corner crossings and on mismatch samples.
+- 1.75 times gives 124 uA. The booster tails are now two units and no longer the closest to their
+  VDSAT, and the extracted OTA keeps every mismatch sample at its slowest crossing over 200 MHz
+  (the note OTA, sections Corner crossings and Mismatch).
 
 We lowered VREF from the plan's 0.50 V to 0.47 V. We ran the same programs once with a copy of the
 plan that held VREF at 0.50 V. Every candidate unit with a sweep change of 1 % or less then left its
@@ -248,24 +257,24 @@ row                                      limit        worst value   corner      
 PMOS source VSD                          0.20 V min   0.204 V       ss_hot      VREF + 15 mV
 same, over its VDSAT                     0 V min      0.056 V       ss_hot      VREF + 15 mV
 M1 drain swing I_R/g                     30 mV max    28.0 mV       ff_hot
-OTA tail VSD                             0.17 V min   0.235 V       ss_cold     VREF + 15 mV
+OTA tail VSD                             0.17 V min   0.228 V       ss_cold     VREF + 15 mV
 OTA output low                           0.35 V min   0.355 V       all         VREF - 15 mV
-OTA sink VDS over VDSAT                  50 mV min    66.3 mV       ss_cold
-OTA cascode VDS over VDSAT, output low   0 V min      31.8 mV       ss_hot      VREF - 15 mV
+OTA sink VDS over VDSAT                  50 mV min    75.3 mV       tt_cold
+OTA cascode VDS over VDSAT, output low   0 V min      19.4 mV       ss_hot      VREF - 15 mV
 averager resistance                      2 MOhm min   2.77 MOhm     ff_hot
 =======================================  ===========  ============  ==========  ================
 
-At 1.80 V the PMOS sources keep 0.476 V or more and the OTA tail 0.521 V or more.
+At 1.80 V and VREF the PMOS sources keep 0.476 V or more and the OTA tail 0.506 V or more.
 
 The plan expected VGS(M1) of 0.70 to 0.85 V and VTUNE of 1.20 to 1.35 V. Hand sizing puts VGS(M1)
 at 0.772 to 0.931 V and VTUNE at 1.217 to 1.379 V, both above the plan at the ss corners, where the
 high MiM corner raises the gm that the loop needs by 13 %. So the VTUNE amplifier must drive its
 output to 1.379 V with a 1.62 V supply, 0.24 V under the rail.
 
-The OTA pair's VSG at ss, -40 C, 1.62 V is 0.903 V at 114 uA (review finding R4), and its tail
-keeps 0.247 V with the common mode at VREF. The OTA's rows come from a sweep of its bias stack in
+The OTA pair's VSG at ss, -40 C, 1.62 V is 0.907 V at 124 uA (review finding R4), and its tail
+keeps 0.243 V with the common mode at VREF. The OTA's rows come from a sweep of its bias stack in
 each corner's run. The folding node sits at the reference that a low-voltage stack of a sink unit
-and a cascode unit sets, 0.126 to 0.192 V, and the table gives the VDSAT of a sink unit there and of
+and a cascode unit sets, 0.137 to 0.210 V, and the table gives the VDSAT of a sink unit there and of
 a cascode unit at its share of the folding current. The OTA keeps its sinks 50 mV over VDSAT at the
 operating point, as its bench holds every transistor, and its cascodes in saturation at the bottom
 of the output swing (the note OTA).
@@ -343,6 +352,36 @@ conductance. The integrators part by 1.600 mV a period against 1.600 mV by hand.
 conductance they hold within 0.2 uV a period (sizing-6.6), and with two sinks they ramp by the whole
 14.4 mV of C1's differential charge over 2 pF (sizing-6.7).
 
+Top wiring
+----------
+
+The top cell is not drawn yet, but its wiring will load the OTA's outputs and the coupler's summing
+nodes. Hand sizing estimates that load from the plan's Layout section, and the ota bench carries it
+as C_TOP_OUTP, C_TOP_OUTN, C_TOP_SUMP and C_TOP_SUMN, so that the row ota_unity_gain holds with
+the top cell's wiring in place.
+
+- The plan puts the triode array between the OTA and the Gm cell and the capacitor array beside
+  it. Each net runs about 150 um on metal2 between VSS shields, from the OTA's exit across the
+  triode array to the capacitor array's spine.
+- A track 0.3 um wide takes the metal2 coefficients of the kit's Magic extraction rules, 17.5 aF/um2
+  of area and 37.76 aF/um of fringe to the substrate, and 50 aF/um of sidewall to each shield at
+  the least spacing. That is 0.181 fF/um, or 27.1 fF over the route.
+- Each net also takes the wiring of its ports on both arrays, the larger side's figure on the
+  extracted arrays rounded up to the fF. Test sizing-12.6 holds these within 5 % of the arrays that
+  ``signoff extract`` gives.
+
+=================  ===========  ======================  ==========  ==========
+net                route (fF)   capacitor array (fF)    triode      total (fF)
+                                                        array (fF)
+=================  ===========  ======================  ==========  ==========
+OUTP, OUTN         27.1         80                      23          130.1
+summing nodes      27.1         91                      24          142.1
+=================  ===========  ======================  ==========  ==========
+
+The estimate raises the OTA's counted load at tt from 650 fF to 812 fF. Hand sizing's pair current still
+takes gm for 1.61 times 200 MHz into the load without it, and the note OTA gives what the bench
+measures with it.
+
 Hand figures against ngspice
 ----------------------------
 
@@ -362,7 +401,7 @@ tau per volt on VGS of M1', tt         6.393 /V     6.400 /V       0.1 %
 g_ds/g_m of M101, tt                   0.4284 %     0.4286 %       0.05 %
 follower gain, body on source, tt      0.9868       0.9865         0.04 %
 follower gain, body on VSS, tt         0.8416       0.8421         0.06 %
-VSG of the OTA pair, ss_cold           0.90345 V    0.90346 V      0.002 %
+VSG of the OTA pair, ss_cold           0.90734 V    0.90735 V      0.001 %
 tau, tt                                31.75 ns     31.77 ns       0.08 %
 tau, ss_hot                            32.36 ns     32.37 ns       0.04 %
 =====================================  ===========  =============  ==========
