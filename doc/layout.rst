@@ -519,8 +519,8 @@ in the flat layout, a cell without devices, a description without a group, a blo
 net, a group without devices, a pair or a matched device that the group does not hold, and a device
 kind other than a transistor, a MiM or a poly resistor fail the check.
 
-The figures below come from ``make structure`` on the commit that added the OTA's layout. All five
-cells show a worst centroid offset of 0.0000 um.
+The figures below come from ``make structure`` on the commit that repaired the OTA for the corner
+crossings. All five cells show a worst centroid offset of 0.0000 um.
 
 ================  =====  =======  ====  ===========  ===============
 cell              units  dummies  rows  guard rings  result
@@ -529,7 +529,7 @@ cc_pair           8      4        2     1            pass
 triode_array      22     4        2     1            pass
 capacitor_array   48     24       6     1            pass
 reference_mirror  128    18       9     2            pass
-ota               254    66       31    7            pass
+ota               294    64       31    7            pass
 ================  =====  =======  ====  ===========  ===============
 
 Test structure-5.1 builds the triode array, runs the check's reading of it, and compares each

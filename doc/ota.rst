@@ -440,20 +440,23 @@ The tail device halved
 The specification's fault "the tail device halved" is the patch ``tests/faults/ota_tail_halved.patch``,
 which halves the width of the tail unit in the sizes source that the schematic and the layout both
 read. Two faults run it after ``make netlists layouts``, so sign-off extracts the faulted layout,
-one on the project row ota_gain and one on ota_unity_gain. Both are caught in the sign-off run on
-the extracted OTA, at 40.2 dB and 112.8 MHz at ff_hot. The specification's own faults on
+one on the project row ota_gain and one on ota_unity_gain. Both are caught in the sign-off run of
+CI on the commit that repaired the OTA, at 58.1 dB at ff_hot_1v62_low (6 of 11 corners under 60 dB)
+and 143.1 MHz at ff_hot_1v62_high (7 of 11 under 200 MHz). The specification's own faults on
 spec:ota_dc_gain and spec:ota_ugf wait for the top cell.
 
 Run time
 --------
 
-One run of the bench on the extracted OTA takes about 13 s on one core (a run of
-``characterise/ota.tcl`` at ss_hot), and about 5 s on the schematic. The extracted netlist holds
-10,787 resistors, and ngspice's default solver took 17 s for one of the three operating points of a
-run there, so sign-off's simulations use KLU, which takes about 3 s and gives the same figures to
-five digits. The listing of margins follows the bench's own operating point in the same run. A
-sign-off run holds the bench at seven corners and on 30 samples, and the two tail faults at seven
-corners each. The sign-off run took 3 min 9 s on 8 cores, its spec group 90 s and faults 97 s.
+When the extracted netlist held 10,787 resistors, ngspice's default solver took 17 s for one of the
+three operating points of a run of the bench, so sign-off's simulations use KLU, which took about
+3 s and gave the same figures to five digits. The listing of margins follows the bench's own
+operating point in the same run. A run on the schematic takes about 4 s on one core.
+
+A sign-off run holds the bench at eleven corners and on 60 samples, and the two tail faults at
+eleven corners each. In ``.ci/run`` on a clean clone of the commit that repaired the OTA, on two
+cores, the spec group took 434 s, about 12 s a run of the bench, the faults 350 s, and the whole
+job 1063 s.
 
 What is not covered yet
 -----------------------
