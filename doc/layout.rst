@@ -490,6 +490,18 @@ body net. A cell of two cascoded mirrors has six groups and two bodies, VSS and 
   share is the row's line. A unit off its row's line is a break that names the unit, the row and
   the offset. A row whose units stand on two heights in equal numbers has no line, which is a
   break too.
+- **Columns.** The units of a group stand on a grid of columns, the pitch that most neighbours in
+  its rows share and the offset on that pitch that most of its units share. A unit off the grid is
+  a break that names the unit, its offset and its column's line, as a unit off its row's line is
+  named. A pitch or an offset that no majority shares is a break. A group of one unit a row has no
+  pitch and is not held.
+- **Orientation.** A unit's record lists its source and drain in the order that its drawing puts
+  them. An array drawn from one unit lists them alike in every unit, and in a mirrored array the
+  units right of the group's axis list them the other way round. The angled implants and halos of
+  the kit make a unit's current direction part of its match, so each unit of a matched or mirrored
+  device takes the orientation that most such units of its group share. A unit that does not is a
+  break named with its device, its row and column among the group's units, and its place. A group
+  whose units split evenly has no orientation, which is a break too.
 - **Dummies.** A dummy has every terminal on one body net, VSS or VDD in a cell of two bodies. Both
   ends of every transistor row must be dummies. In a capacitor array the first and last rows must
   be dummies with a unit in every column, and every row must begin and end with a dummy in the
@@ -509,6 +521,15 @@ body net. A cell of two cascoded mirrors has six groups and two bodies, VSS and 
   centroid at the mirror image of the other's about the group's vertical axis, the mean x of all
   its units, and at the same height, within one grid step. For a pair alone in its group the axis
   is the pair's own middle, so only the height can break.
+- **Boosters.** The OTA's booster pairs, MBBP with MBAP and MBAN with MBBN, are one unit each and
+  no matched group, and nothing holds the P booster's block to the N booster's. A booster's offset
+  moves its folding node and so the sinks' current only through their output conductance. On the
+  schematic at ss_hot, 10 mV in series with MBAP's gate moved the OTA's offset by 1.36 mV, a
+  seventh of the booster's own (a run of ``characterise/ota.tcl`` on a copy of the schematic
+  netlist on the commit that added the orientation rule). One unit a device has no common centre.
+  Two units of half the width a device could share one at the same load, but with the offset
+  reaching the OTA's input at a seventh of its value we hold the pairs to no centre. Units traded
+  between the two devices of one booster are therefore no break (test structure-13.1).
 - **Resistors.** Magic writes a poly resistor as a record of its body node and its two ends. The
   check reads it, holds it to a guard ring alone and leaves it out of rows, centroids and dummies.
   MiM units of a group with no matched device, as the OTA's two bypass capacitors, are held to
@@ -564,6 +585,38 @@ case                       change                          first version       n
 Two more cases cover the new rules: ``structure_row_tie``, a row with two units moved up, which
 has no line (test structure-3.6), and ``structure_mim_side``, a middle row without its left dummy,
 which breaks the ring's left side and the row's end (test structure-3.13).
+
+A second draw of 30 mutations of the OTA's and the reference mirror's layouts and schematics found
+three kinds of layout break that the check passed, and drc and lvs passed them too. We wrote a case
+for each before changing the check, as a change of the built cell's flat files at test time, and ran
+the earlier check on them, which passed every one.
+
+==========================================  ======================================================
+case                                        now
+==========================================  ======================================================
+a unit of M1 left of the pair's axis with   the unit of M1 in row 8 and column 5 of group ota_pair
+source and drain traded in place            pair has its source TAIL and drain FOLDN the other way
+                                            round (structure-10.2)
+the same right of the axis                  named in row 8 and column 9 (structure-10.3)
+the same for a unit of MLP in the OTA's     named in row 3 and column 6 of group ota_sources
+sources                                     source (structure-10.4)
+the same for a unit of M1 in the triode     named in row 2 and column 7 of group triode_array
+array, which is not mirrored                (structure-10.5)
+a unit of MP_IR in reference_mirror_p       0.050 um off the line of its column (structure-10.7)
+moved 0.05 um along its row
+a unit of MNC_IN in reference_mirror_n      0.005 um off the line of its column, and -0.005 um the
+moved one grid step, and one step back      other way (structure-10.8 and 10.9)
+units of MBBP and MBAP traded               no break, since the boosters hold no centre
+                                            (structure-13.1)
+==========================================  ======================================================
+
+Tests structure-10.6 and 10.10 cover the ties: half of ``structure_closed``'s units traded in place
+leave no orientation, and half moved one grid step leave no pitch. Test structure-10.1 runs the
+whole check on the built OTA, reference mirror and triode array, which pass. The hand-written cases
+of this section listed the source and drain of some units in either order, as no rule read it. They
+now list them as an array drawn from one unit does, source first, and the cases that move a unit
+across (structure-2.1, 2.10, 2.11, 7.3 and 11.17) name the moved unit or its rows' pitch as well.
+The guard-ring and pair-dummy faults are still caught (section The ring and dummy faults).
 
 Tests structure-5.2 to 5.5 change the flat files of the built triode array in the same ways. A
 unit of M1 moved 0.145 um across, as the review moved a CINP unit of the capacitor array, puts M1
@@ -639,6 +692,9 @@ output and its summing node is 1.6 fF on the P side and 2.2 fF on the N side, ab
 What is not covered yet
 -----------------------
 
+- The orientation rule holds matched and mirrored devices only, so a bias unit of the OTA held to
+  no centre may stand the other way round unseen. The column rule needs two units side by side in
+  a group's rows, so the OTA's groups of one unit, such as MNP and MNH, are held to no column.
 - The capacitor array is measured at tt only. The cfsweep bench scales it in step 5.
 - The ports of the arrays are labelled on spines inside the ring. The top layout reaches them on
   metal2 over the ring. The reference mirror's ports already leave its cell on metal3.

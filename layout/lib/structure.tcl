@@ -536,8 +536,19 @@ proc structure::group {name kind cell entries keys} {
             lappend pairs [list $a $b]
         }
     }
+    # ends maps each device that stands alone, with a source apart from its drain, to its source and
+    # drain, for the orientation of its units.
+    set ends [dict create]
+    if {$kind eq "mos"} {
+        dict for {device terminals} $entries {
+            if {[dict get $joined $device] eq $device && [dict get $terminals s] ne [dict get $terminals d]} {
+                dict set ends $device [list [dict get $terminals s] [dict get $terminals d]]
+            }
+        }
+    }
+    set mirrored [expr {[dict exists $cell mirrored] && [dict get $cell mirrored]}]
     return [dict create name $name kind $kind body [dict get $cell body] devices $devices matched $matched \
-        mirror $pairs]
+        mirror $pairs ends $ends mirrored $mirrored]
 }
 
 # ROWS OF UNITS
@@ -720,12 +731,155 @@ proc structure::sums {group units} {
     return $sums
 }
 
+# ORIENTATION OF A GROUP'S UNITS
+# A unit's record lists its source and drain in the order that its drawing puts them, so every unit of
+# an array drawn from one unit lists them alike, and in a mirrored array the units right of the group's
+# axis list them the other way round. Each unit of a matched or mirrored device that stands alone takes
+# the orientation that most such units of its group share. Returns the breaks, each naming the unit's
+# device, its row from the top and column from the left among the group's units, and its place. A group
+# whose units split evenly between the two orientations is a break.
+proc structure::orientation {group units} {
+    variable step
+    if {[dict get $group kind] ne "mos"} {
+        return {}
+    }
+    set held [lsort -unique [concat [dict get $group matched] {*}[dict get $group mirror]]]
+    set signatures [dict create]
+    foreach device $held {
+        if {[dict exists $group ends $device]} {
+            dict set signatures [dict get $group devices $device] $device
+        }
+    }
+    if {[dict size $signatures] == 0} {
+        return {}
+    }
+    set own [group_units $group $units]
+    set total [llength $own]
+    set total_x 0
+    foreach unit $own {
+        incr total_x [dict get $unit x]
+    }
+    set positions [positions $own]
+
+    set tally [dict create 1 0 -1 0]
+    set entries {}
+    foreach unit $own {
+        if {![dict exists $signatures [dict get $unit signature]]} {
+            continue
+        }
+        set device [dict get $signatures [dict get $unit signature]]
+        lassign [dict get $group ends $device] source drain
+        set order [expr {[dict get $unit nets s] eq $source ? 1 : -1}]
+        set right [expr {[dict get $group mirrored] && [dict get $unit x] * $total - $total_x > $step * $total}]
+        set value [expr {$right ? -$order : $order}]
+        dict incr tally $value
+        lappend entries [list $unit $device $source $drain $value]
+    }
+    if {[dict get $tally 1] == [dict get $tally -1]} {
+        return [list "the units of group [dict get $group name] stand in no orientation that most of them share"]
+    }
+    set common [expr {[dict get $tally 1] > [dict get $tally -1] ? 1 : -1}]
+    set breaks {}
+    foreach entry $entries {
+        lassign $entry unit device source drain value
+        if {$value != $common} {
+            lassign [dict get $positions [unit_key $unit]] row column
+            lappend breaks "the unit of $device in row $row and column $column of group [dict get $group name],\
+                at [place $unit], has its source $source and drain $drain the other way round"
+        }
+    }
+    return $breaks
+}
+
+# UNITS OFF THEIR COLUMNS
+# The units of a group stand on a grid of columns: the pitch that most neighbours in its rows share,
+# and the offset on that pitch that most of its units share. A unit off the grid is a break that names
+# the unit, its offset and its column's line, as a unit off its row's line is named. A group without
+# two units side by side has no pitch and is not held. A pitch or an offset that no majority shares
+# is a break.
+proc structure::off_columns {group units names} {
+    set own [group_units $group $units]
+    set spacings [dict create]
+    foreach row [rows $own] {
+        foreach left [lrange $row 0 end-1] right [lrange $row 1 end] {
+            dict incr spacings [expr {[dict get $right x] - [dict get $left x]}]
+        }
+    }
+    if {[dict size $spacings] == 0} {
+        return {}
+    }
+    set pitch [majority $spacings]
+    if {$pitch eq ""} {
+        return [list "the units of group [dict get $group name] stand at no pitch that most of their neighbours share"]
+    }
+    set phases [dict create]
+    foreach unit $own {
+        dict incr phases [expr {[dict get $unit x] % $pitch}]
+    }
+    set phase [majority $phases]
+    if {$phase eq ""} {
+        return [list "the units of group [dict get $group name] stand on no column grid that most of them share"]
+    }
+    set breaks {}
+    foreach unit $own {
+        set offset [expr {([dict get $unit x] - $phase) % $pitch}]
+        if {2 * $offset > $pitch} {
+            set offset [expr {$offset - $pitch}]
+        }
+        if {$offset != 0} {
+            lappend breaks "[unit_name $unit $names] at [place $unit] is [micron $offset] um off the line of\
+                its column at x = [micron [expr {[dict get $unit x] - $offset}]] um"
+        }
+    }
+    return $breaks
+}
+
+# The value that most entries of a dict of counts share, "" where two values tie.
+proc structure::majority {counts} {
+    set ranked [lsort -integer -decreasing -stride 2 -index 1 $counts]
+    if {[llength $ranked] > 2 && [lindex $ranked 1] == [lindex $ranked 3]} {
+        return ""
+    }
+    return [lindex $ranked 0]
+}
+
+# The units of a group's devices, dummies aside.
+proc structure::group_units {group units} {
+    set signatures [dict values [dict get $group devices]]
+    return [lmap unit $units {
+        if {[dict get $unit kind] ne [dict get $group kind] || [dict get $unit dummy]
+            || [dict get $unit signature] ni $signatures} continue
+        set unit
+    }]
+}
+
+# Each unit's row from the top and column from the left among the given units, both from 1, keyed by
+# its centre.
+proc structure::positions {units} {
+    set positions [dict create]
+    set row 0
+    foreach band [rows $units] {
+        incr row
+        set column 0
+        foreach unit $band {
+            incr column
+            dict set positions [unit_key $unit] [list $row $column]
+        }
+    }
+    return $positions
+}
+
+proc structure::unit_key {unit} {
+    return "[dict get $unit x],[dict get $unit y]"
+}
+
 # CHECK ONE CELL
 # Reads the flat layout and the device records of one cell and checks its matched groups against the
 # description's membership and body nets: each group's matched devices on its common centre and its
-# mirror pairs about its vertical axis (structure::groups tells the keys matched and mirror), every row
-# of transistors between two dummies, the capacitor units of a group with matched devices in a ring of
-# dummy capacitors, and every device, resistors too, inside a closed guard ring. Resistors are no
+# mirror pairs about its vertical axis (structure::groups tells the keys matched and mirror), each
+# group's units in their orientation and on its grid of columns, every row of transistors between two
+# dummies, the capacitor units of a group with matched devices in a ring of dummy capacitors, and
+# every device, resistors too, inside a closed guard ring. Resistors are no
 # matched units and stand in no row. Returns a dict: breaks (a list of messages) and the figures of the
 # summary line: worst (the centroid furthest off its centre, "" where no device is matched), units (of
 # transistors and capacitors), dummies, rows, rings and resistors. A file that cannot be read fails.
@@ -770,6 +924,11 @@ proc structure::check {cell mag ext} {
                     [dict get $pair a] [micron [dict get $pair axis]] [dict get $pair dy] [micron $step]]
             }
         }
+    }
+
+    # ORIENTATION AND COLUMNS
+    foreach group $groups {
+        lappend breaks {*}[orientation $group $units] {*}[off_columns $group $units $names]
     }
     foreach unit $units {
         if {[dict get $unit kind] ne "res" && ![dict get $unit dummy]
