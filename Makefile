@@ -27,10 +27,10 @@ MAKEFLAGS += --jobs=2
 
 CAPACITANCE := build/capacitance/capacitor_array
 
-.PHONY: all tools sizing sizes netlists layouts characterise structure test signoff clean
+.PHONY: all tools sizing sizes netlists schematics layouts characterise structure test signoff clean
 .DELETE_ON_ERROR:
 
-all: tools sizing netlists layouts characterise
+all: tools sizing netlists schematics layouts characterise
 
 tools:
 	@for tool in tclsh magic ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -96,6 +96,21 @@ $(BENCHES:%=build/bench/%.spice): build/bench/%.spice: xschem/%.sch $(wildcard x
 	$(XSCHEM) --tcl 'set undo_type memory; set sizes_path $(abspath $(SIZES))' \
 		-o $(CURDIR)/$(@D) -N $(@F) $< </dev/null >build/log/$*.xschem.log 2>&1 || { tail -20 build/log/$*.xschem.log; exit 1; }
 	@tail -n 1 $@ | grep -qx '\.end' && ! grep -qi '^\.subckt' $@ || { tail -20 build/log/$*.xschem.log; echo "bench: $@ does not end with .end or holds a subcircuit"; exit 1; }
+
+# SCHEMATIC IMAGES
+# Each drawn schematic and bench as an SVG under build/schematic, which the notes show. xschem draws it
+# in batch with the light colour scheme and the sizes source of the netlists.
+XSCHEM_DRAW := HOME=$(CURDIR)/build/xschem xschem -q -x -r --rcfile xschem/xschemrc
+SCHEMATICS := $(DRAWN) $(BENCHES)
+
+schematics: tools $(SCHEMATICS:%=build/schematic/%.svg)
+
+$(SCHEMATICS:%=build/schematic/%.svg): build/schematic/%.svg: xschem/%.sch $(wildcard xschem/*.sym) $(XSCHEM_SETUP) $(SIZES)
+	@mkdir -p $(@D) build/log build/xschem/.xschem
+	rm -f $@
+	$(XSCHEM_DRAW) --tcl 'set undo_type memory; set dark_colorscheme 0; set sizes_path $(abspath $(SIZES))' \
+		--svg --plotfile $(CURDIR)/$@ $< </dev/null >build/log/$*.svg.log 2>&1 || { tail -20 build/log/$*.svg.log; exit 1; }
+	@grep -q '<svg' $@ || { tail -20 build/log/$*.svg.log; echo "schematic: xschem drew no $@"; exit 1; }
 
 # The rule also checks for the GDS, since a Magic command can fail without failing the script.
 build/gds/%.gds: layout/cells/%.tcl layout/build.tcl $(LIBRARY) $(SIZES)

@@ -181,6 +181,15 @@ PMOS one, with the unit sizes and counts of the note Hand sizing, section Refere
 - The diodes MNB and MPB set the cascode gates VCN and VCP. The plain output MN_BIAS feeds MPB, and
   MP_BN copies its current into MNB.
 
+.. image:: ../build/schematic/reference_mirror.svg
+
+The schematic ``xschem/reference_mirror.sch`` draws the NMOS mirror at the bottom over VSS and the
+PMOS mirror at the top under VDD, each branch a column of mirror device and cascode with its output
+at the column's end. The mirror and cascode gates run as wires across the branches, and the bias
+diodes stand at the left. ``make schematics`` draws it, and the benches, as SVG under
+``build/schematic``, which this note shows. Test schematic-7.2 holds its netlist to the devices and
+nets of the earlier grid drawing.
+
 ============  ==============================================================
 port          net
 ============  ==============================================================
@@ -250,6 +259,8 @@ own netlist matched too.
 
 Bench of the reference mirror
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: ../build/schematic/reference_mirror_bench.svg
 
 The bench ``xschem/reference_mirror_bench.sch`` feeds IREF from an ideal current source of I_R and
 holds each output on a voltage source. ``characterise/mirror.tcl``, sign-off's command for the bench

@@ -23,6 +23,20 @@ IBIAS         bias current in, into the diode of one sink unit
 VDD, VSS      supply and ground, n-wells and substrate
 ============  ==============================================================
 
+Schematic
+---------
+
+.. image:: ../build/schematic/ota.svg
+
+The schematic ``xschem/ota.sch`` draws the circuit as it works. VDD runs at the top and VSS at the
+bottom. The input pair and its tail stand in the middle, and each half's stack of load, load
+cascode, boosted cascode and sinks stands beside it, the P half at the left as the mirror image of
+the N half. The pair's drains run as wires to the folding nodes, and each booster stands outside its
+half with its output wired to its cascode's gate. The CMFB stands under the pair, the averager at
+the right and the bias branch at the left. Labels carry the bias nets, the boosters' inputs and the
+bodies. ``make schematics`` draws it as ``build/schematic/ota.svg``, which this note shows, and test
+schematic-7.1 holds its netlist to the devices and nets of the earlier grid drawing.
+
 Devices and sizes
 -----------------
 
@@ -122,6 +136,8 @@ MNC         371       320       451       134       263       508       641
 
 Bench
 -----
+
+.. image:: ../build/schematic/ota_bench.svg
 
 The bench ``xschem/ota_bench.sch`` puts the OTA in the coupler's own network: Cin and Cf of four
 MiM units each, M1'p and M1'n of the triode unit with their gates at hand sizing's VTUNE for the

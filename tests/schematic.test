@@ -357,6 +357,42 @@ test schematic-6.4 {the bench leaves the runner's parameters undefined and holds
         [llength [lsearch -all -exact $lines .control]] [llength [lsearch -all -exact $lines .endc]]
 } -result {{} 1 1}
 
+# THE REDRAWN SCHEMATICS
+# Each schematic as redrawn must give the devices and nets of its grid drawing. A circuit line is an
+# element line with the sizes of a kit device left out, since other tests hold the sizes to the sizes
+# source: its name, nets and model, or the whole line of any other element.
+proc circuit_lines {path} {
+    if {![file exists $path]} {
+        error "no netlist $path"
+    }
+    set result {}
+    foreach line [spice_lines $path] {
+        set words [regexp -all -inline {\S+} $line]
+        set model [lsearch -regexp $words {^sky130_fd_pr__}]
+        if {[string match -nocase x* [lindex $words 0]] && $model > 0} {
+            set words [lrange $words 0 $model]
+        }
+        lappend result [join $words " "]
+    }
+    return $result
+}
+
+foreach {number name netlist} {1 ota netlist 2 reference_mirror netlist 3 ota_bench bench 4 reference_mirror_bench bench} {
+    test schematic-7.$number "the redrawn $name gives the devices and nets of its grid drawing" -body {
+        differences [circuit_lines [file join $project build $netlist $name.spice]] \
+            [circuit_lines [file join $cases schematic_before_$name.spice]]
+    } -result {}
+}
+
+test schematic-7.5 {one unit on another net is a difference, named on both sides} -body {
+    differences [circuit_lines [file join $cases schematic_moved_ota.spice]] \
+        [circuit_lines [file join $cases schematic_before_ota.spice]]
+} -result {{XMKP[0] OUTP GN FOLDP VSS sky130_fd_pr__nfet_01v8} {XMKP[0] OUTP GP FOLDP VSS sky130_fd_pr__nfet_01v8}}
+
+test schematic-7.6 {a missing netlist fails} -body {
+    circuit_lines [file join $cases schematic_before_missing.spice]
+} -returnCodes error -match glob -result {no netlist *schematic_before_missing.spice}
+
 file delete -force [file join [temporaryDirectory] xschem_reference_mirror] \
     [file join [temporaryDirectory] xschem_reference_mirror_bench] [file join [temporaryDirectory] xschem_ota]
 cleanupTests

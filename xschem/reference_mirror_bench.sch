@@ -4,18 +4,36 @@ K {}
 V {}
 S {}
 E {}
+T {reference_mirror bench} -500 -480 0 0 0.6 0.6 {}
 T {The runner defines ir, drain_low, drain_mid, drain_high, summing_low, summing_mid, summing_high and vdd
 in front of this bench and supplies the netlist of reference_mirror. The output sources start at
-drain_mid and summing_mid.} 0 -380 0 0 0.3 0.3 {}
-C {reference_mirror.sym} 660 0 0 0 {name=XDUT}
-C {devices/vsource.sym} 40 0 0 0 {name=VDD value=\{vdd\} savecurrent=false}
-C {devices/ammeter.sym} 200 0 0 0 {name=V_IDD savecurrent=false}
-C {devices/isource.sym} 360 0 0 0 {name=I_REF value=\{ir\}}
-C {devices/vsource.sym} 1100 0 0 0 {name=V_SOURCE_IR value=\{drain\} savecurrent=false}
-C {devices/vsource.sym} 1260 0 0 0 {name=V_SINK_IR value=\{drain\} savecurrent=false}
-C {devices/vsource.sym} 1420 0 0 0 {name=V_SOURCE_NIR value=\{summing\} savecurrent=false}
-C {devices/vsource.sym} 1580 0 0 0 {name=V_SINK_NIR value=\{summing\} savecurrent=false}
-C {devices/code.sym} 40 200 0 0 {name=CONTROL only_toplevel=false value=".param drain = drain_mid summing = summing_mid
+drain_mid and summing_mid.} -500 -420 0 0 0.3 0.3 {}
+N 0 -170 0 -150 {}
+N 0 -150 0 -120 {}
+N 0 -260 0 -230 {}
+N 0 120 0 160 {}
+N -300 -160 -300 -130 {}
+N -300 -70 -300 -40 {}
+N -300 -40 -220 -40 {}
+N -220 -40 -150 -40 {}
+N 150 -60 300 -60 {}
+N 300 -60 300 170 {}
+N 150 -20 440 -20 {}
+N 440 -20 440 170 {}
+N 150 20 580 20 {}
+N 580 20 580 170 {}
+N 150 60 720 60 {}
+N 720 60 720 170 {}
+N -500 -60 -500 -30 {}
+C {reference_mirror.sym} 0 0 0 0 {name=XDUT}
+C {devices/vsource.sym} -500 0 0 0 {name=VDD value=\{vdd\} savecurrent=false}
+C {devices/ammeter.sym} 0 -200 0 0 {name=V_IDD savecurrent=false}
+C {devices/isource.sym} -300 -100 0 0 {name=I_REF value=\{ir\}}
+C {devices/vsource.sym} 300 200 0 0 {name=V_SOURCE_IR value=\{drain\} savecurrent=false}
+C {devices/vsource.sym} 440 200 0 0 {name=V_SINK_IR value=\{drain\} savecurrent=false}
+C {devices/vsource.sym} 580 200 0 0 {name=V_SOURCE_NIR value=\{summing\} savecurrent=false}
+C {devices/vsource.sym} 720 200 0 0 {name=V_SINK_NIR value=\{summing\} savecurrent=false}
+C {devices/code.sym} -500 400 0 0 {name=CONTROL only_toplevel=false value=".param drain = drain_mid summing = summing_mid
 .csparam ir = ir
 .csparam drain_low = drain_low
 .csparam drain_mid = drain_mid
@@ -56,24 +74,18 @@ foreach index 1 2 3
   echo idd_ua_$point = $&supply
 end
 .endc"}
-C {devices/lab_pin.sym} 40 -30 0 0 {name=p1 sig_type=std_logic lab=VDD}
-C {devices/gnd.sym} 40 30 0 0 {name=l1 lab=0}
-C {devices/lab_pin.sym} 200 -30 0 0 {name=p2 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 200 30 0 0 {name=p3 sig_type=std_logic lab=VDD_DUT}
-C {devices/lab_pin.sym} 360 -30 0 0 {name=p4 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 360 30 0 0 {name=p5 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 510 -40 0 0 {name=p6 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 660 -120 0 0 {name=p7 sig_type=std_logic lab=VDD_DUT}
-C {devices/gnd.sym} 660 120 0 0 {name=l2 lab=0}
-C {devices/lab_pin.sym} 810 -60 0 1 {name=p8 sig_type=std_logic lab=SOURCE_IR}
-C {devices/lab_pin.sym} 810 -20 0 1 {name=p9 sig_type=std_logic lab=SINK_IR}
-C {devices/lab_pin.sym} 810 20 0 1 {name=p10 sig_type=std_logic lab=SOURCE_NIR}
-C {devices/lab_pin.sym} 810 60 0 1 {name=p11 sig_type=std_logic lab=SINK_NIR}
-C {devices/lab_pin.sym} 1100 -30 0 0 {name=p12 sig_type=std_logic lab=SOURCE_IR}
-C {devices/gnd.sym} 1100 30 0 0 {name=l3 lab=0}
-C {devices/lab_pin.sym} 1260 -30 0 0 {name=p13 sig_type=std_logic lab=SINK_IR}
-C {devices/gnd.sym} 1260 30 0 0 {name=l4 lab=0}
-C {devices/lab_pin.sym} 1420 -30 0 0 {name=p14 sig_type=std_logic lab=SOURCE_NIR}
-C {devices/gnd.sym} 1420 30 0 0 {name=l5 lab=0}
-C {devices/lab_pin.sym} 1580 -30 0 0 {name=p15 sig_type=std_logic lab=SINK_NIR}
-C {devices/gnd.sym} 1580 30 0 0 {name=l6 lab=0}
+C {devices/lab_pin.sym} 0 -150 0 1 {name=n1 sig_type=std_logic lab=VDD_DUT}
+C {devices/lab_pin.sym} 0 -260 0 1 {name=n2 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -300 -160 0 1 {name=n3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -220 -40 0 1 {name=n4 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 300 -60 0 1 {name=n5 sig_type=std_logic lab=SOURCE_IR}
+C {devices/lab_pin.sym} 440 -20 0 1 {name=n6 sig_type=std_logic lab=SINK_IR}
+C {devices/lab_pin.sym} 580 20 0 1 {name=n7 sig_type=std_logic lab=SOURCE_NIR}
+C {devices/lab_pin.sym} 720 60 0 1 {name=n8 sig_type=std_logic lab=SINK_NIR}
+C {devices/lab_pin.sym} -500 -60 0 1 {name=n9 sig_type=std_logic lab=VDD}
+C {devices/gnd.sym} 0 160 0 0 {name=g1 lab=0}
+C {devices/gnd.sym} 300 230 0 0 {name=g2 lab=0}
+C {devices/gnd.sym} 440 230 0 0 {name=g3 lab=0}
+C {devices/gnd.sym} 580 230 0 0 {name=g4 lab=0}
+C {devices/gnd.sym} 720 230 0 0 {name=g5 lab=0}
+C {devices/gnd.sym} -500 30 0 0 {name=g6 lab=0}

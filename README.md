@@ -9,11 +9,12 @@ On a fresh machine with the tools below, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | checks the tools, runs hand sizing at every corner of the configuration and checks `sizing/sizes.tcl` against it, writes every cell's netlist (from xschem for drawn schematics), the bench netlists and the layouts under `build/`, and measures the extracted capacitor array |
+| `make` | checks the tools, runs hand sizing at every corner of the configuration and checks `sizing/sizes.tcl` against it, writes every cell's netlist (from xschem for drawn schematics), the bench netlists, an SVG of each drawn schematic and the layouts under `build/`, and measures the extracted capacitor array |
 | `make test` | builds what the tests read (the sizing runs, the extracted capacitor array and the xschem netlists), runs the project's own Tcl tests and ends on a line of counts |
 
 `make sizes` takes a new `sizing/sizes.tcl` from hand sizing after a change of the plan or the models.
-`make structure` checks the centroids, row-end dummies and guard rings of every matched cell on its
+`make schematics` draws the schematics and benches as SVG under `build/schematic`, which the notes
+show. `make structure` checks the centroids, row-end dummies and guard rings of every matched cell on its
 built layout.
 `make signoff` runs the project's sign-off on what `make` built. `.ci/run` installs what Debian serves,
 runs `make test`, `make`, `make structure` and the whole sign-off, and prints the pending list.
