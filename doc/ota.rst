@@ -190,8 +190,8 @@ the extracted OTA, which is what sign-off judges.
 - **Phase margin.** The extracted OTA keeps 69.5 degrees at ff_cold, 6.2 degrees less than the
   schematic.
 - **Gain.** The least is 63.8 dB at ff_hot_1v62_low, where the averager's resistors are lowest.
-- **Common mode and supply.** The output common mode sits 0.7 to 1.3 mV above VREF on the extracted
-  OTA, about 1.3 mV above the schematic's, and the supply current is 616 to 628 uA.
+- **Common mode and supply.** The output common mode sits 0.7 to 1.2 mV above VREF on the extracted
+  OTA, about 1.3 mV above the schematic's, and the supply current is 616 to 634 uA.
 - **VDS margin.** The loads set it on both netlists, 57.6 mV at ss_cold on the extracted one.
 
 Corner crossings
