@@ -35,7 +35,10 @@ the N half. The pair's drains run as wires to the folding nodes, and each booste
 half with its output wired to its cascode's gate. The CMFB stands under the pair, the averager at
 the right and the bias branch at the left. Labels carry the bias nets, the boosters' inputs and the
 bodies. ``make schematics`` draws it as ``build/schematic/ota.svg``, which this note shows, and test
-schematic-7.1 holds its netlist to the devices and nets of the earlier grid drawing.
+schematic-7.1 holds its netlist to the devices and nets of the earlier grid drawing. In CI on the
+commit that redrew it, lvs passed and the bench's figures moved by 0.02 % at most against the run
+before (231.0 MHz at ff_hot_1v62_high either way). The devices and nets are the same, and the
+elements stand in another order in the netlists.
 
 Devices and sizes
 -----------------
