@@ -597,6 +597,13 @@ Two more cases cover the new rules: ``structure_row_tie``, a row with two units 
 has no line (test structure-3.6), and ``structure_mim_side``, a middle row without its left dummy,
 which breaks the ring's left side and the row's end (test structure-3.13).
 
+Tests structure-5.2 to 5.5 change the flat files of the built triode array in the same ways. A
+unit of M1 moved 0.145 um across, as the review moved a CINP unit of the capacitor array, puts M1
+0.0644 um off the centre and, through the common centre, every other device more than one grid
+step off, and the unit itself 0.145 um off its column's line. A unit moved 0.01 um up is off its row's line and nothing else. Moved 0.27 um up it is
+still named in its own row, which keeps both its dummies. M1 and M2 trading a unit put both
+centroids 11.56 um off, two pitches each.
+
 A second draw of 30 mutations of the OTA's and the reference mirror's layouts and schematics found
 three kinds of layout break that the check passed, and drc and lvs passed them too. We wrote a case
 for each before changing the check, as a change of the built cell's flat files at test time, and ran
@@ -628,13 +635,6 @@ of this section listed the source and drain of some units in either order, as no
 now list them as an array drawn from one unit does, source first, and the cases that move a unit
 across (structure-2.1, 2.10, 2.11, 7.3 and 11.17) name the moved unit or its rows' pitch as well.
 The guard-ring and pair-dummy faults are still caught (section The ring and dummy faults).
-
-Tests structure-5.2 to 5.5 change the flat files of the built triode array in the same ways. A
-unit of M1 moved 0.145 um across, as the review moved a CINP unit of the capacitor array, puts M1
-0.0644 um off the centre and, through the common centre, every other device more than one grid
-step off. A unit moved 0.01 um up is off its row's line and nothing else. Moved 0.27 um up it is
-still named in its own row, which keeps both its dummies. M1 and M2 trading a unit put both
-centroids 11.56 um off, two pitches each.
 
 The groups and bodies of the cascoded mirror have cases of their own, small hand-written layouts of
 two blocks or two groups.
