@@ -39,8 +39,9 @@ First review
      - Hand sizing finds the pair's VSG at ss, -40 C, 1.62 V to be 0.892 V at 88 uA for a pair of
        W 200 um and L 0.15 um, which leaves the tail 0.258 V. Test sizing-9.8 compares it with
        ngspice. The OTA is a folded cascode with boosted NMOS cascodes and this pair, now at
-       106 uA. Its bench on the schematic meets 60 dB, 200 MHz and 45 degrees at every corner
-       (the note OTA). The bench on the extracted netlist is open (step 3, the OTA's layout).
+       124 uA. Its bench on the extracted netlist meets 60 dB, 200 MHz and 45 degrees at every
+       corner of the configuration and on 30 samples at its slowest crossing (the note OTA,
+       sections Bench, Corner crossings and Mismatch).
    * - R5
      - One common centroid for all triode devices with a unit device near 10 um2, and chopping
        from the start.
@@ -149,8 +150,8 @@ pending list.
      - The OTA's schematic carries the averager, two xhigh poly resistors of 2.77 to 4.71 MOhm
        over the corners (hand sizing's row, 2 MOhm at least), and no gate on its outputs. The ota
        bench loads the midpoint with hand sizing's estimate of the Gm CMFB pair, 0.39 pF, and
-       meets its rows at every corner on the OTA extracted with R and C, 63.5 dB and 200.5 MHz
-       at ff_hot (the note OTA, section Bench).
+       meets its rows at every corner on the OTA extracted with R and C, 63.8 dB at
+       ff_hot_1v62_low and 231.0 MHz at ff_hot_1v62_high (the note OTA, section Bench).
    * - C2
      - The midpoint carries no differential signal, so large outputs do not steer the sensing
        pair.
@@ -163,7 +164,8 @@ pending list.
        (tests sizing-4.14 and 4.15). The PMOS source keeps 0.204 V at ss_hot with VS at
        VREF + 15 mV, and the output low is 0.355 V with VS at VREF - 15 mV. The ota bench prints
        the output common mode less VREF at every corner, held within 15 mV by the project row
-       ota_output_common_mode.
+       ota_output_common_mode, and on 30 samples at tt and at ff_hot_1v62_high by the row
+       ota_output_common_mode_samples.
    * - C4
      - The recovery buffer only precharges the recovery gates, and a switch then ties them to
        VTUNE.
