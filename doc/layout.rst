@@ -614,22 +614,22 @@ case                                        now
 ==========================================  ======================================================
 a unit of M1 left of the pair's axis with   the unit of M1 in row 8 and column 5 of group ota_pair
 source and drain traded in place            pair has its source TAIL and drain FOLDN the other way
-                                            round (structure-10.2)
-the same right of the axis                  named in row 8 and column 9 (structure-10.3)
+                                            round (structure-14.2)
+the same right of the axis                  named in row 8 and column 9 (structure-14.3)
 the same for a unit of MLP in the OTA's     named in row 3 and column 6 of group ota_sources
-sources                                     source (structure-10.4)
+sources                                     source (structure-14.4)
 the same for a unit of M1 in the triode     named in row 2 and column 7 of group triode_array
-array, which is not mirrored                (structure-10.5)
-a unit of MP_IR in reference_mirror_p       0.050 um off the line of its column (structure-10.7)
+array, which is not mirrored                (structure-14.5)
+a unit of MP_IR in reference_mirror_p       0.050 um off the line of its column (structure-14.7)
 moved 0.05 um along its row
 a unit of MNC_IN in reference_mirror_n      0.005 um off the line of its column, and -0.005 um the
-moved one grid step, and one step back      other way (structure-10.8 and 10.9)
+moved one grid step, and one step back      other way (structure-14.8 and 14.9)
 units of MBBP and MBAP traded               no break, since the boosters hold no centre
                                             (structure-13.1)
 ==========================================  ======================================================
 
-Tests structure-10.6 and 10.10 cover the ties: half of ``structure_closed``'s units traded in place
-leave no orientation, and half moved one grid step leave no pitch. Test structure-10.1 runs the
+Tests structure-14.6 and 14.10 cover the ties: half of ``structure_closed``'s units traded in place
+leave no orientation, and half moved one grid step leave no pitch. Test structure-14.1 runs the
 whole check on the built OTA, reference mirror and triode array, which pass. The hand-written cases
 of this section listed the source and drain of some units in either order, as no rule read it. They
 now list them as an array drawn from one unit does, source first, and the cases that move a unit
