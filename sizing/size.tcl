@@ -93,16 +93,7 @@ proc size {config_path plan_path runs sizes_path report_path} {
         set changes [sizing::sweep $setting [dict get $centring ratio]]
         set points [sizing::corner_points $setting [dict get $centring ratio] $pair_current]
         set headroom [sizing::headroom_rows $points $plan]
-        set failures {}
-        foreach check [list [list sizing::check_headroom $headroom] \
-            [list sizing::check_tau $points [dict get $tau_row min] [dict get $tau_row max]]] {
-            if {[catch $check message]} {
-                if {![regexp {^sizing: (headroom|tau):} $message]} {
-                    error $message $::errorInfo
-                }
-                lappend failures $message
-            }
-        }
+        set failures [sizing::plan_failures $headroom $points $tau_row]
         set worst [sizing::worst $changes change greatest]
         set at_tt [dict get [sizing::find $changes corner tt] change]
         lappend choices [dict merge $centring [dict create index $index w $w l $l area $area \
@@ -139,14 +130,9 @@ proc size {config_path plan_path runs sizes_path report_path} {
             set change [sizing::find $changes corner [dict get $point corner]]
             lappend added_points [dict merge $point [dict create change [dict get $change change] taus [dict get $change taus]]]
         }
-        foreach check [list [list sizing::check_headroom [sizing::headroom_rows $added_points $plan]] \
-            [list sizing::check_tau $added_points [dict get $tau_row min] [dict get $tau_row max]]] {
-            if {[catch $check message]} {
-                if {![regexp {^sizing: (headroom|tau): (.*)$} $message -> kind failures]} {
-                    error $message $::errorInfo
-                }
-                lappend added_failures {*}[lmap failure [split $failures ";"] {string cat "$kind: " [string trim $failure]}]
-            }
+        foreach message [sizing::plan_failures [sizing::headroom_rows $added_points $plan] $added_points $tau_row] {
+            regexp {^sizing: (headroom|tau): (.*)$} $message -> kind failures
+            lappend added_failures {*}[lmap failure [split $failures ";"] {string cat "$kind: " [string trim $failure]}]
         }
     }
 
@@ -215,6 +201,23 @@ proc size {config_path plan_path runs sizes_path report_path} {
     sizing::write_sizes $sizes_path $plan $chosen $points $follower_current $pair_current $capacitor $top
     sizing::write_report $report_path $plan [concat $report [list ""] $study] $chosen $points $rows $ranges \
         $follower_current $pair_current $capacitor $added_points $added_failures $top
+}
+
+# FAILURES OF THE PLAN
+# The message of the headroom plan and of the tau limits at the given points, one for each that fails.
+# Any other error is passed on.
+proc sizing::plan_failures {rows points tau_row} {
+    set failures {}
+    foreach check [list [list sizing::check_headroom $rows] \
+        [list sizing::check_tau $points [dict get $tau_row min] [dict get $tau_row max]]] {
+        if {[catch $check message]} {
+            if {![regexp {^sizing: (headroom|tau):} $message]} {
+                error $message $::errorInfo
+            }
+            lappend failures $message
+        }
+    }
+    return $failures
 }
 
 # POINTS AT EVERY CORNER

@@ -18,7 +18,8 @@ proc cell::ota {sizes} {
 
     set ota [sizes::require $sizes ota {
         tail_w tail_l source_w source_l pcascode_w pcascode_l sink_w sink_l ncascode_w ncascode_l
-        booster_w booster_l booster_load_w booster_load_l cmfb_w cmfb_l reference_w reference_l averager_w averager_l bypass_side
+        booster_w booster_l booster_load_w booster_load_l cmfb_w cmfb_l reference_w reference_l
+        averager_w averager_l bypass_side
     } {
         pair_units tail_units load_units load_cascode_units sink_units cmfb_sink_units cmfb_diode_units
         ncascode_units cmfb_units cmfb_tail_units bias_sink_units booster_tail_units

@@ -605,11 +605,7 @@ proc structure::line {units key} {
     foreach unit $units {
         dict incr counts [dict get $unit $key]
     }
-    set ranked [lsort -integer -decreasing -stride 2 -index 1 $counts]
-    if {[llength $ranked] > 2 && [lindex $ranked 1] == [lindex $ranked 3]} {
-        return ""
-    }
-    return [lindex $ranked 0]
+    return [majority $counts]
 }
 
 # UNITS OFF THEIR ROW'S LINE
