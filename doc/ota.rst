@@ -469,7 +469,12 @@ Run time
 
 When the extracted netlist held 10,787 resistors, ngspice's default solver took 17 s for one of the
 three operating points of a run of the bench, so sign-off's simulations use KLU, which took about
-3 s and gave the same figures to five digits. The listing of margins follows the bench's own
+3 s and gave the same figures to five digits. They also allow 500 Newton iterations for an operating
+point. With ngspice's default of 100, sample 10 at ff_hot_1v62_high on one extraction of the OTA went
+on to gmin stepping, which ended on a false point with MID at -5.9e12 V and the outputs above VDD, so
+the run failed. With 500 it converged directly, to 226.2 MHz (a run of ``characterise/ota.tcl`` on
+that extraction). Extractions of the same layout differ in how Magic names the pieces of a net, which
+changes the order of the equations, and the other extractions had converged with 100. The listing of margins follows the bench's own
 operating point in the same run. A run on the schematic takes about 4 s on one core.
 
 A sign-off run holds the bench at eleven corners and on 60 samples, and the two tail faults at
