@@ -5,7 +5,7 @@ CELLS := cc_pair triode_array capacitor_array reference_mirror ota
 MATCHED := cc_pair triode_array capacitor_array reference_mirror ota
 # Cells whose schematic netlist xschem writes from a drawn schematic; the others take theirs from their
 # descriptions. Every cell's description also writes its own netlist under build/description.
-DRAWN := reference_mirror ota
+DRAWN := reference_mirror ota gm_cell
 DESCRIBED := $(filter-out $(DRAWN),$(CELLS))
 SIZES := sizing/sizes.tcl
 PLAN := sizing/plan.tcl
@@ -86,7 +86,7 @@ $(DRAWN:%=build/netlist/%.spice): build/netlist/%.spice: xschem/%.sch xschem/%.s
 # The cell's symbol is a SPICE primitive, so a bench netlist holds the cell's instance line but not its
 # subcircuit, which the runner supplies. make netlists writes the benches too. A bench that draws kit
 # devices reads their sizes from the sizes source.
-BENCHES := reference_mirror_bench ota_bench
+BENCHES := reference_mirror_bench ota_bench held_bench
 
 netlists: $(BENCHES:%=build/bench/%.spice)
 

@@ -176,3 +176,52 @@ pending list.
        budget or rotates M101's source with the chop.
      - Open. The Gm cell and the 30-sample Monte Carlo of the lock bench (todo:review:C5).
 
+
+Review of the tuning loop against the built OTA
+-----------------------------------------------
+
+One reviewer read the specification, the plan and the notes of the built OTA and reference mirror
+before the Gm cell, the integrator and the lock bench were built, and reported five cases. The plan
+carries the fix of each. The held and loops benches cover D3, D4 and the held-loop part of D5. D1,
+D2 and the lock-time part of D5 wait for the integrator, the recovery path and the lock bench, and
+each stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - case
+     - what it asks of the design
+     - covered by
+   * - D1
+     - The integrator's summing nodes sit at 0.55 to 0.6 V with NMOS switches alone, its amplifier
+       has a PMOS input pair and no switch on its outputs, and the N*I_R sink's compliance moves with
+       the summing nodes.
+     - Open. The integrator and its charge-transfer bench at seven corners, and a row on each
+       switch's on-resistance at ss_cold (todo:review:D1). The held bench still terminates the
+       N*I_R outputs at hand sizing's summing-node level of 0.8 V.
+   * - D2
+     - The recovery buffer is auto-zeroed against VTUNE, a PMOS switch ties the recovery gates, and
+       the lock bench prints VTUNE's excursion after REC's edge.
+     - Open. The recovery path and the lock bench (todo:review:D2).
+   * - D3
+     - Both loops of the Gm cell are compensated, and a probe bench breaks each at seven corners
+       with REC low and high.
+     - Each loop has a Miller capacitor of twelve MiM units through an xhigh poly resistor, from its
+       amplifier's output to the other high-impedance node. The bench loops breaks each loop at its
+       amplifier's input in a copy of the Gm cell's netlist and holds both at 45 degrees or more
+       with REC low and high (project rows vtune_loop_pm, vtune_loop_pm_rec, gm_cmfb_loop_pm and
+       gm_cmfb_loop_pm_rec; the note Tuning loop, section Loops).
+   * - D4
+     - The OTA's output common mode spreads with mismatch, and VS follows it. Hand sizing checks the
+       headroom over that spread, unless the OTA's spread is cut to fit 15 mV.
+     - The OTA's spread was cut to fit 15 mV (the note OTA, section Mismatch), so hand sizing keeps
+       its window of VREF plus and minus 15 mV, with tests at each end and just past it (sizing-4.8,
+       4.14 and 4.15). The project row ota_output_common_mode_spread holds the 3-sigma of the
+       output common mode on 30 samples at tt inside 15 mV, beside the row on every sample.
+   * - D5
+     - One operating point per corner or sample for the held-loop AC benches, and the lock bench
+       timed on the schematic and on the extracted top.
+     - Partly. The held and loops benches each solve one operating point for all their AC runs,
+       and the note Tuning loop gives their time per corner. The lock bench's time is open
+       (todo:review:D5).

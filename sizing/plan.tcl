@@ -84,6 +84,9 @@ set limit(sweep_share) 0.5
 # Finger width and length; each device is two fingers, so that it can share the array's centre.
 set triode(device) nfet_01v8
 set triode(units) 2
+
+# M1' is one device of the triode unit, as M1 is.
+set triode(prime_devices) 1
 set triode(candidates) {
     1.0 4.0
     1.1 4.0
@@ -194,3 +197,45 @@ set ota(reference_l) 2.0
 set ota(averager_w) 0.35
 set ota(averager_l) 500.0
 set ota(bypass_side) 2.7
+
+# GM CELL
+# Every bias of the Gm cell is a whole number of bias units at IBIAS over bias_units, one OTA unit
+# current shared by eight units. The followers' sinks take the units that reach bias(follower). The CMFB
+# pair is cmfb_units of cmfb_w at cmfb_l, the area that choice(gm_cmfb_area) gives for 1 mV of sigma,
+# with its n-well on its tail. The VTUNE amplifier compares the V_cm follower's output, on two units,
+# with the diode followers' outputs, on one unit each, so that it holds M101's drain at the M1/M2 common
+# mode. Its pair is the low-threshold PMOS, since at ss_cold a pfet_01v8 pair at the followers' 0.55 V
+# leaves its tail 0.09 V of VSD, and it is narrow enough to sit in moderate inversion, since a wide pair
+# leaves its own VDS under 20 mV at ff_hot. Both amplifiers are symmetric OTAs with NMOS mirrors of
+# cmfb_mirror or tune_mirror and a PMOS mirror of cmfb_load or tune_load to the output. Each loop is
+# compensated by compensation_units MiM units from its amplifier's output to the other high impedance
+# node, through an xhigh poly resistor of cmfb_zero_l or tune_zero_l, which sits above 1/gm of the PMOS
+# sources and of M101 (the design review, case D3). The VTUNE amplifier's tail is half a PMOS bias unit
+# wide, since at one unit its loop kept 36 degrees at ff_cold with REC high.
+set gm(tail_w) 2.0
+set gm(tail_l) 2.0
+set gm(bias_w) 2.0
+set gm(bias_l) 1.0
+set gm(bias_units) 8
+set gm(pbias_w) 8.0
+set gm(pbias_l) 1.0
+set gm(follower_sink_units) 22
+set gm(cmfb_tail_units) 1
+set gm(cmfb_w) 27.0
+set gm(cmfb_l) 0.5
+set gm(cmfb_units) 4
+set gm(cmfb_mirror_w) 2.0
+set gm(cmfb_mirror_l) 8.0
+set gm(cmfb_load_w) 8.0
+set gm(cmfb_load_l) 4.0
+set gm(cmfb_zero_l) 4.0
+set gm(tune_tail_units) 1
+set gm(tune_tail_w) 4.0
+set gm(tune_w) 4.0
+set gm(tune_l) 0.5
+set gm(tune_load_w) 8.0
+set gm(tune_load_l) 4.0
+set gm(tune_mirror_w) 8.0
+set gm(tune_mirror_l) 1.0
+set gm(tune_zero_l) 13.5
+set gm(compensation_units) 12

@@ -318,6 +318,7 @@ proc sizing::write_sizes {path plan chosen points follower_current pair_current 
         "set triode(w) [dict get $chosen w]" \
         "set triode(l) [dict get $chosen l]" \
         "set triode(units) [dict get $triode units]" \
+        "set triode(prime_devices) [dict get $triode prime_devices]" \
         "" \
         "# GM-CELL PMOS SOURCES" \
         "set source(device) [dict get $source device]" \
@@ -332,6 +333,11 @@ proc sizing::write_sizes {path plan chosen points follower_current pair_current 
         "set follower(l) [dict get $follower l]" \
         "set follower(units) [dict get $follower units]" \
         "set follower(body) source" \
+        "" \
+        "# GM CELL" \
+        {*}[lmap key [lsort [dict keys [dict get $plan gm]]] {
+            format "set gm(%s) %s" $key [dict get $plan gm $key]
+        }] \
         "" \
         "# MATCHED PAIR TEST CELL" \
         "set pair(device) [dict get $pair device]" \

@@ -16,6 +16,7 @@ set triode(device) nfet_01v8
 set triode(w) 1.2
 set triode(l) 4.8
 set triode(units) 2
+set triode(prime_devices) 1
 
 # GM-CELL PMOS SOURCES
 set source(device) pfet_01v8
@@ -30,6 +31,35 @@ set follower(w) 5.0
 set follower(l) 0.5
 set follower(units) 2
 set follower(body) source
+
+# GM CELL
+set gm(bias_l) 1.0
+set gm(bias_units) 8
+set gm(bias_w) 2.0
+set gm(cmfb_l) 0.5
+set gm(cmfb_load_l) 4.0
+set gm(cmfb_load_w) 8.0
+set gm(cmfb_mirror_l) 8.0
+set gm(cmfb_mirror_w) 2.0
+set gm(cmfb_tail_units) 1
+set gm(cmfb_units) 4
+set gm(cmfb_w) 27.0
+set gm(cmfb_zero_l) 4.0
+set gm(compensation_units) 12
+set gm(follower_sink_units) 22
+set gm(pbias_l) 1.0
+set gm(pbias_w) 8.0
+set gm(tail_l) 2.0
+set gm(tail_w) 2.0
+set gm(tune_l) 0.5
+set gm(tune_load_l) 4.0
+set gm(tune_load_w) 8.0
+set gm(tune_mirror_l) 1.0
+set gm(tune_mirror_w) 8.0
+set gm(tune_tail_units) 1
+set gm(tune_tail_w) 4.0
+set gm(tune_w) 4.0
+set gm(tune_zero_l) 13.5
 
 # MATCHED PAIR TEST CELL
 set pair(device) pfet_01v8
