@@ -145,7 +145,9 @@ tt_hot_1v98_high  31.26     1.3250   0.155       -0.74        634.2        168.4
   M101's VDS (the note Hand sizing, section Terms of the error budget) that is 0.02 % of tau.
 - **Supply.** The cell with its bias draws 134 to 143 uA, of which the followers take 102 uA.
 
-The sign-off run gives the same figures with the extracted OTA, and CI prints them.
+In CI of the commit that added the Gm cell, on the extracted OTA, the held bench gave 29.11 to
+31.87 ns at ten corners, and its servo did not balance at ss_cold, where an operating point failed
+after eight secant steps. The rows stand on the pending list until the servo is mended.
 
 Against hand figures
 --------------------
