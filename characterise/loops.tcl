@@ -114,11 +114,7 @@ proc loops::measure {bench points_path sizes_path cell corner header netlist fol
     set deck [held::deck "Loops bench" $header $netlist $bench $params]
     file mkdir $folder
     set deck [loops::deck $deck $cell [file join $held::root build netlist $cell.spice] $folder]
-    set log [ngspice::run [file join $folder bench] $deck loops $bench::init]
-    set values [bench::values $log loops]
-    if {[dict get [bench::require $values servo_converged loops] servo_converged] != 1} {
-        error "loops: the servo on VF2 did not balance the followers"
-    }
+    set values [bench::values [held::run $deck $folder loops $netlist] loops]
     foreach figure $figures {
         set low [regsub {_pm_deg$} $figure _low_db]
         if {[dict get [bench::require $values $low loops] $low] < 20} {

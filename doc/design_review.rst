@@ -161,7 +161,7 @@ pending list.
      - The OTA's CMFB holds its output within 15 mV of VREF, and hand sizing checks the PMOS
        source VSD and the OTA output low at VREF - 15 mV and + 15 mV.
      - Hand sizing takes every row that moves with the common mode at both ends of the window
-       (tests sizing-4.14 and 4.15). The PMOS source keeps 0.204 V at ss_hot with VS at
+       (tests sizing-4.14 and 4.15). The PMOS source keeps 0.201 V at ss_hot with VS at
        VREF + 15 mV, and the output low is 0.355 V with VS at VREF - 15 mV. The ota bench prints
        the output common mode less VREF at every corner, held within 15 mV by the project row
        ota_output_common_mode, and on 30 samples at tt and at ff_hot_1v62_high by the row
@@ -174,7 +174,10 @@ pending list.
    * - C5
      - M101's PMOS source is not chopped, so hand sizing sizes the three sources for the spread
        budget or rotates M101's source with the chop.
-     - Open. The Gm cell and the 30-sample Monte Carlo of the lock bench (todo:review:C5).
+     - Hand sizing sizes the three sources by Pelgrom's rule from the kit's mismatch coefficient,
+       0.874 % sigma of tau at worst, at ff_cold (the note Hand sizing, section PMOS sources; tests
+       sizing-14.1 to 14.18). Open. The 30-sample Monte Carlo of the lock bench
+       (todo:review:C5).
 
 
 Review of the tuning loop against the built OTA
@@ -207,8 +210,9 @@ each stands on the pending list.
    * - D3
      - Both loops of the Gm cell are compensated, and a probe bench breaks each at seven corners
        with REC low and high.
-     - Each loop has a Miller capacitor of twelve MiM units through an xhigh poly resistor, from its
-       amplifier's output to the other high-impedance node. The bench loops breaks each loop at its
+     - Each loop has a Miller capacitor through an xhigh poly resistor, from its amplifier's output
+       to the other high-impedance node, of twelve MiM units in the VTUNE loop and 24 in the Gm CMFB
+       loop. The bench loops breaks each loop at its
        amplifier's input in a copy of the Gm cell's netlist and holds both at 45 degrees or more
        with REC low and high (project rows vtune_loop_pm, vtune_loop_pm_rec, gm_cmfb_loop_pm and
        gm_cmfb_loop_pm_rec; the note Tuning loop, section Loops).
@@ -222,6 +226,6 @@ each stands on the pending list.
    * - D5
      - One operating point per corner or sample for the held-loop AC benches, and the lock bench
        timed on the schematic and on the extracted top.
-     - Partly. The held and loops benches each solve one operating point for all their AC runs,
-       and the note Tuning loop gives their time per corner. The lock bench's time is open
+     - Partly. The held and loops benches each solve one operating point, after the servo's DC
+       sweeps, for all their AC runs, and the note Tuning loop gives their time per corner. The lock bench's time is open
        (todo:review:D5).

@@ -10,15 +10,15 @@ How it runs
 -----------
 
 - ``sizing/plan.tcl`` holds the targets, the choices made by hand, the limits of the headroom plan
-  and the candidate triode units.
+  and the candidate triode units and PMOS source widths.
 - ``sizing/characterise.tcl`` runs one ngspice deck for one corner in its own folder under
   ``build/sizing``, with one thread. The deck sweeps each candidate unit as a diode and as a triode
   device at VDS = +1 mV and -1 mV, the source follower with its body on VSS and on its source, one
-  finger of the OTA input pair, one unit of the Gm-cell PMOS source over VSG and VSD, and square
-  MiM capacitors of 5 um and 10 um. ``make`` runs two corners at a time.
-- ``sizing/size.tcl`` reads the tables, solves the loop at every corner, picks the unit and the
-  centring, checks the headroom plan and writes ``build/sizing/sizes.tcl``, a report and the hand
-  figures of every corner for the tests.
+  finger of the OTA input pair, one unit of each candidate width of the Gm-cell PMOS source over VSG
+  and VSD, and square MiM capacitors of 5 um and 10 um. ``make`` runs two corners at a time.
+- ``sizing/size.tcl`` reads the tables and the kit's mismatch coefficients, solves the loop at every
+  corner, picks the PMOS source unit, the triode unit and the centring, checks the headroom plan and
+  writes ``build/sizing/sizes.tcl``, a report and the hand figures of every corner for the tests.
 - Both read their corners from the configuration ``signoff/accoupler.toml`` and the files it
   includes. The specification's seven corners choose the sizes. At the corners that the project adds
   (the note OTA, section Corner crossings) hand sizing gives the operating point that the benches
@@ -27,9 +27,9 @@ How it runs
 - ``make`` fails when the committed ``sizing/sizes.tcl`` differs from what hand sizing writes.
   ``make sizes`` takes the new one.
 
-The whole sizing took 53.3 s on two workers (``make build/sizing/sizes.tcl`` from an empty
-``build/sizing``, on the commit that added the second MiM probe). One corner takes about 11 s and the solve about 9 s. All figures in this note
-come from ``make`` and ``make test`` on the commit that last changed it, read from
+With the source candidates one corner took 12 to 25 s on one worker and the solve 29 s, since the
+solve now picks a triode unit for every source candidate. All figures in this note come from
+``make`` and ``make test`` on the commit that last changed it, read from
 ``build/sizing/report.txt``, ``build/sizing/points.tcl`` and the test decks' logs under
 ``build/decks``.
 
@@ -70,7 +70,7 @@ N, f_clock                     0.2, 6.25 MHz   specification
 g target C1/(N*T)              18.75 uA/V      18.50 uA/V after the follower gain of 0.987
 VREF                           0.47 V          by hand, see below
 I_R, N*I_R                     0.45 uA, 90 nA  largest 50 nA step with the M1 drain swing in 30 mV
-Ip                             1.734 uA        loop solve
+Ip                             1.733 uA        loop solve
 Gm-cell tail current           3.47 uA         2*Ip
 VGS(M1) at Ip + I_R            0.844 V         loop solve
 VTUNE                          1.292 V         VREF + VGS(M101)
@@ -112,17 +112,17 @@ offsets to act on. Twice the current breaks the 2 % row.
 =========  ======================  ============  ==================  ========================
 I_R        differential swing      chord factor  sweep change at tt  worst sweep change
 =========  ======================  ============  ==================  ========================
-0.225 uA   24.3 mV                 0.9971        0.962 %             3.784 % at tt_hot
-0.45 uA    48.6 mV                 0.9886        0.947 %             6.315 % at ff_cold
-0.9 uA     97.3 mV                 0.9571        4.992 %             15.305 % at ff_cold
+0.225 uA   24.3 mV                 0.9971        0.955 %             3.899 % at ss_hot
+0.45 uA    48.6 mV                 0.9886        0.956 %             6.326 % at ff_cold
+0.9 uA     97.3 mV                 0.9570        5.013 %             15.320 % at ff_cold
 =========  ======================  ============  ==================  ========================
 
 Device choices
 --------------
 
-- The Gm-cell PMOS sources are 20 units of W 0.8 um and L 2 um, W/L 8, twice the plan's least
-  W/L. The lower current density lowers VDSAT at ss, 125 C, where the source keeps 0.219 V of VSD,
-  0.071 V over its VDSAT.
+- The Gm-cell PMOS sources are 20 units of W 3.2 um and L 2 um, W/L 32, which their mismatch sets
+  (section PMOS sources). The low current density lowers VDSAT at ss, 125 C, where the source keeps
+  0.216 V of VSD with VS at VREF, 0.129 V over its VDSAT.
 - The source followers are nfet_01v8 of W 10 um (two fingers of 5 um) and L 0.5 um in an isolated
   p-well with the body on the source. With the body on VSS the follower gain is 0.834 to 0.848, and
   tau would read about 17 % longer than with the body on the source, where the gain is 0.986 to
@@ -143,23 +143,119 @@ leaves out.
 ==========  =========  ==========  ===============  ==================  ====================
 unit W/L    area       M101 units  worst tau error  sweep change at tt  PMOS source VSD
 ==========  =========  ==========  ===============  ==================  ====================
-2.0/4.0     8.00 um2   20          7.07 %           0.748 %             meets 0.20 V
-2.2/4.0     8.80 um2   20          6.68 %           1.470 %             meets 0.20 V
-2.0/4.4     8.80 um2   20          5.68 %           1.263 %             0.172 V at ss_hot
-2.2/4.4     9.68 um2   20          5.76 %           0.840 %             meets 0.20 V
-2.4/4.4     10.56 um2  20          6.49 %           1.497 %             meets 0.20 V
-2.2/4.8     10.56 um2  20          5.81 %           1.104 %             0.176 V at ss_hot
-2.4/4.8     11.52 um2  20          6.60 %           0.947 %             meets 0.20 V
-2.3/4.6     10.58 um2  20          6.10 %           0.892 %             meets 0.20 V
+2.0/4.0     8.00 um2   20          7.12 %           0.758 %             0.197 V at ss_hot
+2.2/4.0     8.80 um2   20          6.72 %           1.478 %             meets 0.20 V
+2.0/4.4     8.80 um2   20          5.73 %           1.254 %             0.161 V at ss_hot
+2.2/4.4     9.68 um2   20          5.82 %           0.850 %             0.199 V at ss_hot
+2.4/4.4     10.56 um2  20          6.47 %           1.505 %             meets 0.20 V
+2.2/4.8     10.56 um2  20          5.78 %           1.096 %             0.167 V at ss_hot
+2.4/4.8     11.52 um2  20          6.57 %           0.956 %             meets 0.20 V
+2.3/4.6     10.58 um2  20          6.07 %           0.901 %             meets 0.20 V
 ==========  =========  ==========  ===============  ==================  ====================
 
 The worst tau error is the largest distance of the seven corners from 32 ns, with the candidate's
-own M101 source count. Every candidate keeps tau inside the limits. Four units meet all three
-conditions, and 2.4/4.8 has the greatest area. Its change of 0.947 % is close to the 1 % share.
+own M101 source count, with the chosen PMOS source unit. The PMOS source VSD is the worse end, with
+VS at VREF + 15 mV. Every candidate keeps tau inside the limits. Two units meet all three
+conditions, and 2.4/4.8 has the greater area. Its change of 0.956 % is close to the 1 % share. With
+the narrower source units the same unit is chosen.
 
 A candidate of 2.6/4.8 is outside the area window. The chosen unit is W 2.4 um and L 4.8 um, two
 fingers of 1.2 um, W/L 0.50 and 11.52 um2. The triode array is rebuilt from it, and its layout note
 gives the new size.
+
+PMOS sources
+------------
+
+M1, M2 and M101 draw their currents from three PMOS sources in one array, on one gate voltage. The
+I_R swap cancels the mismatch of M1's and M2's sources against each other. M101's source is not
+swapped, so its error against the mean of the other two moves M101's VGS, and with it VTUNE and tau
+(review case C5). Hand sizing therefore sizes the three sources for the spread row.
+
+We read the mismatch from the kit's models that sign-off includes, on every run of hand sizing.
+
+- The kit's transistor models shift the threshold of each pfet_01v8 by a coefficient times
+  mismatch_factor, MC_MM_SWITCH and a unit Gaussian, over the square root of l*w*mult in um. The
+  kit's global model parameters give that coefficient as 5.856 mV um for one device, which is
+  8.28 mV um for the difference of a pair.
+- The same subcircuit carries an oxide term, which would move the current factor, but only as a
+  comment. The models thus vary the threshold alone, and the current-factor coefficient is zero.
+- Hand sizing fails on a missing model file or subcircuit, on a missing or garbled coefficient, and
+  on a mismatch term of any other form (tests sizing-14.10 to 14.16).
+
+By Pelgrom's rule one unit of W by L has a relative current sigma of
+sqrt((gm/I * A_VT)^2 + A_beta^2) / sqrt(W*L), with A_VT the threshold coefficient and A_beta the
+current factor's. A device of n units has 1/sqrt(n) of that. M101's source of m units against the
+mean of two sources of n units has sqrt(1/m + 1/(2*n)) of the unit's figure. The relative current
+error moves M101's VGS by its value times I/gm of M101, and that moves tau by the sensitivity to an
+offset on VGS (section Terms of the error budget). The corner runs save the gm of each source
+unit, so gm/I comes from the device tables.
+
+Test sizing-14.18 checks the coefficient and the rule against ngspice. It draws 200 pairs of the
+chosen unit at the tt operating point, under the tests' model header for tt, which includes the
+kit's files as sign-off's does, with the mismatch switch on and seed 1. The run takes about 5 s.
+
+==========================  =============  ===========
+figure at tt                Pelgrom        Monte Carlo
+==========================  =============  ===========
+sigma of a pair's dVT       3.274 mV       3.267 mV
+sigma of a pair's dI/I      5.67 %         5.69 %
+gm/I of the unit            17.33 /V       17.33 /V
+==========================  =============  ===========
+
+The Pelgrom column takes gm/I from the Monte Carlo run. Hand sizing's tables give the same 17.33 /V.
+
+The spread row holds a sigma of 1.67 %, and sign-off draws its 30 samples at tt. There M101 against
+M1' takes about 1.2 % and 1 mV of the Gm CMFB's offset 0.64 %, which leaves the sources 0.97 % by
+root-sum-square. We give them 0.9 % and hold it at every corner of the specification. Hand sizing
+keeps L at 2 um and twenty units a device, since the Gm cell's schematic draws twenty, and takes the
+narrowest candidate width that keeps the share. Each candidate gets its own triode choice and
+centring, and every one chose the 2.4/4.8 unit with M101's source at 20 units.
+
+==========  ==========  =============  ====================  ==========
+unit W      device W/L  area a device  worst sigma of tau    corner
+==========  ==========  =============  ====================  ==========
+0.8 um      8           32 um2         1.652 %               ff_cold
+1.6 um      16          64 um2         1.229 %               ff_cold
+2.4 um      24          96 um2         1.008 %               ff_cold
+3.2 um      32          128 um2        0.874 %               ff_cold
+4.0 um      40          160 um2        0.786 %               ff_cold
+==========  ==========  =============  ====================  ==========
+
+Widening helps less than the area suggests. At a fixed current a wider unit sits closer to weak
+inversion, where gm/I is higher, so four times the area lowers the sigma by 1.9 rather than 2. We
+chose the 3.2 um unit, W 64 um and L 2 um a device, W/L 32 and 128 um2. The table gives the sigma
+of tau from the sources at each corner, from hand sizing on this commit.
+
+================  ========  ==========  ================  ==========  ===========  ============
+corner            gm/I of   sigma of    M101 against the  sigma of    tau per mV   sigma of tau
+                  source    one unit    mean of M1, M2    VGS(M101)   on VGS
+================  ========  ==========  ================  ==========  ===========  ============
+tt                17.33 /V  4.01 %      1.10 %            1.02 mV     0.640 %      0.655 %
+tt_cold           21.93 /V  5.08 %      1.39 %            1.02 mV     0.837 %      0.852 %
+tt_hot            14.09 /V  3.26 %      0.89 %            1.12 mV     0.461 %      0.517 %
+ss_cold           21.68 /V  5.02 %      1.37 %            1.18 mV     0.694 %      0.820 %
+ss_hot            14.07 /V  3.26 %      0.89 %            1.44 mV     0.348 %      0.501 %
+ff_cold           21.83 /V  5.05 %      1.38 %            0.89 mV     0.987 %      0.874 %
+ff_hot            13.73 /V  3.18 %      0.87 %            0.89 mV     0.584 %      0.521 %
+ff_hot_1v62_high  13.48 /V  3.12 %      0.86 %            1.10 mV     0.447 %      0.492 %
+ff_hot_1v62_low   13.73 /V  3.18 %      0.87 %            0.89 mV     0.586 %      0.521 %
+tt_hot_1v62_high  13.83 /V  3.20 %      0.88 %            1.25 mV     0.398 %      0.499 %
+tt_hot_1v98_high  13.84 /V  3.20 %      0.88 %            1.26 mV     0.395 %      0.498 %
+================  ========  ==========  ================  ==========  ===========  ============
+
+The last four rows are the corners that the project adds, listed and not held. The cold corners
+are the worst, since gm/I of the sources is highest there, and at ff_cold and tt_cold so is tau's
+sensitivity to VGS.
+
+The wider unit changes the operating point a little.
+
+- Its VDSAT falls, so at ss_hot with VS at VREF + 15 mV the source keeps 0.114 V over VDSAT
+  against 0.056 V with the 0.8 um unit. Its VSD there falls from 0.204 V to 0.201 V, against the
+  0.20 V limit.
+- Its g_ds at ss_hot falls from 506 nS to 315 nS, which raises Ip there by 2 % and moves tau from
+  32.36 ns to 31.97 ns.
+- The three sources put 384 um2 of gate on the node that the Gm cell's CMFB drives, against
+  96 um2 with the 0.8 um unit.
 
 Unit MiM capacitor
 ------------------
@@ -195,23 +291,23 @@ than ff_hot is now.
 ==========  =====  ==========  =====  =======  =======  =======  ========  ===========
 corner      MiM    g (uA/V)    Ip     VTUNE    g0/gd    chord    tau       sweep change
 ==========  =====  ==========  =====  =======  =======  =======  ========  ===========
-tt          1.000  18.50       1.734  1.292    0.980    0.989    31.75 ns  0.947 %
-tt_cold     1.000  18.51       1.376  1.302    1.014    0.980    30.42 ns  3.134 %
-tt_hot      1.000  18.50       2.320  1.291    0.947    0.994    33.03 ns  2.975 %
-ss_cold     1.132  20.95       1.802  1.354    1.032    0.990    30.44 ns  0.928 %
-ss_hot      1.132  20.93       3.248  1.379    0.997    0.998    32.36 ns  3.210 %
-ff_cold     0.870  16.09       1.064  1.254    1.006    0.962    29.89 ns  6.315 %
-ff_hot      0.870  16.09       1.661  1.217    0.921    0.986    33.45 ns  1.843 %
+tt          1.000  18.50       1.733  1.292    0.980    0.989    31.76 ns  0.956 %
+tt_cold     1.000  18.51       1.375  1.302    1.014    0.980    30.44 ns  3.148 %
+tt_hot      1.000  18.50       2.317  1.291    0.947    0.994    33.06 ns  2.942 %
+ss_cold     1.132  20.95       1.802  1.354    1.032    0.990    30.44 ns  0.894 %
+ss_hot      1.132  20.93       3.318  1.383    1.000    0.998    31.97 ns  3.471 %
+ff_cold     0.870  16.09       1.064  1.254    1.006    0.962    29.90 ns  6.326 %
+ff_hot      0.870  16.09       1.660  1.217    0.921    0.986    33.47 ns  1.853 %
 ==========  =====  ==========  =====  =======  =======  =======  ========  ===========
 
 ``g0/gd`` is g_ds0 of M1' over the small-signal conductance of the diode at Ip, and ``chord`` the
 chord conductance over that same diode conductance. Ip is in uA and VTUNE in V.
 
-The systematic tau spans 29.89 to 33.45 ns, inside the limits of 28.8 and 35.2 ns with 1.09 ns
-below and 1.75 ns above for the terms left out. The OTA's bandwidth shortens tau, which eats into
-the lower margin. The sweep of C1 = Cf from 0.5 to 0.7 pF changes tau by 0.947 % at tt, where the
+The systematic tau spans 29.90 to 33.47 ns, inside the limits of 28.8 and 35.2 ns with 1.10 ns
+below and 1.73 ns above for the terms left out. The OTA's bandwidth shortens tau, which eats into
+the lower margin. The sweep of C1 = Cf from 0.5 to 0.7 pF changes tau by 0.956 % at tt, where the
 specification holds the row. At ff_cold the chord error at the low Ip of that corner grows to
-3.8 % and the change reaches 6.3 %, and at tt_cold, tt_hot and ss_hot it is about 3 %. No row holds
+3.8 % and the change reaches 6.3 %, and at tt_cold, tt_hot and ss_hot it is 2.9 to 3.5 %. No row holds
 these corners, but they show how narrow the flat point is.
 
 Terms of the error budget
@@ -221,13 +317,13 @@ Terms of the error budget
 corner      follower gain  gain, body on  C1/gm   C_x     Cgg/6   g_ds of    tau per mV on    tau per mV on
             (body source)  VSS            (ns)    (fF)    (fF)    sources    VGS of M1'       amplifier offset
 ==========  =============  =============  ======  ======  ======  =========  ===============  ===============
-tt          0.987          0.842          1.20    18.9    13.3    36.8 nS    0.639 %          0.0027 %
-tt_cold     0.987          0.844          1.04    18.6    13.5    30.7 nS    0.836 %          0.0036 %
-tt_hot      0.986          0.839          1.43    19.3    13.1    49.1 nS    0.461 %          0.0021 %
+tt          0.987          0.842          1.20    18.9    13.3    47.3 nS    0.640 %          0.0027 %
+tt_cold     0.987          0.844          1.04    18.6    13.5    40.0 nS    0.837 %          0.0036 %
+tt_hot      0.986          0.839          1.43    19.3    13.1    62.7 nS    0.461 %          0.0021 %
 ss_cold     0.987          0.839          1.21    17.8    12.8    106 nS     0.694 %          0.0030 %
-ss_hot      0.986          0.834          1.68    18.4    12.6    506 nS     0.353 %          0.0017 %
-ff_cold     0.987          0.848          0.88    19.6    14.3    17.6 nS    0.986 %          0.0043 %
-ff_hot      0.986          0.843          1.21    20.3    13.7    23.1 nS    0.584 %          0.0025 %
+ss_hot      0.986          0.834          1.68    18.5    12.6    315 nS     0.348 %          0.0017 %
+ff_cold     0.987          0.848          0.88    19.6    14.3    23.9 nS    0.987 %          0.0043 %
+ff_hot      0.986          0.843          1.21    20.3    13.7    31.1 nS    0.584 %          0.0025 %
 ==========  =============  =============  ======  ======  ======  =========  ===============  ===============
 
 - Settling of C1 (review finding R2). The sampling window is the half period less two 2 ns
@@ -240,7 +336,7 @@ ff_hot      0.986          0.843          1.21    20.3    13.7    23.1 nS    0.5
 - The VTUNE amplifier's offset (R10). On the VGS of M1', 1 mV moves tau by 0.35 to 0.99 %. With
   the amplifier holding M101's drain, its offset lands on M101's VDS and reaches VGS through
   g_ds/g_m of M101, which is 0.43 % at tt. Then 1 mV moves tau by 0.0017 to 0.0043 %.
-- The g_ds of the PMOS sources adds to what the loop tunes. It is 0.2 % of g at tt and 2.4 % at
+- The g_ds of the PMOS sources adds to what the loop tunes. It is 0.3 % of g at tt and 1.5 % at
   ss, 125 C.
 
 Headroom
@@ -254,8 +350,8 @@ VREF + 15 mV, and the table gives the worse end. Every row that carries a limit 
 =======================================  ===========  ============  ==========  ================
 row                                      limit        worst value   corner      VS
 =======================================  ===========  ============  ==========  ================
-PMOS source VSD                          0.20 V min   0.204 V       ss_hot      VREF + 15 mV
-same, over its VDSAT                     0 V min      0.056 V       ss_hot      VREF + 15 mV
+PMOS source VSD                          0.20 V min   0.201 V       ss_hot      VREF + 15 mV
+same, over its VDSAT                     0 V min      0.114 V       ss_hot      VREF + 15 mV
 M1 drain swing I_R/g                     30 mV max    28.0 mV       ff_hot
 OTA tail VSD                             0.17 V min   0.228 V       ss_cold     VREF + 15 mV
 OTA output low                           0.35 V min   0.355 V       all         VREF - 15 mV
@@ -267,9 +363,9 @@ averager resistance                      2 MOhm min   2.77 MOhm     ff_hot
 At 1.80 V and VREF the PMOS sources keep 0.476 V or more and the OTA tail 0.506 V or more.
 
 The plan expected VGS(M1) of 0.70 to 0.85 V and VTUNE of 1.20 to 1.35 V. Hand sizing puts VGS(M1)
-at 0.772 to 0.931 V and VTUNE at 1.217 to 1.379 V, both above the plan at the ss corners, where the
+at 0.772 to 0.934 V and VTUNE at 1.217 to 1.383 V, both above the plan at the ss corners, where the
 high MiM corner raises the gm that the loop needs by 13 %. So the VTUNE amplifier must drive its
-output to 1.379 V with a 1.62 V supply, 0.24 V under the rail.
+output to 1.383 V with a 1.62 V supply, 0.24 V under the rail.
 
 The OTA pair's VSG at ss, -40 C, 1.62 V is 0.907 V at 124 uA (review finding R4), and its tail
 keeps 0.243 V with the common mode at VREF. The OTA's rows come from a sweep of its bias stack in
@@ -312,17 +408,17 @@ integrator is not designed yet.
 ==========  ==================  ==================  ==================
 corner      drain low (V)       drain middle (V)    drain high (V)
 ==========  ==================  ==================  ==================
-tt          1.2506              1.2899              1.3293
-tt_cold     1.2598              1.2992              1.3385
-tt_hot      1.2505              1.2899              1.3293
+tt          1.2504              1.2898              1.3292
+tt_cold     1.2598              1.2991              1.3385
+tt_hot      1.2503              1.2897              1.3291
 ss_cold     1.3163              1.3529              1.3895
-ss_hot      1.3416              1.3786              1.4156
-ff_cold     1.2071              1.2501              1.2930
-ff_hot      1.1714              1.2144              1.2574
+ss_hot      1.3452              1.3820              1.4188
+ff_cold     1.2070              1.2500              1.2930
+ff_hot      1.1713              1.2143              1.2574
 ==========  ==================  ==================  ==================
 
 The summing nodes sit at 0.7, 0.8 and 0.9 V at every corner. At ss_hot the I_R source into M1's
-drain keeps 0.204 V, which leaves no room for a cascode there, so that output is a plain PMOS copy.
+drain keeps 0.201 V, which leaves no room for a cascode there, so that output is a plain PMOS copy.
 
 Lockable range of C1
 --------------------
@@ -334,12 +430,12 @@ falls to 0.20 V. At tt this gives:
 =====  =================  =========================================================
 I_R    C1 that can lock   paper points
 =====  =================  =========================================================
-1 uA   0.339 to 1.649 pF  0.5, 0.6, 0.75, 1.0 and 1.1 pF lock, 0.25 pF cannot
-5 uA   0.892 to 1.119 pF  1.0 and 1.1 pF lock, 0.25, 0.5, 0.6 and 0.75 pF cannot
+1 uA   0.340 to 1.509 pF  0.5, 0.6, 0.75, 1.0 and 1.1 pF lock, 0.25 pF cannot
+5 uA   0.892 to 1.117 pF  1.0 and 1.1 pF lock, 0.25, 0.5, 0.6 and 0.75 pF cannot
 =====  =================  =========================================================
 
 The conductance at each end includes the g_ds of the PMOS sources, which at the top end for 1 uA
-is 13 % of the chord conductance.
+is 3.4 % of the chord conductance.
 
 Charge balance
 --------------
@@ -394,19 +490,19 @@ analysis of M1' gives g_ds0 and C_x (sizing-10.1 and 10.2).
 figure                                 hand         ngspice        difference
 =====================================  ===========  =============  ==========
 VGS of M1 at Ip + I_R, tt              0.84429 V    0.84429 V      0.0002 %
-diode gm + g_ds at Ip, tt              18.679 uA/V  18.679 uA/V    0.001 %
-g_ds0 of M1' at VTUNE, tt              18.304 uA/V  18.289 uA/V    0.08 %
-VSG of the PMOS source at Ip, tt       0.98582 V    0.98538 V      0.05 %
-tau per volt on VGS of M1', tt         6.393 /V     6.400 /V       0.1 %
-g_ds/g_m of M101, tt                   0.4284 %     0.4286 %       0.05 %
+diode gm + g_ds at Ip, tt              18.669 uA/V  18.669 uA/V    0.001 %
+g_ds0 of M1' at VTUNE, tt              18.293 uA/V  18.279 uA/V    0.08 %
+VSG of the PMOS source at Ip, tt       0.96694 V    0.96642 V      0.05 %
+tau per volt on VGS of M1', tt         6.397 /V     6.403 /V       0.1 %
+g_ds/g_m of M101, tt                   0.4283 %     0.4285 %       0.05 %
 follower gain, body on source, tt      0.9868       0.9865         0.04 %
 follower gain, body on VSS, tt         0.8416       0.8421         0.06 %
 VSG of the OTA pair, ss_cold           0.90734 V    0.90735 V      0.001 %
-tau, tt                                31.75 ns     31.77 ns       0.08 %
-tau, ss_hot                            32.36 ns     32.37 ns       0.04 %
+tau, tt                                31.76 ns     31.79 ns       0.08 %
+tau, ss_hot                            31.97 ns     31.95 ns       0.06 %
 =====================================  ===========  =============  ==========
 
 The hand figures interpolate tables of the same models, so they agree closely. The comparison is
 there to catch a lost finger count, a swapped sign or an offset by VREF, each of which would show
-as a factor of 2 or more. The VSG of the PMOS source differs by 0.44 mV because the test's diode
-connection puts the device at a VSD of 0.99 V rather than 0.49 V.
+as a factor of 2 or more. The VSG of the PMOS source differs by 0.52 mV because the test's diode
+connection puts the device at a VSD of 0.97 V rather than 0.49 V.

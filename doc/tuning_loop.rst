@@ -51,7 +51,7 @@ device              unit (W/L in um)             units   role
 ==================  ===========================  ======  ========================================
 M1, M2, M101        nfet 1.2/4.8 (triode unit)   2       diodes and the tuned copy
 M7                  nfet 2/2                     1       tail, from VF2
-MS1, MS2, MS101     pfet 0.8/2                   20      PMOS sources, W/L 8 a device
+MS1, MS2, MS101     pfet 3.2/2                   20      PMOS sources, W/L 32 a device
 MB, MBF             nfet 2/1                     8       IBIAS diode and its feed to MBP
 MBP                 pfet 8/1                     8       PMOS bias diode, VBP
 MCA, MCB            pfet 27/0.5                  4       Gm CMFB pair, 54 um2 a device, n-well on tail
@@ -64,7 +64,7 @@ MVLA, MVLB, MVMA    nfet 8/1                     1       its NMOS mirrors
 MVPD, MVPO          pfet 8/4                     1       its PMOS mirror to VTUNE
 MF1, MF2, MF101     nfet 5/0.5, body on source   2       followers
 MFS1, MFS2, MFS101  nfet 2/1                     22      follower sinks, 34.1 uA each
-CCMFB, CTUNE        MiM 8.5 x 8.5                12      Miller capacitors, 1.8 pF at tt
+CCMFB; CTUNE        MiM 8.5 x 8.5                24; 12  Miller capacitors, 3.6 and 1.8 pF at tt
 RCMFB, RTUNE        xhigh poly 0.35 x 4, x 13.5  1       nulling resistors
 ==================  ===========================  ======  ========================================
 
@@ -79,11 +79,18 @@ RCMFB, RTUNE        xhigh poly 0.35 x 4, x 13.5  1       nulling resistors
   pair is 4/0.5 so that it sits in moderate inversion. At 27/0.5 its own VDS fell under 20 mV at
   ff_hot.
 - **Compensation (review case D3).** Each loop has two high-impedance nodes. The VTUNE loop has
-  VTUNE and M101's drain, and the Gm CMFB loop has VPG and VS. Twelve MiM units run from each
-  amplifier's output to the other node through an xhigh poly resistor above 1/gm of M101 or of the
-  PMOS sources. With six units the VTUNE loop kept 13 degrees at ff_cold with REC high, and with the
-  VTUNE amplifier's tail at one bias unit it kept 36 degrees there. The first was a run of a hand
-  netlist of this circuit and the second a run of the drawn schematic, both during this step.
+  VTUNE and M101's drain, and the Gm CMFB loop has VPG and VS. MiM units run from each amplifier's
+  output to the other node through an xhigh poly resistor above 1/gm of M101 or of the PMOS sources,
+  twelve in the VTUNE loop and 24 in the Gm CMFB loop. With six units the VTUNE loop kept 13 degrees
+  at ff_cold with REC high, and with the VTUNE amplifier's tail at one bias unit it kept 36 degrees
+  there. The first was a run of a hand netlist of this circuit and the second a run of the drawn
+  schematic. The PMOS sources at 3.2 um a unit put four times the gate capacitance of 0.8 um units on
+  VPG, and with twelve units the Gm CMFB loop then kept 32 degrees at ff_cold with REC high, in a
+  schematic run of the loops bench. All three runs were made while the cell was drawn.
+- **PMOS sources (review case C5).** The chop cancels the mismatch of M1's and M2's sources but not
+  M101's. Hand sizing takes the narrowest unit that keeps the sigma of tau from the three sources
+  within 0.9 % at every corner by Pelgrom's rule, which is 3.2 um at L 2 um, 0.874 % at ff_cold (the
+  note Hand sizing, section PMOS sources).
 
 Benches
 -------
@@ -97,7 +104,7 @@ and the reference mirror take their schematic netlists until the top cell is lai
 
 - **held** (``characterise/held.tcl``). The runner first measures C1 of the drawn units at the
   corner from a 1 MHz AC run of four MiM units. The bench's control section then steps VF2 by the
-  secant method, 12 steps at most, until the followers differ by the integrator's balance,
+  secant method, 14 steps at most, until the followers differ by the integrator's balance,
   (sink N*I_R + source N*I_R)/(f_clock C1), with the currents that the mirror's outputs carry. The
   runner fails a run whose servo does not balance within 1 uV. One operating point then gives VTUNE,
   VS less MID, M101's drain less the mean of M1's and M2's, the PMOS sources' least VSD, the supply
@@ -105,6 +112,22 @@ and the reference mirror take their schematic netlists until the top cell is lai
   (``margins.txt`` in each run's folder). tau comes from the coupler's gain at 0.5 and 1 MHz. We fit
   s/H with a real quadratic in s and take its root nearest the origin, since the phase at one
   frequency carries the OTA's far poles (tests held-1.1 to 1.8).
+- **Operating points.** From hand sizing's nodesets, an operating point of the extracted OTA with
+  the Gm cell goes through gmin or source stepping, and at some corners and VF2 it ended on a false
+  state (IBIAS at 78 V at ss_cold in the loops bench) or did not end. So the runner solves the bench
+  in four ngspice runs (tests held-2.4 to 2.22).
+
+  1. It solves the point at the servo's first VF2, 0.75 V, with the OTA's schematic netlist, which
+     converges at every corner.
+  2. It solves the extracted bench with every node set to that solution's voltage of its net, the
+     pieces of an extracted net included.
+  3. The servo starts from every node of the second solution as a nodeset and reaches each VF2 by a
+     DC sweep from 0.75 V in steps of 10 mV at most, so that each point continues from the one
+     before. Each secant step moves VF2 by 50 mV at most.
+  4. It solves the held point at the servo's last VF2 from the node voltages of that point and runs
+     the AC analyses.
+
+  A solution with a node below ground or above VDD by more than 0.1 V fails the run.
 - **loops** (``characterise/loops.tcl``). The runner copies the Gm cell's netlist and moves the
   gates of MVA off VCM and of MCA off VS, each onto a probe net, with a series voltage probe and a
   shunt current probe at the break, as test ota-6.1 does for the OTA's common-mode loop. After the
@@ -115,50 +138,50 @@ Held operating point
 --------------------
 
 The table gives the held bench's figures on the schematic, from ``signoff sim
-signoff/accoupler.toml held --schematic`` on the commit that added the Gm cell. The last four
-corners are the crossings that the configuration keeps.
+signoff/accoupler.toml held --schematic`` on the commit that sized the PMOS sources for the spread
+budget. The last four corners are the crossings that the configuration keeps.
 
 ================  ========  =======  ==========  ===========  ===========  =========  ========
 corner            tau (ns)  VTUNE    VS - MID    M101 drain   source VSD   VDS margin  supply
                                      (mV)        error (mV)   (mV)         (mV)        (uA)
 ================  ========  =======  ==========  ===========  ===========  =========  ========
-tt                31.07     1.2885   0.236       0.80         488.8        283.8      136.5
-tt_cold           29.86     1.2987   0.264       1.96         479.2        315.6      134.1
-tt_hot            31.86     1.2885   0.193       -0.33        488.1        203.6      139.9
-ss_cold           30.20     1.3388   0.253       5.60         261.3        122.3      134.6
-ss_hot            31.55     1.3534   0.147       3.08         245.8        109.4      142.1
-ff_cold           29.19     1.2622   0.287       -1.90        693.5        289.2      133.8
-ff_hot            31.91     1.2321   0.237       -3.62        721.8        109.2      138.3
-ff_hot_1v62_high  31.80     1.2916   0.175       2.55         307.7        166.1      141.7
-ff_hot_1v62_low   32.03     1.2316   0.246       -0.06        362.2        106.4      137.6
-tt_hot_1v62_high  31.64     1.3221   0.161       2.76         277.1        145.9      141.9
-tt_hot_1v98_high  31.26     1.3250   0.155       -0.74        634.2        168.4      142.8
+tt                31.09     1.2884   0.273       0.80         488.8        283.9      136.5
+tt_cold           29.95     1.2983   0.273       1.93         479.6        315.6      134.1
+tt_hot            31.88     1.2884   0.260       -0.33        488.3        203.8      139.8
+ss_cold           30.20     1.3388   0.272       5.60         261.3        122.3      134.6
+ss_hot            31.41     1.3545   0.229       3.09         244.7        157.7      142.2
+ff_cold           29.21     1.2621   0.289       -1.90        693.6        289.1      133.8
+ff_hot            31.93     1.2320   0.294       -3.62        721.9        109.1      138.3
+ff_hot_1v62_high  31.82     1.2914   0.244       2.55         307.8        166.0      141.7
+ff_hot_1v62_low   32.05     1.2315   0.305       -0.06        362.3        106.2      137.6
+tt_hot_1v62_high  31.77     1.3212   0.237       2.72         278.0        172.7      141.8
+tt_hot_1v98_high  31.46     1.3234   0.228       -0.78        635.7        170.2      142.7
 ================  ========  =======  ==========  ===========  ===========  =========  ========
 
-- **tau.** 29.19 to 32.03 ns, inside 28.8 to 35.2 ns at every corner (project row tau_held). The
+- **tau.** 29.21 to 32.05 ns, inside 28.8 to 35.2 ns at every corner (project row tau_held). The
   cold corners sit lowest, as in hand sizing's seven-corner table.
-- **Gm CMFB.** VS sits 0.15 to 0.29 mV above MID, inside the 1 mV of the project row
+- **Gm CMFB.** VS sits 0.23 to 0.31 mV above MID, inside the 1 mV of the project row
   held_vs_error.
-- **VDS margin.** The least is 106.4 mV, on the VTUNE amplifier's pair at ff_hot_1v62_low, and MCT
+- **VDS margin.** The least is 106.2 mV, on the VTUNE amplifier's pair at ff_hot_1v62_low, and MCT
   sets 122.3 mV at ss_cold. Every device of the cell keeps the project row's 50 mV.
 - **M101's drain** sits within 5.6 mV of the diodes' common mode. At 0.0027 % of tau a mV of
   M101's VDS (the note Hand sizing, section Terms of the error budget) that is 0.02 % of tau.
 - **Supply.** The cell with its bias draws 134 to 143 uA, of which the followers take 102 uA.
 
-In CI of the commit that added the Gm cell, on the extracted OTA, the held bench gave 29.11 to
-31.87 ns at ten corners, and its servo did not balance at ss_cold, where an operating point failed
-after eight secant steps. The rows stand on the pending list until the servo is mended.
+The same bench on the extracted OTA, from ``signoff sim signoff/accoupler.toml held`` on the same
+tree, gives 29.13 to 31.91 ns, VS 0.23 to 0.30 mV above MID, and a least VDS margin of 107.8 mV at
+ff_hot_1v62_low. Every corner's tau lies within 0.5 % of the schematic's.
 
 Against hand figures
 --------------------
 
 Test held-3.1 runs the held bench at tt on the schematic and compares two figures with hand
-values.
+values. The figures below are from ``make test`` on the commit that sized the PMOS sources.
 
-- The followers differ by 48.118 mV, and 2*N*I_R/(f_clock*C1) with IREF = 0.45 uA, N = 0.2 and the
+- The followers differ by 48.127 mV, and 2*N*I_R/(f_clock*C1) with IREF = 0.45 uA, N = 0.2 and the
   measured C1 of 598.6 fF gives 48.114 mV. The M1 side sits above the M2 side. A factor of 2 or a
   swapped side of I_R would miss the test's 1 %.
-- tau_held is 31.07 ns against hand sizing's 31.75 ns at tt, 2.1 % short. The OTA's finite
+- tau_held is 31.09 ns against hand sizing's 31.76 ns at tt, 2.1 % short. The OTA's finite
   bandwidth shortens tau by about that much in the plan's error budget, and the hand model leaves it
   out. The test holds 5 %.
 
@@ -166,75 +189,84 @@ Loops
 -----
 
 Phase margins in degrees, from ``signoff sim signoff/accoupler.toml loops --schematic`` on the commit
-that added the Gm cell.
+that sized the PMOS sources for the spread budget.
 
 ================  ===========  ============  ============  =============
 corner            VTUNE,       VTUNE,        Gm CMFB,      Gm CMFB,
                   REC low      REC high      REC low       REC high
 ================  ===========  ============  ============  =============
-tt                102.3        96.1          77.6          72.7
-tt_cold           103.4        93.3          78.8          73.6
-tt_hot            101.0        96.9          76.1          71.3
-ss_cold           117.6        109.6         87.1          84.2
-ss_hot            110.7        107.4         84.2          81.5
-ff_cold           83.4         67.1          66.7          55.3
-ff_hot            88.8         83.5          64.6          55.3
-ff_hot_1v62_high  111.6        108.4         84.9          82.1
-ff_hot_1v62_low   88.8         83.9          64.9          56.1
-tt_hot_1v62_high  111.3        108.0         84.6          81.9
-tt_hot_1v98_high  113.4        109.7         85.5          82.7
+tt                98.3         91.6          89.0          87.8
+tt_cold           98.4         87.8          89.5          88.2
+tt_hot            97.9         93.4          89.0          87.8
+ss_cold           114.9        106.4         97.0          96.3
+ss_hot            109.1        105.6         96.1          95.5
+ff_cold           75.6         59.8          79.1          76.5
+ff_hot            83.7         77.4          79.4          77.0
+ff_hot_1v62_high  109.5        106.1         96.2          95.5
+ff_hot_1v62_low   83.9         78.1          79.2          77.0
+tt_hot_1v62_high  109.3        105.8         96.1          95.5
+tt_hot_1v98_high  111.4        107.5         97.3          96.6
 ================  ===========  ============  ============  =============
 
-Every loop keeps 55 degrees or more (project rows vtune_loop_pm, vtune_loop_pm_rec, gm_cmfb_loop_pm
-and gm_cmfb_loop_pm_rec, 45 degrees). The recovery gates' 320 fF on VTUNE cost the VTUNE loop up to
-16 degrees at ff_cold, and the Gm CMFB loop loses up to 11 degrees with them.
+Every loop keeps 59.8 degrees or more (project rows vtune_loop_pm, vtune_loop_pm_rec,
+gm_cmfb_loop_pm and gm_cmfb_loop_pm_rec, 45 degrees). The recovery gates' 320 fF on VTUNE cost the
+VTUNE loop up to 16 degrees at ff_cold, and the Gm CMFB loop loses 3 degrees or less with them. On
+the extracted OTA, from ``signoff sim signoff/accoupler.toml loops`` on the same tree, every margin
+lies within 0.3 degrees of the schematic's, the least 59.6 degrees at ff_cold with REC high.
 
 Mismatch
 --------
 
 The held bench also runs on 30 fixed-seed samples at tt. The loop is not chopped, so its spread holds
-the offsets that the I_R swap will cancel. On the schematic run above:
+the offsets that the I_R swap will cancel. On the schematic run above, and on the extracted run:
 
-====================  ========  ========  ========  ========
-figure                least     greatest  mean      sigma
-====================  ========  ========  ========  ========
-tau (ns)              25.28     36.99     31.57     2.45
-VS - MID (mV)         -4.56     5.14      -0.03     2.19
-M101 drain error (mV) -15.89    20.12     1.84      8.71
-VDS margin (mV)       255.1     301.4     283.7     10.9
-====================  ========  ========  ========  ========
+======================  ========  ========  ========  ========  ==========
+figure                  least     greatest  mean      sigma     extracted
+                                                                sigma
+======================  ========  ========  ========  ========  ==========
+tau (ns)                26.65     36.85     31.24     2.53      2.01
+VS - MID (mV)           -4.53     5.14      0.00      2.19      1.86
+M101 drain error (mV)   -21.63    14.59     -1.47     8.41      8.07
+VDS margin (mV)         264.3     302.4     281.5     9.4       7.9
+======================  ========  ========  ========  ========  ==========
 
-- **tau.** Sigma is 7.75 % of the mean. We scaled the plan's error budget to our sizes by hand. The
-  unchopped terms come to about 3.1 % for the Gm pair's offset against the 48 mV swing (5.2 % at
-  4.5 um2, scaled to the 11.5 um2 unit) and about 3.9 % for the M1 and M2 sources against each
-  other, which enter at Ip/(2 I_R) on about 2 % of current mismatch. Both cancel under the chop. The
-  terms that stay are M101's source against the others (1.4 to 2.1 % at 32 um2 a device), M101
-  against M1' (about 1.2 %) and the Gm CMFB's offset. Their root sum of squares with the chopped
-  terms is about 5.7 %, so the 30 samples read above this estimate, by more than the about 13 %
-  that 30 samples leave on a sigma. The stretch row
-  tau_held_spread holds sigma against the spread row's 1.67 % and misses. It stays on the pending
-  list until the lock bench's samples carry the chopped figure.
-- **Gm CMFB offset.** Sigma is 2.19 mV against the plan's 1 mV. At 0.35 to 0.99 % of tau a mV this
-  is 0.8 to 2.2 % of tau, unchopped. The pair has the plan's area. The NMOS mirrors of 2/8 sit in
-  strong inversion, and their mismatch referred to the pair's weak-inversion gm is the likely
-  remainder. We have not yet run the samples with the mirrors resized to tell the two apart, and
-  the pending list holds the case.
+- **tau.** Sigma is 8.10 % of the mean on the schematic and 6.32 % on the extracted OTA. The two
+  runs draw their samples on netlists of another device order, so their samples differ. We scaled the
+  plan's error budget to our sizes by hand. The unchopped terms come to about 3.1 % for the Gm
+  pair's offset against the 48 mV swing (5.2 % at 4.5 um2, scaled to the 11.5 um2 unit) and about
+  2 % for the M1 and M2 sources against each other, which enter at Ip/(2 I_R) on about 1 % of
+  current mismatch at 3.2/2 um a unit. Both cancel under the chop. The terms that stay are M101's
+  source against the others (0.874 % at most by hand sizing), M101 against M1' (about 1.2 %) and the
+  Gm CMFB's offset. The 30 samples read above the root sum of these terms, by more than the about 13
+  % that 30 samples leave on a sigma, and we have not yet split the samples' spread into its terms.
+  The stretch row tau_held_spread holds sigma against the spread row's 1.67 % and misses. It stays on
+  the pending list until the lock bench's samples carry the chopped figure.
+- **Gm CMFB offset.** Sigma is 2.19 mV on the schematic and 1.86 mV on the extracted OTA, against
+  the plan's 1 mV. At 0.35 to 0.99 % of tau a mV this is 0.7 to 2.2 % of tau, unchopped. The pair
+  has the plan's area. The NMOS mirrors of 2/8 sit in strong inversion, and their mismatch referred
+  to the pair's weak-inversion gm is the likely remainder. We have not yet run the samples with the
+  mirrors resized to tell the two apart, and the pending list holds the case.
 
 Faults
 ------
 
 The specification's fault "M1' width doubled" is the entry m1_prime_width_doubled. Its patch puts M1'
 at two devices of the triode unit in the sizes source through triode(prime_devices), with M1
-untouched, and the fault must fail the project row tau_held. The specification's own row spec:tau
-waits for the lock bench, and todo:fault:m1_prime_width_doubled stays on the pending list until then.
+untouched, and the fault must fail the project row tau_held. In a copy with the patch applied, the
+held bench on the extracted OTA at ss_cold (``signoff sim signoff/accoupler.toml held --corner
+ss_cold --samples 0``) read 14.26 ns against the row's 28.8 ns, about half of tau as two M1' in
+parallel give. The specification's own row spec:tau waits for the lock bench, and
+todo:fault:m1_prime_width_doubled stays on the pending list until then.
 
 Run time
 --------
 
-In runs of the runners alone during this step, on the schematic and one core, the held bench took
-about 16 s at tt (four secant steps from 0.75 and 0.8 V, a final operating point and two AC points)
-and the loops bench 45 s (the servo and eight AC sweeps). The sign-off run on the extracted OTA
-takes longer, and CI's time is in the closing note of this step.
+On the extracted OTA, in the runs above with eight corners or samples sharing the machine's eight
+cores, the held bench took 70 s at tt, 96 s at ff_hot and 193 s at ss_cold, and 64 s for one
+sample, where most of the time goes to the four operating points and the servo's sweeps. The
+loops bench took 118 to 211 s a corner, ss_cold and ss_hot the longest. On the schematic the whole
+held run of eleven corners and 30 samples took 53 s and the loops run 22 s. CI's time is in the
+closing note of this step.
 
 Not covered yet
 ---------------
@@ -243,6 +275,4 @@ Not covered yet
   layout (todo:layout:gm_cell).
 - The N*I_R outputs end at hand sizing's summing-node level of 0.8 V, where the plan now asks 0.55
   to 0.6 V (review case D1). The integrator's step moves both.
-- The PMOS sources are hand sizing's 20 units of 0.8/2 um a device. Sizing them for the spread
-  budget (review case C5) is open.
 - The held bench runs its samples at tt only, not at ss_hot among the crossings.

@@ -44,7 +44,7 @@ proc sizing::instances {name device units w l d g s b} {
 # First, a gate sweep from VREF to VDD with the sources at VREF: each triode candidate as a diode and as a
 # triode device at VDS = +1 mV and -1 mV, the source follower with its body on VSS and on its source, and
 # one finger of the OTA input pair with its source on the sweep and its gate at VREF.
-# Second, one unit of the Gm-cell PMOS source over VSG and VSD.
+# Second, one unit of each candidate width of the Gm-cell PMOS source over VSG and VSD.
 # Third, the OTA's folding-node reference and the VDSAT of its sink and cascode units over the unit
 # current, then the averager's resistance.
 # Fourth, the capacitance of a square MiM capacitor of each probe side and the gate capacitance of a
@@ -101,10 +101,14 @@ proc sizing::deck {kit corner plan} {
     set source [dict get $plan source]
     set device [dict get $source device]
     append text "vsg sup sg 0.5\nvsd sup sd 0.3\n"
-    append text [sizing::instances src $device 1 [dict get $source w] [dict get $source l] sd sg sup sup]
     set source_saves [list v(sg) v(sd)]
-    foreach key {id gds vdsat} {
-        lappend source_saves [sizing::parameter src $device $key]
+    set index 0
+    foreach w [dict get $source candidates] {
+        incr index
+        append text [sizing::instances src$index $device 1 $w [dict get $source l] sd sg sup sup]
+        foreach key {id gds vdsat gm} {
+            lappend source_saves [sizing::parameter src$index $device $key]
+        }
     }
 
     # OTA bias and headroom: the reference diode and the low-voltage stack that sets the folding node,

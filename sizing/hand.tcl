@@ -70,27 +70,12 @@ proc sizing::device_tables {folder plan corner} {
 
     set source [dict get $plan source]
     set device [dict get $source device]
-    set keys [lmap key {id gds vdsat} {sizing::parameter src $device $key}]
-    set table [sizing::read_table [file join $folder source.txt] [concat v(sg) v(sd) $keys]]
-    set columns [dict create]
-    foreach gate_voltage [dict get $table v(sg)] drain [dict get $table v(sd)] \
-        id [dict get $table [lindex $keys 0]] gds [dict get $table [lindex $keys 1]] vdsat [dict get $table [lindex $keys 2]] {
-        set vsd [format %.3f [expr {$vdd - $drain}]]
-        dict lappend columns $vsd [list [expr {$vdd - $gate_voltage}] [expr {abs($id)}] $gds [expr {abs($vdsat)}]]
+    set keys {}
+    for {set index 1} {$index <= [llength [dict get $source candidates]]} {incr index} {
+        lappend keys [lmap key {id gds vdsat gm} {sizing::parameter src$index $device $key}]
     }
-    set levels [dict create]
-    dict for {vsd rows} $columns {
-        set rows [lsort -real -index 0 $rows]
-        set level [dict create]
-        foreach {key index} {vsg 0 id 1 gds 2 vdsat 3} {
-            dict set level $key [lmap row $rows {lindex $row $index}]
-        }
-        lassign [sizing::rising [dict get $level id] [dict get $level vsg]] currents voltages
-        dict set level rising_id $currents
-        dict set level rising_vsg $voltages
-        dict set levels $vsd $level
-    }
-    dict set tables source $levels
+    set table [sizing::read_table [file join $folder source.txt] [concat v(sg) v(sd) {*}$keys]]
+    dict set tables sources [lmap unit $keys {sizing::source_levels $table $unit $vdd}]
 
     set vdsat [lmap device {sink cd} {sizing::parameter $device nfet_01v8 vdsat}]
     set table [sizing::read_table [file join $folder ota.txt] [concat v(v1) v(vfr) $vdsat]]
@@ -103,6 +88,36 @@ proc sizing::device_tables {folder plan corner} {
     dict set tables mim [sizing::read_value [file join $folder mim.txt] mim]
     dict set tables mim_small [sizing::read_value [file join $folder mim.txt] mim_small]
     return $tables
+}
+
+# The PMOS source table of one unit as a dict of VSD levels, each with its VSG, current, g_ds, VDSAT
+# and gm columns and the rising part of its current. keys name the current, g_ds, VDSAT and gm columns.
+proc sizing::source_levels {table keys vdd} {
+    set columns [dict create]
+    foreach gate_voltage [dict get $table v(sg)] drain [dict get $table v(sd)] \
+        id [dict get $table [lindex $keys 0]] gds [dict get $table [lindex $keys 1]] \
+        vdsat [dict get $table [lindex $keys 2]] gm [dict get $table [lindex $keys 3]] {
+        set vsd [format %.3f [expr {$vdd - $drain}]]
+        dict lappend columns $vsd [list [expr {$vdd - $gate_voltage}] [expr {abs($id)}] $gds [expr {abs($vdsat)}] [expr {abs($gm)}]]
+    }
+    set levels [dict create]
+    dict for {vsd rows} $columns {
+        set rows [lsort -real -index 0 $rows]
+        set level [dict create]
+        foreach {key index} {vsg 0 id 1 gds 2 vdsat 3 gm 4} {
+            dict set level $key [lmap row $rows {lindex $row $index}]
+        }
+        lassign [sizing::rising [dict get $level id] [dict get $level vsg]] currents voltages
+        dict set level rising_id $currents
+        dict set level rising_vsg $voltages
+        dict set levels $vsd $level
+    }
+    return $levels
+}
+
+# The tables of a corner with the PMOS source of one candidate, by its index in the plan's list.
+proc sizing::with_source {tables index} {
+    return [dict replace $tables source [lindex [dict get $tables sources] $index]]
 }
 
 # A table with its current and VGS columns cut to where the current rises, for lookups by current.
@@ -165,7 +180,7 @@ proc sizing::solve_ip {conductance g low high} {
 }
 
 # PMOS SOURCE OF THE GM CELL
-# VSG, g_ds and VDSAT of the source device at a current and VSD, interpolated between the two
+# VSG, g_ds, VDSAT and gm of the source device at a current and VSD, interpolated between the two
 # VSD columns of the table that bracket vsd.
 proc sizing::source_at {source current vsd} {
     set levels [lsort -real [dict keys $source]]
@@ -190,7 +205,8 @@ proc sizing::source_at {source current vsd} {
         set at_vsg [sizing::interpolate [dict get $table rising_id] [dict get $table rising_vsg] $current "PMOS source current"]
         lappend figures [list $at_vsg \
             [sizing::interpolate [dict get $table vsg] [dict get $table gds] $at_vsg "PMOS source g_ds"] \
-            [sizing::interpolate [dict get $table vsg] [dict get $table vdsat] $at_vsg "PMOS source VDSAT"]]
+            [sizing::interpolate [dict get $table vsg] [dict get $table vdsat] $at_vsg "PMOS source VDSAT"] \
+            [sizing::interpolate [dict get $table vsg] [dict get $table gm] $at_vsg "PMOS source gm"]]
     }
     if {$above == $below} {
         return [lindex $figures 0]
@@ -276,20 +292,28 @@ proc sizing::worst {rows key sense} {
     return $best
 }
 
-# CHOICE OF THE TRIODE UNIT
-# Among the candidates without failures (headroom or tau) that leave the given share of the sweep row at
-# tt, the one with the greatest gate area, since mismatch falls with area; the first of equal areas wins.
-proc sizing::choose_unit {choices share} {
+# CHOICE OF A CANDIDATE
+# Among the candidates without failures whose figure under key is the share or less, the one with the
+# least or greatest area (sense); the first of equal areas wins. refusal is the error when none is left.
+proc sizing::choose {choices key share sense refusal} {
     set eligible {}
     foreach choice $choices {
-        if {[llength [dict get $choice failures]] == 0 && [dict get $choice typical] <= $share} {
+        if {[llength [dict get $choice failures]] == 0 && [dict get $choice $key] <= $share} {
             lappend eligible $choice
         }
     }
     if {[llength $eligible] == 0} {
-        error "sizing: no triode candidate meets the headroom plan and the tau limits with a sweep change at tt of $share % or less"
+        error $refusal
     }
-    return [sizing::worst $eligible area greatest]
+    return [sizing::worst $eligible area $sense]
+}
+
+# CHOICE OF THE TRIODE UNIT
+# Among the candidates without failures (headroom or tau) that leave the given share of the sweep row at
+# tt, the one with the greatest gate area, since mismatch falls with area.
+proc sizing::choose_unit {choices share} {
+    return [sizing::choose $choices typical $share greatest \
+        "sizing: no triode candidate meets the headroom plan and the tau limits with a sweep change at tt of $share % or less"]
 }
 
 # TAU AT EVERY CORNER
@@ -462,7 +486,7 @@ proc sizing::operating_point {tables plan corner unit ratio c1 ir follower_curre
     set vgs_m2 [sizing::diode_vgs $unit [expr {$ip - $ir}]]
     set common [expr {0.5 * ($vgs_m1 + $vgs_m2)}]
     lassign [sizing::source_at [dict get $tables source] [expr {double($ip) / $units}] \
-        [expr {$vdd - $vref - $common}]] source_vsg unit_gds
+        [expr {$vdd - $vref - $common}]] source_vsg unit_gds - unit_gm
     set source_g [expr {$unit_gds * $units}]
     set source_vsd [expr {$vdd - $vref - $vgs_m1}]
     set source_vdsat [lindex [sizing::source_at [dict get $tables source] [expr {double($ip) / $units}] $source_vsd] 2]
@@ -492,10 +516,169 @@ proc sizing::operating_point {tables plan corner unit ratio c1 ir follower_curre
         sensitivity_vgs [expr {$slope / $g0}] \
         sensitivity_amplifier [expr {$slope / $g0 * $m101_gds / $m101_gm}] \
         source_vsg $source_vsg source_g $source_g source_vdsat $source_vdsat \
+        source_gm_id [expr {$unit_gm * $units / $ip}] m101_current [expr {$ratio * $ip}] m101_gm $m101_gm \
         source_vsd $source_vsd \
         follower_gain [dict get $sampling gain] follower_tau [dict get $sampling time_constant] \
         unsettled [dict get $sampling unsettled] settled [dict get $sampling settled] sampled [dict get $sampling sampled] \
         follower_output [expr {$vref + $vgs_m2 - [dict get $sampling follower_vgs]}]]
+}
+
+# MISMATCH OF THE KIT
+# The Pelgrom coefficients of a device in the kit's continuous models, which sign-off includes.
+# threshold is the sigma of one device's threshold times the square root of its gate area, in V um,
+# and current_factor the same for its relative current factor, in um. The transistor models draw each
+# device's threshold through delvto and may draw its oxide thickness through deltox, which moves the
+# current factor. Each names its coefficient in the kit's global parameters. A model without a deltox
+# term has a current factor of zero, and a term of any other form or on any other parameter fails.
+proc sizing::kit_mismatch {kit device} {
+    if {$kit ne "sky130"} {
+        error "sizing: kit $kit is not on this machine"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "sizing: PDK_ROOT is not set"
+    }
+    set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous]
+    return [sizing::mismatch_coefficients [file join $folder models_fet.spice] [file join $folder models_global.spice] $device]
+}
+
+proc sizing::mismatch_coefficients {models globals device} {
+    foreach path [list $models $globals] {
+        if {![file isfile $path]} {
+            error "sizing: the kit file $path is missing"
+        }
+    }
+    set channel [open $models r]
+    set text [read $channel]
+    close $channel
+    set name sky130_fd_pr__$device
+    if {![regexp -line -indices "^\\.subckt\\s+$name\\s" $text start]} {
+        error "sizing: the kit file $models has no subcircuit $name"
+    }
+    set from [lindex $start 0]
+    if {![regexp -line -indices -start $from "^\\.ends" $text end]} {
+        error "sizing: the subcircuit $name of $models has no end"
+    }
+
+    # STATEMENTS OF THE SUBCIRCUIT
+    set statements {}
+    foreach line [split [string range $text $from [lindex $end 0]] \n] {
+        if {[string match "+*" $line] && [llength $statements]} {
+            lset statements end "[lindex $statements end] [string range $line 1 end]"
+        } elseif {![string match "\\**" $line]} {
+            lappend statements $line
+        }
+    }
+
+    # MISMATCH TERMS
+    set term {([A-Za-z_]\w*)\s*\*\s*mismatch_factor\s*\*\s*MC_MM_SWITCH\s*\*\s*AGAUSS\(\s*0\s*,\s*1(?:\.0*)?\s*,\s*1\s*\)\s*/\s*sqrt\(\s*l\s*\*\s*w\s*\*\s*mult\s*\)}
+    set names [dict create]
+    foreach statement $statements {
+        foreach {- parameter value} [regexp -all -inline {(\w+)\s*=\s*(\{[^\}]*\}|'[^']*')} $statement] {
+            if {![regexp -nocase {MC_MM_SWITCH} $value]} {
+                continue
+            }
+            if {$parameter ni {delvto deltox}} {
+                error "sizing: the kit's model of $device draws mismatch on $parameter, which hand sizing does not model"
+            }
+            if {![regexp -nocase $term $value -> coefficient]} {
+                error "sizing: the kit's model of $device draws $parameter mismatch in a form that hand sizing does not read: $value"
+            }
+            dict set names $parameter $coefficient
+        }
+    }
+    if {![dict exists $names delvto]} {
+        error "sizing: the kit's model of $device has no threshold mismatch term"
+    }
+
+    # COEFFICIENTS
+    set channel [open $globals r]
+    set values [dict create]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\+\s*(\w+)\s*=\s*([^;]*?)\s*(;.*)?$} $line -> key value]} {
+            dict set values $key $value
+        }
+    }
+    close $channel
+    set result [dict create threshold_name [dict get $names delvto] current_factor_name ""]
+    set key [dict get $names delvto]
+    if {![dict exists $values $key]} {
+        error "sizing: the kit's global parameters in $globals hold no $key"
+    }
+    set value [dict get $values $key]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "sizing: the kit's mismatch parameter $key is '$value', not a positive number"
+    }
+    dict set result threshold $value
+    dict set result current_factor 0.0
+    if {[dict exists $names deltox]} {
+        set key [dict get $names deltox]
+        if {![dict exists $values $key]} {
+            error "sizing: the kit's global parameters in $globals hold no $key"
+        }
+        set value [dict get $values $key]
+        # The oxide coefficient is the nominal thickness times a ratio, and the ratio is the current
+        # factor's coefficient.
+        if {![regexp {^\{\s*(\S+?)\s*\*\s*sw_tox_\w+_nom\s*\}$} $value -> ratio] || ![string is double -strict $ratio] || $ratio <= 0} {
+            error "sizing: the kit's mismatch parameter $key is '$value', not a positive ratio of the nominal oxide"
+        }
+        dict set result current_factor $ratio
+        dict set result current_factor_name $key
+    }
+    return $result
+}
+
+# SPREAD OF TAU FROM THE PMOS SOURCES (review case C5)
+# The sigma of one unit's relative current at a gm/I by Pelgrom's rule. The threshold term times gm/I
+# and the current-factor term add in root-sum-square, over the square root of the unit's area in um2.
+proc sizing::unit_current_sigma {mismatch w l gm_over_id} {
+    foreach value [list $w $l $gm_over_id] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "sizing: the unit figure '$value' is not a positive number"
+        }
+    }
+    return [expr {hypot($gm_over_id * [dict get $mismatch threshold], [dict get $mismatch current_factor]) / sqrt($w * $l)}]
+}
+
+# The chop averages the errors of M1's and M2's sources, of units units each, and leaves M101's source,
+# of m101_units, against their mean. M101's error moves its VGS by dI/gm, which moves tau through
+# sensitivity_vgs. Returns the sigmas of one unit's current, of M101's current against the mean, of its
+# VGS in V, and of tau, relative.
+proc sizing::source_spread {point mismatch source m101_units} {
+    set unit [sizing::unit_current_sigma $mismatch [dict get $source w] [dict get $source l] [dict get $point source_gm_id]]
+    set current [expr {$unit * sqrt(1.0 / $m101_units + 0.5 / [dict get $source units])}]
+    set vgs [expr {$current * [dict get $point m101_current] / [dict get $point m101_gm]}]
+    return [dict create source_sigma_unit $unit source_sigma_current $current source_sigma_vgs $vgs \
+        source_sigma_tau [expr {[dict get $point sensitivity_vgs] * $vgs}]]
+}
+
+# The corner whose sigma of tau from the sources, in %, is greatest.
+proc sizing::worst_spread {points} {
+    return [sizing::worst [lmap point $points {
+        dict create corner [dict get $point corner] value [expr {100.0 * [dict get $point source_sigma_tau]}]
+    }] value greatest]
+}
+
+# SOURCE UNIT WINDOW
+# A source device of units units of w by l needs W/L of the plan's least or more and an even count, so
+# that the array can share its centre.
+proc sizing::check_source {w l units limits} {
+    if {![string is integer -strict $units] || $units < 2 || $units % 2} {
+        error "sizing: the source device has '$units' units, not an even count of two or more"
+    }
+    set ratio [expr {$units * $w / $l}]
+    if {$ratio < [dict get $limits source_ratio_low]} {
+        error [format "sizing: source %g/%g has W/L %.3g, under %g" [expr {$units * $w}] $l $ratio \
+            [dict get $limits source_ratio_low]]
+    }
+    return [list $ratio [expr {$units * $w * $l}]]
+}
+
+# CHOICE OF THE SOURCE UNIT
+# Among the candidates without failures whose worst sigma of tau, in %, is the share or less, the one
+# with the least area, since the gate node's capacitance grows with it.
+proc sizing::choose_source {choices share} {
+    return [sizing::choose $choices spread $share least \
+        "sizing: no PMOS source candidate keeps the sigma of tau from the sources at $share % or less with a triode unit that fits"]
 }
 
 # MIM COEFFICIENTS

@@ -75,6 +75,14 @@ set limit(area_high) 12.0
 set limit(ota_vds_margin) 0.05
 set limit(averager) 2e6
 
+# SHARE OF THE SPREAD ROW
+# The stretch row holds the 3-sigma spread of tau over 30 samples at 5 %, a sigma of 1.67 %, and draws
+# its samples at tt, where M101 against M1' takes about 1.2 % and the Gm cell's CMFB 0.64 %. The
+# root-sum-square leaves the PMOS sources 0.97 %, so they may take 0.9 % at every corner. Each source
+# device keeps W/L of 4 or more.
+set limit(source_spread) 0.9
+set limit(source_ratio_low) 4.0
+
 # SHARE OF THE SWEEP ROW
 # The hand model leaves out the OTA's gain and bandwidth and the switch and wiring capacitance, so the
 # triode unit may take half of the change that the specification allows at tt.
@@ -100,12 +108,16 @@ set triode(candidates) {
 }
 
 # GM-CELL PMOS SOURCES
-# Twenty units make W/L 8 at L 2 um for M1 and M2, which keeps the source saturated at 0.22 V of VSD
-# at ss, 125 C. M101's source takes the unit count that centres tau; one unit moves tau by about 3 %.
+# M1, M2 and M101 each take twenty units of one width at L 2 um; the narrowest candidate makes W/L 8,
+# which keeps the source saturated at 0.22 V of VSD at ss, 125 C. The chop cancels the mismatch of M1's
+# and M2's sources but not M101's, so hand sizing takes the narrowest width that keeps the sigma of tau
+# from the sources within limit(source_spread) (review case C5). The count stays at twenty, an even
+# count, since the Gm cell's schematic draws twenty units a source. M101's source takes the unit count
+# that centres tau; one unit moves tau by about 3 %.
 set source(device) pfet_01v8
-set source(w) 0.8
 set source(l) 2.0
 set source(units) 20
+set source(candidates) {0.8 1.6 2.4 3.2 4.0}
 set source(m101_choices) {18 19 20 21 22 23}
 
 # SOURCE FOLLOWERS
@@ -208,10 +220,13 @@ set ota(bypass_side) 2.7
 # leaves its tail 0.09 V of VSD, and it is narrow enough to sit in moderate inversion, since a wide pair
 # leaves its own VDS under 20 mV at ff_hot. Both amplifiers are symmetric OTAs with NMOS mirrors of
 # cmfb_mirror or tune_mirror and a PMOS mirror of cmfb_load or tune_load to the output. Each loop is
-# compensated by compensation_units MiM units from its amplifier's output to the other high impedance
-# node, through an xhigh poly resistor of cmfb_zero_l or tune_zero_l, which sits above 1/gm of the PMOS
-# sources and of M101 (the design review, case D3). The VTUNE amplifier's tail is half a PMOS bias unit
-# wide, since at one unit its loop kept 36 degrees at ff_cold with REC high.
+# compensated by MiM units (cmfb_compensation_units or tune_compensation_units) from its amplifier's
+# output to the other high impedance node, through an xhigh poly resistor of cmfb_zero_l or
+# tune_zero_l, which sits above 1/gm of the PMOS sources and of M101 (the design review, case D3). The
+# VTUNE amplifier's tail is half a PMOS bias unit wide, since at one unit its loop kept 36 degrees at
+# ff_cold with REC high. The Gm CMFB loop takes 24 units, since the PMOS sources at 3.2 um a unit put
+# four times the gate capacitance of 0.8 um on its amplifier's output, and with 12 units the loop kept
+# 32 degrees at ff_cold with REC high.
 set gm(tail_w) 2.0
 set gm(tail_l) 2.0
 set gm(bias_w) 2.0
@@ -238,4 +253,5 @@ set gm(tune_load_l) 4.0
 set gm(tune_mirror_w) 8.0
 set gm(tune_mirror_l) 1.0
 set gm(tune_zero_l) 13.5
-set gm(compensation_units) 12
+set gm(cmfb_compensation_units) 24
+set gm(tune_compensation_units) 12

@@ -1,9 +1,9 @@
 # Hand sizing: tclsh sizing/size.tcl CONFIG PLAN RUNS SIZES REPORT
-# Reads the device tables that sizing/characterise.tcl left in RUNS/CORNER, picks the triode unit and the
-# centring, solves the operating point at every corner, checks the headroom plan, and writes the sizes
-# source and a report. The sizes are chosen and the plan is held at the specification's corners, those
-# of the limits file that CONFIG includes; the corners that CONFIG adds get their operating points for
-# the benches, and the report lists their rows.
+# Reads the device tables that sizing/characterise.tcl left in RUNS/CORNER, picks the PMOS source unit,
+# the triode unit and the centring, solves the operating point at every corner, checks the headroom
+# plan, and writes the sizes source and a report. The sizes are chosen and the plan is held at the
+# specification's corners, those of the limits file that CONFIG includes; the corners that CONFIG adds
+# get their operating points for the benches, and the report lists their rows.
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] layout lib sizes.tcl]
 source [file join $here limits.tcl]
@@ -68,46 +68,68 @@ proc size {config_path plan_path runs sizes_path report_path} {
     set ir [expr {$step * floor([dict get $plan limit drain_swing] * $least_g / $step + 1e-9)}]
     dict set plan choice ir $ir
 
-    # TRIODE UNIT AND CENTRING
-    # Each candidate in the window gets the M101 source ratio that brings the seven corners closest to
-    # the target, then the sweep of C1 = Cf and the headroom plan at every corner.
-    set triode [dict get $plan triode]
-    set report {}
-    set choices {}
+    # PMOS SOURCE UNIT, TRIODE UNIT AND CENTRING
+    # Each source candidate takes its own device tables and the triode unit and centring that they give.
+    # Its mismatch then gives the sigma of tau at those points, which the plan's share bounds.
+    set mismatch [sizing::kit_mismatch $kit [dict get $plan source device]]
+    set source [dict get $plan source]
+    set spread_share [dict get $plan limit source_spread]
+    set sources_report {}
+    set source_choices {}
     set index -1
-    set tau_row [sizing::find $specification name tau]
-    set share [expr {[dict get $plan limit sweep_share] * [dict get [sizing::find $specification name tau_cf_change] max]}]
-    foreach {w l} [dict get $triode candidates] {
+    foreach w [dict get $source candidates] {
         incr index
-        if {[catch {sizing::check_unit $w $l [dict get $triode units] [dict get $plan limit]} message]} {
-            if {![string match "sizing: unit *" $message]} {
+        set name [format "%g/%g" [expr {[dict get $source units] * $w}] [dict get $source l]]
+        if {[catch {sizing::check_source $w [dict get $source l] [dict get $source units] [dict get $plan limit]} message]} {
+            if {![regexp {^sizing: (source |the source device)} $message]} {
                 error $message $::errorInfo
             }
-            lappend report "candidate $w/$l: $message"
+            lappend sources_report "candidate $name: $message"
             continue
         }
         lassign $message ratio_wl area
-        set setting [dict create tables $tables plan $plan corners $corners capacitance $capacitance \
-            index $index ir $ir follower $follower_current]
-        set centring [sizing::centre $setting]
-        set changes [sizing::sweep $setting [dict get $centring ratio]]
-        set points [sizing::corner_points $setting [dict get $centring ratio] $pair_current]
-        set headroom [sizing::headroom_rows $points $plan]
-        set failures [sizing::plan_failures $headroom $points $tau_row]
-        set worst [sizing::worst $changes change greatest]
-        set at_tt [dict get [sizing::find $changes corner tt] change]
-        lappend choices [dict merge $centring [dict create index $index w $w l $l area $area \
-            changes $changes typical $at_tt points $points rows $headroom failures $failures]]
-        lappend report [format "candidate %g/%g: %.2f um2, M101 source %d units, worst tau error %.2f %%, sweep change %.3f %% at tt, worst %.3f %% at %s%s" \
-            [expr {[dict get $triode units] * $w}] $l $area [dict get $centring m] [expr {100 * [dict get $centring error]}] \
-            $at_tt [dict get $worst change] [dict get $worst corner] [join [lmap failure $failures {string cat "; " $failure}] ""]]
+        set candidate_plan $plan
+        dict set candidate_plan source w $w
+        set candidate_tables [dict map {corner table} $tables {sizing::with_source $table $index}]
+        set selection [sizing::select_triode $candidate_tables $candidate_plan $corners $capacitance $ir \
+            $follower_current $pair_current $specification]
+        set choice [dict create index $index w $w area $area plan $candidate_plan tables $candidate_tables \
+            triode_report [dict get $selection report] spread Inf failures {}]
+        if {![dict exists $selection chosen]} {
+            dict set choice failures [list [dict get $selection failure]]
+            lappend sources_report [format "candidate %s: %.0f um2 a device, W/L %.3g; %s" $name $area $ratio_wl \
+                [dict get $selection failure]]
+            lappend source_choices $choice
+            continue
+        }
+        set chosen [dict get $selection chosen]
+        set points [lmap point [dict get $chosen points] {
+            dict merge $point [sizing::source_spread $point $mismatch [dict get $candidate_plan source] [dict get $chosen m]]
+        }]
+        dict set chosen points $points
+        set worst [sizing::worst_spread $points]
+        dict set choice spread [dict get $worst value]
+        dict set choice triode $chosen
+        lappend source_choices $choice
+        lappend sources_report [format "candidate %s: %.0f um2 a device, W/L %.3g, triode %g/%g, M101 source %d units, worst sigma of tau %.3f %% at %s" \
+            $name $area $ratio_wl [expr {[dict get $plan triode units] * [dict get $chosen w]}] [dict get $chosen l] \
+            [dict get $chosen m] [dict get $worst value] [dict get $worst corner]]
     }
-    if {[catch {sizing::choose_unit $choices $share} chosen]} {
+    if {[catch {sizing::choose_source $source_choices $spread_share} picked]} {
+        set lines [list "HAND SIZING FAILED" "" "PMOS SOURCE CANDIDATES" {*}$sources_report]
+        foreach choice $source_choices {
+            lappend lines "" [format "TRIODE CANDIDATES WITH THE SOURCE UNIT OF %g um" [dict get $choice w]] \
+                {*}[dict get $choice triode_report]
+        }
         set channel [open $report_path w]
-        puts $channel [join [concat [list "HAND SIZING FAILED" "" "TRIODE CANDIDATES"] $report [list "" $chosen]] \n]
+        puts $channel [join [concat $lines [list "" $picked]] \n]
         close $channel
-        error $chosen
+        error $picked
     }
+    set plan [dict get $picked plan]
+    set tables [dict get $picked tables]
+    set report [dict get $picked triode_report]
+    set chosen [dict get $picked triode]
     set index [dict get $chosen index]
     set ratio [dict get $chosen ratio]
     set points {}
@@ -116,6 +138,7 @@ proc size {config_path plan_path runs sizes_path report_path} {
         lappend points [dict merge $point [dict create change [dict get $change change] taus [dict get $change taus]]]
     }
     set rows [dict get $chosen rows]
+    set tau_row [sizing::find $specification name tau]
 
     # ADDED CORNERS
     # The chosen sizes at the corners that the configuration adds, with their rows, which are listed
@@ -128,6 +151,7 @@ proc size {config_path plan_path runs sizes_path report_path} {
         set changes [sizing::sweep $setting $ratio]
         foreach point [sizing::corner_points $setting $ratio $pair_current] {
             set change [sizing::find $changes corner [dict get $point corner]]
+            set point [dict merge $point [sizing::source_spread $point $mismatch [dict get $plan source] [dict get $chosen m]]]
             lappend added_points [dict merge $point [dict create change [dict get $change change] taus [dict get $change taus]]]
         }
         foreach message [sizing::plan_failures [sizing::headroom_rows $added_points $plan] $added_points $tau_row] {
@@ -199,8 +223,54 @@ proc size {config_path plan_path runs sizes_path report_path} {
     set top [sizing::top_wiring [dict get $plan top]]
 
     sizing::write_sizes $sizes_path $plan $chosen $points $follower_current $pair_current $capacitor $top
-    sizing::write_report $report_path $plan [concat $report [list ""] $study] $chosen $points $rows $ranges \
+    set sources [dict create lines $sources_report mismatch $mismatch share $spread_share area [dict get $picked area]]
+    sizing::write_report $report_path $plan [concat $report [list ""] $study] $sources $chosen $points $rows $ranges \
         $follower_current $pair_current $capacitor $added_points $added_failures $top
+}
+
+# TRIODE UNIT AND CENTRING
+# Each triode candidate in the window gets the M101 source ratio that brings the seven corners closest
+# to the target, then the sweep of C1 = Cf and the headroom plan at every corner. Returns the report's
+# lines and the chosen candidate, or the lines and the failure.
+proc sizing::select_triode {tables plan corners capacitance ir follower_current pair_current specification} {
+    set triode [dict get $plan triode]
+    set report {}
+    set choices {}
+    set index -1
+    set tau_row [sizing::find $specification name tau]
+    set share [expr {[dict get $plan limit sweep_share] * [dict get [sizing::find $specification name tau_cf_change] max]}]
+    foreach {w l} [dict get $triode candidates] {
+        incr index
+        if {[catch {sizing::check_unit $w $l [dict get $triode units] [dict get $plan limit]} message]} {
+            if {![string match "sizing: unit *" $message]} {
+                error $message $::errorInfo
+            }
+            lappend report "candidate $w/$l: $message"
+            continue
+        }
+        lassign $message ratio_wl area
+        set setting [dict create tables $tables plan $plan corners $corners capacitance $capacitance \
+            index $index ir $ir follower $follower_current]
+        set centring [sizing::centre $setting]
+        set changes [sizing::sweep $setting [dict get $centring ratio]]
+        set points [sizing::corner_points $setting [dict get $centring ratio] $pair_current]
+        set headroom [sizing::headroom_rows $points $plan]
+        set failures [sizing::plan_failures $headroom $points $tau_row]
+        set worst [sizing::worst $changes change greatest]
+        set at_tt [dict get [sizing::find $changes corner tt] change]
+        lappend choices [dict merge $centring [dict create index $index w $w l $l area $area \
+            changes $changes typical $at_tt points $points rows $headroom failures $failures]]
+        lappend report [format "candidate %g/%g: %.2f um2, M101 source %d units, worst tau error %.2f %%, sweep change %.3f %% at tt, worst %.3f %% at %s%s" \
+            [expr {[dict get $triode units] * $w}] $l $area [dict get $centring m] [expr {100 * [dict get $centring error]}] \
+            $at_tt [dict get $worst change] [dict get $worst corner] [join [lmap failure $failures {string cat "; " $failure}] ""]]
+    }
+    if {[catch {sizing::choose_unit $choices $share} chosen]} {
+        if {![string match "sizing: no triode candidate *" $chosen]} {
+            error $chosen $::errorInfo
+        }
+        return [dict create report $report failure $chosen]
+    }
+    return [dict create report $report chosen $chosen]
 }
 
 # FAILURES OF THE PLAN
@@ -373,14 +443,17 @@ proc sizing::write_sizes {path plan chosen points follower_current pair_current 
 }
 
 # REPORT
-proc sizing::write_report {path plan candidates chosen points rows ranges follower_current pair_current capacitor
+proc sizing::write_report {path plan candidates sources chosen points rows ranges follower_current pair_current capacitor
     added_points added_failures top} {
     set lines {}
     set specification $points
     set points [concat $points $added_points]
     lappend lines "HAND SIZING" ""
     lappend lines [format "gm target C1/(N*T) at tt: %.4g uA/V" [expr {1e6 * [dict get $plan target c1] / [dict get $plan target tau]}]]
-    lappend lines "" "TRIODE CANDIDATES" {*}$candidates ""
+    lappend lines "" "PMOS SOURCE CANDIDATES" {*}[dict get $sources lines]
+    lappend lines [format "chosen: %g x %g um units, %d a device for M1 and M2, %.0f um2 a device" \
+        [dict get $plan source w] [dict get $plan source l] [dict get $plan source units] [dict get $sources area]]
+    lappend lines "" "TRIODE CANDIDATES WITH THE CHOSEN SOURCE UNIT" {*}$candidates ""
     lappend lines [format "chosen: %g/%g um as %d fingers of %g um, M101 source %d of %d units" \
         [expr {[dict get $plan triode units] * [dict get $chosen w]}] [dict get $chosen l] \
         [dict get $plan triode units] [dict get $chosen w] [dict get $chosen m] [dict get $plan source units]]
@@ -410,6 +483,16 @@ proc sizing::write_report {path plan candidates chosen points rows ranges follow
             [expr {1e15 * [dict get $point channel]}] [expr {1e15 * [dict get $point cgg] / 6.0}] \
             [expr {1e9 * [dict get $point source_g]}] \
             [expr {0.1 * [dict get $point sensitivity_vgs]}] [expr {0.1 * [dict get $point sensitivity_amplifier]}]]
+    }
+    lappend lines "" [format "SPREAD OF TAU FROM THE PMOS SOURCES (threshold %.4g mV um and current factor %.4g %% um a device, share %g %%)" \
+        [expr {1e3 * [dict get $sources mismatch threshold]}] [expr {100.0 * [dict get $sources mismatch current_factor]}] \
+        [dict get $sources share]]
+    lappend lines [format "%-16s %8s %8s %10s %10s %8s %8s" corner gm/I_V unit_% M101_vs_% VGS101_mV %/mV_vgs tau_%]
+    foreach point $points {
+        lappend lines [format "%-16s %8.2f %8.3f %10.3f %10.3f %8.3f %8.3f" [dict get $point corner] \
+            [dict get $point source_gm_id] [expr {100.0 * [dict get $point source_sigma_unit]}] \
+            [expr {100.0 * [dict get $point source_sigma_current]}] [expr {1e3 * [dict get $point source_sigma_vgs]}] \
+            [expr {0.1 * [dict get $point sensitivity_vgs]}] [expr {100.0 * [dict get $point source_sigma_tau]}]]
     }
     lappend lines "" "HEADROOM (V)"
     lappend lines [format "%-16s %6s %8s %8s %8s %8s %8s %8s %8s %8s" corner VDD VGS1 VTUNE swing src_VSD src_sat pair_VSG tail_VSD fol_out]

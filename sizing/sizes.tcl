@@ -5,9 +5,9 @@
 set bias(vref) 0.47
 set bias(ir) 4.5e-07
 set bias(nir) 9e-08
-set bias(ip) 1.734e-06
-set bias(gm_tail) 3.469e-06
-set bias(vtune) 1.2917
+set bias(ip) 1.733e-06
+set bias(gm_tail) 3.465e-06
+set bias(vtune) 1.2916
 set bias(follower) 3.4e-05
 set bias(ota_pair) 0.000124
 
@@ -20,7 +20,7 @@ set triode(prime_devices) 1
 
 # GM-CELL PMOS SOURCES
 set source(device) pfet_01v8
-set source(w) 0.8
+set source(w) 3.2
 set source(l) 2.0
 set source(units) 20
 set source(m101_units) 20
@@ -36,6 +36,7 @@ set follower(body) source
 set gm(bias_l) 1.0
 set gm(bias_units) 8
 set gm(bias_w) 2.0
+set gm(cmfb_compensation_units) 24
 set gm(cmfb_l) 0.5
 set gm(cmfb_load_l) 4.0
 set gm(cmfb_load_w) 8.0
@@ -45,12 +46,12 @@ set gm(cmfb_tail_units) 1
 set gm(cmfb_units) 4
 set gm(cmfb_w) 27.0
 set gm(cmfb_zero_l) 4.0
-set gm(compensation_units) 12
 set gm(follower_sink_units) 22
 set gm(pbias_l) 1.0
 set gm(pbias_w) 8.0
 set gm(tail_l) 2.0
 set gm(tail_w) 2.0
+set gm(tune_compensation_units) 12
 set gm(tune_l) 0.5
 set gm(tune_load_l) 4.0
 set gm(tune_load_w) 8.0

@@ -44,11 +44,11 @@ proc unit_counts {placement} {
 set combined [file join $env(PDK_ROOT) sky130A libs.tech combined]
 
 # A model header as sign-off writes it for one corner of the specification.
-set corners {tt {tt 27 1.8 nom typical} tt_cold {tt -40 1.8 nom typical} tt_hot {tt 125 1.8 nom typical}
+set header_corners {tt {tt 27 1.8 nom typical} tt_cold {tt -40 1.8 nom typical} tt_hot {tt 125 1.8 nom typical}
     ss_cold {ss -40 1.62 high high} ss_hot {ss 125 1.62 high high} ff_cold {ff -40 1.98 low low}
     ff_hot {ff 125 1.98 low low}}
 proc corner_header {path corner} {
-    lassign [dict get $::corners $corner] process temp vdd parameters rescap
+    lassign [dict get $::header_corners $corner] process temp vdd parameters rescap
     set lines [list ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
         ".param process_mc_factor=1" ".param mismatch_factor=1"]
     foreach file [list parameters_fet_$process parameters_res_$parameters parameters_cap_$parameters models_global \

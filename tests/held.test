@@ -74,10 +74,104 @@ test held-2.2 {the source VSD is taken at the highest drain, M101's first} -body
     format %.1f [dict get [held::figures [printed 1.29 1.31] $margin_rows 6e-13] source_vsd_mv]
 } -result 490.0
 
-test held-2.3 {a run without the servo's balance fails} -body {
-    set text "servo_converged = 0\nservo_iterations = 12\n"
-    bench::require [bench::values $text held] {servo_converged vtune} held
-} -returnCodes error -result {held: the bench printed no vtune}
+# START OF THE OPERATING POINT
+test held-2.4 {the node voltages of a solution become nodesets} -body {
+    held::nodesets [held::voltages "* Intermediate Transient Solution\n* Circuit: * held bench\n.ic v(vdd) = 1.8\n.ic v(xgm.vpg) = 1.1327\n" start.ic held]
+} -result ".nodeset v(vdd)=1.8\n.nodeset v(xgm.vpg)=1.1327"
+
+test held-2.5 {a garbled line of node voltages fails} -body {
+    held::voltages ".ic v(vdd) = 1.8\n.ic v(vtune) = nan\n" start.ic held
+} -returnCodes error -result {held: node vtune of start.ic has 'nan', not a number}
+
+test held-2.6 {a line that is no node voltage fails} -body {
+    held::voltages ".ic v(vdd) = 1.8\n.ic i(v_idd) = 1e-6\n" start.ic held
+} -returnCodes error -result {held: '.ic i(v_idd) = 1e-6' of start.ic is not a node voltage}
+
+test held-2.7 {a file without node voltages fails} -body {
+    held::voltages "* Intermediate Transient Solution\n" start.ic held
+} -returnCodes error -result {held: start.ic holds no node voltage}
+
+test held-2.8 {the solution's nodesets replace the bench's own, continuation lines too} -body {
+    set deck "* bench\nV1 a 0 1\n.nodeset v(a)=1 v(b)=0.5\n+ v(c)=0.2\nR1 a b 1k\n.control\nop\n.endc\n.end\n"
+    held::started $deck ".nodeset v(a)=0.9" held
+} -result "* bench\nV1 a 0 1\n\nR1 a b 1k\n.nodeset v(a)=0.9\n.control\nop\n.endc\n.end\n"
+
+test held-2.9 {a bench without nodesets fails} -body {
+    held::started "* bench\nV1 a 0 1\n.control\nop\n.endc\n.end\n" ".nodeset v(a)=0.9" held
+} -returnCodes error -result {held: the bench sets no nodeset to replace}
+
+test held-2.10 {a deck without a control section fails at the start} -body {
+    held::start "* bench\nV1 a 0 1\n.nodeset v(a)=1\n.end\n" [file join $runs no_control] held $schematic
+} -returnCodes error -result {held: the bench has no control section}
+
+# A deck of one source and an unbiased OTA whose control section prints a servo's figures and
+# solves the held point.
+proc servo_deck {converged written} {
+    global schematic runs
+    set header [corner_header [file join $runs header_tt.spice] tt]
+    set deck "* bench\n.include \"$header\"\n.include \"$schematic\"\nV_DD vdd 0 1.8\nV_VF2 vf2 0 0.5\nR1 vf2 0 1k\n"
+    append deck "XDUT vf2 vf2 outp outn mid vf2 vf2 vdd 0 ota\nR2 outp 0 1k\nR3 outn 0 1k\nR4 mid 0 1k\n"
+    append deck ".nodeset v(vf2)=0.5\n.control\nset num_threads=1\n"
+    append deck "echo servo_converged = $converged\necho servo_iterations = 3\necho vf2 = 0.8\n"
+    append deck "op\n"
+    if {$written} {
+        append deck "wrnodev balance.ic\n"
+    }
+    append deck "* HELD POINT\nop\nlet held = v(vf2)\necho held_vf2 = \$&held\n.endc\n.end\n"
+    return $deck
+}
+
+test held-2.11 {the control section splits into the servo and the held point, less the thread count} -body {
+    held::parts "* bench\n.control\nset num_threads=1\nlet a = 1\n* HELD POINT\nop\n.endc\n.end\n" held
+} -result [list "\nlet a = 1\n" "op\n"]
+
+test held-2.12 {a control section without its held point fails} -body {
+    held::parts "* bench\n.control\nset num_threads=1\nop\n.endc\n.end\n" held
+} -returnCodes error -result {held: the bench's control section has no held point after its servo}
+
+test held-2.13 {the held point is solved at the servo's VF2 from the servo's last solution} -body {
+    set values [bench::values [held::run [servo_deck 1 1] [file join $runs servo_balanced] held $schematic] held]
+    list [dict get $values vf2] [dict get $values held_vf2] \
+        [regexp {\.nodeset v\(vf2\)=0\.5} [ngspice::checked [file join $runs servo_balanced held deck.sp] held]]
+} -result {0.8 0.8 1}
+
+test held-2.14 {a servo that did not balance fails} -body {
+    held::run [servo_deck 0 1] [file join $runs servo_unbalanced] held $schematic
+} -returnCodes error -result {held: the servo on VF2 did not balance the followers in 3 steps}
+
+test held-2.15 {a servo that wrote no solution fails} -body {
+    held::run [servo_deck 1 0] [file join $runs servo_unwritten] held $schematic
+} -returnCodes error -match glob -result {held: ngspice wrote no node voltages to */servo_unwritten/servo/balance.ic}
+
+test held-2.16 {a node above VDD fails as a false operating point} -body {
+    held::voltages ".ic v(vdd) = 1.62\n.ic v(ibias) = 14.9606\n" start.ic held
+} -returnCodes error -result {held: node ibias of start.ic sits at 14.9606 V, off the rails of 0 and 1.62 V}
+
+test held-2.17 {a node below ground fails as a false operating point} -body {
+    held::voltages ".ic v(mid) = -0.2\n.ic v(vdd) = 1.8\n" start.ic held
+} -returnCodes error -result {held: node mid of start.ic sits at -0.2 V, off the rails of 0 and 1.8 V}
+
+test held-2.18 {node voltages without VDD fail} -body {
+    held::voltages ".ic v(mid) = 0.47\n" start.ic held
+} -returnCodes error -result {held: start.ic holds no VDD}
+
+test held-2.19 {a deck that does not include the OTA's netlist fails at the start} -body {
+    held::start "* bench\nV1 a 0 1\n.nodeset v(a)=1\n.control\nop\n* HELD POINT\nop\n.endc\n.end\n" \
+        [file join $runs no_include] held $schematic
+} -returnCodes error -match glob -result {held: the deck does not include */ota.spice}
+
+test held-2.20 {the extracted OTA's pieces take the voltage of their net, inside the OTA or on its port} -body {
+    set voltages [dict create vdd 1.8 in 0.47 top 0.9 xdut.tail 1.1]
+    held::mapped $voltages "* bench\nXDUT in top vdd 0 ota\n" [file join $cases held_extracted_ota.spice] held
+} -result {xdut.tail__label0xt1 1.1 xdut.inp__label2xt3 0.47 xdut.tail__label0xt2 1.1}
+
+test held-2.21 {an instance whose nodes do not match the ports fails} -body {
+    held::mapped {vdd 1.8} "* bench\nXDUT in top vdd ota\n" [file join $cases held_extracted_ota.spice] held
+} -returnCodes error -match glob -result {held: XDUT has 3 nodes and ota of */held_extracted_ota.spice 4 ports}
+
+test held-2.22 {a deck without the OTA's instance fails} -body {
+    held::mapped {vdd 1.8} "* bench\nXOTA in top vdd 0 ota\n" [file join $cases held_extracted_ota.spice] held
+} -returnCodes error -result {held: the deck has no instance XDUT of ota}
 
 # THE HELD BENCH AGAINST HAND FIGURES
 # At tt the servo's balance equals 2*N*I_R/(f_clock*C1) with I_R = IREF and C1 of the drawn units, the
@@ -128,7 +222,7 @@ test held-5.1 {the Gm cell's unit counts equal the sizes source's} -body {
     set sizes [sizes::read $sizes_file]
     set found {}
     foreach {device group key} {XMS1 source units XMS2 source units XMS101 source m101_units XMB gm bias_units
-        XMFS1 gm follower_sink_units XCCMFB gm compensation_units XCTUNE gm compensation_units XMCA gm cmfb_units
+        XMFS1 gm follower_sink_units XCCMFB gm cmfb_compensation_units XCTUNE gm tune_compensation_units XMCA gm cmfb_units
         XM1 triode units XMF1 follower units} {
         set count [llength [regexp -all -inline -line "^$device\\\[\[0-9\]+\\\] " $text]]
         lappend found [expr {$count == [dict get $sizes $group $key]}]

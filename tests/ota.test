@@ -253,7 +253,7 @@ proc common_mode_margin {corner} {
 
 test ota-6.1 {the common-mode loop keeps 45 degrees of phase margin at every corner} -body {
     set misses {}
-    foreach corner [dict keys $corners] {
+    foreach corner [dict keys $header_corners] {
         set values [common_mode_margin $corner]
         puts [format "ota-6.1: %-8s loop %.1f dB, crossover %.2f MHz, margin %.1f degrees" $corner \
             [dict get $values cm_loop_db] [dict get $values cm_crossover_mhz] [dict get $values cm_pm_deg]]

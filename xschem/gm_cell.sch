@@ -354,7 +354,7 @@ model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} -940 -500 0 0 {name=CCMFB[11:0]
+C {sky130_fd_pr/cap_mim_m3_1.sym} -940 -500 0 0 {name=CCMFB[23:0]
 W="tcleval([sizes::value capacitor w])"
 L="tcleval([sizes::value capacitor l])"
 MF=1

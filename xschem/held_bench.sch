@@ -113,7 +113,7 @@ C {devices/vsource.sym} -1100 0 0 0 {name=VDD value=\{vdd\} savecurrent=false}
 C {devices/ammeter.sym} 0 -220 0 0 {name=V_IDD savecurrent=false}
 C {devices/isource.sym} -650 0 0 0 {name=I_BIAS value=\{ibias\}}
 C {devices/vsource.sym} -950 0 0 0 {name=V_VREF value=\{vref\} savecurrent=false}
-C {devices/vsource.sym} -800 0 0 0 {name=V_VF2 value=0.75 savecurrent=false}
+C {devices/vsource.sym} -800 0 0 0 {name=V_VF2 value=\{vf2_start\} savecurrent=false}
 C {devices/vsource.sym} -500 -320 0 0 {name=V_INP value="dc \{vref\} ac 0.5" savecurrent=false}
 C {devices/vsource.sym} -640 420 0 0 {name=V_INN value="dc \{vref\} ac -0.5" savecurrent=false}
 C {ota.sym} 0 0 0 0 {name=XDUT}
@@ -204,8 +204,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/code.sym} -1100 1500 0 0 {name=CONTROL only_toplevel=false value=".param rpark=1 rtie=1e12
-* The operating point starts from hand sizing's drains, VTUNE and gate of the PMOS sources, since a
-* start far from them can leave the Gm cell's loops on a state outside the rails.
+* The runner's first operating point starts from hand sizing's drains, VTUNE and gate of the PMOS
+* sources, since a start far from them can leave the Gm cell's loops on a state outside the rails. The
+* runner then puts that solution's node voltages in place of these nodesets for the servo.
 .nodeset v(outp)=\{vref\} v(outn)=\{vref\} v(sump)=\{vref\} v(sumn)=\{vref\} v(mid)=\{vref\} v(vs)=\{vref\}
 + v(vtune)=\{vtune_start\} v(drain1)=\{drain1_start\} v(drain2)=\{drain2_start\}
 + v(xgm.drain101)=\{(drain1_start+drain2_start)/2\} v(xgm.vpg)=\{gate_start\} v(xgm.zeroc)=\{gate_start\} v(xgm.zerot)=\{vtune_start\}
@@ -216,56 +217,79 @@ C {devices/code.sym} -1100 1500 0 0 {name=CONTROL only_toplevel=false value=".pa
 .csparam c1 = c1
 .csparam bias_current = ibias
 .csparam vdd = vdd
+.csparam vf2_start = vf2_start
 .control
 set num_threads=1
 * Servo on VF2 by the secant method: the followers differ by 2*N*I_R/(f_clock*C1) at balance, with
-* the N*I_R that the mirror's outputs carry.
+* the N*I_R that the mirror's outputs carry. Each point is reached by a DC sweep in steps of 10 mV at
+* most from the first VF2, where the nodesets hold the solution, because an operating point solved
+* afresh at another VF2 can fall into gmin stepping and a state of the Gm cell's loops off the rails.
 let point = vector(2)
 let error = vector(2)
-let point[0] = 0.75
-let point[1] = 0.8
-let index = 0
+let value = vf2_start
+let reached = vf2_start
 let steps = 0
 let converged = 0
-let size = 1
 let slope = 0
-let value = 0
-while index < 2
-  let value = point[index]
-  alter v_vf2 dc = $&value
-  op
-  let balance = (abs(i(v_sink_nir))+abs(i(v_source_nir)))/(fclk*c1)
-  let error[index] = v(follower1)-v(follower2)-balance
-  let index = index+1
-end
-while steps < 12
-  let size = abs(error[1])
-  if size < 1e-6
+while steps < 14
+  let distance = value-vf2_start
+  let count = ceil(abs(distance)/0.01)
+  if count < 1
+    let count = 1
+  end
+  let increment = distance/count
+  if abs(increment) < 1e-6
+    let increment = 1e-6
+  end
+* The sweep ends half a step past the target, since a sweep that ends on it can drop its last point
+  let stop = value+increment/2
+  dc v_vf2 $&vf2_start $&stop $&increment
+  let swept = v(vf2)
+  let errors = v(follower1)-v(follower2)-(abs(i(v_sink_nir))+abs(i(v_source_nir)))/(fclk*c1)
+  let point[0] = point[1]
+  let error[0] = error[1]
+  let last = length(swept)-1
+  if last > 0
+    let reached = swept[last]
+    let error[1] = errors[last]
+  else
+    let reached = swept
+    let error[1] = errors
+  end
+  let point[1] = reached
+  let steps = steps+1
+  if abs(error[1]) < 1e-6
     let converged = 1
     break
   end
-  let slope = (error[1]-error[0])/(point[1]-point[0])
-  if slope = 0
-    break
+  if steps = 1
+    let value = reached+0.01
+  else
+    let slope = (error[1]-error[0])/(point[1]-point[0])
+    if slope = 0
+      break
+    end
+    let value = point[1]-error[1]/slope
   end
-  let value = point[1]-error[1]/slope
+* Steps of 50 mV at most keep the secant on the branch of the first VF2
+  if value > reached+0.05
+    let value = reached+0.05
+  end
+  if value < reached-0.05
+    let value = reached-0.05
+  end
   if value < 0.3
     let value = 0.3
   end
   if value > 1.2
     let value = 1.2
   end
-  let point[0] = point[1]
-  let error[0] = error[1]
-  let point[1] = value
-  alter v_vf2 dc = $&value
-  op
-  let balance = (abs(i(v_sink_nir))+abs(i(v_source_nir)))/(fclk*c1)
-  let error[1] = v(follower1)-v(follower2)-balance
-  let steps = steps+1
 end
 echo servo_converged = $&converged
 echo servo_iterations = $&steps
+echo vf2 = $&reached
+wrnodev balance.ic
+* HELD POINT
 op
 let vs_error_mv = 1000*(v(vs)-v(mid))
 let m101_drain_error_mv = 1000*(v(xgm.drain101)-(v(drain1)+v(drain2))/2)
