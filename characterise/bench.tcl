@@ -78,6 +78,144 @@ proc bench::net {node} {
     return [string toupper [regsub {__.*$} $node ""]]
 }
 
+# START OF THE OPERATING POINT
+# From the hand nodesets, an operating point of an extracted cell in a bench with loops around it can
+# go through gmin or source stepping and end on a state off the rails. So a bench first solves its deck
+# with the cell's schematic netlist, and then the deck with every node of the extracted cell set to
+# that solution's voltage of its net. Every node of that second solution becomes a nodeset of the
+# bench's own runs.
+
+# The deck's operating point from the schematic solution, as node voltages. The deck includes the
+# cell's netlist, and instance is the deck's instance of the cell.
+proc bench::start {deck folder what netlist schematic cell instance} {
+    set included ".include \"[file normalize $netlist]\"\n"
+    if {[string first $included $deck] < 0} {
+        error "$what: the deck does not include $netlist"
+    }
+    set drawn [string map [list $included ".include \"[file normalize $schematic]\"\n"] $deck]
+    set voltages [bench::solved $drawn [file join $folder schematic] $what]
+    set inside [string tolower $instance].*
+    set outside [dict filter $voltages script {node value} {expr {![string match $inside $node]}}]
+    set mapped [bench::mapped $voltages $deck $netlist $cell $instance $what]
+    return [bench::solved [bench::started $deck [dict merge $outside $mapped] $what] [file join $folder extracted] $what]
+}
+
+# The node voltages of the deck's operating point.
+proc bench::solved {deck folder what} {
+    file delete [file join $folder start.ic]
+    ngspice::run $folder [bench::control $deck "set num_threads=1\nop\nwrnodev start.ic" $what] $what $bench::init
+    return [bench::written [file join $folder start.ic] $what]
+}
+
+proc bench::written {path what} {
+    if {![file isfile $path]} {
+        error "$what: ngspice wrote no node voltages to $path"
+    }
+    return [bench::voltages [ngspice::checked $path $what] $path $what]
+}
+
+# Each node of the cell's subcircuit in netlist, as the deck's instance of it names it, with the
+# schematic solution's voltage of its net: the net inside the cell, or the deck's node on the cell's
+# port. The ports themselves are the deck's nodes, and a node whose net the solution lacks is left
+# out.
+proc bench::mapped {voltages deck netlist cell instance what} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
+        error "$what: $netlist has no subcircuit $cell"
+    }
+    if {![regexp -nocase -line "^$instance\\s+(.*)\\s+$cell\\s*\$" $deck -> nodes]} {
+        error "$what: the deck has no instance $instance of $cell"
+    }
+    if {[llength $ports] != [llength $nodes]} {
+        error "$what: $instance has [llength $nodes] nodes and $cell of $netlist [llength $ports] ports"
+    }
+    set outside {}
+    foreach port $ports node $nodes {
+        dict set outside [string toupper $port] [string tolower $node]
+    }
+    set instance [string tolower $instance]
+
+    set mapped {}
+    foreach item [bench::subcircuit $netlist $cell $what] {
+        foreach token [lrange [regexp -all -inline {\S+} [lindex $item 1]] 1 end] {
+            if {[string first = $token] >= 0} {
+                break
+            }
+            if {[dict exists $outside [string toupper $token]]} {
+                continue
+            }
+            set net [bench::net $token]
+            set source [expr {[dict exists $outside $net] ? [dict get $outside $net] : [string tolower "$instance.$net"]}]
+            if {[dict exists $voltages $source]} {
+                dict set mapped [string tolower "$instance.$token"] [dict get $voltages $source]
+            }
+        }
+    }
+    return $mapped
+}
+
+# The node voltages that ngspice's wrnodev wrote. A line that is neither a comment nor a node voltage
+# fails, and so does a node outside the rails, since only a false operating point puts one there.
+proc bench::voltages {text path what} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\*.*)?$} $line]} {
+            continue
+        }
+        if {![regexp {^\.ic v\(([^()\s]+)\) = (\S+)$} $line -> node value]} {
+            error "$what: '$line' of $path is not a node voltage"
+        }
+        dict set values $node [ngspice::number $value "node $node of $path" $what]
+    }
+    if {[dict size $values] == 0} {
+        error "$what: $path holds no node voltage"
+    }
+    if {![dict exists $values vdd]} {
+        error "$what: $path holds no VDD"
+    }
+    set supply [dict get $values vdd]
+    dict for {node value} $values {
+        if {$value < -0.1 || $value > $supply + 0.1} {
+            error "$what: node $node of $path sits at $value V, off the rails of 0 and $supply V"
+        }
+    }
+    return $values
+}
+
+proc bench::nodesets {voltages} {
+    return [join [lmap {node value} $voltages {string cat ".nodeset v($node)=$value"}] \n]
+}
+
+# The deck with its control section's body replaced.
+proc bench::control {deck body what} {
+    set begin [string first "\n.control" $deck]
+    set end [string last "\n.endc" $deck]
+    if {$begin < 0 || $end < $begin} {
+        error "$what: the bench has no control section"
+    }
+    return "[string range $deck 0 [expr {$begin - 1}]]\n.control\n[string trim $body \n][string range $deck $end end]"
+}
+
+# The deck with nodesets of the node voltages in place of its own. A node that an independent voltage
+# source ties to ground takes none, since the source fixes it, and in KLU a nodeset on a node that
+# only sources touch fails for want of a matrix element.
+proc bench::started {deck voltages what} {
+    set cut [regsub -all -line {^\.nodeset\s.*(\n\+.*)*$} $deck "" deck]
+    if {$cut == 0} {
+        error "$what: the bench sets no nodeset to replace"
+    }
+    set begin [string first "\n.control" $deck]
+    if {$begin < 0} {
+        error "$what: the bench has no control section"
+    }
+    foreach {line node} [regexp -all -inline -line {^[Vv]\S*\s+(\S+)\s+0\s} $deck] {
+        dict unset voltages [string tolower $node]
+    }
+    return "[string range $deck 0 $begin][bench::nodesets $voltages][string range $deck $begin end]"
+}
+
 # VALUES PRINTED BY A BENCH
 # Every line "name = number" of the log. A name printed twice, or a value that is not a number, fails.
 proc bench::values {log what} {

@@ -143,19 +143,9 @@ proc held::deck {title header netlist bench params} {
 # the hand nodesets a long gmin or source stepping, which on the extracted OTA has ended on a state off
 # the rails (IBIAS at 15 V at ss_cold) or did not end. So the runner first solves the deck with the
 # OTA's schematic netlist, which converges at every corner, and solves the extracted deck with every
-# node set to that solution's voltage of its net. Every node of that second solution becomes a
-# nodeset. The servo then reaches each VF2 by a DC sweep from it, and the held point is solved afresh
-# from the servo's last solution.
-
-# The deck with its control section's body replaced.
-proc held::control {deck body what} {
-    set begin [string first "\n.control" $deck]
-    set end [string last "\n.endc" $deck]
-    if {$begin < 0 || $end < $begin} {
-        error "$what: the bench has no control section"
-    }
-    return "[string range $deck 0 [expr {$begin - 1}]]\n.control\n[string trim $body \n][string range $deck $end end]"
-}
+# node set to that solution's voltage of its net (bench::start). Every node of that second solution
+# becomes a nodeset. The servo then reaches each VF2 by a DC sweep from it, and the held point is
+# solved afresh from the servo's last solution.
 
 # The control section's body in two parts, the servo and the held point after it, without the
 # thread count that each run sets again.
@@ -179,141 +169,32 @@ proc held::start {deck folder what netlist} {
     variable schematic
     variable ota
     held::parts $deck $what
-    set included ".include \"[file normalize $netlist]\"\n"
-    if {[string first $included $deck] < 0} {
-        error "$what: the deck does not include $netlist"
-    }
-    set drawn [string map [list $included ".include \"[file join $root $schematic]\"\n"] $deck]
-    set voltages [held::solved $drawn [file join $folder schematic] $what]
-    set instance [string tolower [lindex $ota 1]]
-    set outside [dict filter $voltages script {node value} {expr {![string match $instance.* $node]}}]
-    set nodesets [held::nodesets [dict merge $outside [held::mapped $voltages $deck $netlist $what]]]
-    return [held::solved [held::started $deck $nodesets $what] [file join $folder extracted] $what]
-}
-
-# The node voltages of the deck's operating point.
-proc held::solved {deck folder what} {
-    file delete [file join $folder start.ic]
-    ngspice::run $folder [held::control $deck "set num_threads=1\nop\nwrnodev start.ic" $what] $what $bench::init
-    return [held::written [file join $folder start.ic] $what]
-}
-
-proc held::written {path what} {
-    if {![file isfile $path]} {
-        error "$what: ngspice wrote no node voltages to $path"
-    }
-    return [held::voltages [ngspice::checked $path $what] $path $what]
-}
-
-# NODES OF THE OTA'S NETLIST
-# Each node of the OTA's subcircuit in netlist, as the bench names it, with the schematic solution's
-# voltage of its net: the net inside the OTA, or the bench's node on the OTA's port. The ports
-# themselves are the bench's nodes, and a node whose net the solution lacks is left out.
-proc held::mapped {voltages deck netlist what} {
-    variable ota
-    lassign $ota cell instance
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
-        error "$what: $netlist has no subcircuit $cell"
-    }
-    if {![regexp -nocase -line "^$instance\\s+(.*)\\s+$cell\\s*\$" $deck -> nodes]} {
-        error "$what: the deck has no instance $instance of $cell"
-    }
-    if {[llength $ports] != [llength $nodes]} {
-        error "$what: $instance has [llength $nodes] nodes and $cell of $netlist [llength $ports] ports"
-    }
-    set outside {}
-    foreach port $ports node $nodes {
-        dict set outside [string toupper $port] [string tolower $node]
-    }
-    set instance [string tolower $instance]
-
-    set mapped {}
-    foreach item [bench::subcircuit $netlist $cell $what] {
-        foreach token [lrange [regexp -all -inline {\S+} [lindex $item 1]] 1 end] {
-            if {[string first = $token] >= 0} {
-                break
-            }
-            if {[dict exists $outside [string toupper $token]]} {
-                continue
-            }
-            set net [bench::net $token]
-            set source [expr {[dict exists $outside $net] ? [dict get $outside $net] : [string tolower "$instance.$net"]}]
-            if {[dict exists $voltages $source]} {
-                dict set mapped [string tolower "$instance.$token"] [dict get $voltages $source]
-            }
-        }
-    }
-    return $mapped
+    return [bench::start $deck $folder $what $netlist [file join $root $schematic] {*}$ota]
 }
 
 # The runs of a held deck, the two of the start, the servo and the held point, in subfolders of
 # folder. It returns the held point's log with the servo's figures in front.
 proc held::run {deck folder what netlist} {
     lassign [held::parts $deck $what] servo held
-    set nodesets [held::nodesets [held::start $deck [file join $folder start] $what $netlist]]
+    set voltages [held::start $deck [file join $folder start] $what $netlist]
 
     file delete [file join $folder servo balance.ic]
     set log [ngspice::run [file join $folder servo] \
-        [held::control [held::started $deck $nodesets $what] "set num_threads=1\n$servo" $what] $what $bench::init]
+        [bench::control [bench::started $deck $voltages $what] "set num_threads=1\n$servo" $what] $what $bench::init]
     set values [bench::require [bench::values $log $what] {servo_converged servo_iterations vf2} $what]
     if {[dict get $values servo_converged] != 1} {
         error "$what: the servo on VF2 did not balance the followers in [format %.0f [dict get $values servo_iterations]] steps"
     }
-    set nodesets [held::nodesets [held::written [file join $folder servo balance.ic] $what]]
+    set voltages [bench::written [file join $folder servo balance.ic] $what]
 
     set body "set num_threads=1\nalter v_vf2 dc = [dict get $values vf2]\n$held"
-    set log [ngspice::run [file join $folder held] [held::control [held::started $deck $nodesets $what] $body $what] \
+    set log [ngspice::run [file join $folder held] [bench::control [bench::started $deck $voltages $what] $body $what] \
         $what $bench::init]
     return "[join [lmap {name value} $values {string cat "$name = $value"}] \n]\n$log"
 }
 
-# The node voltages that ngspice's wrnodev wrote. A line that is neither a comment nor a node voltage
-# fails, and so does a node outside the rails, since only a false operating point puts one there.
-proc held::voltages {text path what} {
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\*.*)?$} $line]} {
-            continue
-        }
-        if {![regexp {^\.ic v\(([^()\s]+)\) = (\S+)$} $line -> node value]} {
-            error "$what: '$line' of $path is not a node voltage"
-        }
-        dict set values $node [ngspice::number $value "node $node of $path" $what]
-    }
-    if {[dict size $values] == 0} {
-        error "$what: $path holds no node voltage"
-    }
-    if {![dict exists $values vdd]} {
-        error "$what: $path holds no VDD"
-    }
-    set supply [dict get $values vdd]
-    dict for {node value} $values {
-        if {$value < -0.1 || $value > $supply + 0.1} {
-            error "$what: node $node of $path sits at $value V, off the rails of 0 and $supply V"
-        }
-    }
-    return $values
-}
 
-proc held::nodesets {voltages} {
-    return [join [lmap {node value} $voltages {string cat ".nodeset v($node)=$value"}] \n]
-}
 
-# The deck with the nodesets in place of its own.
-proc held::started {deck nodesets what} {
-    set cut [regsub -all -line {^\.nodeset\s.*(\n\+.*)*$} $deck "" deck]
-    if {$cut == 0} {
-        error "$what: the bench sets no nodeset to replace"
-    }
-    set begin [string first "\n.control" $deck]
-    if {$begin < 0} {
-        error "$what: the bench has no control section"
-    }
-    return "[string range $deck 0 $begin]$nodesets[string range $deck $begin end]"
-}
 
 # FIGURES OF ONE RUN
 # The printed values with the pole's tau, the PMOS sources' least VSD, the least VDS over VDSAT of the

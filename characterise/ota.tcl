@@ -7,6 +7,7 @@ source [file join [file dirname $here] layout lib sizes.tcl]
 source [file join $here bench.tcl]
 
 namespace eval ota {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable figures {output_cm_mv offset_mv idd_ua dc_gain_db ugf_mhz pm_deg}
 }
 
@@ -125,13 +126,20 @@ proc ota::least {rows} {
 
 # ONE RUN
 # The bench's figures and the least VDS over VDSAT in mV, as lines "name = number". The margin of every
-# transistor goes to margins.txt in the folder.
+# transistor goes to margins.txt in the folder. The bench starts from the schematic solution
+# (bench::start), since from its own nodesets the extracted OTA's operating point has ended on a
+# false state after gmin stepping (sample 10 at ff_hot_1v62_high, outputs at 1.7 V).
 proc ota::measure {bench points_path sizes_path cell corner header netlist folder} {
     variable figures
+    variable root
     set params [ota::parameters $sizes_path $points_path $corner]
     set deck [bench::deck "OTA bench" $header $netlist $bench $params ota]
     set transistors [ota::transistors $netlist $cell]
-    set log [ngspice::run [file join $folder bench] [ota::margin_deck $deck xdut $transistors] ota $bench::init]
+    set deck [ota::margin_deck $deck xdut $transistors]
+    set schematic [file join $root build netlist $cell.spice]
+    set voltages [bench::start $deck [file join $folder start] ota $netlist $schematic $cell xdut]
+    set deck [bench::started $deck $voltages ota]
+    set log [ngspice::run [file join $folder bench] $deck ota $bench::init]
     set values [bench::require [bench::values $log ota] $figures ota]
     set rows [ota::margins $log $transistors]
     set lines [lmap row $rows {

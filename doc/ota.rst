@@ -474,8 +474,22 @@ point. With ngspice's default of 100, sample 10 at ff_hot_1v62_high on one extra
 on to gmin stepping, which ended on a false point with MID at -5.9e12 V and the outputs above VDD, so
 the run failed. With 500 it converged directly, to 226.2 MHz (a run of ``characterise/ota.tcl`` on
 that extraction). Extractions of the same layout differ in how Magic names the pieces of a net, which
-changes the order of the equations, and the other extractions had converged with 100. The listing of margins follows the bench's own
-operating point in the same run. A run on the schematic takes about 4 s on one core.
+changes the order of the equations, and the other extractions had converged with 100. The listing
+of margins follows the bench's own operating point in the same run. A run on the schematic takes
+about 4 s on one core.
+
+In CI of the commit that sized the Gm cell's PMOS sources, sample 10 at ff_hot_1v62_high again went
+to gmin stepping with 500 iterations and ended on a false point, with the outputs 1.7 V above VREF.
+So the bench now starts from the schematic solution, as the held bench does (the note Tuning loop,
+section Benches). The runner solves the bench once with the OTA's schematic netlist, then once on
+the extracted OTA with every piece of a net set to that solution's voltage of the net, and the
+bench's own operating points start from every node of that second solution. A solution with a node
+off the rails fails the run. On the extraction of that CI run the sample then converged without
+gmin stepping, to 226.08 MHz (a run of ``characterise/ota.tcl``). In a run of ``signoff sim
+signoff/accoupler.toml ota`` on the same tree, on a new extraction, every operating point on the
+extracted OTA of all 71 runs (eleven corners and 60 samples) converged without gmin or source
+stepping, and the figures matched the earlier ones (230.93 MHz at ff_hot_1v62_high, 210.78 MHz on
+the least sample).
 
 A sign-off run holds the bench at eleven corners and on 60 samples, and the two tail faults at
 eleven corners each. In ``.ci/run`` on a clean clone of the commit that repaired the OTA, on two

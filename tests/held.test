@@ -76,28 +76,28 @@ test held-2.2 {the source VSD is taken at the highest drain, M101's first} -body
 
 # START OF THE OPERATING POINT
 test held-2.4 {the node voltages of a solution become nodesets} -body {
-    held::nodesets [held::voltages "* Intermediate Transient Solution\n* Circuit: * held bench\n.ic v(vdd) = 1.8\n.ic v(xgm.vpg) = 1.1327\n" start.ic held]
+    bench::nodesets [bench::voltages "* Intermediate Transient Solution\n* Circuit: * held bench\n.ic v(vdd) = 1.8\n.ic v(xgm.vpg) = 1.1327\n" start.ic held]
 } -result ".nodeset v(vdd)=1.8\n.nodeset v(xgm.vpg)=1.1327"
 
 test held-2.5 {a garbled line of node voltages fails} -body {
-    held::voltages ".ic v(vdd) = 1.8\n.ic v(vtune) = nan\n" start.ic held
+    bench::voltages ".ic v(vdd) = 1.8\n.ic v(vtune) = nan\n" start.ic held
 } -returnCodes error -result {held: node vtune of start.ic has 'nan', not a number}
 
 test held-2.6 {a line that is no node voltage fails} -body {
-    held::voltages ".ic v(vdd) = 1.8\n.ic i(v_idd) = 1e-6\n" start.ic held
+    bench::voltages ".ic v(vdd) = 1.8\n.ic i(v_idd) = 1e-6\n" start.ic held
 } -returnCodes error -result {held: '.ic i(v_idd) = 1e-6' of start.ic is not a node voltage}
 
 test held-2.7 {a file without node voltages fails} -body {
-    held::voltages "* Intermediate Transient Solution\n" start.ic held
+    bench::voltages "* Intermediate Transient Solution\n" start.ic held
 } -returnCodes error -result {held: start.ic holds no node voltage}
 
-test held-2.8 {the solution's nodesets replace the bench's own, continuation lines too} -body {
+test held-2.8 {the solution's nodesets replace the bench's own, continuation lines too, and a node that a source ties to ground takes none} -body {
     set deck "* bench\nV1 a 0 1\n.nodeset v(a)=1 v(b)=0.5\n+ v(c)=0.2\nR1 a b 1k\n.control\nop\n.endc\n.end\n"
-    held::started $deck ".nodeset v(a)=0.9" held
-} -result "* bench\nV1 a 0 1\n\nR1 a b 1k\n.nodeset v(a)=0.9\n.control\nop\n.endc\n.end\n"
+    bench::started $deck {a 0.9 b 0.45} held
+} -result "* bench\nV1 a 0 1\n\nR1 a b 1k\n.nodeset v(b)=0.45\n.control\nop\n.endc\n.end\n"
 
 test held-2.9 {a bench without nodesets fails} -body {
-    held::started "* bench\nV1 a 0 1\n.control\nop\n.endc\n.end\n" ".nodeset v(a)=0.9" held
+    bench::started "* bench\nV1 a 0 1\n.control\nop\n.endc\n.end\n" {a 0.9} held
 } -returnCodes error -result {held: the bench sets no nodeset to replace}
 
 test held-2.10 {a deck without a control section fails at the start} -body {
@@ -109,7 +109,7 @@ test held-2.10 {a deck without a control section fails at the start} -body {
 proc servo_deck {converged written} {
     global schematic runs
     set header [corner_header [file join $runs header_tt.spice] tt]
-    set deck "* bench\n.include \"$header\"\n.include \"$schematic\"\nV_DD vdd 0 1.8\nV_VF2 vf2 0 0.5\nR1 vf2 0 1k\n"
+    set deck "* bench\n.include \"$header\"\n.include \"$schematic\"\nV_DD vdd 0 1.8\nV_VF2 vf2 0 0.5\nR1 vf2 half 1k\nR5 half 0 1k\n"
     append deck "XDUT vf2 vf2 outp outn mid vf2 vf2 vdd 0 ota\nR2 outp 0 1k\nR3 outn 0 1k\nR4 mid 0 1k\n"
     append deck ".nodeset v(vf2)=0.5\n.control\nset num_threads=1\n"
     append deck "echo servo_converged = $converged\necho servo_iterations = 3\necho vf2 = 0.8\n"
@@ -132,7 +132,7 @@ test held-2.12 {a control section without its held point fails} -body {
 test held-2.13 {the held point is solved at the servo's VF2 from the servo's last solution} -body {
     set values [bench::values [held::run [servo_deck 1 1] [file join $runs servo_balanced] held $schematic] held]
     list [dict get $values vf2] [dict get $values held_vf2] \
-        [regexp {\.nodeset v\(vf2\)=0\.5} [ngspice::checked [file join $runs servo_balanced held deck.sp] held]]
+        [regexp {\.nodeset v\(half\)=0\.25} [ngspice::checked [file join $runs servo_balanced held deck.sp] held]]
 } -result {0.8 0.8 1}
 
 test held-2.14 {a servo that did not balance fails} -body {
@@ -144,15 +144,15 @@ test held-2.15 {a servo that wrote no solution fails} -body {
 } -returnCodes error -match glob -result {held: ngspice wrote no node voltages to */servo_unwritten/servo/balance.ic}
 
 test held-2.16 {a node above VDD fails as a false operating point} -body {
-    held::voltages ".ic v(vdd) = 1.62\n.ic v(ibias) = 14.9606\n" start.ic held
+    bench::voltages ".ic v(vdd) = 1.62\n.ic v(ibias) = 14.9606\n" start.ic held
 } -returnCodes error -result {held: node ibias of start.ic sits at 14.9606 V, off the rails of 0 and 1.62 V}
 
 test held-2.17 {a node below ground fails as a false operating point} -body {
-    held::voltages ".ic v(mid) = -0.2\n.ic v(vdd) = 1.8\n" start.ic held
+    bench::voltages ".ic v(mid) = -0.2\n.ic v(vdd) = 1.8\n" start.ic held
 } -returnCodes error -result {held: node mid of start.ic sits at -0.2 V, off the rails of 0 and 1.8 V}
 
 test held-2.18 {node voltages without VDD fail} -body {
-    held::voltages ".ic v(mid) = 0.47\n" start.ic held
+    bench::voltages ".ic v(mid) = 0.47\n" start.ic held
 } -returnCodes error -result {held: start.ic holds no VDD}
 
 test held-2.19 {a deck that does not include the OTA's netlist fails at the start} -body {
@@ -162,15 +162,15 @@ test held-2.19 {a deck that does not include the OTA's netlist fails at the star
 
 test held-2.20 {the extracted OTA's pieces take the voltage of their net, inside the OTA or on its port} -body {
     set voltages [dict create vdd 1.8 in 0.47 top 0.9 xdut.tail 1.1]
-    held::mapped $voltages "* bench\nXDUT in top vdd 0 ota\n" [file join $cases held_extracted_ota.spice] held
+    bench::mapped $voltages "* bench\nXDUT in top vdd 0 ota\n" [file join $cases held_extracted_ota.spice] ota XDUT held
 } -result {xdut.tail__label0xt1 1.1 xdut.inp__label2xt3 0.47 xdut.tail__label0xt2 1.1}
 
 test held-2.21 {an instance whose nodes do not match the ports fails} -body {
-    held::mapped {vdd 1.8} "* bench\nXDUT in top vdd ota\n" [file join $cases held_extracted_ota.spice] held
+    bench::mapped {vdd 1.8} "* bench\nXDUT in top vdd ota\n" [file join $cases held_extracted_ota.spice] ota XDUT held
 } -returnCodes error -match glob -result {held: XDUT has 3 nodes and ota of */held_extracted_ota.spice 4 ports}
 
 test held-2.22 {a deck without the OTA's instance fails} -body {
-    held::mapped {vdd 1.8} "* bench\nXOTA in top vdd 0 ota\n" [file join $cases held_extracted_ota.spice] held
+    bench::mapped {vdd 1.8} "* bench\nXOTA in top vdd 0 ota\n" [file join $cases held_extracted_ota.spice] ota XDUT held
 } -returnCodes error -result {held: the deck has no instance XDUT of ota}
 
 # THE HELD BENCH AGAINST HAND FIGURES
