@@ -88,16 +88,21 @@ proc bench::net {node} {
 # The deck's operating point from the schematic solution, as node voltages. The deck includes the
 # cell's netlist, and instance is the deck's instance of the cell.
 proc bench::start {deck folder what netlist schematic cell instance} {
-    set included ".include \"[file normalize $netlist]\"\n"
-    if {[string first $included $deck] < 0} {
-        error "$what: the deck does not include $netlist"
-    }
-    set drawn [string map [list $included ".include \"[file normalize $schematic]\"\n"] $deck]
+    set drawn [bench::replaced $deck $netlist $schematic $what]
     set voltages [bench::solved $drawn [file join $folder schematic] $what]
     set inside [string tolower $instance].*
     set outside [dict filter $voltages script {node value} {expr {![string match $inside $node]}}]
     set mapped [bench::mapped $voltages $deck $netlist $cell $instance $what]
     return [bench::solved [bench::started $deck [dict merge $outside $mapped] $what] [file join $folder extracted] $what]
+}
+
+# The deck with its include of one netlist turned into an include of another.
+proc bench::replaced {deck netlist replacement what} {
+    set included ".include \"[file normalize $netlist]\"\n"
+    if {[string first $included $deck] < 0} {
+        error "$what: the deck does not include $netlist"
+    }
+    return [string map [list $included ".include \"[file normalize $replacement]\"\n"] $deck]
 }
 
 # The node voltages of the deck's operating point.

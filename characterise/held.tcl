@@ -139,13 +139,9 @@ proc held::deck {title header netlist bench params} {
 }
 
 # START OF THE OPERATING POINT
-# The Gm cell's loops, the VTUNE loop and the OTA's common-mode loop make every operating point from
-# the hand nodesets a long gmin or source stepping, which on the extracted OTA has ended on a state off
-# the rails (IBIAS at 15 V at ss_cold) or did not end. So the runner first solves the deck with the
-# OTA's schematic netlist, which converges at every corner, and solves the extracted deck with every
-# node set to that solution's voltage of its net (bench::start). Every node of that second solution
-# becomes a nodeset. The servo then reaches each VF2 by a DC sweep from it, and the held point is
-# solved afresh from the servo's last solution.
+# The runner starts the deck from the schematic solution (bench::start), and the servo then reaches
+# each VF2 by a DC sweep from that start. The held point is solved afresh from the servo's last
+# solution.
 
 # The control section's body in two parts, the servo and the held point after it, without the
 # thread count that each run sets again.
@@ -164,19 +160,14 @@ proc held::parts {deck what} {
     return [list $servo [string range $body [expr {$marker + 14}] end]]
 }
 
-proc held::start {deck folder what netlist} {
-    variable root
-    variable schematic
-    variable ota
-    held::parts $deck $what
-    return [bench::start $deck $folder $what $netlist [file join $root $schematic] {*}$ota]
-}
-
 # The runs of a held deck, the two of the start, the servo and the held point, in subfolders of
 # folder. It returns the held point's log with the servo's figures in front.
 proc held::run {deck folder what netlist} {
+    variable root
+    variable schematic
+    variable ota
     lassign [held::parts $deck $what] servo held
-    set voltages [held::start $deck [file join $folder start] $what $netlist]
+    set voltages [bench::start $deck [file join $folder start] $what $netlist [file join $root $schematic] {*}$ota]
 
     file delete [file join $folder servo balance.ic]
     set log [ngspice::run [file join $folder servo] \
@@ -192,9 +183,6 @@ proc held::run {deck folder what netlist} {
         $what $bench::init]
     return "[join [lmap {name value} $values {string cat "$name = $value"}] \n]\n$log"
 }
-
-
-
 
 # FIGURES OF ONE RUN
 # The printed values with the pole's tau, the PMOS sources' least VSD, the least VDS over VDSAT of the

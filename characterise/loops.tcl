@@ -92,11 +92,7 @@ proc loops::deck {deck cell netlist folder} {
     close $channel
     set broken [file join $folder $cell.broken.spice]
     ngspice::write $broken [loops::broken $text $cell]
-    set included ".include \"[file normalize $netlist]\"\n"
-    if {[string first $included $deck] < 0} {
-        error "loops: the deck does not include $netlist"
-    }
-    set deck [string map [list $included ".include \"[file normalize $broken]\"\n"] $deck]
+    set deck [bench::replaced $deck $netlist $broken loops]
     set stop [string last "\n.endc" $deck]
     if {$stop < 0} {
         error "loops: the bench has no control section"

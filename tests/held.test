@@ -101,7 +101,7 @@ test held-2.9 {a bench without nodesets fails} -body {
 } -returnCodes error -result {held: the bench sets no nodeset to replace}
 
 test held-2.10 {a deck without a control section fails at the start} -body {
-    held::start "* bench\nV1 a 0 1\n.nodeset v(a)=1\n.end\n" [file join $runs no_control] held $schematic
+    held::run "* bench\nV1 a 0 1\n.nodeset v(a)=1\n.end\n" [file join $runs no_control] held $schematic
 } -returnCodes error -result {held: the bench has no control section}
 
 # A deck of one source and an unbiased OTA whose control section prints a servo's figures and
@@ -156,7 +156,7 @@ test held-2.18 {node voltages without VDD fail} -body {
 } -returnCodes error -result {held: start.ic holds no VDD}
 
 test held-2.19 {a deck that does not include the OTA's netlist fails at the start} -body {
-    held::start "* bench\nV1 a 0 1\n.nodeset v(a)=1\n.control\nop\n* HELD POINT\nop\n.endc\n.end\n" \
+    held::run "* bench\nV1 a 0 1\n.nodeset v(a)=1\n.control\nop\n* HELD POINT\nop\n.endc\n.end\n" \
         [file join $runs no_include] held $schematic
 } -returnCodes error -match glob -result {held: the deck does not include */ota.spice}
 

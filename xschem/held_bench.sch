@@ -204,9 +204,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/code.sym} -1100 1500 0 0 {name=CONTROL only_toplevel=false value=".param rpark=1 rtie=1e12
-* The runner's first operating point starts from hand sizing's drains, VTUNE and gate of the PMOS
-* sources, since a start far from them can leave the Gm cell's loops on a state outside the rails. The
-* runner then puts that solution's node voltages in place of these nodesets for the servo.
+* The runner's first operating point, with the OTA's schematic, starts from hand sizing's drains,
+* VTUNE and gate of the PMOS sources, since a start far from them can leave the Gm cell's loops on a
+* state outside the rails. The runner then starts the servo from that solution instead.
 .nodeset v(outp)=\{vref\} v(outn)=\{vref\} v(sump)=\{vref\} v(sumn)=\{vref\} v(mid)=\{vref\} v(vs)=\{vref\}
 + v(vtune)=\{vtune_start\} v(drain1)=\{drain1_start\} v(drain2)=\{drain2_start\}
 + v(xgm.drain101)=\{(drain1_start+drain2_start)/2\} v(xgm.vpg)=\{gate_start\} v(xgm.zeroc)=\{gate_start\} v(xgm.zerot)=\{vtune_start\}
