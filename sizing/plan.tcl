@@ -177,6 +177,10 @@ set mirror(bias_feed_units) 4
 # tail's units plus the load's, and cmfb_tail_units is twice cmfb_diode_units.
 # The averager's resistors set the OTA's gain together with its output resistance, and a small
 # capacitor across each lets the common-mode loop cross over above the pole of the midpoint.
+# The load cascodes' gate VBPC is a source unit's diode at bias_sink_units units of current, four
+# rather than three, and the boosters' pairs are 20 um wide rather than 10 um, since on 30 mismatch
+# samples at ss_cold the loads and the booster tails fell to 38 mV over VDSAT with three units and
+# 10 um (the note OTA, section Mismatch).
 set ota(source_w) 10.0
 set ota(source_l) 1.0
 set ota(tail_w) 10.0
@@ -193,11 +197,11 @@ set ota(sink_l) 0.5
 set ota(sink_units) 4
 set ota(cmfb_sink_units) 12
 set ota(cmfb_diode_units) 4
-set ota(bias_sink_units) 3
+set ota(bias_sink_units) 4
 set ota(ncascode_w) 6.0
 set ota(ncascode_l) 0.35
 set ota(ncascode_units) 4
-set ota(booster_w) 10.0
+set ota(booster_w) 20.0
 set ota(booster_l) 0.6
 set ota(booster_load_w) 2.5
 set ota(booster_load_l) 0.6

@@ -76,12 +76,12 @@ set ota(top_output_load) 1.301e-13
 set ota(top_summing_load) 1.421e-13
 set ota(averager_l) 500.0
 set ota(averager_w) 0.35
-set ota(bias_sink_units) 3
+set ota(bias_sink_units) 4
 set ota(booster_l) 0.6
 set ota(booster_load_l) 0.6
 set ota(booster_load_w) 2.5
 set ota(booster_tail_units) 2
-set ota(booster_w) 10.0
+set ota(booster_w) 20.0
 set ota(bypass_side) 2.7
 set ota(cmfb_diode_units) 4
 set ota(cmfb_l) 0.15

@@ -424,7 +424,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} -1500 -100 0 0 {name=MNC[2:0]
+C {sky130_fd_pr/nfet_01v8.sym} -1500 -100 0 0 {name=MNC[3:0]
 L="tcleval([sizes::value ota sink_l])"
 W="tcleval([sizes::value ota sink_w])"
 nf=1

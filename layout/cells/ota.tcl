@@ -28,8 +28,8 @@ proc cell::ota {sizes} {
     if {[dict get $ota tail_units] % 2} {
         error "ota: ota(tail_units) is [dict get $ota tail_units], not even, so the tail has no common centroid"
     }
-    if {[dict get $ota booster_tail_units] != 2 || [dict get $ota bias_sink_units] != 3} {
-        error "ota: the layout places two booster tail units and three bias sink units, not\
+    if {[dict get $ota booster_tail_units] != 2 || [dict get $ota bias_sink_units] != 4} {
+        error "ota: the layout places two booster tail units and four bias sink units, not\
             [dict get $ota booster_tail_units] and [dict get $ota bias_sink_units]"
     }
 
@@ -145,7 +145,7 @@ proc cell::ota {sizes} {
     set sinks [placement::mirrored [list MSP MSN $sink MCP MCN $steered MCDA MCDB $diode] {} 4 \
         [expr {($sink + $steered + $diode) / 2 + 1}]]
     set middle [expr {([dict get $sinks columns] - 1) / 2}]
-    set sinks [placement::fill $sinks [list MNC [list 0 $middle 2 $middle 3 $middle] MRS [list 1 $middle]]]
+    set sinks [placement::fill $sinks [list MNC [list 0 $middle 1 $middle 2 $middle 3 $middle]]]
     set nmos_ports {OUTP OUTN FOLDP FOLDN GP GN BAP BAN CDA VCMFB YA YB VFR IBIAS VBP V1 XP VBPC VSS}
     set nmos [dict create \
         name ota_sinks \
@@ -180,10 +180,10 @@ proc cell::ota {sizes} {
                 MCN [dict create units $steered d FOLDN g VCMFB s VSS] \
                 MCDA [dict create units $diode d YA g CDA s VSS] \
                 MCDB [dict create units $diode d YB g VCMFB s VSS] \
-                MNC [dict create units 3 d VBPC g IBIAS s VSS] \
-                MRS [dict create units 1 d VFR g IBIAS s VSS]]] \
-            [dict create name bias w [dict get $ota sink_w] l [dict get $ota sink_l] slots {{MNP}} \
-                devices [dict create MNP [dict create units 1 d XP g IBIAS s VSS]]] \
+                MNC [dict create units 4 d VBPC g IBIAS s VSS]]] \
+            [dict create name bias w [dict get $ota sink_w] l [dict get $ota sink_l] slots {{MRS MNP}} matched {} \
+                devices [dict create MRS [dict create units 1 d VFR g IBIAS s VSS] \
+                MNP [dict create units 1 d XP g IBIAS s VSS]]] \
             [dict create name reference w [dict get $ota reference_w] l [dict get $ota reference_l] \
                 slots {{MNH}} devices [dict create MNH [dict create units 1 d V1 g V1 s VSS]]]]]
 

@@ -6,7 +6,7 @@ set ota(pair_units) 40
 set ota(ibias) 1.24e-05
 set ota(averager_l) 500.0
 set ota(averager_w) 0.35
-set ota(bias_sink_units) 3
+set ota(bias_sink_units) 4
 set ota(booster_l) 0.6
 set ota(booster_load_l) 0.6
 set ota(booster_load_w) 2.5
