@@ -33,7 +33,7 @@ CAPACITANCE := build/capacitance/capacitor_array
 all: tools sizing netlists schematics layouts characterise
 
 tools:
-	@for tool in tclsh magic ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in tclsh magic ngspice xschem patch signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f $(MAGICRC) || { echo "missing process kit: $(MAGICRC)"; exit 1; }
 	@test -n "$(CORNERS)" || { echo "no corners in $(CONFIG)"; exit 1; }
 

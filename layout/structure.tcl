@@ -37,9 +37,9 @@ foreach name $cells {
     } else {
         set worst_figure [format "%s %.4f um" [dict get $worst device] [dict get $worst offset]]
     }
-    set figures [format "units %d, dummies %d, rows %d, guard rings %d, worst centroid %s" \
-        [dict get $result units] [dict get $result dummies] [dict get $result rows] [dict get $result rings] \
-        $worst_figure]
+    set figures [format "units %d, dummies %d, held to size %d, rows %d, guard rings %d, worst centroid %s" \
+        [dict get $result units] [dict get $result dummies] [dict get $result sized] [dict get $result rows] \
+        [dict get $result rings] $worst_figure]
     set breaks [dict get $result breaks]
     if {[llength $breaks]} {
         puts [format "%-16s break %s; %s" $name [join $breaks "; "] $figures]

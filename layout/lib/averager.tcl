@@ -327,13 +327,14 @@ proc averager::instances {spec} {
 }
 
 # DESCRIPTION FOR THE STRUCTURE CHECK
-# The two capacitors as one group that no centre holds, each the other's mirror image, in the ring of the
-# body net. The resistors are held to the ring alone.
+# The two capacitors as one group of square MiM units of the spec's side that no centre holds, each the
+# other's mirror image, in the ring of the body net. The resistors are held to the ring alone.
 proc averager::describe {spec} {
     check $spec
     set nets [dict get $spec nets]
     set middle [dict get $nets middle]
-    return [dict create name [dict get $spec name] body [dict get $nets body] \
+    set side [dict get $spec side]
+    return [dict create name [dict get $spec name] body [dict get $nets body] w $side l $side \
         capacitors [dict create \
             CAP [dict create units 1 top $middle bottom [dict get $nets left]] \
             CAN [dict create units 1 top $middle bottom [dict get $nets right]]] \

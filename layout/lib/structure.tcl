@@ -1,14 +1,16 @@
 namespace eval structure {
     namespace export read_mag read_ext merge components reached units groups centroids rows columns line \
-        off_line row_ends ring guard_rings check
+        off_line row_ends ring guard_rings sizes check
     # Layers of the .mag file that make up a device's region, a tap and the metal1 of a ring.
     variable channels {nmos pmos nmoslvt pmoslvt pmoshvt mvnmos mvpmos mimcap mimcapcontact mimcap2 mimcap2contact}
     # Layers of the .mag file that make up the body of a poly resistor, which holds a resistor's record.
     variable resistors {xpolyres ppolyres}
     variable taps {psubdiff psubdiffcont nsubdiff nsubdiffcont}
     variable metal1 {metal1 viali via1}
-    # Lengths in half units of the 0.005 um grid; a centroid may lie one grid step off the centre.
+    # Centres in half units of the 0.005 um grid and sizes in whole units; a centroid may lie one grid
+    # step off the centre.
     variable micron_per_half_unit 0.0025
+    variable micron_per_unit 0.005
     variable step 2
     # Record kinds of the .ext file that the check reads past.
     variable records {timestamp version tech style scale resistclasses parameters port node substrate equiv
@@ -69,8 +71,10 @@ proc structure::read_mag {path} {
 
 # READ A .EXT FILE
 # Returns the list of device records, each a dict of kind (mos, mim or res), model, the point of the
-# record and its terminal nets: g, s and d of a transistor, top and bottom of a capacitor, and r, a and b
-# of a resistor, whose record names the node of its body first and then its two ends.
+# record, its w and l in internal units ("" where the record has none) and its terminal nets: g, s and d
+# of a transistor, top and bottom of a capacitor, and r, a and b of a resistor, whose record names the
+# node of its body first and then its two ends. A w or l that is not a whole number above zero, or that
+# the record gives twice, fails.
 proc structure::read_ext {path} {
     variable records
     set devices {}
@@ -98,7 +102,14 @@ proc structure::read_ext {path} {
             error "structure: $path:$number: device record without its position: '$line'"
         }
         set rest [lrange $line 7 end]
-        while {[llength $rest] && [regexp {^[A-Za-z_][A-Za-z0-9_]*=} [lindex $rest 0]]} {
+        set sizes [dict create]
+        while {[llength $rest] && [regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.*)$} [lindex $rest 0] -> key value]} {
+            if {$key in {w l}} {
+                if {[dict exists $sizes $key] || ![regexp {^[1-9][0-9]*$} $value]} {
+                    error "structure: $path:$number: unreadable size '$key=$value' in '$line'"
+                }
+                dict set sizes $key $value
+            }
             set rest [lrange $rest 1 end]
         }
         # The substrate comes first, then each terminal as net, length and attributes. A net that only
@@ -141,7 +152,9 @@ proc structure::read_ext {path} {
                     a resistor"
             }
         }
-        lappend devices [dict create kind $type model $model x $x0 y $y0 nets $nets]
+        set w [expr {[dict exists $sizes w] ? [dict get $sizes w] : ""}]
+        set l [expr {[dict exists $sizes l] ? [dict get $sizes l] : ""}]
+        lappend devices [dict create kind $type model $model x $x0 y $y0 w $w l $l nets $nets]
     }
     return $devices
 }
@@ -369,9 +382,10 @@ proc structure::layers {layout names} {
 }
 
 # UNITS OF THE LAYOUT
-# Each device record with its region, the bounds of the device layers that hold its point, and the
-# region's centre in half units. A unit with every terminal on one of the body nets is a dummy. The
-# region of a resistor is its body on the resistor layers; a resistor is never a dummy.
+# Each device record with its region, the bounds of the device layers that hold its point, the
+# region's centre in half units, and the record's w and l. A unit with every terminal on one of the
+# body nets is a dummy. The region of a resistor is its body on the resistor layers; a resistor is never
+# a dummy.
 proc structure::units {layout devices bodies} {
     variable channels
     variable resistors
@@ -405,8 +419,8 @@ proc structure::units {layout devices bodies} {
         set on [lsort -unique [dict values $nets]]
         set dummy [expr {$kind ne "res" && [llength $on] == 1 && $on in $bodies}]
         lappend units [dict create kind $kind region $found \
-            x [expr {$x0 + $x1}] y [expr {$y0 + $y1}] nets $nets dummy $dummy \
-            signature [signature $kind $nets]]
+            x [expr {$x0 + $x1}] y [expr {$y0 + $y1}] w [dict get $device w] l [dict get $device l] \
+            nets $nets dummy $dummy signature [signature $kind $nets]]
     }
     return $units
 }
@@ -425,10 +439,13 @@ proc structure::signature {kind nets} {
 }
 
 # MATCHED GROUPS OF A CELL DESCRIPTION
-# Each group with its name, kind, body net, devices, matched devices and mirror pairs. A description
-# holds one group (devices or capacitors), several groups of one body (groups), or blocks, each a
-# description of one or several groups with its own body. Devices with the same terminal nets are one
-# device in the layout, so they join under a name such as "MRP0+MRP1".
+# Each group with its name, kind, body net, devices, matched devices, mirror pairs, and its unit's w and
+# l in internal units. A description holds one group (devices or capacitors), several groups of one body
+# (groups), or blocks, each a description of one or several groups with its own body. Devices with the
+# same terminal nets are one device in the layout, so they join under a name such as "MRP0+MRP1".
+# The unit's w and l in um are the group's own, or the description's where it holds one group; for a
+# capacitor they are the MiM unit's. A group that holds matched devices or mirror pairs needs both, since
+# its units and dummies are held to them; "" stands for a size that a group held by neither leaves out.
 # A group, or a description of one group, may carry two keys:
 #   matched  the list of its devices that are held to the common centroid; without it every device is.
 #            The common centre is the mean centre of the units of the matched devices. A device left out
@@ -440,7 +457,8 @@ proc structure::signature {kind nets} {
 #            device named in no pair is not held by the mirror test. A paired device must stand alone
 #            in the layout, not joined with another, and be paired with another device.
 # A name that is not a device of the group fails, and so does either key on a description of several
-# groups, so that a garbled description never passes.
+# groups, or a size that is not a positive length on the grid, so that a garbled description never
+# passes.
 proc structure::groups {cell} {
     set name [dict get $cell name]
     if {[dict exists $cell blocks] || [dict exists $cell groups]} {
@@ -474,6 +492,7 @@ proc structure::groups {cell} {
 
 # One group from its entries, the description's devices or capacitors, and the group's own keys.
 proc structure::group {name kind cell entries keys} {
+    variable micron_per_unit
     if {![dict exists $cell body]} {
         error "structure: $name: the description has no body net"
     }
@@ -547,8 +566,27 @@ proc structure::group {name kind cell entries keys} {
         }
     }
     set mirrored [expr {[dict exists $cell mirrored] && [dict get $cell mirrored]}]
+
+    # SIZE OF THE UNIT
+    set held [expr {[llength $matched] > 0 || [llength $pairs] > 0}]
+    set size [dict create w "" l ""]
+    foreach key {w l} {
+        if {![dict exists $keys $key]} {
+            if {$held} {
+                error "structure: $name: the group has no $key, which the size of its units is checked against"
+            }
+            continue
+        }
+        set value [dict get $keys $key]
+        if {![string is double -strict $value] || $value <= 0
+            || abs(round($value / $micron_per_unit) * $micron_per_unit - $value) > 1e-9} {
+            error "structure: $name: $key is '$value', not a positive length in um on the\
+                [format %.3f $micron_per_unit] um grid"
+        }
+        dict set size $key [expr {round($value / $micron_per_unit)}]
+    }
     return [dict create name $name kind $kind body [dict get $cell body] devices $devices matched $matched \
-        mirror $pairs ends $ends mirrored $mirrored]
+        mirror $pairs ends $ends mirrored $mirrored held $held w [dict get $size w] l [dict get $size l]]
 }
 
 # ROWS OF UNITS
@@ -869,16 +907,170 @@ proc structure::unit_key {unit} {
     return "[dict get $unit x],[dict get $unit y]"
 }
 
+# SIZES OF UNITS AND DUMMIES
+# Every unit of a group that holds matched devices or mirror pairs has the group's w and l, the units of
+# its devices held to no centre, such as bias devices, too, and so has every dummy beside the group. A
+# dummy stands beside the group of the nearest unit of a group among the units of its row. Where its row
+# holds dummies alone, as the top and bottom rows of a ring of dummy capacitors, it takes the nearest
+# among those of its column, and where that holds dummies alone too, as at a corner of the ring, the
+# nearest of all. A dummy as near to units of two groups of different sizes can't be the dummy of both,
+# which is a break. sets holds the lists of units that stand in rows together: the transistors, and the
+# capacitors of a ring. A unit is named by its row and column among its group's units, as in the
+# orientation, and a dummy among its group's units and dummies. A record without the w or l to check
+# fails as garbled. Returns the breaks and the count of units and dummies held to a size.
+proc structure::sizes {groups units sets} {
+    set owners [dict create]
+    set index 0
+    foreach group $groups {
+        foreach signature [dict values [dict get $group devices]] {
+            dict set owners [list [dict get $group kind] $signature] $index
+        }
+        incr index
+    }
+
+    # DUMMIES BESIDE EACH GROUP
+    set beside [dict create]
+    set breaks {}
+    foreach members $sets {
+        set rows [rows $members]
+        set columns [columns $members]
+        foreach {bands lookup} [list $rows row_of $columns column_of] {
+            set $lookup [dict create]
+            set number 0
+            foreach band $bands {
+                foreach unit $band {
+                    dict set $lookup [unit_key $unit] $number
+                }
+                incr number
+            }
+        }
+        foreach unit $members {
+            if {![dict get $unit dummy]} {
+                continue
+            }
+            set key [unit_key $unit]
+            set row [lindex $rows [dict get $row_of $key]]
+            set column [lindex $columns [dict get $column_of $key]]
+            foreach within [list $row $column $members] {
+                set nearest [nearest $unit $within $owners]
+                if {[llength $nearest]} {
+                    break
+                }
+            }
+            set held [lmap index $nearest {
+                if {![dict get [lindex $groups $index] held]} continue
+                set index
+            }]
+            if {[llength $held] == 0} {
+                continue
+            }
+            set different [lsort -unique [lmap index $nearest {
+                list [dict get [lindex $groups $index] w] [dict get [lindex $groups $index] l]
+            }]]
+            if {[llength $different] > 1} {
+                set named [lsort [lmap index $nearest {
+                    set group [lindex $groups $index]
+                    set size [size_text [dict get $group w] [dict get $group l]]
+                    format "group %s, W/L %s" [dict get $group name] $size
+                }]]
+                lappend breaks "the dummy at [place $unit] stands as near to [lindex $named 0], as to\
+                    [join [lrange $named 1 end] { and }], so it can't be the dummy of both"
+                continue
+            }
+            dict lappend beside [lindex $held 0] $unit
+        }
+    }
+
+    # UNITS AND DUMMIES AGAINST THEIR GROUP
+    set count 0
+    set index 0
+    foreach group $groups {
+        if {![dict get $group held]} {
+            incr index
+            continue
+        }
+        set devices [dict create]
+        dict for {device signature} [dict get $group devices] {
+            dict set devices $signature $device
+        }
+        set own [group_units $group $units]
+        set dummies [expr {[dict exists $beside $index] ? [dict get $beside $index] : {}}]
+        set positions [positions $own]
+        set dummy_positions [positions [concat $own $dummies]]
+        set name [dict get $group name]
+        foreach unit [concat $own $dummies] {
+            incr count
+            if {[dict get $unit dummy]} {
+                set what "the dummy"
+                set every "every dummy beside group $name"
+                set where "beside group $name"
+                lassign [dict get $dummy_positions [unit_key $unit]] row column
+            } else {
+                set what "the unit of [dict get $devices [dict get $unit signature]]"
+                set every "every unit of group $name"
+                set where "of group $name"
+                lassign [dict get $positions [unit_key $unit]] row column
+            }
+            foreach key {w l} {
+                if {[dict get $unit $key] eq ""} {
+                    error "structure: the record of $what at [place $unit] is garbled: it has no $key,\
+                        which $every carries"
+                }
+            }
+            if {[dict get $unit w] != [dict get $group w] || [dict get $unit l] != [dict get $group l]} {
+                lappend breaks "$what in row $row and column $column $where, at [place $unit], is drawn W/L\
+                    [size_text [dict get $unit w] [dict get $unit l]], not the group's\
+                    [size_text [dict get $group w] [dict get $group l]]"
+            }
+        }
+        incr index
+    }
+    return [dict create breaks $breaks count $count]
+}
+
+# The indices of the groups whose units stand nearest the dummy among the given units, by the distance
+# between centres.
+proc structure::nearest {dummy units owners} {
+    set least ""
+    set found {}
+    foreach unit $units {
+        set key [list [dict get $unit kind] [dict get $unit signature]]
+        if {[dict get $unit dummy] || ![dict exists $owners $key]} {
+            continue
+        }
+        set dx [expr {[dict get $unit x] - [dict get $dummy x]}]
+        set dy [expr {[dict get $unit y] - [dict get $dummy y]}]
+        set distance [expr {$dx * $dx + $dy * $dy}]
+        if {$least eq "" || $distance < $least} {
+            set least $distance
+            set found {}
+        }
+        if {$distance == $least} {
+            lappend found [dict get $owners $key]
+        }
+    }
+    return [lsort -unique -integer $found]
+}
+
+# A size in internal units as messages give it, W/L in um.
+proc structure::size_text {w l} {
+    if {$w eq "" || $l eq ""} {
+        return "not given"
+    }
+    return "[micron [expr {2 * $w}]]/[micron [expr {2 * $l}]] um"
+}
+
 # CHECK ONE CELL
 # Reads the flat layout and the device records of one cell and checks its matched groups against the
 # description's membership and body nets: each group's matched devices on its common centre and its
 # mirror pairs about its vertical axis (structure::groups tells the keys matched and mirror), each
 # group's units in their orientation and on its grid of columns, every row of transistors between two
-# dummies, the capacitor units of a group with matched devices in a ring of dummy capacitors, and
-# every device, resistors too, inside a closed guard ring. Resistors are no
-# matched units and stand in no row. Returns a dict: breaks (a list of messages) and the figures of the
-# summary line: worst (the centroid furthest off its centre, "" where no device is matched), units (of
-# transistors and capacitors), dummies, rows, rings and resistors. A file that cannot be read fails.
+# dummies, the capacitor units of a group with matched devices in a ring of dummy capacitors, the units
+# and dummies of each group held by either key at the group's size, and every device, resistors too,
+# inside a closed guard ring. Resistors are no matched units and stand in no row. Returns a dict: breaks
+# (a list of messages) and the figures of the summary line: worst (the centroid furthest off its
+# centre, "" where no device is matched), units (of transistors and capacitors), dummies, sized (the
+# units and dummies held to a size), rows, rings and resistors. A file that cannot be read fails.
 proc structure::check {cell mag ext} {
     variable step
     set layout [read_mag $mag]
@@ -966,6 +1158,10 @@ proc structure::check {cell mag ext} {
     }
     set row_count [expr {[llength $mos_rows] + [llength $mim_rows] + [llength $free_rows]}]
 
+    # SIZES
+    set sizes [sizes $groups $units [list $mos $mim]]
+    lappend breaks {*}[dict get $sizes breaks]
+
     # GUARD RINGS
     # A unit's body is its group's, or a dummy's net; a unit of no group has none.
     set units [lmap unit $units {
@@ -985,8 +1181,8 @@ proc structure::check {cell mag ext} {
         incr dummies [dict get $unit dummy]
     }
     set unit_count [expr {[llength $mos] + [llength $mim] + [llength $mim_free]}]
-    return [dict create breaks $breaks worst $worst units $unit_count \
-        dummies $dummies rows $row_count rings [dict get $rings count] resistors [llength $res]]
+    return [dict create breaks $breaks worst $worst units $unit_count dummies $dummies \
+        sized [dict get $sizes count] rows $row_count rings [dict get $rings count] resistors [llength $res]]
 }
 
 # ROW ENDS
