@@ -481,11 +481,12 @@ Structure check
 ---------------
 
 Extraction cannot see whether a matched group still shares one centre, whether a row end lost its
-dummy or whether a guard ring is broken, so ``make structure`` checks these on every matched cell.
-``layout/flatten.tcl`` reads the cell's GDS back into Magic, flattens it and extracts the flat cell.
-``layout/structure.tcl`` then reads only that flat .mag and its .ext device records. From the cell
-description it takes each group's membership, the terminal nets of each device, and each group's
-body net. A cell of two cascoded mirrors has six groups and two bodies, VSS and VDD.
+dummy or whether a guard ring is broken, so ``make structure`` checks these on every matched cell,
+and the size of every matched unit. ``layout/flatten.tcl`` reads the cell's GDS back into Magic,
+flattens it and extracts the flat cell. ``layout/structure.tcl`` then reads only that flat .mag and
+its .ext device records. From the cell description it takes each group's membership, the terminal
+nets of each device, each group's body net and the W and L of its unit. A cell of two cascoded
+mirrors has six groups and two bodies, VSS and VDD.
 
 - **Centroids.** Each device record is a unit, placed at the centre of the device layers that hold
   its point (the channel, or the MiM). Units are told apart by gate and the unordered source and
@@ -518,6 +519,15 @@ body net. A cell of two cascoded mirrors has six groups and two bodies, VSS and 
   be dummies with a unit in every column, and every row must begin and end with a dummy in the
   first and the last column, so the dummy ring is closed unit by unit. Columns are formed like
   rows, from units that overlap across.
+- **Sizes.** A matched array is only matched while its units are identical, and lvs merges parallel
+  units within its size tolerance, so it does not see a unit of another size. Every unit of a
+  matched or mirrored group must have the group's W and L, which the check reads from the w and l
+  of the unit's device record, in internal units of 0.005 um. This holds the group's devices that
+  no centre holds too, such as the OTA's bias units, and the MiM unit of a capacitor group. Every
+  dummy beside such a group must have the group's W and L as well. A unit that differs is a break
+  named with its device, its row and column among the group's units, its place, and its drawn and
+  expected W/L. A dummy that differs is named the same way, with its row and column among the
+  group's units and dummies.
 - **Guard rings.** A piece of tap whose bounds hold devices is a ring. A fill starts outside the
   ring and runs on a grid cut at every edge, so a gap of one grid step lets it through. It runs
   once with the ring's tap as the only wall and once with the metal1 that lies on that tap. If it
@@ -549,20 +559,26 @@ body net. A cell of two cascoded mirrors has six groups and two bodies, VSS and 
 A unit on nets of no device and no dummy is also a break. A missing or unreadable file, a subcell
 in the flat layout, a cell without devices, a description without a group, a block without a body
 net, a group without devices, a pair or a matched device that the group does not hold, and a device
-kind other than a transistor, a MiM or a poly resistor fail the check.
+kind other than a transistor, a MiM or a poly resistor fail the check. So do a matched or mirrored
+group without its W or L, a record of one of its units or dummies without w or l, and a w or l in any
+record that is not a whole number above zero.
 
-The figures below come from ``make structure`` on the commit that repaired the OTA for the corner
-crossings. All five cells show a worst centroid offset of 0.0000 um.
+The figures below come from ``make structure`` on the commit that added the size rule. All five
+cells show a worst centroid offset of 0.0000 um. The units count the dummies, and the units held to
+size count every unit and dummy that the size rule holds.
 
-================  =====  =======  ====  ===========  ===============
-cell              units  dummies  rows  guard rings  result
-================  =====  =======  ====  ===========  ===============
-cc_pair           8      4        2     1            pass
-triode_array      22     4        2     1            pass
-capacitor_array   48     24       6     1            pass
-reference_mirror  128    18       9     2            pass
-ota               294    64       31    7            pass
-================  =====  =======  ====  ===========  ===============
+================  =====  =======  =============  ====  ===========  ===============
+cell              units  dummies  held to size   rows  guard rings  result
+================  =====  =======  =============  ====  ===========  ===============
+cc_pair           8      4        8              2     1            pass
+triode_array      22     4        22             2     1            pass
+capacitor_array   48     24       48             6     1            pass
+reference_mirror  128    18       128            9     2            pass
+ota               294    64       286            31    7            pass
+================  =====  =======  =============  ====  ===========  ===============
+
+The OTA's eight units left out are the booster pairs' four units and their four dummies, which no
+matched device or pair holds.
 
 Test structure-5.1 builds the triode array, runs the check's reading of it, and compares each
 device's units and centroid with the placement that the description gives. Test structure-8.1 does
@@ -661,6 +677,80 @@ case                          layout                                     check
 Tests structure-7.9 to 7.11 fail a block without a body net, a group without devices and a
 description without blocks.
 
+Sizes of units and dummies
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each cell description gives its groups' W and L in um from the sizes source. cc_pair, triode_array
+and capacitor_array give them for their one group, the cascoded mirror and the OTA's arrays for each
+group, and the averager gives its MiM side as both. The check turns them into whole grid units. It
+fails a matched or mirrored group without them, and a size that is not a positive length on the
+0.005 um grid, while a group that is neither needs none (tests structure-15.25 to 15.27).
+Test structure-15.28 holds every group of the five cells to the sizes source.
+
+A dummy stands beside the group of the nearest unit of a group in its row, by the distance between
+centres. The top and bottom rows of a ring of dummy capacitors hold dummies alone, so a dummy there
+takes the nearest unit in its column, and a corner of the ring, whose column holds dummies alone too,
+the nearest unit of all.
+
+A dummy as near to units of two groups of different sizes can't be the dummy of both, and is a break
+of its own. Two groups of different sizes in one row therefore need a dummy of each size between
+them. None of the five cells has such a dummy. On the flat layouts of ``make structure`` on the
+commit that added the size rule, the only dummies with a unit of a group on both sides in their row
+are one in the middle of a row of the OTA's source group, one in the middle of a row of its PMOS
+cascode group, and the two between the booster blocks, whose groups share one size.
+
+A random mutation run drew one of the 40 units of M2 in the OTA's input pair 4 um wide instead of
+5 um, in the layout alone, and found that it passed lvs, which merges the parallel units within its
+size tolerance, and the structure check. We wrote each case below before the size rule and ran the
+earlier check on it, which passed every one. The two OTA cases are patches in ``tests/cases/`` that
+the test applies to a copy of the layout Tcl before it builds and flattens the OTA from the copy.
+The hand-written cases draw every channel alike and give each unit's size in its device record
+alone, since the check reads each size there.
+
+==================================  ======================================  =====================================
+case                                change                                  now
+==================================  ======================================  =====================================
+``ota_pair_unit_narrow.patch``      the first unit of M2 in ota_pair        the unit of M2 in row 1 and column 1
+                                    drawn 4 um wide                         of group ota_pair pair is drawn W/L
+                                                                            4.000/0.150 um, not 5.000/0.150 um
+                                                                            (structure-15.1)
+``ota_pair_unit_long.patch``        the first unit of M1 in ota_pair        named in row 1 and column 2, drawn
+                                    drawn 0.20 um long                      5.000/0.200 um (structure-15.2)
+``structure_narrow``                a unit of MB one grid step narrower     named with its row, column and W/L
+                                                                            (structure-15.3)
+``structure_wide``                  the same unit one step wider            named the same way (structure-15.4)
+``structure_long``                  a unit of MA one grid step longer       named the same way (structure-15.5)
+``structure_short``                 the same unit one step shorter          named the same way (structure-15.6)
+``structure_dummy_size``            a dummy one step wider and another      both named beside group case
+                                    one step shorter                        (structure-15.7)
+``structure_no_width``              a unit's record without w               fails as garbled (structure-15.8),
+                                                                            but passes in a group that is
+                                                                            neither matched nor mirrored
+                                                                            (structure-15.10)
+``structure_no_length``             a dummy's record without l              fails as garbled (structure-15.9)
+``structure_size_garbled``          w=9.5                                   fails on reading (structure-15.11),
+                                                                            as do abc, 0, 010, -10, an empty
+                                                                            value and a w given twice
+                                                                            (structure-15.12 to 15.17)
+``structure_between_left``          a dummy between groups of 0.05 and      passes at the nearer group's size
+                                    0.06 um, 0.025 um nearer the first      (structure-15.18). At the other's it
+                                                                            is named beside the nearer group
+                                                                            (structure-15.19)
+``structure_between_right``         the same dummy 0.025 um nearer the      passes and breaks the same way
+                                    second group                            (structure-15.20 and 15.21)
+``structure_between``               the same dummy as near to both          a break that names both groups, in
+                                                                            either order of the groups
+                                                                            (structure-15.22). Groups of one
+                                                                            size pass (structure-15.23)
+``structure_mim_sizes``             dummies of the capacitor ring's top     three breaks, each beside group case
+                                    row, bottom row and a corner, each      (structure-15.24)
+                                    one step off in W or L
+==================================  ======================================  =====================================
+
+Test structure-15.29 runs the check on the five built cells, which pass and hold every unit and
+dummy to size but the booster pairs'. Each OTA case builds a patched OTA. In a run of the structure
+tests on the commit that added the size rule, tests structure-15.1 and 15.2 took 5.0 s and 3.8 s.
+
 The ring and dummy faults
 -------------------------
 
@@ -706,6 +796,8 @@ What is not covered yet
 - The orientation rule holds matched and mirrored devices only, so a bias unit of the OTA held to
   no centre may stand the other way round unseen. The column rule needs two units side by side in
   a group's rows, so the OTA's groups of one unit, such as MNP and MNH, are held to no column.
+- The booster pairs' units and dummies are held to no size, as their groups hold no matched device
+  and no pair.
 - The capacitor array is measured at tt only. The cfsweep bench scales it in step 5.
 - The ports of the arrays are labelled on spines inside the ring. The top layout reaches them on
   metal2 over the ring. The reference mirror's ports already leave its cell on metal3.

@@ -14,8 +14,8 @@ On a fresh machine with the tools below, from the repository root:
 
 `make sizes` takes a new `sizing/sizes.tcl` from hand sizing after a change of the plan or the models.
 `make schematics` draws the schematics and benches as SVG under `build/schematic`, which the notes
-show. `make structure` checks the centroids, row-end dummies and guard rings of every matched cell on its
-built layout.
+show. `make structure` checks the centroids, row-end dummies, unit sizes and guard rings of every matched
+cell on its built layout.
 `make signoff` runs the project's sign-off on what `make` built. `.ci/run` installs what Debian serves,
 runs `make test`, `make`, `make structure` and the whole sign-off, and prints the pending list.
 
@@ -26,7 +26,8 @@ runs `make test`, `make`, `make structure` and the whole sign-off, and prints th
   also takes the extracted netlist of the capacitor array from `signoff extract`.
 - Magic with the sky130A kit under `$PDK_ROOT`, netgen and ngspice, which sign-off drives.
 - xschem 3.4 with the kit's xschem set-up, which netlists the drawn schematics under `xschem/`.
-- tclsh 8.6 with tcltest, and GNU make.
+- tclsh 8.6 with tcltest, GNU make, and GNU patch, with which the tests plant a fault in a copy of the
+  layout Tcl.
 
 ## Folders
 
