@@ -563,9 +563,10 @@ kind other than a transistor, a MiM or a poly resistor fail the check. So do a m
 group without its W or L, a record of one of its units or dummies without w or l, and a w or l in any
 record that is not a whole number above zero.
 
-The figures below come from ``make structure`` on the commit that added the size rule. All five
-cells show a worst centroid offset of 0.0000 um. The units count the dummies, and the units held to
-size count every unit and dummy that the size rule holds.
+The figures below come from ``make structure`` on the commit that gave the OTA its fourth bias sink
+unit, after the size rule came in. All five cells show a worst centroid offset of 0.0000 um. The
+units count the dummies, and the units held to size count every unit and dummy that the size rule
+holds.
 
 ================  =====  =======  =============  ====  ===========  ===============
 cell              units  dummies  held to size   rows  guard rings  result
@@ -574,7 +575,7 @@ cc_pair           8      4        8              2     1            pass
 triode_array      22     4        22             2     1            pass
 capacitor_array   48     24       48             6     1            pass
 reference_mirror  128    18       128            9     2            pass
-ota               294    64       286            31    7            pass
+ota               295    64       287            31    7            pass
 ================  =====  =======  =============  ====  ===========  ===============
 
 The OTA's eight units left out are the booster pairs' four units and their four dummies, which no

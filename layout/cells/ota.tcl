@@ -181,8 +181,9 @@ proc cell::ota {sizes} {
                 MCDA [dict create units $diode d YA g CDA s VSS] \
                 MCDB [dict create units $diode d YB g VCMFB s VSS] \
                 MNC [dict create units 4 d VBPC g IBIAS s VSS]]] \
-            [dict create name bias w [dict get $ota sink_w] l [dict get $ota sink_l] slots {{MRS MNP}} matched {} \
-                devices [dict create MRS [dict create units 1 d VFR g IBIAS s VSS] \
+            [dict create name bias w [dict get $ota sink_w] l [dict get $ota sink_l] slots {{MRS MNP}} \
+                matched {} mirror {MRS MNP} devices [dict create \
+                MRS [dict create units 1 d VFR g IBIAS s VSS] \
                 MNP [dict create units 1 d XP g IBIAS s VSS]]] \
             [dict create name reference w [dict get $ota reference_w] l [dict get $ota reference_l] \
                 slots {{MNH}} devices [dict create MNH [dict create units 1 d V1 g V1 s VSS]]]]]
