@@ -79,21 +79,97 @@ proc bench::net {node} {
 }
 
 # START OF THE OPERATING POINT
-# From the hand nodesets, an operating point of an extracted cell in a bench with loops around it can
-# go through gmin or source stepping and end on a state off the rails. So a bench first solves its deck
-# with the cell's schematic netlist, and then the deck with every node of the extracted cell set to
-# that solution's voltage of its net. Every node of that second solution becomes a nodeset of the
-# bench's own runs.
+# From the bench's own nodesets, an operating point of an extracted cell in a bench with loops around
+# it can go through gmin or source stepping and end on a state off the rails. So a bench first solves
+# its deck with the cell's schematic netlist, started from hand sizing's voltages of the nets that set
+# the cell's point, and then the deck with every node of the extracted cell set to that solution's
+# voltage of its net. Every node of that second solution becomes a nodeset of the bench's own runs.
+# Gmin stepping can also end on a false point inside the rails, so after each solve every net with a
+# hand voltage must lie within its window of it, or the bench fails.
 
 # The deck's operating point from the schematic solution, as node voltages. The deck includes the
-# cell's netlist, and instance is the deck's instance of the cell.
-proc bench::start {deck folder what netlist schematic cell instance} {
-    set drawn [bench::replaced $deck $netlist $schematic $what]
+# cell's netlist, and instance is the deck's instance of the cell. hand is a dict of the cell's nets
+# to their voltages by hand sizing, and windows the greatest distance of each of those nets from its
+# hand voltage. Each solve's distances go to distances.txt in its folder.
+proc bench::start {deck folder what netlist schematic cell instance hand windows} {
+    set drawn [bench::begun $deck $netlist $schematic $cell $instance $hand $what]
     set voltages [bench::solved $drawn [file join $folder schematic] $what]
+    bench::checked $voltages [bench::ports $drawn $schematic $cell $instance $what] $instance $hand $windows \
+        [file join $folder schematic] "$what: the schematic start"
+
     set inside [string tolower $instance].*
     set outside [dict filter $voltages script {node value} {expr {![string match $inside $node]}}]
     set mapped [bench::mapped $voltages $deck $netlist $cell $instance $what]
-    return [bench::solved [bench::started $deck [dict merge $outside $mapped] $what] [file join $folder extracted] $what]
+    set voltages [bench::solved [bench::started $deck [dict merge $outside $mapped] $what] [file join $folder extracted] $what]
+    bench::checked $voltages [bench::ports $deck $netlist $cell $instance $what] $instance $hand $windows \
+        [file join $folder extracted] "$what: the extracted start"
+    return $voltages
+}
+
+# The deck of the schematic start: the cell's schematic netlist in place of its netlist, and the
+# bench's own nodesets, of the nodes outside the cell and of its other cells, with the cell's nets
+# from hand sizing in place of any of them on the same node.
+proc bench::begun {deck netlist schematic cell instance hand what} {
+    if {![dict size $hand]} {
+        error "$what: hand sizing gives no voltage of a net of $cell"
+    }
+    set drawn [bench::replaced $deck $netlist $schematic $what]
+    set ports [bench::ports $drawn $schematic $cell $instance $what]
+    set nodes [bench::own $drawn $what]
+    dict for {net value} $hand {
+        dict set nodes [bench::node $net $ports $instance] $value
+    }
+    return [bench::started $drawn $nodes $what]
+}
+
+# The deck's node of a net of the cell: the deck's node on a port, or the net under the instance.
+proc bench::node {net ports instance} {
+    set net [string toupper $net]
+    if {[dict exists $ports $net]} {
+        return [dict get $ports $net]
+    }
+    return [string tolower "$instance.$net"]
+}
+
+# The bench's own nodesets, as a dict of node to value as the deck writes it, an expression in braces
+# or a number. A nodeset statement that holds anything else fails.
+proc bench::own {deck what} {
+    set pair {[vV]\(([^()\s]+)\)\s*=\s*(\{[^{}]*\}|[^\s{}]+)}
+    set nodes {}
+    foreach statement [regexp -all -inline -line {^\.nodeset\s.*(?:\n\+.*)*$} $deck] {
+        set text [string range [regsub -all {\n\+} $statement " "] 8 end]
+        if {[string trim [regsub -all $pair $text ""]] ne ""} {
+            error "$what: the bench's nodeset '[string trim $statement]' does not parse"
+        }
+        foreach {- node value} [regexp -all -inline $pair $text] {
+            dict set nodes [string tolower $node] $value
+        }
+    }
+    return $nodes
+}
+
+# The deck's node on each port of the cell, as a dict of the port in capitals to the node.
+proc bench::ports {deck netlist cell instance what} {
+    if {![file isfile $netlist]} {
+        error "$what: there is no netlist $netlist"
+    }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
+        error "$what: $netlist has no subcircuit $cell"
+    }
+    if {![regexp -nocase -line "^$instance\\s+(.*)\\s+$cell\\s*\$" $deck -> nodes]} {
+        error "$what: the deck has no instance $instance of $cell"
+    }
+    if {[llength $ports] != [llength $nodes]} {
+        error "$what: $instance has [llength $nodes] nodes and $cell of $netlist [llength $ports] ports"
+    }
+    set result {}
+    foreach port $ports node $nodes {
+        dict set result [string toupper $port] [string tolower $node]
+    }
+    return $result
 }
 
 # The deck with its include of one netlist turned into an include of another.
@@ -124,22 +200,7 @@ proc bench::written {path what} {
 # port. The ports themselves are the deck's nodes, and a node whose net the solution lacks is left
 # out.
 proc bench::mapped {voltages deck netlist cell instance what} {
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
-        error "$what: $netlist has no subcircuit $cell"
-    }
-    if {![regexp -nocase -line "^$instance\\s+(.*)\\s+$cell\\s*\$" $deck -> nodes]} {
-        error "$what: the deck has no instance $instance of $cell"
-    }
-    if {[llength $ports] != [llength $nodes]} {
-        error "$what: $instance has [llength $nodes] nodes and $cell of $netlist [llength $ports] ports"
-    }
-    set outside {}
-    foreach port $ports node $nodes {
-        dict set outside [string toupper $port] [string tolower $node]
-    }
+    set outside [bench::ports $deck $netlist $cell $instance $what]
     set instance [string tolower $instance]
 
     set mapped {}
@@ -159,6 +220,74 @@ proc bench::mapped {voltages deck netlist cell instance what} {
         }
     }
     return $mapped
+}
+
+# DISTANCE FROM HAND SIZING
+# Each net of the cell with a hand voltage, as a dict of the net to the node of the solution that lies
+# farthest from it, that node's voltage and its distance. A net's nodes are the deck's node on its port
+# and every piece of it under the instance. A net that the solution lacks fails, and so does a hand
+# voltage that is not a number.
+proc bench::distances {voltages ports instance hand what} {
+    set inside [string tolower $instance].
+    set pieces {}
+    foreach node [dict keys $voltages] {
+        if {[string first $inside $node] == 0} {
+            dict lappend pieces [bench::net [string range $node [string length $inside] end]] $node
+        }
+    }
+    set result {}
+    dict for {net value} $hand {
+        set net [string toupper $net]
+        set expected [ngspice::number $value "hand sizing's voltage of $net" $what]
+        set nodes [expr {[dict exists $pieces $net] ? [dict get $pieces $net] : {}}]
+        if {[dict exists $ports $net] && [dict exists $voltages [dict get $ports $net]]} {
+            lappend nodes [dict get $ports $net]
+        }
+        if {![llength $nodes]} {
+            error "$what: the solution holds no node of net $net"
+        }
+        set farthest {}
+        foreach node $nodes {
+            set voltage [dict get $voltages $node]
+            set distance [expr {abs($voltage - $expected)}]
+            if {$farthest eq "" || $distance > [dict get $farthest distance]} {
+                set farthest [dict create node $node voltage $voltage hand $expected distance $distance]
+            }
+        }
+        dict set result $net $farthest
+    }
+    return $result
+}
+
+# The distances, each against its net's window. A net past its window, or one without a window or
+# with a window that is not a number, fails.
+proc bench::within {distances windows what} {
+    set misses {}
+    dict for {net row} $distances {
+        if {![dict exists $windows $net]} {
+            error "$what: net $net has no window"
+        }
+        set window [ngspice::number [dict get $windows $net] "the window of net $net" $what]
+        if {[dict get $row distance] > $window} {
+            lappend misses [format "%s on %s at %.6g V, %.4g V from hand sizing's %.6g V, past its window of %.4g V" \
+                $net [dict get $row node] [dict get $row voltage] [dict get $row distance] [dict get $row hand] $window]
+        }
+    }
+    if {[llength $misses]} {
+        error "$what ended on a false point: [join $misses {; }]"
+    }
+}
+
+# The distances of a solution, written to distances.txt in folder and then held to their windows.
+proc bench::checked {voltages ports instance hand windows folder what} {
+    set distances [bench::distances $voltages $ports $instance $hand $what]
+    set lines [list "net node voltage hand distance"]
+    dict for {net row} $distances {
+        lappend lines [format "%s %s %.6g %.6g %.6g" $net [dict get $row node] [dict get $row voltage] \
+            [dict get $row hand] [dict get $row distance]]
+    }
+    ngspice::write [file join $folder distances.txt] [join $lines \n]\n
+    bench::within $distances $windows $what
 }
 
 # The node voltages that ngspice's wrnodev wrote. A line that is neither a comment nor a node voltage

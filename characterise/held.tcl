@@ -24,14 +24,15 @@ namespace eval held {
 # VREF, IBIAS and IREF from the sizes source, the top cell's wiring, C1 of the drawn units at the
 # corner, the summing nodes' level that the N*I_R outputs see, the servo's first VF2, and starting
 # points for the operating point from hand sizing: the diode drains at VREF plus the VGS of M1 and
-# M2, VTUNE, and the PMOS sources' gate at VDD less their VSG.
+# M2, VTUNE, the PMOS sources' gate at VDD less their VSG, and the reference mirror's gates.
 proc held::parameters {sizes_path points_path corner c1} {
     set sizes [sizes::read $sizes_path]
     set bias [sizes::require $sizes bias {vref ir}]
     set ota [sizes::require $sizes ota {ibias top_output_load top_summing_load}]
     set figures [sizes::read $points_path]
     set point {}
-    foreach key {vgs_m1 vgs_m2 vtune vdd source_vsg mirror_summing_mid} {
+    foreach key {vgs_m1 vgs_m2 vtune vdd source_vsg mirror_summing_mid mirror_gate_n mirror_gate_p mirror_bias_n
+        mirror_bias_p} {
         if {![dict exists $figures $corner $key]} {
             error "held: hand sizing gives no $key for corner $corner in $points_path"
         }
@@ -46,7 +47,11 @@ proc held::parameters {sizes_path points_path corner c1} {
         drain2_start [format %.6g [expr {$vref + [dict get $point vgs_m2]}]] \
         vtune_start [format %.6g [dict get $point vtune]] \
         gate_start [format %.6g [expr {[dict get $point vdd] - [dict get $point source_vsg]}]] \
-        summing [format %.6g [dict get $point mirror_summing_mid]] vf2_start $held::first]
+        summing [format %.6g [dict get $point mirror_summing_mid]] vf2_start $held::first \
+        mirror_gate_n [format %.6g [dict get $point mirror_gate_n]] \
+        mirror_gate_p [format %.6g [dict get $point mirror_gate_p]] \
+        mirror_bias_n [format %.6g [dict get $point mirror_bias_n]] \
+        mirror_bias_p [format %.6g [dict get $point mirror_bias_p]]]
 }
 
 # C1 AT THE CORNER
@@ -139,9 +144,10 @@ proc held::deck {title header netlist bench params} {
 }
 
 # START OF THE OPERATING POINT
-# The runner starts the deck from the schematic solution (bench::start), and the servo then reaches
-# each VF2 by a DC sweep from that start. The held point is solved afresh from the servo's last
-# solution.
+# The runner starts the deck from the schematic solution (bench::start), which starts from the bench's
+# own nodesets of the Gm cell and the reference mirror and hand sizing's voltages of the OTA's nets, and
+# the servo then reaches each VF2 by a DC sweep from that start. The held point is solved afresh from
+# the servo's last solution.
 
 # The control section's body in two parts, the servo and the held point after it, without the
 # thread count that each run sets again.
@@ -161,13 +167,15 @@ proc held::parts {deck what} {
 }
 
 # The runs of a held deck, the two of the start, the servo and the held point, in subfolders of
-# folder. It returns the held point's log with the servo's figures in front.
-proc held::run {deck folder what netlist} {
+# folder. hand holds the OTA's nets with their voltages by hand sizing. It returns the held point's log
+# with the servo's figures in front.
+proc held::run {deck folder what netlist hand} {
     variable root
     variable schematic
     variable ota
     lassign [held::parts $deck $what] servo held
-    set voltages [bench::start $deck [file join $folder start] $what $netlist [file join $root $schematic] {*}$ota]
+    set voltages [bench::start $deck [file join $folder start] $what $netlist [file join $root $schematic] {*}$ota \
+        $hand $ota::windows]
 
     file delete [file join $folder servo balance.ic]
     set log [ngspice::run [file join $folder servo] \
@@ -208,7 +216,7 @@ proc held::measure {bench points_path sizes_path cell corner header netlist fold
     set deck [held::deck "Held bench" $header $netlist $bench $params]
     set transistors [ota::transistors [file join $root build netlist $cell.spice] $cell]
     set deck [ota::margin_deck $deck xgm $transistors]
-    set log [held::run $deck $folder held $netlist]
+    set log [held::run $deck $folder held $netlist [ota::hand_nodes $sizes_path $points_path $corner]]
     set values [bench::require [bench::values $log held] $printed held]
     set rows [ota::margins $log $transistors]
     set lines [lmap row $rows {

@@ -110,7 +110,8 @@ proc loops::measure {bench points_path sizes_path cell corner header netlist fol
     set deck [held::deck "Loops bench" $header $netlist $bench $params]
     file mkdir $folder
     set deck [loops::deck $deck $cell [file join $held::root build netlist $cell.spice] $folder]
-    set values [bench::values [held::run $deck $folder loops $netlist] loops]
+    set hand [ota::hand_nodes $sizes_path $points_path $corner]
+    set values [bench::values [held::run $deck $folder loops $netlist $hand] loops]
     foreach figure $figures {
         set low [regsub {_pm_deg$} $figure _low_db]
         if {[dict get [bench::require $values $low loops] $low] < 20} {

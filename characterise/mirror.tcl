@@ -7,8 +7,13 @@ source [file join [file dirname $here] layout lib sizes.tcl]
 source [file join $here bench.tcl]
 
 namespace eval mirror {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable outputs {source_ir sink_ir source_nir sink_nir}
     variable points {low mid high}
+
+    # Each gate's window about its hand voltage: twice the largest distance from it over the bench's 11
+    # corners and 30 mismatch samples, on the schematic and on the extracted mirror, rounded up to 10 mV.
+    variable windows {IREF 0.02 VGP 0.07 VCN 0.08 VCP 0.1}
 }
 
 # NODE VOLTAGES OF A CORNER
@@ -33,6 +38,23 @@ proc mirror::nodes {points_path corner} {
         }
     }
     return $nodes
+}
+
+# GATES OF A CORNER
+# The voltages that hand sizing gives for the mirror's gates at the corner, as a dict of net to value:
+# IREF and VGP of the NMOS and PMOS mirrors, and VCN and VCP of the cascodes' bias, each rounded to six
+# digits.
+proc mirror::gates {points_path corner} {
+    set figures [sizes::read $points_path]
+    set gates [dict create]
+    foreach {net key} {IREF mirror_gate_n VGP mirror_gate_p VCN mirror_bias_n VCP mirror_bias_p} {
+        if {![dict exists $figures $corner $key]} {
+            error "mirror: hand sizing gives no $key for corner $corner in $points_path"
+        }
+        set value [ngspice::number [dict get $figures $corner $key] "$points_path ${corner}($key)" mirror]
+        dict set gates $net [format %.6g $value]
+    }
+    return $gates
 }
 
 # FIGURES
@@ -74,14 +96,24 @@ proc mirror::figures {values nodes nominal} {
 }
 
 # ONE RUN
-# Returns the figures as lines "name = number".
+# The bench starts from the schematic solution, and that from hand sizing's gates (bench::start), since
+# from no start ngspice went to gmin stepping at most corners. Returns the figures as lines
+# "name = number".
 proc mirror::measure {bench points_path sizes_path corner header netlist folder} {
+    variable root
+    variable windows
     set sizes [sizes::read $sizes_path]
     set bias [sizes::require $sizes bias {ir nir}]
     set nodes [mirror::nodes $points_path $corner]
-    set params [dict merge [dict create ir [format %.6g [dict get $bias ir]]] $nodes]
+    set gates [mirror::gates $points_path $corner]
+    set params [dict merge [dict create ir [format %.6g [dict get $bias ir]]] $nodes \
+        [dict create gate_n [dict get $gates IREF] gate_p [dict get $gates VGP] bias_n [dict get $gates VCN] \
+            bias_p [dict get $gates VCP]]]
     set deck [bench::deck "reference mirror bench" $header $netlist $bench $params mirror]
-    set log [ngspice::run $folder $deck mirror $bench::init]
+    set schematic [file join $root build netlist reference_mirror.spice]
+    set voltages [bench::start $deck [file join $folder start] mirror $netlist $schematic reference_mirror XDUT \
+        $gates $windows]
+    set log [ngspice::run [file join $folder bench] [bench::started $deck $voltages mirror] mirror $bench::init]
     set figures [mirror::figures [bench::values $log mirror] $nodes [expr {[dict get $bias nir] / [dict get $bias ir]}]]
     return [bench::lines $figures]
 }

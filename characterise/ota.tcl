@@ -9,6 +9,12 @@ source [file join $here bench.tcl]
 namespace eval ota {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable figures {output_cm_mv offset_mv idd_ua dc_gain_db ugf_mhz pm_deg}
+
+    # Each net's window about its hand voltage: twice the largest distance from it over the bench's 11
+    # corners and 60 mismatch samples, on the schematic and on the extracted OTA, rounded up to 10 mV,
+    # the same for the P and N nets of a pair.
+    variable windows {OUTP 0.04 OUTN 0.04 MID 0.02 INP 0.03 INN 0.03 FOLDP 0.08 FOLDN 0.08 VFR 0.05
+        TAIL 0.06 V1 0.1 IBIAS 0.05 VBP 0.08 VBPC 0.11 GP 0.13 GN 0.13 VCMFB 0.07}
 }
 
 # PARAMETERS OF A CORNER
@@ -28,6 +34,28 @@ proc ota::parameters {sizes_path points_path corner} {
         ibias [format %.6g [dict get $ota ibias]] c_mid [format %.6g [dict get $ota midpoint_load]] \
         c_top_output [format %.6g [dict get $ota top_output_load]] \
         c_top_summing [format %.6g [dict get $ota top_summing_load]]]
+}
+
+# HAND NODES OF A CORNER
+# The voltages that hand sizing gives for the OTA's nets that set its point, as a dict of net to value:
+# the outputs, MID and the inputs at VREF, the folding nodes at VFR, TAIL at VDD less the tail's VSD,
+# V1, IBIAS, VBP, VBPC and the cascodes' gates, and VCMFB at the sink units' gate, where the CMFB
+# balances. Each is rounded to six digits.
+proc ota::hand_nodes {sizes_path points_path corner} {
+    set vref [dict get [sizes::require [sizes::read $sizes_path] bias vref] vref]
+    set figures [sizes::read $points_path]
+    set point {}
+    foreach key {vdd ota_tail_vsd ota_fold ota_reference ota_bias_n ota_bias_p ota_bias_p_cascode ota_cascode_gate} {
+        if {![dict exists $figures $corner $key]} {
+            error "ota: hand sizing gives no $key for corner $corner in $points_path"
+        }
+        dict set point $key [ngspice::number [dict get $figures $corner $key] "$points_path ${corner}($key)" ota]
+    }
+    dict with point {}
+    set nodes [dict create OUTP $vref OUTN $vref MID $vref INP $vref INN $vref FOLDP $ota_fold FOLDN $ota_fold \
+        VFR $ota_fold TAIL [expr {$vdd - $ota_tail_vsd}] V1 $ota_reference IBIAS $ota_bias_n VBP $ota_bias_p \
+        VBPC $ota_bias_p_cascode GP $ota_cascode_gate GN $ota_cascode_gate VCMFB $ota_bias_n]
+    return [dict map {net value} $nodes {format %.6g $value}]
 }
 
 # TRANSISTORS OF THE CELL
@@ -124,20 +152,29 @@ proc ota::least {rows} {
     return $least
 }
 
-# ONE RUN
-# The bench's figures and the least VDS over VDSAT in mV, as lines "name = number". The margin of every
-# transistor goes to margins.txt in the folder. The bench starts from the schematic solution
-# (bench::start), since from its own nodesets the extracted OTA's operating point has ended on a
-# false state after gmin stepping (sample 10 at ff_hot_1v62_high, outputs at 1.7 V).
-proc ota::measure {bench points_path sizes_path cell corner header netlist folder} {
-    variable figures
-    variable root
+# DECK OF A CORNER
+# The bench at the corner with the listing of the cell's margins, and the cell's transistors.
+proc ota::deck {bench points_path sizes_path cell corner header netlist} {
     set params [ota::parameters $sizes_path $points_path $corner]
     set deck [bench::deck "OTA bench" $header $netlist $bench $params ota]
     set transistors [ota::transistors $netlist $cell]
-    set deck [ota::margin_deck $deck xdut $transistors]
+    return [list [ota::margin_deck $deck xdut $transistors] $transistors]
+}
+
+# ONE RUN
+# The bench's figures and the least VDS over VDSAT in mV, as lines "name = number". The margin of every
+# transistor goes to margins.txt in the folder. The bench starts from the schematic solution, and that
+# from hand sizing's voltages of the OTA's nets (bench::start), since from its own nodesets the
+# extracted OTA's operating point has ended on a false state after gmin stepping (sample 10 at
+# ff_hot_1v62_high, outputs at 1.7 V).
+proc ota::measure {bench points_path sizes_path cell corner header netlist folder} {
+    variable figures
+    variable root
+    variable windows
+    lassign [ota::deck $bench $points_path $sizes_path $cell $corner $header $netlist] deck transistors
     set schematic [file join $root build netlist $cell.spice]
-    set voltages [bench::start $deck [file join $folder start] ota $netlist $schematic $cell xdut]
+    set hand [ota::hand_nodes $sizes_path $points_path $corner]
+    set voltages [bench::start $deck [file join $folder start] ota $netlist $schematic $cell xdut $hand $windows]
     set deck [bench::started $deck $voltages ota]
     set log [ngspice::run [file join $folder bench] $deck ota $bench::init]
     set values [bench::require [bench::values $log ota] $figures ota]

@@ -14,7 +14,7 @@ proc characterise {name limits plan_path folder} {
     set deck [sizing::deck $kit $corner $plan]
 
     file mkdir $folder
-    foreach output {gate.txt source.txt ota.txt ota_values.txt mim.txt deck.sp ngspice.log done} {
+    foreach output {gate.txt source.txt ota.txt ota_values.txt mirror.txt mim.txt deck.sp ngspice.log done} {
         file delete [file join $folder $output]
     }
     set channel [open [file join $folder deck.sp] w]
@@ -34,7 +34,7 @@ proc characterise {name limits plan_path folder} {
     if {[regexp -line {^.*(Error|error:|Fatal).*$} $log line]} {
         error "sizing: $name: ngspice reported '$line'"
     }
-    foreach output {gate.txt source.txt ota.txt ota_values.txt mim.txt} {
+    foreach output {gate.txt source.txt ota.txt ota_values.txt mirror.txt mim.txt} {
         if {![file size [file join $folder $output]]} {
             error "sizing: $name: ngspice wrote no $output"
         }

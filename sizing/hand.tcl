@@ -77,17 +77,33 @@ proc sizing::device_tables {folder plan corner} {
     set table [sizing::read_table [file join $folder source.txt] [concat v(sg) v(sd) {*}$keys]]
     dict set tables sources [lmap unit $keys {sizing::source_levels $table $unit $vdd}]
 
-    set vdsat [lmap device {sink cd} {sizing::parameter $device nfet_01v8 vdsat}]
-    set table [sizing::read_table [file join $folder ota.txt] [concat v(v1) v(vfr) $vdsat]]
-    dict set tables ota [dict create current [dict get $table i-sweep] reference [dict get $table v(v1)] \
-        fold [dict get $table v(vfr)] sink_vdsat [dict get $table [lindex $vdsat 0]] \
-        cascode_vdsat [dict get $table [lindex $vdsat 1]] \
-        averager [sizing::read_value [file join $folder ota_values.txt] averager] \
-        midpoint_load [sizing::read_value [file join $folder ota_values.txt] gm_cmfb]]
+    dict set tables ota [sizing::ota_table [file join $folder ota.txt] [file join $folder ota_values.txt]]
+    dict set tables mirror [sizing::mirror_table [file join $folder mirror.txt]]
 
     dict set tables mim [sizing::read_value [file join $folder mim.txt] mim]
     dict set tables mim_small [sizing::read_value [file join $folder mim.txt] mim_small]
     return $tables
+}
+
+# The OTA's table over the unit current: V1, VFR, the VDSAT of a sink and a cascode unit, the IBIAS
+# node, the PMOS bias diodes at one and at bias_sink_units units, and the gate of the cascode diode on
+# VFR, with the averager's resistance and the midpoint's load.
+proc sizing::ota_table {path values_path} {
+    set vdsat [lmap device {sink cd} {sizing::parameter $device nfet_01v8 vdsat}]
+    set table [sizing::read_table $path [concat v(v1) v(vfr) $vdsat v(rb) v(bp) v(bpc) v(cgate)]]
+    return [dict create current [dict get $table i-sweep] reference [dict get $table v(v1)] \
+        fold [dict get $table v(vfr)] sink_vdsat [dict get $table [lindex $vdsat 0]] \
+        cascode_vdsat [dict get $table [lindex $vdsat 1]] bias_n [dict get $table v(rb)] \
+        bias_p [dict get $table v(bp)] bias_p_cascode [dict get $table v(bpc)] cascode_gate [dict get $table v(cgate)] \
+        averager [sizing::read_value $values_path averager] midpoint_load [sizing::read_value $values_path gm_cmfb]]
+}
+
+# The reference mirror's table over one unit's current: the gates of an NMOS and a PMOS mirror unit and
+# of an NMOS and a PMOS bias unit, each as a diode.
+proc sizing::mirror_table {path} {
+    set table [sizing::read_table $path {v(mgn) v(mgp) v(mbn) v(mbp)}]
+    return [dict create current [dict get $table i-sweep] gate_n [dict get $table v(mgn)] gate_p [dict get $table v(mgp)] \
+        bias_n [dict get $table v(mbn)] bias_p [dict get $table v(mbp)]]
 }
 
 # The PMOS source table of one unit as a dict of VSD levels, each with its VSG, current, g_ds, VDSAT
@@ -730,6 +746,24 @@ proc sizing::mirror_nodes {point plan} {
         mirror_summing_high [expr {$summing + $swing}]]
 }
 
+# GATES OF THE REFERENCE MIRROR
+# The voltages of the mirror's gates at one corner. A mirror unit carries I_R over ir_units, in the
+# NMOS mirror on IREF and in the PMOS mirror on VGP. bias_feed_units NMOS mirror units feed the PMOS
+# bias diode of bias_units units on VCP, and a PMOS copy of bias_feed_units bias units feeds the NMOS
+# bias diode of bias_units units on VCN.
+proc sizing::mirror_gates {table plan} {
+    set mirror [dict get $plan mirror]
+    set unit [expr {[dict get $plan choice ir] / double([dict get $mirror ir_units])}]
+    set bias_p [expr {$unit * [dict get $mirror bias_feed_units] / double([dict get $mirror bias_units])}]
+    set bias_n [expr {$bias_p * [dict get $mirror bias_feed_units] / double([dict get $mirror bias_units])}]
+    set result {}
+    foreach {key column current} [list mirror_gate_n gate_n $unit mirror_gate_p gate_p $unit \
+        mirror_bias_p bias_p $bias_p mirror_bias_n bias_n $bias_n] {
+        dict set result $key [sizing::interpolate [dict get $table current] [dict get $table $column] $current "mirror $column"]
+    }
+    return $result
+}
+
 # UNIT COUNTS OF THE REFERENCE MIRROR
 # N*I_R over I_R is nir_units over ir_units, and each count is even so that it shares its group's centre.
 proc sizing::check_mirror {mirror n} {
@@ -750,6 +784,8 @@ proc sizing::check_mirror {mirror n} {
 # is a whole number of units of it. The folding node sits at the reference of the low-voltage stack,
 # and the table gives the VDSAT of a sink unit there and of a cascode unit at its share of the folding
 # current, with the averager's resistance and the load of the Gm cell's CMFB pair on the midpoint.
+# The bias nodes are the IBIAS node of the stack, VBP and VBPC of the PMOS bias, and the cascodes'
+# gates, the gate of a cascode diode at its share whose source sits on VFR, body effect and all.
 proc sizing::ota_point {table plan pair_current} {
     set ota [dict get $plan ota]
     set unit [expr {2.0 * $pair_current / [dict get $ota tail_units]}]
@@ -758,7 +794,8 @@ proc sizing::ota_point {table plan pair_current} {
         ota_booster_current [expr {[dict get $ota booster_tail_units] * $unit}] \
         ota_cmfb_current [expr {[dict get $ota cmfb_tail_units] * $unit}] \
         ota_averager [dict get $table averager] ota_midpoint_load [dict get $table midpoint_load]]
-    foreach {key column} {ota_reference reference ota_fold fold ota_sink_vdsat sink_vdsat ota_cascode_vdsat cascode_vdsat} {
+    foreach {key column} {ota_reference reference ota_fold fold ota_sink_vdsat sink_vdsat ota_cascode_vdsat cascode_vdsat
+        ota_bias_n bias_n ota_bias_p bias_p ota_bias_p_cascode bias_p_cascode ota_cascode_gate cascode_gate} {
         dict set result $key [sizing::interpolate [dict get $table current] [dict get $table $column] $unit "OTA $column"]
     }
     return $result

@@ -163,8 +163,14 @@ proc size {config_path plan_path runs sizes_path report_path} {
     # OTA AND REFERENCE MIRROR
     sizing::check_ota [dict get $plan ota]
     sizing::check_mirror [dict get $plan mirror] [dict get $plan target n]
-    set points [lmap point $points {dict merge $point [sizing::mirror_nodes $point $plan]}]
-    set added_points [lmap point $added_points {dict merge $point [sizing::mirror_nodes $point $plan]}]
+    set points [lmap point $points {
+        dict merge $point [sizing::mirror_nodes $point $plan] \
+            [sizing::mirror_gates [dict get $tables [dict get $point corner] mirror] $plan]
+    }]
+    set added_points [lmap point $added_points {
+        dict merge $point [sizing::mirror_nodes $point $plan] \
+            [sizing::mirror_gates [dict get $tables [dict get $point corner] mirror] $plan]
+    }]
 
     # I_R STUDY
     set study {}
@@ -530,6 +536,14 @@ proc sizing::write_report {path plan candidates sources chosen points rows range
             [dict get $point ota_fold] [dict get $point ota_sink_vdsat] [dict get $point ota_cascode_vdsat] \
             [expr {1e-6 * [dict get $point ota_averager]}] [expr {1e15 * [dict get $point ota_midpoint_load]}]]
     }
+    lappend lines "" "OTA NODES (V), which the benches take as nodesets; the outputs, MID and the inputs sit at VREF"
+    lappend lines [format "%-16s %8s %8s %8s %8s %8s %8s %8s" corner V1 VFR IBIAS VBP VBPC GP TAIL]
+    foreach point $points {
+        lappend lines [format "%-16s %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f %8.4f" [dict get $point corner] \
+            {*}[lmap key {ota_reference ota_fold ota_bias_n ota_bias_p ota_bias_p_cascode ota_cascode_gate} {
+                dict get $point $key
+            }] [expr {[dict get $point vdd] - [dict get $point ota_tail_vsd]}]]
+    }
     lappend lines "" "TOP WIRING (fF), which the ota bench carries"
     lappend lines [format "track %.3f fF/um over %g um; each output %.1f fF, each summing node %.1f fF" \
         [expr {1e15 * [dict get $top track]}] [dict get $plan top route] [expr {1e15 * [dict get $top output]}] \
@@ -541,6 +555,12 @@ proc sizing::write_report {path plan candidates sources chosen points rows range
             {*}[lmap key {drain_low drain_mid drain_high summing_low summing_mid summing_high} {
                 dict get $point mirror_$key
             }]]
+    }
+    lappend lines "" "REFERENCE MIRROR GATES (V), which the benches take as nodesets"
+    lappend lines [format "%-16s %8s %8s %8s %8s" corner IREF VGP VCN VCP]
+    foreach point $points {
+        lappend lines [format "%-16s %8.4f %8.4f %8.4f %8.4f" [dict get $point corner] \
+            {*}[lmap key {gate_n gate_p bias_n bias_p} {dict get $point mirror_$key}]]
     }
     lappend lines "" "UNIT MIM CAPACITOR AT TT"
     lassign [dict get $plan capacitor probe_sides] small large

@@ -101,7 +101,7 @@ test held-2.9 {a bench without nodesets fails} -body {
 } -returnCodes error -result {held: the bench sets no nodeset to replace}
 
 test held-2.10 {a deck without a control section fails at the start} -body {
-    held::run "* bench\nV1 a 0 1\n.nodeset v(a)=1\n.end\n" [file join $runs no_control] held $schematic
+    held::run "* bench\nV1 a 0 1\n.nodeset v(a)=1\n.end\n" [file join $runs no_control] held $schematic {INP 0.5}
 } -returnCodes error -result {held: the bench has no control section}
 
 # A deck of one source and an unbiased OTA whose control section prints a servo's figures and
@@ -130,17 +130,17 @@ test held-2.12 {a control section without its held point fails} -body {
 } -returnCodes error -result {held: the bench's control section has no held point after its servo}
 
 test held-2.13 {the held point is solved at the servo's VF2 from the servo's last solution} -body {
-    set values [bench::values [held::run [servo_deck 1 1] [file join $runs servo_balanced] held $schematic] held]
+    set values [bench::values [held::run [servo_deck 1 1] [file join $runs servo_balanced] held $schematic {INP 0.5}] held]
     list [dict get $values vf2] [dict get $values held_vf2] \
         [regexp {\.nodeset v\(half\)=0\.25} [ngspice::checked [file join $runs servo_balanced held deck.sp] held]]
 } -result {0.8 0.8 1}
 
 test held-2.14 {a servo that did not balance fails} -body {
-    held::run [servo_deck 0 1] [file join $runs servo_unbalanced] held $schematic
+    held::run [servo_deck 0 1] [file join $runs servo_unbalanced] held $schematic {INP 0.5}
 } -returnCodes error -result {held: the servo on VF2 did not balance the followers in 3 steps}
 
 test held-2.15 {a servo that wrote no solution fails} -body {
-    held::run [servo_deck 1 0] [file join $runs servo_unwritten] held $schematic
+    held::run [servo_deck 1 0] [file join $runs servo_unwritten] held $schematic {INP 0.5}
 } -returnCodes error -match glob -result {held: ngspice wrote no node voltages to */servo_unwritten/servo/balance.ic}
 
 test held-2.16 {a node above VDD fails as a false operating point} -body {
@@ -157,8 +157,22 @@ test held-2.18 {node voltages without VDD fail} -body {
 
 test held-2.19 {a deck that does not include the OTA's netlist fails at the start} -body {
     held::run "* bench\nV1 a 0 1\n.nodeset v(a)=1\n.control\nop\n* HELD POINT\nop\n.endc\n.end\n" \
-        [file join $runs no_include] held $schematic
+        [file join $runs no_include] held $schematic {INP 0.5}
 } -returnCodes error -match glob -result {held: the deck does not include */ota.spice}
+
+test held-2.23 {the held bench's start keeps its own nodesets of the Gm cell and takes hand sizing's of the OTA under XDUT} -body {
+    set header [corner_header [file join $runs header_tt.spice] tt]
+    set params [held::parameters $sizes_file $points_file tt 6e-13]
+    set deck [held::deck "Held bench" $header $schematic $bench $params]
+    set hand [ota::hand_nodes $sizes_file $points_file tt]
+    set started [bench::begun $deck $schematic $schematic ota XDUT $hand held]
+    set lines [split $started \n]
+    lmap line [list {.nodeset v(vtune)={vtune_start}} {.nodeset v(xgm.vpg)={gate_start}} \
+        {.nodeset v(xgm.drain101)={(drain1_start+drain2_start)/2}} ".nodeset v(xdut.foldp)=[dict get $hand FOLDP]" \
+        ".nodeset v(otap)=[dict get $hand OUTP]" {.nodeset v(outp)={vref}}] {
+        expr {[lsearch -exact $lines $line] >= 0}
+    }
+} -result {1 1 1 1 1 1}
 
 test held-2.20 {the extracted OTA's pieces take the voltage of their net, inside the OTA or on its port} -body {
     set voltages [dict create vdd 1.8 in 0.47 top 0.9 xdut.tail 1.1]

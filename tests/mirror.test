@@ -62,6 +62,22 @@ test mirror-1.4 {a node voltage that is not a number fails} -body {
     mirror::nodes [file join $cases mirror_points.tcl] ff_hot
 } -returnCodes error -match glob -result {mirror: *ff_hot(mirror_drain_mid) has '1.21x', not a number}
 
+test mirror-1.5 {the gates of a corner come from hand sizing, rounded to six digits} -body {
+    mirror::gates [file join $cases mirror_points.tcl] ss_hot
+} -result {IREF 0.528691 VGP 0.631402 VCN 0.839877 VCP 0.413513}
+
+test mirror-1.6 {a corner without one of its gates fails} -body {
+    mirror::gates [file join $cases mirror_points.tcl] tt
+} -returnCodes error -match glob -result {mirror: hand sizing gives no mirror_bias_p for corner tt in *}
+
+test mirror-1.7 {a gate that is not a number fails} -body {
+    mirror::gates [file join $cases mirror_points.tcl] ff_hot
+} -returnCodes error -match glob -result {mirror: *ff_hot(mirror_gate_p) has '1.O59', not a number}
+
+test mirror-1.8 {every gate has its window} -body {
+    expr {[lsort [dict keys $mirror::windows]] eq [lsort [dict keys [mirror::gates $points_file tt]]]}
+} -result 1
+
 # DECK
 test mirror-2.1 {a missing bench fails} -body {
     bench::deck "mirror" $sizes_file $sizes_file [file join $cases mirror_missing.spice] $nodes mirror
@@ -136,12 +152,12 @@ test mirror-6.1 {the program fails without sign-off's environment} -body {
     list [lindex [dict get $options -errorcode] 2] [lindex [split $output \n] 0]
 } -result {2 {mirror: the environment has no SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR}}
 
-test mirror-6.2 {the program fails when ngspice cannot find the cell} -body {
+test mirror-6.2 {the program fails when the cell's netlist holds no cell} -body {
     set folder [file join $runs no_cell]
     catch {exec env SIGNOFF_CORNER=tt SIGNOFF_HEADER=[header [file join $runs header_tt.spice] tt 27 1.8 1 0] \
         SIGNOFF_NETLIST=[file join $cases mirror_points.tcl] SIGNOFF_DIR=$folder \
         tclsh $program $bench $points_file $sizes_file 2>@1} output options
-    list [lindex [dict get $options -errorcode] 2] [string match "mirror: ngspice*" $output]
+    list [lindex [dict get $options -errorcode] 2] [string match "mirror: *mirror_points.tcl has no subcircuit reference_mirror\n*" $output]
 } -result {1 1}
 
 # PELGROM ESTIMATE

@@ -83,6 +83,132 @@ test ota-3.10 {a control section without an operating point fails} -body {
     ota::margin_deck "* deck\n.control\nac dec 10 1 10\n.endc\n.end\nop\n" xdut $two
 } -returnCodes error -result {ota: the bench's control section has no operating point}
 
+# HAND NODES
+test ota-7.1 {hand sizing's nodes of a corner, the outputs, MID and the inputs at VREF and TAIL at VDD less the tail's VSD} -body {
+    set nodes [ota::hand_nodes $sizes_file [file join $cases ota_points.tcl] tt]
+    list [lmap net {OUTP MID INN FOLDN VFR TAIL V1 IBIAS VBP VBPC GN VCMFB} {dict get $nodes $net}] [lsort [dict keys $nodes]]
+} -result {{0.47 0.47 0.47 0.17 0.17 1.15 0.88 0.66 0.61 0.45 0.9 0.66} {FOLDN FOLDP GN GP IBIAS INN INP MID OUTN OUTP TAIL V1 VBP VBPC VCMFB VFR}}
+
+test ota-7.2 {a corner without its nodes fails} -body {
+    ota::hand_nodes $sizes_file [file join $cases ota_points.tcl] ff_hot
+} -returnCodes error -match glob -result {ota: hand sizing gives no vdd for corner ff_hot in *ota_points.tcl}
+
+test ota-7.3 {a garbled node fails} -body {
+    ota::hand_nodes $sizes_file [file join $cases ota_points.tcl] ss_cold
+} -returnCodes error -match glob -result {ota: *ss_cold(ota_bias_p) has '0.3O1', not a number}
+
+test ota-7.4 {every net with a hand voltage has its window} -body {
+    expr {[lsort [dict keys $ota::windows]] eq [lsort [dict keys [ota::hand_nodes $sizes_file $points_file tt]]]}
+} -result 1
+
+# START FROM HAND SIZING
+set start_cell [file join $cases start_cell.spice]
+proc start_deck {nodesets} {
+    return "* bench\n.include \"$::start_cell\"\nV1 vdd 0 1.8\nXDUT in out vdd 0 cell\n$nodesets\n.control\nop\n.endc\n.end\n"
+}
+
+test ota-8.1 {the schematic start keeps the bench's own nodesets, continuation lines too, with the cell's hand nodes in place of any on the same node} -body {
+    set deck [start_deck ".nodeset v(out)={vref} v(probe)=0.3\n+ v(xgm.gate)={(a+b)/2}"]
+    regexp -all -inline -line {^\.nodeset .*$} [bench::begun $deck $start_cell $start_cell cell XDUT {OUT 0.47 MIDDLE 0.9} ota]
+} -result {{.nodeset v(out)=0.47} {.nodeset v(probe)=0.3} {.nodeset v(xgm.gate)={(a+b)/2}} {.nodeset v(xdut.middle)=0.9}}
+
+test ota-8.2 {a nodeset of the bench that does not parse fails} -body {
+    bench::begun [start_deck ".nodeset v(out)=0.47 v(probe)"] $start_cell $start_cell cell XDUT {OUT 0.47} ota
+} -returnCodes error -result {ota: the bench's nodeset '.nodeset v(out)=0.47 v(probe)' does not parse}
+
+test ota-8.3 {a start without hand nodes fails} -body {
+    bench::begun [start_deck ".nodeset v(out)=0.47"] $start_cell $start_cell cell XDUT {} ota
+} -returnCodes error -result {ota: hand sizing gives no voltage of a net of cell}
+
+set start_ports {IN in OUT out VDD vdd VSS 0}
+
+test ota-8.4 {a net's distance is that of its farthest node, a piece of it or the node on its port, in either order} -body {
+    set found {}
+    foreach voltages {
+        {vdd 1.8 out 0.47 xdut.out__3 0.54 xdut.middle__1 0.9 xdut.middle__2 0.95}
+        {vdd 1.8 xdut.middle__2 0.95 xdut.middle__1 0.9 xdut.out__3 0.52 out 0.45}
+    } {
+        dict for {net row} [bench::distances $voltages $start_ports XDUT {MIDDLE 0.92 OUT 0.5} ota] {
+            lappend found $net [dict get $row node] [format %.3f [dict get $row distance]]
+        }
+    }
+    set found
+} -result {MIDDLE xdut.middle__2 0.030 OUT xdut.out__3 0.040 MIDDLE xdut.middle__2 0.030 OUT out 0.050}
+
+test ota-8.5 {a net that the solution lacks fails} -body {
+    bench::distances {vdd 1.8 out 0.47} $start_ports XDUT {MIDDLE 0.92} ota
+} -returnCodes error -result {ota: the solution holds no node of net MIDDLE}
+
+test ota-8.6 {a garbled hand voltage fails} -body {
+    bench::distances {vdd 1.8 out 0.47} $start_ports XDUT {OUT 0.4x7} ota
+} -returnCodes error -result {ota: hand sizing's voltage of OUT has '0.4x7', not a number}
+
+test ota-8.7 {a net just past its window fails the start} -body {
+    bench::within {OUT {node out voltage 0.5701 hand 0.47 distance 0.1001}} {OUT 0.1} "ota: the schematic start"
+} -returnCodes error -result {ota: the schematic start ended on a false point: OUT on out at 0.5701 V, 0.1001 V from hand sizing's 0.47 V, past its window of 0.1 V}
+
+test ota-8.8 {a net just inside its window passes} -body {
+    bench::within {OUT {node out voltage 0.5699 hand 0.47 distance 0.0999}} {OUT 0.1} "ota: the schematic start"
+} -result {}
+
+test ota-8.9 {a net without a window, or with a garbled one, fails} -body {
+    set row {node out voltage 0.47 hand 0.47 distance 0.0}
+    list [catch {bench::within [dict create OUT $row] {MID 0.1} ota} message] $message \
+        [catch {bench::within [dict create OUT $row] {OUT 0.1V} ota} message] $message
+} -result {1 {ota: net OUT has no window} 1 {ota: the window of net OUT has '0.1V', not a number}}
+
+# THE BENCH'S START AT ONE CORNER
+# The start deck of the OTA bench, built as the bench builds it, with the schematic as the cell's
+# netlist.
+proc start_at {corner} {
+    set header [corner_header [file join $::runs start_$corner header.spice] $corner]
+    lassign [ota::deck $::bench $::points_file $::sizes_file ota $corner $header $::schematic] deck
+    return [bench::begun $deck $::schematic $::schematic ota xdut [ota::hand_nodes $::sizes_file $::points_file $corner] ota]
+}
+
+test ota-9.1 {the OTA bench's start deck at ss_cold sets the outputs, MID, the folding nodes, TAIL and the bias nodes to hand sizing's figures of the corner to six digits} -body {
+    set figures [dict get [sizes::read $points_file] ss_cold]
+    set vref [dict get [sizes::read $sizes_file] bias vref]
+    set fold [dict get $figures ota_fold]
+    set gate [dict get $figures ota_cascode_gate]
+    set expected [dict create otap $vref otan $vref mid $vref xdut.foldp $fold xdut.foldn $fold \
+        xdut.tail [expr {[dict get $figures vdd] - [dict get $figures ota_tail_vsd]}] xdut.vfr $fold \
+        xdut.v1 [dict get $figures ota_reference] ibias [dict get $figures ota_bias_n] \
+        xdut.vbp [dict get $figures ota_bias_p] xdut.vbpc [dict get $figures ota_bias_p_cascode] xdut.gp $gate xdut.gn $gate]
+    set nodesets [dict create]
+    set misses {}
+    foreach {- node value} [regexp -all -inline -line {^\.nodeset v\(([^()]+)\)=(\S+)$} [start_at ss_cold]] {
+        dict set nodesets $node $value
+    }
+    dict for {node value} $expected {
+        if {![dict exists $nodesets $node] || [dict get $nodesets $node] ne [format %.6g $value]} {
+            lappend misses $node
+        }
+    }
+    list [dict size $expected] $misses
+} -result {13 {}}
+
+test ota-9.2 {from those nodesets the schematic start at ss_cold reaches its point without gmin stepping, within every window} -body {
+    set folder [file join $runs start_ss_cold schematic]
+    set voltages [bench::solved [start_at ss_cold] $folder ota]
+    bench::checked $voltages [bench::ports [start_at ss_cold] $schematic ota xdut ota] xdut \
+        [ota::hand_nodes $sizes_file $points_file ss_cold] $ota::windows $folder "ota: the schematic start"
+    regexp {gmin} [ngspice::checked [file join $folder ngspice.err] ota]
+} -result 0
+
+test ota-9.3 {a false point inside the rails, with the folding node at 0.6 V, fails the start} -body {
+    set folder [file join $runs start_false]
+    file mkdir $folder
+    set hand [ota::hand_nodes $sizes_file $points_file ss_cold]
+    set ports [bench::ports [start_at ss_cold] $schematic ota xdut ota]
+    set voltages [dict create vdd 1.62]
+    dict for {net value} $hand {
+        dict set voltages [bench::node $net $ports xdut] $value
+    }
+    dict set voltages xdut.foldp 0.6
+    bench::checked $voltages $ports xdut $hand $ota::windows $folder "ota: the schematic start"
+} -returnCodes error -match glob -result {ota: the schematic start ended on a false point: FOLDP on xdut.foldp at 0.6 V, * V from hand sizing's * V, past its window of 0.08 V}
+
 # THE PROGRAM
 test ota-4.1 {the program fails without sign-off's environment} -body {
     catch {exec env -u SIGNOFF_CORNER -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_DIR \

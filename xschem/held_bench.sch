@@ -206,10 +206,12 @@ spiceprefix=X
 C {devices/code.sym} -1100 1500 0 0 {name=CONTROL only_toplevel=false value=".param rpark=1 rtie=1e12
 * The runner's first operating point, with the OTA's schematic, starts from hand sizing's drains,
 * VTUNE and gate of the PMOS sources, since a start far from them can leave the Gm cell's loops on a
-* state outside the rails. The runner then starts the servo from that solution instead.
+* state outside the rails, and from hand sizing's gates of the reference mirror, without which it goes
+* to gmin stepping. The runner then starts the servo from that solution instead.
 .nodeset v(outp)=\{vref\} v(outn)=\{vref\} v(sump)=\{vref\} v(sumn)=\{vref\} v(mid)=\{vref\} v(vs)=\{vref\}
 + v(vtune)=\{vtune_start\} v(drain1)=\{drain1_start\} v(drain2)=\{drain2_start\}
 + v(xgm.drain101)=\{(drain1_start+drain2_start)/2\} v(xgm.vpg)=\{gate_start\} v(xgm.zeroc)=\{gate_start\} v(xgm.zerot)=\{vtune_start\}
++ v(iref)=\{mirror_gate_n\} v(xmirror.vgp)=\{mirror_gate_p\} v(xmirror.vcn)=\{mirror_bias_n\} v(xmirror.vcp)=\{mirror_bias_p\}
 * A shunt of 1 TOhm on every node lets gmin stepping pass the poly resistors' body models, whose
 * expressions overflow when a floating node runs away. It draws 1.5 pA at the most, against 90 nA of N*I_R.
 .option rshunt=1e12

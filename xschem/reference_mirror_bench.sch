@@ -34,6 +34,9 @@ C {devices/vsource.sym} 440 200 0 0 {name=V_SINK_IR value=\{drain\} savecurrent=
 C {devices/vsource.sym} 580 200 0 0 {name=V_SOURCE_NIR value=\{summing\} savecurrent=false}
 C {devices/vsource.sym} 720 200 0 0 {name=V_SINK_NIR value=\{summing\} savecurrent=false}
 C {devices/code.sym} -500 400 0 0 {name=CONTROL only_toplevel=false value=".param drain = drain_mid summing = summing_mid
+* The mirror's gates start from hand sizing's, since from no start ngspice went to gmin stepping at
+* most corners. The runner puts hand sizing's gates in place of these and holds the solution to them.
+.nodeset v(iref)=\{gate_n\} v(xdut.vgp)=\{gate_p\} v(xdut.vcn)=\{bias_n\} v(xdut.vcp)=\{bias_p\}
 .csparam ir = ir
 .csparam drain_low = drain_low
 .csparam drain_mid = drain_mid

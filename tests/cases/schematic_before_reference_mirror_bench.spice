@@ -12,6 +12,7 @@ V_SINK_NIR SINK_NIR 0 {summing}
 **** begin user architecture code
 
 .param drain = drain_mid summing = summing_mid
+.nodeset v(iref)={gate_n} v(xdut.vgp)={gate_p} v(xdut.vcn)={bias_n} v(xdut.vcp)={bias_p}
 .csparam ir = ir
 .csparam drain_low = drain_low
 .csparam drain_mid = drain_mid
