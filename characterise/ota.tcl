@@ -11,8 +11,8 @@ namespace eval ota {
     variable figures {output_cm_mv offset_mv idd_ua dc_gain_db ugf_mhz pm_deg}
 
     # Each net's window about its hand voltage: twice the largest distance from it over the bench's 11
-    # corners and 60 mismatch samples, on the schematic and on the extracted OTA, rounded up to 10 mV,
-    # the same for the P and N nets of a pair.
+    # corners and 60 mismatch samples before the fourth bias sink unit, on the schematic and on the
+    # extracted OTA, rounded up to 10 mV, the same for the P and N nets of a pair.
     variable windows {OUTP 0.04 OUTN 0.04 MID 0.02 INP 0.03 INN 0.03 FOLDP 0.08 FOLDN 0.08 VFR 0.05
         TAIL 0.06 V1 0.1 IBIAS 0.05 VBP 0.08 VBPC 0.11 GP 0.13 GN 0.13 VCMFB 0.07}
 }

@@ -58,7 +58,7 @@ MSN, MSP                nfet 10/0.5            4       2      fixed sinks
 MCN, MCP                nfet 10/0.5            12      2      sinks under the CMFB
 MKN, MKP                nfet 6/0.35            4       2      cascodes, gates from the boosters
 MBTN, MBTP              pfet 10/1              2       2      booster tails, 2 I each
-MBAN, MBBN, MBAP, MBBP  pfet 10/0.6            1       4      booster pairs
+MBAN, MBBN, MBAP, MBBP  pfet 20/0.6            1       4      booster pairs
 MBMN, MBON, MBMP, MBOP  nfet 2.5/0.6           1       4      booster mirror loads
 MCT                     pfet 10/1              8       1      CMFB tail, 8 I
 MCA, MCB                pfet 20/0.15           8       2      CMFB pair, MID against VREF
@@ -68,7 +68,7 @@ MRS, MRC                nfet 10/0.5, 6/0.35    1       2      IBIAS input and VF
 MNH, MPH                nfet 2/2, pfet 10/1    1       2      reference diode V1 and its feed
 MPD, MPDC, MNP, MNPC    source, p-cascode,     1       4      the PMOS bias VBP
                         sink, n-cascode
-MPC, MNC                pfet 10/1, sink        1, 3    2      the load cascodes' gate VBPC
+MPC, MNC                pfet 10/1, sink        1, 4    2      the load cascodes' gate VBPC
 RAP, RAN                xhigh poly 0.35/500    1       2      averager, OUTP and OUTN to MID
 CAP, CAN                MiM 2.7 x 2.7          1       2      bypass of each averager resistor
 ======================  =====================  ======  =====  =================================
@@ -76,11 +76,13 @@ CAP, CAN                MiM 2.7 x 2.7          1       2      bypass of each ave
 - **Bias.** IBIAS enters the drain of MRC, whose source drives the drain of the sink unit MRS and
   whose gate is V1, so MRS carries IBIAS at the folding node's VDS and its gate sets every sink.
   The node between them is VFR, the boosters' reference. VBP comes the same way from a PMOS unit
-  under its cascode, so the loads carry their share at their own VSD.
+  under its cascode, so the loads carry their share at their own VSD. VBPC is the diode MPC at the
+  current of the four units of MNC, so the loads keep the VSG of MPC at four times their current,
+  less the VSG of their cascodes, across them.
 - **Boosters.** Each is a PMOS pair with an NMOS mirror load. The folding node drives the
   inverting side and VFR the other, and the output drives its cascode's gate. The pair's units are
-  four times as wide as its loads', so that the booster's own pole stays well above the OTA's
-  unity-gain frequency.
+  eight times as wide as its loads', so that the booster's own pole stays well above the OTA's
+  unity-gain frequency and its VSG leaves the booster tails room at ss_cold.
 - **CMFB.** MCB takes VREF and MCA the midpoint. MCDB, a diode under its cascode, sets VCMFB, so
   a midpoint above VREF raises VCMFB and the sinks pull the outputs down. At balance the CMFB
   carries 12 I of each 16 I sink. Its diodes are four units each, since the ratio of MCDB to the
@@ -98,43 +100,45 @@ Operating point
 The bench ``ota`` lists VDS less VDSAT of every transistor of the cell at the operating point of
 the coupler (``characterise/ota.tcl``, its table margins.txt in each run's folder). The table gives
 the least of each device's units in mV, from ``signoff sim signoff/accoupler.toml ota --schematic``
-on the commit that repaired the OTA for the corner crossings, on the schematic. Every device keeps
-50 mV or more at every corner. The loads MLN and MLP are the closest, at 63 mV at ss_cold, where
-1.62 V leaves the least room above the load cascodes. The booster tails, which set the margin before
-they were two units, keep 75 mV there.
+on the commit that gave the OTA its fourth bias sink unit, on the schematic. Every device keeps
+50 mV or more at every corner. The booster pairs' output devices MBBN and MBBP are the closest, at
+65 mV at ss_hot. Hot, the pairs' VSG falls, which brings their common source down toward their
+drains at the cascodes' gates. The sinks and their bias units follow at
+78 to 84 mV at ff_cold and ss_cold. The loads MLN and MLP, which set the margin before the fourth
+bias sink unit, keep 99 mV at ss_cold.
 
 ==========  ========  ========  ========  ========  ========  ========  ========
 device      tt        tt_cold   tt_hot    ss_cold   ss_hot    ff_cold   ff_hot
 ==========  ========  ========  ========  ========  ========  ========  ========
-M1, M2      890       1078      620       1148      696       986       530
-MT          480       358       663       104       403       633       936
-MLN, MLP    102       87        124       63        99        111       148
-MQN, MQP    903       961       825       801       665       1122      986
-MSN, MSP    92        81        102       83        104       79        100
-MCN, MCP    91        81        101       83        103       79        98
-MKN, MKP    204       252       139       249       134       255       144
-MBTN, MBTP  322       272       405       75        205       471       606
-MBAN, MBAP  387       452       280       450       278       454       281
-MBBN, MBBP  229       319       92        314       87        323       96
-MBMN, MBMP  619       677       544       694       562       659       526
-MBON, MBOP  775       808       729       829       750       789       708
-MCT         465       329       666       92        417       578       921
+M1, M2      890       1078      621       1148      697       986       531
+MT          481       358       664       105       404       633       936
+MLN, MLP    145       126       173       99        147       150       198
+MQN, MQP    860       922       775       764       616       1083      935
+MSN, MSP    91        81        101       82        103       79        99
+MCN, MCP    91        80        100       82        103       78        98
+MKN, MKP    204       252       140       250       135       256       145
+MBTN, MBTP  375       317       470       120       270       514       670
+MBAN, MBAP  371       440       257       438       255       443       259
+MBBN, MBBP  214       308       70        303       65        312       75
+MBMN, MBMP  619       676       544       694       562       659       526
+MBON, MBOP  774       808       728       828       749       788       708
+MCT         466       330       667       93        418       579       922
 MCA         423       555       223       595       274       503       166
 MCB         423       555       223       594       274       503       166
-MCAC        411       497       297       509       309       485       286
-MCBC        410       497       297       509       309       484       285
-MCDA        92        82        104       85        107       79        101
-MCDB        93        82        104       85        107       79        101
-MRC         408       496       294       509       307       482       282
-MRS         95        83        107       85        109       81        104
+MCAC        411       498       298       510       310       485       286
+MCBC        411       498       298       510       310       485       286
+MCDA        92        81        103       84        106       79        100
+MCDB        92        81        103       84        106       79        100
+MRC         409       496       295       510       308       483       283
+MRS         94        82        106       84        108       80        103
 MNH         614       673       539       691       557       656       521
-MPH         725       742       699       540       495       944       903
-MPD         99        86        118       65        98        106       138
-MPDC        769       914       560       945       591       884       528
-MPC         1042      1150      886       1161      898       1138      875
-MNP         94        81        108       79        108       81        108
-MNPC        351       310       419       115       222       505       617
-MNC         371       320       451       134       263       508       641
+MPH         726       744       701       542       497       945       905
+MPD         142       125       167       101       146       146       188
+MPDC        725       875       509       908       541       843       477
+MPC         1051      1157      897       1168      909       1146      886
+MNP         93        80        107       78        106       81        108
+MNPC        352       311       421       116       224       506       618
+MNC         318       274       390       91        203       461       578
 ==========  ========  ========  ========  ========  ========  ========  ========
 
 Bench
@@ -163,51 +167,55 @@ through ``characterise/ota.tcl``, which puts the corner's parameters in front.
 
 Each cell of the table gives the schematic's figure and then the extracted OTA's. The schematic's
 come from ``signoff sim signoff/accoupler.toml ota --schematic`` and the extracted OTA's from
-``signoff run signoff/accoupler.toml``, both on the commit that repaired the OTA for the corner
-crossings. The last four corners are the crossings that the project keeps (section Corner
+``signoff sim signoff/accoupler.toml ota``, both on the commit that gave the OTA its fourth bias sink
+unit. The last four corners are the crossings that the project keeps (section Corner
 crossings).
 
 ================  ============  ==========  ===========  ===========  ============  =============
 corner            gain (dB)     UGF (MHz)   PM (deg)     CM - VREF    VDS margin    supply (uA)
                                                          (mV)         (mV)
 ================  ============  ==========  ===========  ===========  ============  =============
-tt                69.3 / 69.0   449 / 317   79.0 / 73.4  -0.3 / 0.9   91.2 / 83.7   621.8 / 627.9
-tt_cold           70.9 / 70.5   538 / 376   77.4 / 70.3  -0.2 / 1.0   80.7 / 73.2   620.5 / 627.6
-tt_hot            65.6 / 65.4   347 / 253   80.1 / 75.7  -0.5 / 0.8   91.5 / 93.3   624.2 / 629.3
-ss_cold           69.9 / 69.3   541 / 372   78.7 / 71.3  0.1 / 1.2    62.6 / 57.6   609.8 / 616.1
-ss_hot            65.9 / 65.7   357 / 252   80.7 / 76.2  -0.5 / 0.7   86.7 / 88.5   618.7 / 623.7
-ff_cold           70.5 / 70.2   507 / 369   75.8 / 69.5  -0.3 / 1.1   78.6 / 71.0   626.9 / 634.1
-ff_hot            64.4 / 64.2   322 / 248   79.2 / 75.1  -0.5 / 0.9   96.0 / 90.7   628.6 / 633.8
-ff_hot_1v62_high  64.8 / 64.6   285 / 231   79.7 / 75.7  -0.3 / 1.1   96.1 / 89.0   620.4 / 625.4
-ff_hot_1v62_low   63.9 / 63.8   318 / 245   79.3 / 75.2  -0.3 / 1.1   96.1 / 89.0   620.4 / 625.4
-tt_hot_1v62_high  65.6 / 65.4   329 / 245   80.4 / 76.1  -0.4 / 0.9   91.6 / 92.5   619.5 / 624.5
-tt_hot_1v98_high  66.2 / 66.0   334 / 248   80.3 / 76.0  -0.6 / 0.7   91.5 / 93.3   628.0 / 633.1
+tt                70.6 / 70.4   493 / 318   79.6 / 73.4  -0.2 / 1.1   90.8 / 82.0   632.3 / 631.9
+tt_cold           72.5 / 72.2   595 / 377   78.3 / 70.1  -0.1 / 1.2   80.1 / 71.6   630.8 / 630.3
+tt_hot            65.8 / 65.7   376 / 254   80.3 / 75.6  -0.3 / 1.1   70.2 / 71.0   634.8 / 634.4
+ss_cold           72.4 / 72.0   590 / 373   79.7 / 71.4  0.2 / 1.5    78.4 / 73.8   618.5 / 617.6
+ss_hot            66.6 / 66.4   380 / 252   80.9 / 76.1  -0.3 / 1.0   65.3 / 66.1   628.4 / 628.1
+ff_cold           71.7 / 71.4   571 / 371   76.7 / 69.2  -0.2 / 1.3   78.3 / 69.5   638.3 / 637.8
+ff_hot            64.5 / 64.3   350 / 250   79.4 / 75.0  -0.4 / 1.2   74.7 / 75.6   639.9 / 639.6
+ff_hot_1v62_high  65.0 / 64.9   310 / 235   79.9 / 75.6  -0.2 / 1.4   74.8 / 75.7   630.8 / 630.4
+ff_hot_1v62_low   64.2 / 64.0   345 / 247   79.5 / 75.1  -0.2 / 1.4   74.8 / 75.7   630.8 / 630.4
+tt_hot_1v62_high  66.0 / 65.8   359 / 247   80.6 / 76.0  -0.2 / 1.2   70.2 / 71.1   629.6 / 629.2
+tt_hot_1v98_high  66.4 / 66.3   365 / 250   80.5 / 75.9  -0.4 / 1.0   70.1 / 71.0   638.9 / 638.6
 ================  ============  ==========  ===========  ===========  ============  =============
 
 The project rows hold 60 dB, 200 MHz and 45 degrees, the specification's limits for the OTA, with
 15 mV on the output common mode and 50 mV on every VDS margin. Every row holds at every corner on
 the extracted OTA, which is what sign-off judges.
 
-- **Unity-gain frequency.** The extracted OTA keeps 231.0 MHz at ff_hot_1v62_high, its slowest
-  corner, 15.5 % over the row. Its wiring costs 19 % there against the schematic.
-- **Phase margin.** The extracted OTA keeps 69.5 degrees at ff_cold, 6.2 degrees less than the
+- **Unity-gain frequency.** The extracted OTA keeps 234.6 MHz at ff_hot_1v62_high, its slowest
+  corner, 17.3 % over the row. Its wiring costs 24 % there against the schematic.
+- **Phase margin.** The extracted OTA keeps 69.2 degrees at ff_cold, 7.5 degrees less than the
   schematic.
-- **Gain.** The least is 63.8 dB at ff_hot_1v62_low, where the averager's resistors are lowest.
-- **Common mode and supply.** The output common mode sits 0.7 to 1.2 mV above VREF on the extracted
-  OTA, about 1.3 mV above the schematic's, and the supply current is 616 to 634 uA.
-- **VDS margin.** The loads set it on both netlists, 57.6 mV at ss_cold on the extracted one.
+- **Gain.** The least is 64.0 dB at ff_hot_1v62_low, where the averager's resistors are lowest.
+- **Common mode and supply.** The output common mode sits 1.0 to 1.5 mV above VREF on the extracted
+  OTA, 1.3 to 1.6 mV above the schematic's, and the supply current is 618 to 640 uA.
+- **VDS margin.** The booster pairs' output devices set it on both netlists, 66.1 mV at ss_hot on the
+  extracted one.
 
 Corner crossings
 ----------------
 
 The specification's ranges allow process tt, ss or ff, 1.62 to 1.98 V, -40 to 125 C, and passives
 high or low apart from the transistors. Of those 24 crossings the seven corners hold four. We ran the
-OTA's bench at all 24 on the extracted OTA of the commit that repaired it, outside CI, through
-``characterise/ota.tcl`` with model headers written as sign-off writes them and hand sizing's VTUNE
-for each crossing from a copy of the configuration that adds them as corners. The eight crossings
-that are corners of the configuration take the sign-off run's figures. In an earlier run of the same
-programs on the OTA before its last change, ss_cold ran both ways and gave the same figures to five
-digits.
+OTA's bench at all 24 on the extracted OTA of the commit that gave it its fourth bias sink unit,
+outside CI, with ``signoff sim`` on a copy of the configuration that adds the other 16 crossings as
+corners, and hand sizing's operating points for each crossing from ``make`` on that copy.
+
+Across extractions of one layout the unity-gain frequency of a corner moves by up to 0.03 %, as
+372.23 against 372.12 MHz at ss_cold on the OTA before its fourth bias sink unit. In the run of the
+crossings and the run of the bench table, two extractions of the same layout gave the same figures
+at all eleven corners of the configuration to six digits, and a third gave 372.72 against
+372.75 MHz at ss_cold.
 
 The table lists the crossings by unity-gain frequency, with the name of the corner where the
 configuration holds one.
@@ -217,30 +225,30 @@ process  temp   VDD    passives  corner            gain (dB)  UGF (MHz)  PM (deg
          (C)    (V)                                                                margin     (mV)
                                                                                    (mV)
 =======  =====  =====  ========  ================  =========  =========  ========  ==========  ========
-ff       125    1.62   high      ff_hot_1v62_high  64.6       231.0      75.7      89.0        1.1
-ff       125    1.98   high                        65.1       233.8      75.6      90.7        0.9
-tt       125    1.62   high      tt_hot_1v62_high  65.4       244.8      76.1      92.5        0.9
-ff       125    1.62   low       ff_hot_1v62_low   63.8       245.0      75.2      89.0        1.1
-tt       125    1.98   high      tt_hot_1v98_high  66.0       247.9      76.0      93.3        0.7
-ff       125    1.98   low       ff_hot            64.2       247.9      75.1      90.7        0.9
-ss       125    1.62   high      ss_hot            65.7       252.1      76.2      88.5        0.7
-ss       125    1.98   high                        66.5       255.2      76.0      88.4        0.6
-tt       125    1.62   low                         64.5       257.7      75.5      92.5        0.9
-tt       125    1.98   low                         65.1       260.8      75.4      93.3        0.7
-ss       125    1.62   low                         64.8       263.9      75.5      88.5        0.7
-ss       125    1.98   low                         65.6       267.1      75.4      88.4        0.6
-ff       -40    1.62   high                        70.1       345.2      70.4      69.9        1.5
-ff       -40    1.98   high                        71.3       350.8      70.2      71.0        1.1
-ff       -40    1.62   low                         69.2       363.4      69.7      69.9        1.5
-tt       -40    1.62   high                        70.0       363.8      71.0      72.2        1.3
-ff       -40    1.98   low       ff_cold           70.2       369.1      69.5      71.0        1.1
-tt       -40    1.98   high                        71.5       370.1      70.7      73.7        0.9
-ss       -40    1.62   high      ss_cold           69.3       372.3      71.3      57.6        1.2
-ss       -40    1.98   high                        71.3       379.4      70.7      73.3        0.7
-tt       -40    1.62   low                         69.1       380.6      70.2      72.2        1.3
-tt       -40    1.98   low                         70.5       387.0      69.8      73.7        0.9
-ss       -40    1.62   low                         68.5       387.9      70.3      57.6        1.2
-ss       -40    1.98   low                         70.3       395.0      69.7      73.3        0.7
+ff       125    1.62   high      ff_hot_1v62_high  64.9       234.6      75.6      75.7        1.4
+ff       125    1.98   high                        65.2       237.4      75.5      75.6        1.2
+tt       125    1.62   high      tt_hot_1v62_high  65.8       246.6      76.0      71.1        1.2
+ff       125    1.62   low       ff_hot_1v62_low   64.0       246.8      75.1      75.7        1.4
+tt       125    1.98   high      tt_hot_1v98_high  66.3       249.5      75.9      71.0        1.0
+ff       125    1.98   low       ff_hot            64.3       249.6      75.0      75.6        1.2
+ss       125    1.62   high      ss_hot            66.4       252.3      76.1      66.1        1.0
+ss       125    1.98   high                        66.9       255.1      76.0      66.1        0.8
+tt       125    1.62   low                         64.9       257.6      75.5      71.1        1.2
+tt       125    1.98   low                         65.3       260.5      75.3      71.0        1.0
+ss       125    1.62   low                         65.4       262.2      75.5      66.1        1.0
+ss       125    1.98   low                         65.9       265.2      75.3      66.1        0.8
+ff       -40    1.62   high                        71.8       351.6      70.2      68.4        1.7
+ff       -40    1.98   high                        72.6       356.9      70.0      69.5        1.3
+ff       -40    1.62   low                         70.6       366.2      69.5      68.4        1.7
+tt       -40    1.62   high                        72.1       366.8      71.0      71.1        1.5
+ff       -40    1.98   low       ff_cold           71.4       371.4      69.2      69.5        1.3
+tt       -40    1.98   high                        73.2       372.4      70.6      72.1        1.1
+ss       -40    1.62   high      ss_cold           72.0       372.7      71.4      73.8        1.5
+ss       -40    1.98   high                        73.4       378.8      70.7      74.6        0.9
+tt       -40    1.62   low                         70.9       380.0      70.0      71.1        1.5
+ss       -40    1.62   low                         70.8       384.9      70.2      73.8        1.5
+tt       -40    1.98   low                         71.9       385.5      69.5      72.1        1.1
+ss       -40    1.98   low                         72.0       390.9      69.3      74.6        0.9
 =======  =====  =====  ========  ================  =========  =========  ========  ==========  ========
 
 The first draw of the OTA missed 200 MHz at four crossings hot at the low supply or with high
@@ -254,11 +262,13 @@ mirror holds there in every sign-off run.
   unity-gain frequency by little. We hold the samples at the lower supply, where the first draw
   missed most.
 - **Gain.** The averager's resistance is least hot with low passives, and ff_hot_1v62_low keeps the
-  least gain, 63.8 dB. It is a corner of the configuration.
-- **Phase margin and VDS margin.** Both are least cold, at ff_cold and ss_cold, which are corners of
-  the specification. The passives leave the VDS margin as it is, so ss_cold with low passives keeps
-  the same 57.6 mV, and every other cold crossing keeps 69.7 degrees or more.
-- **Common mode.** Every crossing keeps it within 1.5 mV of VREF.
+  least gain, 64.0 dB. It is a corner of the configuration.
+- **Phase margin.** It is least cold, at ff_cold, a corner of the specification. Every other cold
+  crossing keeps 69.3 degrees or more.
+- **VDS margin.** It is least at ss hot, 66.1 mV at both supplies, set by the booster pairs' output
+  devices. The passives leave it as it is, so ss_hot holds the least. Cold, ff at 1.62 V keeps the
+  least, 68.4 mV.
+- **Common mode.** Every crossing keeps it within 1.8 mV of VREF.
 
 What we changed
 ~~~~~~~~~~~~~~~
@@ -272,9 +282,10 @@ lumped on its nets, outside ``make``, then on the extracted OTA.
   cascodes of four, so that the folding node's pole moves out with its conductance. The NMOS
   cascodes carry 1.5 I a unit, against 2 I before, since three units would have no common centroid
   in the mirrored placement.
-- The booster tails are two units and the booster pairs 10/0.6, which moves the booster's pole out.
-  One unit at twice the current gained 15 % of unity-gain frequency in one run but cost 14 mV of
-  VDS margin, and was not kept.
+- The booster tails are two units, and the booster pairs went to 10/0.6, which moves the booster's
+  pole out. They are 20/0.6 since the margin on the samples at ss_cold (section Mismatch). One
+  unit at twice the current gained 15 % of unity-gain frequency in one run but cost 14 mV of VDS
+  margin, and was not kept.
 - The sinks are four fixed units and twelve under the CMFB, where eight and six were. In the lumped
   runs this cut the output common mode's sigma on 30 samples from 8.3 mV to 5.3 mV.
 - The CMFB's diodes are four units on a tail of 8 I, and its pair eight units, which keeps the pair's
@@ -290,19 +301,23 @@ Mismatch
 --------
 
 The configuration holds the OTA's gain, unity-gain frequency, phase margin and VDS margin on 30
-fixed-seed mismatch samples at ff_hot_1v62_high, its slowest crossing, and its output common mode on
-those samples and on the 30 at tt. The table gives the extracted OTA's figures from the sign-off
-run on the commit that repaired the OTA.
+fixed-seed mismatch samples at ff_hot_1v62_high, its slowest crossing. It holds the VDS margin on 30
+samples at ss_cold and at ss_hot as well, where the margin is least, and the output common mode on
+the samples at ff_hot_1v62_high and on 30 at tt. The table gives the extracted OTA's figures from
+``signoff sim signoff/accoupler.toml ota`` on the commit that gave the OTA its fourth bias sink unit,
+with the sigma of the 30 samples.
 
 ==================  =================  =========  ==========  =======  =======
 figure              corner             least      greatest    mean     sigma
 ==================  =================  =========  ==========  =======  =======
-gain (dB)           ff_hot_1v62_high   64.1       65.2        64.6     0.2
-UGF (MHz)           ff_hot_1v62_high   210.8      242.5       228.9    6.6
-PM (deg)            ff_hot_1v62_high   75.4       75.9        75.7     0.1
-VDS margin (mV)     ff_hot_1v62_high   60.8       94.8        82.9     7.1
-CM - VREF (mV)      ff_hot_1v62_high   -8.53      9.25        1.35     4.15
-CM - VREF (mV)      tt                 -8.09      8.66        1.08     3.81
+gain (dB)           ff_hot_1v62_high   64.1       65.3        64.9     0.3
+UGF (MHz)           ff_hot_1v62_high   217.0      248.4       233.5    8.3
+PM (deg)            ff_hot_1v62_high   75.4       75.8        75.5     0.1
+VDS margin (mV)     ff_hot_1v62_high   66.0       80.4        73.7     3.1
+VDS margin (mV)     ss_cold            55.5       74.8        68.1     5.1
+VDS margin (mV)     ss_hot             56.2       73.7        65.2     3.8
+CM - VREF (mV)      ff_hot_1v62_high   -3.99      8.49        1.26     3.31
+CM - VREF (mV)      tt                 -3.89      7.45        0.99     3.01
 ==================  =================  =========  ==========  =======  =======
 
 - **Unity-gain frequency.** It follows the supply current, since the tail and the loads copy IBIAS
@@ -316,6 +331,57 @@ CM - VREF (mV)      tt                 -8.09      8.66        1.08     3.81
   and twice the CMFB pair's units left sigma where it was. With four diode units on a CMFB tail of
   8 I, sigma on the extracted OTA at ff_hot_1v62_high fell from 4.90 mV to 4.15 mV and the greatest
   sample from 15.10 mV to 9.25 mV.
+
+VDS margin at ss_cold
+~~~~~~~~~~~~~~~~~~~~~
+
+Before the fourth bias sink unit the configuration held the VDS margin on samples at
+ff_hot_1v62_high only. On the 30 samples at ss_cold the extracted OTA kept 38.2 mV at least
+(sample 6) with a mean of 54.3 mV, and 7 of the 30 fell under the project row's 50 mV, in a run of
+``signoff sim signoff/accoupler.toml ota --corner ss_cold --samples 30`` on the commit before the
+change. The corner itself kept 57.6 mV.
+
+- The loads MLP and MLN were the closest in most samples. Their VSD is the VSG of the diode MPC at
+  three units of current less the VSG of the load cascodes. MPC is a single unit, so its offset moves
+  every load at once.
+- The booster tails were the closest in samples 6 and 8, at 38.2 and 45.0 mV. Their VSD is VDD less
+  the folding node and the booster pair's VSG.
+- MPD, under its cascode at the loads' current density, kept 48.2 mV in sample 7, and the sinks on
+  FOLDP 46.9 mV in sample 27.
+
+We tried two changes on the schematic's 30 samples at ss_cold, with ``signoff sim
+signoff/accoupler.toml ota --schematic --corner ss_cold --samples 30`` on copies of the sizes source
+and the schematic netlist, outside ``make``. Those samples differ from the extracted OTA's, as the
+netlists order the devices differently.
+
+===================================  =========  ======  ==========  =========================
+change                               least      mean    under      closest devices
+                                     (mV)       (mV)    50 mV
+===================================  =========  ======  ==========  =========================
+none                                 40.2       58.2    5           loads, booster tails
+four bias sink units                 50.5       64.8    0           booster tails
+four units and booster pairs 20 um   60.6       74.8    0           sinks
+===================================  =========  ======  ==========  =========================
+
+- Four units of MNC under MPC raise the loads' VSD. At the corner on the schematic their margin rose
+  from 63 mV to 99 mV at ss_cold, and MPD's from 65 mV to 101 mV.
+- Booster pairs twice as wide lower their VSG and give the tails the room, from 75 mV to 120 mV at
+  ss_cold. Their pole moves out with them, and the schematic's unity-gain frequency at ss_cold rose
+  from 541 MHz to 590 MHz.
+
+We kept both. On the extracted OTA the samples at ss_cold now keep 55.5 mV at least (sample 11, a
+sink on FOLDP) with a mean of 68.1 mV, and those at ss_hot 56.2 mV (sample 28, a booster pair's
+output device), so the configuration holds both. Every other row of the OTA holds at the eleven
+corners and at the 24 crossings (section Corner crossings).
+
+- The unity-gain frequency gained 3.6 MHz at ff_hot_1v62_high, to 234.6 MHz, and 6.2 MHz on the
+  least sample there, to 217.0 MHz.
+- The gain rose by 0.2 dB at its least corner, to 64.0 dB, as the loads sit deeper in saturation.
+- The phase margin fell by 0.3 degrees at ff_cold, to 69.2 degrees.
+- The supply current rose by 9 to 11 uA on the schematic, about the unit current that the fourth
+  unit of MNC draws through MPC, and by 1.5 to 6 uA on the extracted OTA.
+- The layout's fourth unit of MNC takes the slot of MRS in the sinks, and MRS stands beside MNP
+  (section Layout).
 
 Checks of the bench
 -------------------
@@ -354,19 +420,21 @@ tier        block             groups (devices)                                ri
 1           ota_sources       tail (MT), sources (MLP, MLN, MCT and the       VDD   29.48 x 134.12
                               bias PMOS), load cascodes (MQP, MQN, MPDC)
 2           ota_pair          pair (M2, M1) as a checkerboard of 8 x 10       TAIL  22.30 x 75.70
-3           ota_booster_p     MBBP, MBAP                                      BTP   11.78 x 16.23
-3           ota_booster_n     MBAN, MBBN, the mirror image of the P side      BTN   11.78 x 16.23
-4           ota_sinks         booster loads, cascodes (MKP, MKN, MCAC, MCBC,  VSS   30.52 x 120.11
+3           ota_booster_p     MBBP, MBAP                                      BTP   11.78 x 26.23
+3           ota_booster_n     MBAN, MBBN, the mirror image of the P side      BTN   11.78 x 26.23
+4           ota_sinks         booster loads, cascodes (MKP, MKN, MCAC, MCBC,  VSS   30.26 x 120.35
                               MNPC, MRC), sinks (MSP, MSN, MCP, MCN, MCDA,
-                              MCDB, MNC, MRS), MNP, MNH
-5           ota_averager      RAP, RAN, CAP, CAN                              VSS   22.44 x 50.91
+                              MCDB, MNC), bias (MRS, MNP), MNH
+5           ota_averager      RAP, RAN, CAP, CAN                              VSS   22.18 x 50.65
 6           ota_cmfb          MCA, MCB                                        CT    19.32 x 50.44
 ==========  ================  ==============================================  ====  =============
 
 - **Matching.** Every matched group is a mirrored common centroid. The bias devices of one unit
   fill spare slots and are held to no centre. The booster tails MBTP and MBTN stand at the two ends
   of the sources' first and last rows as mirror images, and the spare slots of the middle column
-  hold MPC, MPD and MPH. The units right of each row's middle stand flipped.
+  hold MPC, MPD and MPH. The four units of MNC fill the middle column of the sinks, and MRS and
+  MNP stand as mirror images in a row of their own. The units right of each row's middle stand
+  flipped.
 - **Tracks.** P and N nets trade places in the channels from one row to the next. In the pair the
   dummies' gate track stands between INN and INP, and a body track between the inputs and the
   folding nodes.
@@ -376,10 +444,12 @@ tier        block             groups (devices)                                ri
 - **Averager.** Each resistor is a snake of 12 segments of 41.45 um, which Magic extracts as
   500.03 um, so the block is no wider than the NMOS block and the buses stand close to every block.
 
-The cell is 81.06 um by 461.69 um, 37,425 um2. In the sign-off run on the commit that repaired it,
-drc (the KLayout deck and Magic's full rules), lvs against the xschem netlist and pex pass, and
-``make structure`` passes with 294 units, 64 dummies, 31 rows, 7 guard rings and every centroid
-0.0000 um off its centre. The extracted netlist holds 2551 fF of wiring and 12,145 resistors.
+The sizes are Magic's bounding boxes of the blocks, and the cell is 81.06 um by 472.19 um,
+38,276 um2, on the commit that gave the OTA its fourth bias sink unit. The wider booster pairs made
+their tier 10 um taller. On that commit ``signoff run signoff/accoupler.toml --only drc,lvs,pex``
+passes drc (the KLayout deck and Magic's full rules), lvs against the xschem netlist and pex, and
+``make structure`` passes with 295 units, 64 dummies, 31 rows, 7 guard rings and every centroid
+0.0000 um off its centre. The extracted netlist holds 2607 fF of wiring and 12,741 resistors.
 
 What the extraction costs
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -435,11 +505,12 @@ capacitor line or value that does not parse, and a net without a capacitor each 
 =========  ==========  ==========  ==========
 pair       P (fF)      N (fF)      mismatch
 =========  ==========  ==========  ==========
-outputs    68.84       68.24       0.87 %
+outputs    69.99       69.39       0.86 %
 inputs     56.69       55.98       1.24 %
 =========  ==========  ==========  ==========
 
-The figures come from the sign-off run on the commit that repaired the OTA. The outputs are wired
+The figures come from ``signoff sim signoff/accoupler.toml wiring`` on the commit that gave the OTA
+its fourth bias sink unit. The outputs are wired
 as mirror images but for the bias devices of one unit, which no pair mirrors. The inputs differ most
 where each leaves the pair's block, beside the dummies' gate track on one side and the channel's
 edge on the other.
@@ -491,21 +562,53 @@ extracted OTA of all 71 runs (eleven corners and 60 samples) converged without g
 stepping, and the figures matched the earlier ones (230.93 MHz at ff_hot_1v62_high, 210.78 MHz on
 the least sample).
 
-A sign-off run holds the bench at eleven corners and on 60 samples, and the two tail faults at
+The schematic solve itself still started from the bench's nodesets at VREF, and in CI of the commit
+that sized the Gm cell's PMOS sources 51 of the OTA bench's 71 schematic solves went to gmin
+stepping, though every extracted solve and every bench run reached its point directly. On the OTA
+with its fourth bias sink unit, gmin stepping on the schematic of tt sample 19 ended in an overflow
+of the poly resistors' body models, and the run failed. So the runner now starts the schematic solve
+from hand sizing's voltages at the corner (the note Hand sizing), as nodesets of the nets that set
+the point.
+
+==========================  =========================================================
+nets                        hand voltage
+==========================  =========================================================
+OUTP, OUTN, MID, INP, INN   VREF
+FOLDP, FOLDN, VFR           VFR of the low-voltage stack at the unit current
+TAIL                        VDD less the tail's VSD
+V1, IBIAS, VCMFB            the reference diode and the stack's sink gate, which the
+                            CMFB's diode matches at balance
+VBP, VBPC                   a source unit under its cascode, and a source unit's diode
+                            at four units of current, as MPD and MPC are drawn
+GP, GN                      a cascode unit's diode with its source on VFR
+==========================  =========================================================
+
+After the schematic solve and after the extracted one, every one of these nets, each piece of an
+extracted net included, must lie within a window of its hand voltage, or the run fails as a false
+point, as one off the rails does. Each window is twice the largest distance that the bench's eleven
+corners and 60 samples showed on the OTA before its fourth bias sink unit, 20 mV on MID to 130 mV on
+the cascodes' gates. On the OTA with that unit, the 131 runs of ``signoff sim signoff/accoupler.toml
+ota`` came within half of each window but for TAIL, at 32.2 mV of 60 mV (sample 1 at ss_cold). Tests
+ota-7.1 to ota-9.3 hold the hand voltages, the window check, a deck of the bench at ss_cold to the
+hand voltages of ``build/sizing/points.tcl``, one schematic solve of it, and a false point inside
+the rails, which fails.
+
+In that run none of the 131 runs went to gmin stepping, in the schematic solve, the extracted solve
+or the bench's own analyses.
+
+A sign-off run holds the bench at eleven corners and on 120 samples, and the two tail faults at
 eleven corners each. In ``.ci/run`` on a clean clone of the commit that repaired the OTA, on two
-cores, the spec group took 434 s, about 12 s a run of the bench, the faults 350 s, and the whole
-job 1063 s.
+cores, the spec group took 434 s, about 12 s a run of the bench, the faults 350 s, and the whole job
+1063 s.
 
 What is not covered yet
 -----------------------
 
 - Test ota-6.1 breaks the common-mode loop on the schematic only.
-- Mismatch takes VDS margin where no row holds samples. On 30 schematic samples at ss_cold the least
-  margin was 40.2 mV against 62.6 mV at the corner, in a run of ``signoff sim signoff/accoupler.toml
-  ota --schematic --corner ss_cold`` on the commit that repaired the OTA. The configuration holds
-  margins on samples at ff_hot_1v62_high only, where the extracted OTA keeps 60.8 mV.
-- The unity-gain frequency spreads by about 3 % sigma through the single bias units MRS, MNP and
+- The VDS margin is held on samples at ff_hot_1v62_high, ss_cold and ss_hot only. ss at 125 C and
+  1.98 V keeps the same 66.1 mV as ss_hot at the corner and holds no samples.
+- The unity-gain frequency spreads by about 3.6 % sigma through the single bias units MRS, MNP and
   MPD, which the pair current's margin covers rather than removes.
 - ff at 125 C and 1.98 V with high passives keeps 2.8 MHz more than the slowest crossing and holds
   no samples.
-- The cell is 81.06 um wide and 461.69 um tall, as the tiers stand one under another.
+- The cell is 81.06 um wide and 472.19 um tall, as the tiers stand one under another.

@@ -375,6 +375,14 @@ a cascode unit at its share of the folding current. The OTA keeps its sinks 50 m
 operating point, as its bench holds every transistor, and its cascodes in saturation at the bottom
 of the output swing (the note OTA).
 
+The same sweep gives the voltages of the OTA's nets that set its point, which every bench that holds
+the OTA takes as nodesets (the note OTA, section Run time). The stack gives V1, VFR and the sinks'
+gate IBIAS. A source unit under a cascode unit at the unit current gives VBP, a source unit's diode
+at four units of current gives VBPC, and a cascode unit's diode with its source on VFR gives the
+cascodes' gates. The report's table OTA NODES lists them at every corner. At tt they are 0.885,
+0.167, 0.657, 0.607, 0.399 and 0.905 V. A second sweep takes the reference mirror's units as diodes
+for its gates, which the mirror and held benches take as nodesets too.
+
 Reference mirror
 ----------------
 

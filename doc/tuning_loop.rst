@@ -118,7 +118,9 @@ and the reference mirror take their schematic netlists until the top cell is lai
   in four ngspice runs (tests held-2.4 to 2.22).
 
   1. It solves the point at the servo's first VF2, 0.75 V, with the OTA's schematic netlist, which
-     converges at every corner.
+     converges at every corner. The OTA's nets start from hand sizing's voltages and the reference
+     mirror's gates from hand sizing's diodes, and the OTA's nets must end within their windows of
+     those voltages (the note OTA, section Run time).
   2. It solves the extracted bench with every node set to that solution's voltage of its net, the
      pieces of an extracted net included.
   3. The servo starts from every node of the second solution as a nodeset and reaches each VF2 by a
@@ -247,6 +249,14 @@ VDS margin (mV)         264.3     302.4     281.5     9.4       7.9
   to the pair's weak-inversion gm is the likely remainder. We have not yet run the samples with the
   mirrors resized to tell the two apart, and the pending list holds the case.
 
+The OTA's fourth bias sink unit and its wider booster pairs (the note OTA, section Mismatch) came
+after these runs. With them, ``signoff sim signoff/accoupler.toml held`` on the extracted OTA gives
+29.12 to 31.90 ns at the eleven corners, VS 0.23 to 0.30 mV above MID and a least VDS margin of
+108.1 mV. ``signoff sim signoff/accoupler.toml loops`` gives a least margin of 59.5 degrees, at
+ff_cold with REC high. On the 30 samples tau's sigma is 5.31 % of the mean and that of VS less MID
+1.64 mV. The new units change the extracted netlist's device order, so these samples are not the
+earlier ones.
+
 Faults
 ------
 
@@ -276,3 +286,8 @@ Not covered yet
 - The N*I_R outputs end at hand sizing's summing-node level of 0.8 V, where the plan now asks 0.55
   to 0.6 V (review case D1). The integrator's step moves both.
 - The held bench runs its samples at tt only, not at ss_hot among the crossings.
+- The Gm cell's own bias and amplifier nodes have no hand voltages. In ``signoff sim
+  signoff/accoupler.toml held`` and ``loops`` on the commit that started the benches from hand
+  sizing, the schematic solve went to gmin stepping at ff_hot_1v62_high, ff_hot_1v62_low, ss_hot and
+  tt_hot_1v62_high, 4 of 41 held runs and 4 of 11 loops runs, and ended on true points. No extracted
+  solve did.
