@@ -84,26 +84,32 @@ proc bench::net {node} {
 # its deck with the cell's schematic netlist, started from hand sizing's voltages of the nets that set
 # the cell's point, and then the deck with every node of the extracted cell set to that solution's
 # voltage of its net. Every node of that second solution becomes a nodeset of the bench's own runs.
-# Gmin stepping can also end on a false point inside the rails, so after each solve every net with a
-# hand voltage must lie within its window of it, or the bench fails.
+# Gmin stepping can also end on a false point inside the rails. So after each solve every net with a
+# hand voltage is held to its window about that voltage, and the bench prints the largest share of a
+# window, which a row of the bench holds to 100 %. A failed run would leave a planted fault that moves
+# the point, a true one, without figures.
 
-# The deck's operating point from the schematic solution, as node voltages. The deck includes the
-# cell's netlist, and instance is the deck's instance of the cell. hand is a dict of the cell's nets
-# to their voltages by hand sizing, and windows the greatest distance of each of those nets from its
-# hand voltage. Each solve's distances go to distances.txt in its folder.
+# The deck's operating point from the schematic solution, as node voltages, and the largest share of
+# a window that a net took in either solve. The deck includes the cell's netlist, and instance is the
+# deck's instance of the cell. hand is a dict of the cell's nets to their voltages by hand sizing, and
+# windows the distance that each of those nets may keep from its hand voltage. Each solve's distances
+# go to distances.txt in its folder.
 proc bench::start {deck folder what netlist schematic cell instance hand windows} {
     set drawn [bench::begun $deck $netlist $schematic $cell $instance $hand $what]
     set voltages [bench::solved $drawn [file join $folder schematic] $what]
-    bench::checked $voltages [bench::ports $drawn $schematic $cell $instance $what] $instance $hand $windows \
-        [file join $folder schematic] "$what: the schematic start"
+    set worst [bench::checked $voltages [bench::ports $drawn $schematic $cell $instance $what] $instance $hand \
+        $windows [file join $folder schematic] $what]
 
     set inside [string tolower $instance].*
     set outside [dict filter $voltages script {node value} {expr {![string match $inside $node]}}]
     set mapped [bench::mapped $voltages $deck $netlist $cell $instance $what]
     set voltages [bench::solved [bench::started $deck [dict merge $outside $mapped] $what] [file join $folder extracted] $what]
-    bench::checked $voltages [bench::ports $deck $netlist $cell $instance $what] $instance $hand $windows \
-        [file join $folder extracted] "$what: the extracted start"
-    return $voltages
+    set extracted [bench::checked $voltages [bench::ports $deck $netlist $cell $instance $what] $instance $hand \
+        $windows [file join $folder extracted] $what]
+    if {[dict get $extracted share] > [dict get $worst share]} {
+        set worst $extracted
+    }
+    return [list $voltages [dict get $worst share]]
 }
 
 # The deck of the schematic start: the cell's schematic netlist in place of its netlist, and the
@@ -259,35 +265,42 @@ proc bench::distances {voltages ports instance hand what} {
     return $result
 }
 
-# The distances, each against its net's window. A net past its window, or one without a window or
-# with a window that is not a number, fails.
+# The distances against their nets' windows. Returns the net whose distance takes the largest share of
+# its window, as a dict of net, share and its row of the distances. A net without a window, or with a
+# window that is not a positive number, fails.
 proc bench::within {distances windows what} {
-    set misses {}
+    set worst {}
     dict for {net row} $distances {
         if {![dict exists $windows $net]} {
             error "$what: net $net has no window"
         }
         set window [ngspice::number [dict get $windows $net] "the window of net $net" $what]
-        if {[dict get $row distance] > $window} {
-            lappend misses [format "%s on %s at %.6g V, %.4g V from hand sizing's %.6g V, past its window of %.4g V" \
-                $net [dict get $row node] [dict get $row voltage] [dict get $row distance] [dict get $row hand] $window]
+        if {$window <= 0} {
+            error "$what: the window of net $net is $window V, not above zero"
+        }
+        set share [expr {[dict get $row distance] / $window}]
+        if {$worst eq "" || $share > [dict get $worst share]} {
+            set worst [dict merge $row [dict create net $net share $share window $window]]
         }
     }
-    if {[llength $misses]} {
-        error "$what ended on a false point: [join $misses {; }]"
+    if {$worst eq ""} {
+        error "$what: there is no distance to hold to a window"
     }
+    return $worst
 }
 
-# The distances of a solution, written to distances.txt in folder and then held to their windows.
+# The distances of a solution with their windows, written to distances.txt in folder. Returns the
+# worst share of a window (bench::within).
 proc bench::checked {voltages ports instance hand windows folder what} {
     set distances [bench::distances $voltages $ports $instance $hand $what]
-    set lines [list "net node voltage hand distance"]
+    set worst [bench::within $distances $windows $what]
+    set lines [list "net node voltage hand distance window"]
     dict for {net row} $distances {
-        lappend lines [format "%s %s %.6g %.6g %.6g" $net [dict get $row node] [dict get $row voltage] \
-            [dict get $row hand] [dict get $row distance]]
+        lappend lines [format "%s %s %.6g %.6g %.6g %.6g" $net [dict get $row node] [dict get $row voltage] \
+            [dict get $row hand] [dict get $row distance] [dict get $windows $net]]
     }
     ngspice::write [file join $folder distances.txt] [join $lines \n]\n
-    bench::within $distances $windows $what
+    return $worst
 }
 
 # The node voltages that ngspice's wrnodev wrote. A line that is neither a comment nor a node voltage

@@ -15,9 +15,9 @@ namespace eval held {
     variable ota {ota XDUT}
     variable netlists {build/netlist/gm_cell.spice build/netlist/reference_mirror.spice}
     variable printed {vs_error_mv m101_drain_error_mv balance_mv vtune vdd drain1 drain2 drain101 idd_ua
-        h0_f h0_re h0_im h1_f h1_re h1_im}
+        h0_f h0_re h0_im h1_f h1_re h1_im start_window_pct}
     variable figures {tau_held_ns vtune vs_error_mv m101_drain_error_mv source_vsd_mv margin_mv idd_ua
-        balance_mv c1_ff}
+        balance_mv c1_ff start_window_pct}
 }
 
 # PARAMETERS OF A CORNER
@@ -168,14 +168,14 @@ proc held::parts {deck what} {
 
 # The runs of a held deck, the two of the start, the servo and the held point, in subfolders of
 # folder. hand holds the OTA's nets with their voltages by hand sizing. It returns the held point's log
-# with the servo's figures in front.
+# with the servo's figures and the start's largest share of a window, start_window_pct, in front.
 proc held::run {deck folder what netlist hand} {
     variable root
     variable schematic
     variable ota
     lassign [held::parts $deck $what] servo held
-    set voltages [bench::start $deck [file join $folder start] $what $netlist [file join $root $schematic] {*}$ota \
-        $hand $ota::windows]
+    lassign [bench::start $deck [file join $folder start] $what $netlist [file join $root $schematic] {*}$ota \
+        $hand $ota::windows] voltages share
 
     file delete [file join $folder servo balance.ic]
     set log [ngspice::run [file join $folder servo] \
@@ -189,6 +189,7 @@ proc held::run {deck folder what netlist hand} {
     set body "set num_threads=1\nalter v_vf2 dc = [dict get $values vf2]\n$held"
     set log [ngspice::run [file join $folder held] [bench::control [bench::started $deck $voltages $what] $body $what] \
         $what $bench::init]
+    dict set values start_window_pct [expr {100.0 * $share}]
     return "[join [lmap {name value} $values {string cat "$name = $value"}] \n]\n$log"
 }
 
@@ -204,7 +205,8 @@ proc held::figures {values rows c1} {
         vs_error_mv [dict get $values vs_error_mv] m101_drain_error_mv [dict get $values m101_drain_error_mv] \
         source_vsd_mv [expr {1e3 * ([dict get $values vdd] - $highest)}] \
         margin_mv [expr {1e3 * [dict get [ota::least $rows] margin]}] idd_ua [dict get $values idd_ua] \
-        balance_mv [dict get $values balance_mv] c1_ff [expr {1e15 * $c1}]]
+        balance_mv [dict get $values balance_mv] c1_ff [expr {1e15 * $c1}] \
+        start_window_pct [dict get $values start_window_pct]]
 }
 
 # ONE RUN

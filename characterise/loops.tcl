@@ -102,7 +102,8 @@ proc loops::deck {deck cell netlist folder} {
 }
 
 # ONE RUN
-# A loop whose gain at 1 kHz is under 20 dB has no crossover worth its name, and fails.
+# A loop whose gain at 1 kHz is under 20 dB has no crossover worth its name, and fails. The figures
+# end with the start's largest share of a window, start_window_pct.
 proc loops::measure {bench points_path sizes_path cell corner header netlist folder} {
     variable figures
     set c1 [held::capacitance $header $sizes_path [file join $folder capacitance]]
@@ -118,7 +119,7 @@ proc loops::measure {bench points_path sizes_path cell corner header netlist fol
             error "loops: $figure has [format %.1f [dict get $values $low]] dB of loop gain at 1 kHz"
         }
     }
-    return [bench::lines [bench::require $values $figures loops]]
+    return [bench::lines [bench::require $values [concat $figures start_window_pct] loops]]
 }
 
 # MAIN

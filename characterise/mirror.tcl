@@ -98,7 +98,7 @@ proc mirror::figures {values nodes nominal} {
 # ONE RUN
 # The bench starts from the schematic solution, and that from hand sizing's gates (bench::start), since
 # from no start ngspice went to gmin stepping at most corners. Returns the figures as lines
-# "name = number".
+# "name = number", the start's largest share of a window, start_window_pct, last.
 proc mirror::measure {bench points_path sizes_path corner header netlist folder} {
     variable root
     variable windows
@@ -111,10 +111,11 @@ proc mirror::measure {bench points_path sizes_path corner header netlist folder}
             bias_p [dict get $gates VCP]]]
     set deck [bench::deck "reference mirror bench" $header $netlist $bench $params mirror]
     set schematic [file join $root build netlist reference_mirror.spice]
-    set voltages [bench::start $deck [file join $folder start] mirror $netlist $schematic reference_mirror XDUT \
-        $gates $windows]
+    lassign [bench::start $deck [file join $folder start] mirror $netlist $schematic reference_mirror XDUT \
+        $gates $windows] voltages share
     set log [ngspice::run [file join $folder bench] [bench::started $deck $voltages mirror] mirror $bench::init]
     set figures [mirror::figures [bench::values $log mirror] $nodes [expr {[dict get $bias nir] / [dict get $bias ir]}]]
+    dict set figures start_window_pct [expr {100.0 * $share}]
     return [bench::lines $figures]
 }
 

@@ -166,7 +166,8 @@ proc ota::deck {bench points_path sizes_path cell corner header netlist} {
 # transistor goes to margins.txt in the folder. The bench starts from the schematic solution, and that
 # from hand sizing's voltages of the OTA's nets (bench::start), since from its own nodesets the
 # extracted OTA's operating point has ended on a false state after gmin stepping (sample 10 at
-# ff_hot_1v62_high, outputs at 1.7 V).
+# ff_hot_1v62_high, outputs at 1.7 V). start_window_pct is the largest share of its window that a net
+# of the OTA took in the start.
 proc ota::measure {bench points_path sizes_path cell corner header netlist folder} {
     variable figures
     variable root
@@ -174,7 +175,8 @@ proc ota::measure {bench points_path sizes_path cell corner header netlist folde
     lassign [ota::deck $bench $points_path $sizes_path $cell $corner $header $netlist] deck transistors
     set schematic [file join $root build netlist $cell.spice]
     set hand [ota::hand_nodes $sizes_path $points_path $corner]
-    set voltages [bench::start $deck [file join $folder start] ota $netlist $schematic $cell xdut $hand $windows]
+    lassign [bench::start $deck [file join $folder start] ota $netlist $schematic $cell xdut $hand $windows] \
+        voltages share
     set deck [bench::started $deck $voltages ota]
     set log [ngspice::run [file join $folder bench] $deck ota $bench::init]
     set values [bench::require [bench::values $log ota] $figures ota]
@@ -184,6 +186,7 @@ proc ota::measure {bench points_path sizes_path cell corner header netlist folde
     }]
     ngspice::write [file join $folder margins.txt] [join [concat [list "transistor vds vdsat margin"] $lines] \n]\n
     dict set values margin_mv [expr {1e3 * [dict get [ota::least $rows] margin]}]
+    dict set values start_window_pct [expr {100.0 * $share}]
     return [bench::lines $values]
 }
 

@@ -583,18 +583,29 @@ VBP, VBPC                   a source unit under its cascode, and a source unit's
 GP, GN                      a cascode unit's diode with its source on VFR
 ==========================  =========================================================
 
-After the schematic solve and after the extracted one, every one of these nets, each piece of an
-extracted net included, must lie within a window of its hand voltage, or the run fails as a false
-point, as one off the rails does. Each window is twice the largest distance that the bench's eleven
-corners and 60 samples showed on the OTA before its fourth bias sink unit, 20 mV on MID to 130 mV on
-the cascodes' gates. On the OTA with that unit, the 131 runs of ``signoff sim signoff/accoupler.toml
-ota`` came within half of each window but for TAIL, at 32.2 mV of 60 mV (sample 1 at ss_cold). Tests
-ota-7.1 to ota-9.3 hold the hand voltages, the window check, a deck of the bench at ss_cold to the
-hand voltages of ``build/sizing/points.tcl``, one schematic solve of it, and a false point inside
-the rails, which fails.
+After the schematic solve and after the extracted one, the runner takes each of these nets, each
+piece of an extracted net included, against a window about its hand voltage. The bench prints the
+largest share of a window that a net took as start_window_pct, and the project rows ota_start_window
+and ota_start_window_samples hold it to 100 % at every corner and on every sample, so that a false
+point fails the bench. The held, loops and reference mirror benches print the same figure, which
+rows of their own hold. Each window is twice the largest distance that the bench's eleven corners
+and 60 samples showed on the OTA before its fourth bias sink unit, 20 mV on MID to 130 mV on the
+cascodes' gates. On the OTA with that unit, the 131 runs of ``signoff sim signoff/accoupler.toml
+ota`` came within half of each window but for TAIL, at 32.2 mV of 60 mV (sample 1 at ss_cold). A
+node off the rails still fails the run at once.
 
-In that run none of the 131 runs went to gmin stepping, in the schematic solve, the extracted solve
-or the bench's own analyses.
+A first version failed the run itself on a net past its window. In CI on that commit the fault of
+the tail device halved, a true point with the outputs 41 to 79 mV under VREF and TAIL up to 123 mV
+off, then failed every run of the faulted bench, so no row could go from pass to fail and the fault
+check failed. As a figure the same point reads 287 % at tt, and the faulted bench's other figures
+stand (a run of ``signoff sim signoff/accoupler.toml ota --corner tt --samples 0`` with the
+fault's patch applied). Tests ota-7.1 to ota-9.3 hold the hand voltages, the window's share in both
+orders and just past and inside its limit, a deck of the bench at ss_cold to the hand voltages of
+``build/sizing/points.tcl``, one schematic solve of it, and a false point inside the rails, which
+takes more than its window.
+
+None of those 131 runs went to gmin stepping, in the schematic solve, the extracted solve or the
+bench's own analyses.
 
 A sign-off run holds the bench at eleven corners and on 120 samples, and the two tail faults at
 eleven corners each. In ``.ci/run`` on a clean clone of the commit that repaired the OTA, on two

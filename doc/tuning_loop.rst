@@ -119,8 +119,8 @@ and the reference mirror take their schematic netlists until the top cell is lai
 
   1. It solves the point at the servo's first VF2, 0.75 V, with the OTA's schematic netlist, which
      converges at every corner. The OTA's nets start from hand sizing's voltages and the reference
-     mirror's gates from hand sizing's diodes, and the OTA's nets must end within their windows of
-     those voltages (the note OTA, section Run time).
+     mirror's gates from hand sizing's diodes. The rows held_start_window and loops_start_window hold
+     the OTA's nets within their windows of those voltages (the note OTA, section Run time).
   2. It solves the extracted bench with every node set to that solution's voltage of its net, the
      pieces of an extracted net included.
   3. The servo starts from every node of the second solution as a nodeset and reaches each VF2 by a

@@ -62,7 +62,7 @@ test held-1.8 {two points at one frequency fail} -body {
 proc printed {drain1 drain101} {
     return [dict create vtune 1.29 vdd 1.8 drain1 $drain1 drain2 1.26 drain101 $drain101 vs_error_mv 0.2 \
         m101_drain_error_mv -3 idd_ua 135 balance_mv 48 h0_f 0.5e6 h0_re -0.0103 h0_im -0.1004 \
-        h1_f 1e6 h1_re -0.0400 h1_im -0.1951]
+        h1_f 1e6 h1_re -0.0400 h1_im -0.1951 start_window_pct 35]
 }
 set margin_rows {{instance xm1 margin 0.2} {instance xm7 margin 0.1}}
 

@@ -143,13 +143,30 @@ test ota-8.6 {a garbled hand voltage fails} -body {
     bench::distances {vdd 1.8 out 0.47} $start_ports XDUT {OUT 0.4x7} ota
 } -returnCodes error -result {ota: hand sizing's voltage of OUT has '0.4x7', not a number}
 
-test ota-8.7 {a net just past its window fails the start} -body {
-    bench::within {OUT {node out voltage 0.5701 hand 0.47 distance 0.1001}} {OUT 0.1} "ota: the schematic start"
-} -returnCodes error -result {ota: the schematic start ended on a false point: OUT on out at 0.5701 V, 0.1001 V from hand sizing's 0.47 V, past its window of 0.1 V}
+test ota-8.7 {a net just past its window takes more than all of it} -body {
+    set worst [bench::within {OUT {node out voltage 0.5701 hand 0.47 distance 0.1001}} {OUT 0.1} ota]
+    list [dict get $worst net] [expr {[dict get $worst share] > 1}]
+} -result {OUT 1}
 
-test ota-8.8 {a net just inside its window passes} -body {
-    bench::within {OUT {node out voltage 0.5699 hand 0.47 distance 0.0999}} {OUT 0.1} "ota: the schematic start"
-} -result {}
+test ota-8.8 {a net just inside its window takes less than all of it} -body {
+    set worst [bench::within {OUT {node out voltage 0.5699 hand 0.47 distance 0.0999}} {OUT 0.1} ota]
+    list [dict get $worst net] [expr {[dict get $worst share] < 1}]
+} -result {OUT 1}
+
+test ota-8.10 {the worst net is the one with the larger share of its window, in either order} -body {
+    set out {node out voltage 0.50 hand 0.47 distance 0.03}
+    set tail {node xdut.tail voltage 1.10 hand 1.14 distance 0.04}
+    set windows {OUT 0.04 TAIL 0.08}
+    list [dict get [bench::within [dict create OUT $out TAIL $tail] $windows ota] net] \
+        [dict get [bench::within [dict create TAIL $tail OUT $out] $windows ota] net] \
+        [format %.2f [dict get [bench::within [dict create TAIL $tail OUT $out] $windows ota] share]]
+} -result {OUT OUT 0.75}
+
+test ota-8.11 {a window of zero, or no distance at all, fails} -body {
+    set row {node out voltage 0.47 hand 0.47 distance 0.0}
+    list [catch {bench::within [dict create OUT $row] {OUT 0} ota} message] $message \
+        [catch {bench::within {} {OUT 0.1} ota} message] $message
+} -result {1 {ota: the window of net OUT is 0.0 V, not above zero} 1 {ota: there is no distance to hold to a window}}
 
 test ota-8.9 {a net without a window, or with a garbled one, fails} -body {
     set row {node out voltage 0.47 hand 0.47 distance 0.0}
@@ -191,12 +208,12 @@ test ota-9.1 {the OTA bench's start deck at ss_cold sets the outputs, MID, the f
 test ota-9.2 {from those nodesets the schematic start at ss_cold reaches its point without gmin stepping, within every window} -body {
     set folder [file join $runs start_ss_cold schematic]
     set voltages [bench::solved [start_at ss_cold] $folder ota]
-    bench::checked $voltages [bench::ports [start_at ss_cold] $schematic ota xdut ota] xdut \
-        [ota::hand_nodes $sizes_file $points_file ss_cold] $ota::windows $folder "ota: the schematic start"
-    regexp {gmin} [ngspice::checked [file join $folder ngspice.err] ota]
-} -result 0
+    set worst [bench::checked $voltages [bench::ports [start_at ss_cold] $schematic ota xdut ota] xdut \
+        [ota::hand_nodes $sizes_file $points_file ss_cold] $ota::windows $folder ota]
+    list [regexp {gmin} [ngspice::checked [file join $folder ngspice.err] ota]] [expr {[dict get $worst share] < 1}]
+} -result {0 1}
 
-test ota-9.3 {a false point inside the rails, with the folding node at 0.6 V, fails the start} -body {
+test ota-9.3 {a false point inside the rails, with the folding node at 0.6 V, takes more than its window} -body {
     set folder [file join $runs start_false]
     file mkdir $folder
     set hand [ota::hand_nodes $sizes_file $points_file ss_cold]
@@ -206,8 +223,9 @@ test ota-9.3 {a false point inside the rails, with the folding node at 0.6 V, fa
         dict set voltages [bench::node $net $ports xdut] $value
     }
     dict set voltages xdut.foldp 0.6
-    bench::checked $voltages $ports xdut $hand $ota::windows $folder "ota: the schematic start"
-} -returnCodes error -match glob -result {ota: the schematic start ended on a false point: FOLDP on xdut.foldp at 0.6 V, * V from hand sizing's * V, past its window of 0.08 V}
+    set worst [bench::checked $voltages $ports xdut $hand $ota::windows $folder ota]
+    list [dict get $worst net] [dict get $worst window] [expr {[dict get $worst share] > 1}]
+} -result {FOLDP 0.08 1}
 
 # THE PROGRAM
 test ota-4.1 {the program fails without sign-off's environment} -body {
