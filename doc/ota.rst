@@ -532,7 +532,9 @@ which halves the width of the tail unit in the sizes source that the schematic a
 read. Two faults run it after ``make netlists layouts``, so sign-off extracts the faulted layout,
 one on the project row ota_gain and one on ota_unity_gain. Both are caught in the sign-off run of
 CI on the commit that repaired the OTA, at 58.1 dB at ff_hot_1v62_low (6 of 11 corners under 60 dB)
-and 143.1 MHz at ff_hot_1v62_high (7 of 11 under 200 MHz). The specification's own faults on
+and 143.1 MHz at ff_hot_1v62_high (7 of 11 under 200 MHz). With the fourth bias sink unit, CI on the
+commit that made the start's window a figure caught them at 58.2 dB (5 of 11) and 148.2 MHz (7 of
+11) at the same corners. The specification's own faults on
 spec:ota_dc_gain and spec:ota_ugf wait for the top cell.
 
 Run time
@@ -605,12 +607,35 @@ orders and just past and inside its limit, a deck of the bench at ss_cold to the
 takes more than its window.
 
 None of those 131 runs went to gmin stepping, in the schematic solve, the extracted solve or the
-bench's own analyses.
+bench's own analyses. The table counts the runs that reached their point without gmin stepping in
+two CI runs, before, on the commit that landed the Gm cell, and after, on the commit that made the
+start's window a figure. The extracted solve covers the servo and the held point of the held and
+loops benches too. Before, the reference mirror's bench solved its own deck once, without a start.
+
+============  ====================  ===========  ===========
+bench         solve                 before       after
+============  ====================  ===========  ===========
+ota           schematic             20 of 71     131 of 131
+ota           extracted and bench   71 of 71     131 of 131
+held          schematic             1 of 41      37 of 41
+held          extracted and later   41 of 41     41 of 41
+loops         schematic             1 of 11      7 of 11
+loops         extracted and later   11 of 11     11 of 11
+mirror        every solve           4 of 41      41 of 41
+============  ====================  ===========  ===========
+
+The held and loops benches' schematic solves that still went to gmin stepping are the four hot
+corners ff_hot_1v62_high, ff_hot_1v62_low, ss_hot and tt_hot_1v62_high, where the Gm cell's own
+nodes have no hand voltages (the note Tuning loop, section Not covered yet). They ended on true
+points. In that CI run the largest share of a window was 39.3 % at a corner and 53.7 % on a sample
+of the OTA bench (sample 1 at ss_cold), 46.0 % in the held bench and 47.7 % in the reference mirror's.
 
 A sign-off run holds the bench at eleven corners and on 120 samples, and the two tail faults at
 eleven corners each. In ``.ci/run`` on a clean clone of the commit that repaired the OTA, on two
 cores, the spec group took 434 s, about 12 s a run of the bench, the faults 350 s, and the whole job
-1063 s.
+1063 s. On the commit that made the start's window a figure, with the held, loops and mirror benches
+and 120 samples of the OTA, on eight shared cores, the spec group took 623 s, the faults 635 s and
+the whole job 1554 s.
 
 What is not covered yet
 -----------------------
