@@ -389,6 +389,20 @@ proc bench::require {values names what} {
     return [dict filter $values key {*}$names]
 }
 
+# HAND FIGURES OF A CORNER
+# The figures of keys at the corner, as numbers, from figures, hand sizing's points that points_path
+# holds. A key that the corner lacks, or a figure that is not a number, fails.
+proc bench::hand_figures {figures points_path corner keys what} {
+    set result {}
+    foreach key $keys {
+        if {![dict exists $figures $corner $key]} {
+            error "$what: hand sizing gives no $key for corner $corner in $points_path"
+        }
+        dict set result $key [ngspice::number [dict get $figures $corner $key] "$points_path ${corner}($key)" $what]
+    }
+    return $result
+}
+
 # SIGN-OFF'S ENVIRONMENT
 # The corner, header, netlist and folder of a command bench's run, as a list in that order.
 proc bench::environment {what} {

@@ -29,15 +29,8 @@ proc held::parameters {sizes_path points_path corner c1} {
     set sizes [sizes::read $sizes_path]
     set bias [sizes::require $sizes bias {vref ir}]
     set ota [sizes::require $sizes ota {ibias top_output_load top_summing_load}]
-    set figures [sizes::read $points_path]
-    set point {}
-    foreach key {vgs_m1 vgs_m2 vtune vdd source_vsg mirror_summing_mid mirror_gate_n mirror_gate_p mirror_bias_n
-        mirror_bias_p} {
-        if {![dict exists $figures $corner $key]} {
-            error "held: hand sizing gives no $key for corner $corner in $points_path"
-        }
-        dict set point $key [ngspice::number [dict get $figures $corner $key] "$points_path ${corner}($key)" held]
-    }
+    set point [bench::hand_figures [sizes::read $points_path] $points_path $corner {vgs_m1 vgs_m2 vtune vdd
+        source_vsg mirror_summing_mid mirror_gate_n mirror_gate_p mirror_bias_n mirror_bias_p} held]
     set vref [dict get $bias vref]
     return [dict create vref [format %.6g $vref] ibias [format %.6g [dict get $ota ibias]] \
         iref [format %.6g [dict get $bias ir]] c1 [format %.6g $c1] \

@@ -30,10 +30,7 @@ proc mirror::nodes {points_path corner} {
     foreach node {drain summing} {
         foreach point $points {
             set key mirror_${node}_$point
-            if {![dict exists $figures $corner $key]} {
-                error "mirror: hand sizing gives no $key for corner $corner in $points_path"
-            }
-            set value [ngspice::number [dict get $figures $corner $key] "$points_path ${corner}($key)" mirror]
+            set value [dict get [bench::hand_figures $figures $points_path $corner $key mirror] $key]
             dict set nodes ${node}_$point [format %.6g $value]
         }
     }
@@ -48,10 +45,7 @@ proc mirror::gates {points_path corner} {
     set figures [sizes::read $points_path]
     set gates [dict create]
     foreach {net key} {IREF mirror_gate_n VGP mirror_gate_p VCN mirror_bias_n VCP mirror_bias_p} {
-        if {![dict exists $figures $corner $key]} {
-            error "mirror: hand sizing gives no $key for corner $corner in $points_path"
-        }
-        set value [ngspice::number [dict get $figures $corner $key] "$points_path ${corner}($key)" mirror]
+        set value [dict get [bench::hand_figures $figures $points_path $corner $key mirror] $key]
         dict set gates $net [format %.6g $value]
     }
     return $gates

@@ -25,11 +25,7 @@ proc ota::parameters {sizes_path points_path corner} {
     set sizes [sizes::read $sizes_path]
     set bias [sizes::require $sizes bias vref]
     set ota [sizes::require $sizes ota {ibias midpoint_load top_output_load top_summing_load}]
-    set figures [sizes::read $points_path]
-    if {![dict exists $figures $corner vtune]} {
-        error "ota: hand sizing gives no vtune for corner $corner in $points_path"
-    }
-    set vtune [ngspice::number [dict get $figures $corner vtune] "$points_path ${corner}(vtune)" ota]
+    set vtune [dict get [bench::hand_figures [sizes::read $points_path] $points_path $corner vtune ota] vtune]
     return [dict create vref [format %.6g [dict get $bias vref]] vtune [format %.6g $vtune] \
         ibias [format %.6g [dict get $ota ibias]] c_mid [format %.6g [dict get $ota midpoint_load]] \
         c_top_output [format %.6g [dict get $ota top_output_load]] \
@@ -43,14 +39,8 @@ proc ota::parameters {sizes_path points_path corner} {
 # balances. Each is rounded to six digits.
 proc ota::hand_nodes {sizes_path points_path corner} {
     set vref [dict get [sizes::require [sizes::read $sizes_path] bias vref] vref]
-    set figures [sizes::read $points_path]
-    set point {}
-    foreach key {vdd ota_tail_vsd ota_fold ota_reference ota_bias_n ota_bias_p ota_bias_p_cascode ota_cascode_gate} {
-        if {![dict exists $figures $corner $key]} {
-            error "ota: hand sizing gives no $key for corner $corner in $points_path"
-        }
-        dict set point $key [ngspice::number [dict get $figures $corner $key] "$points_path ${corner}($key)" ota]
-    }
+    set point [bench::hand_figures [sizes::read $points_path] $points_path $corner \
+        {vdd ota_tail_vsd ota_fold ota_reference ota_bias_n ota_bias_p ota_bias_p_cascode ota_cascode_gate} ota]
     dict with point {}
     set nodes [dict create OUTP $vref OUTN $vref MID $vref INP $vref INN $vref FOLDP $ota_fold FOLDN $ota_fold \
         VFR $ota_fold TAIL [expr {$vdd - $ota_tail_vsd}] V1 $ota_reference IBIAS $ota_bias_n VBP $ota_bias_p \

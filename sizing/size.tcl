@@ -163,14 +163,12 @@ proc size {config_path plan_path runs sizes_path report_path} {
     # OTA AND REFERENCE MIRROR
     sizing::check_ota [dict get $plan ota]
     sizing::check_mirror [dict get $plan mirror] [dict get $plan target n]
-    set points [lmap point $points {
-        dict merge $point [sizing::mirror_nodes $point $plan] \
-            [sizing::mirror_gates [dict get $tables [dict get $point corner] mirror] $plan]
-    }]
-    set added_points [lmap point $added_points {
-        dict merge $point [sizing::mirror_nodes $point $plan] \
-            [sizing::mirror_gates [dict get $tables [dict get $point corner] mirror] $plan]
-    }]
+    foreach name {points added_points} {
+        set $name [lmap point [set $name] {
+            dict merge $point [sizing::mirror_nodes $point $plan] \
+                [sizing::mirror_gates [dict get $tables [dict get $point corner] mirror] $plan]
+        }]
+    }
 
     # I_R STUDY
     set study {}
