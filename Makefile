@@ -86,7 +86,7 @@ $(DRAWN:%=build/netlist/%.spice): build/netlist/%.spice: xschem/%.sch xschem/%.s
 # The cell's symbol is a SPICE primitive, so a bench netlist holds the cell's instance line but not its
 # subcircuit, which the runner supplies. make netlists writes the benches too. A bench that draws kit
 # devices reads their sizes from the sizes source.
-BENCHES := reference_mirror_bench ota_bench held_bench
+BENCHES := reference_mirror_bench ota_bench held_bench startup_bench
 
 netlists: $(BENCHES:%=build/bench/%.spice)
 

@@ -68,3 +68,12 @@ proc corner_header {path corner} {
 proc typical_header {path} {
     return [corner_header $path tt]
 }
+
+# The lines of a netlist with continuation lines joined, without comments and blank lines.
+proc spice_lines {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text { } text
+    return [lsearch -all -inline -not -regexp [split $text \n] {^\s*(\*|$)}]
+}

@@ -42,15 +42,6 @@ proc expected_units {sizes_path} {
     return $lines
 }
 
-# The lines of a netlist with continuation lines joined, without comments and blank lines.
-proc spice_lines {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text { } text
-    return [lsearch -all -inline -not -regexp [split $text \n] {^\s*(\*|$)}]
-}
-
 # The element lines of a netlist as "drain gate source body model w l", without instance names.
 proc netlist_units {path} {
     set units {}
