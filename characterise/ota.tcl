@@ -50,7 +50,9 @@ proc ota::hand_nodes {sizes_path points_path corner} {
 
 # TRANSISTORS OF THE CELL
 # The instance and model of every transistor of the subcircuit. A dummy, whose drain and source share a
-# net, is left out, also where they sit on two pieces of the net.
+# net, is left out, also where they sit on two pieces of the net. So is a transistor with a terminal on
+# START, the start-up's node: once the branch runs, MUS holds START a few mV over VSS in the triode
+# region and MUK is off, by design.
 proc ota::transistors {netlist cell} {
     set result {}
     foreach item [bench::subcircuit $netlist $cell ota] {
@@ -63,7 +65,7 @@ proc ota::transistors {netlist cell} {
             continue
         }
         lassign [lrange $words 1 3] drain gate source
-        if {[bench::net $drain] eq [bench::net $source]} {
+        if {[bench::net $drain] eq [bench::net $source] || "START" in [lmap node [list $drain $gate $source] {bench::net $node}]} {
             continue
         }
         lappend result [dict create instance [string tolower [lindex $words 0]] device $device]

@@ -229,3 +229,18 @@ each stands on the pending list.
      - Partly. The held and loops benches each solve one operating point, after the servo's DC
        sweeps, for all their AC runs, and the note Tuning loop gives their time per corner. The lock bench's time is open
        (todo:review:D5).
+
+Findings of our own benches
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - finding
+     - what it asks of the design
+     - covered by
+   * - B1
+     - The OTA's bias branch leaves its state at zero current after a supply ramp.
+     - The start-up MUP, MUS and MUK (the note OTA, section Devices and sizes). The bench startup
+       holds it after each ramp at every corner.

@@ -461,6 +461,11 @@ description lists tiers from the top and the buses of each side.
   their sides. A net with a bus on each side has a metal4 line across the top of the cell that
   joins the two. The description may space the buses wider than the least pitch and give wider
   buses to chosen nets, such as the supplies.
+- **Under the buses.** An array alone in its tier may stand under the buses, so that a long and low
+  row costs the cell no width. The channels then stand off the other blocks alone. Only an array
+  may, since it draws no metal3 and each of its exits runs along a track of its own net, so the
+  buses pass over it. A block beside it would cross its tracks, so it stands alone (tests
+  assembly-1.8 to 1.10). The OTA's start-up pull-up, 20 um long, stands so.
 - **Exits.** A net leaves an array along one of its metal2 tracks, run straight out from its spine
   through the guard ring to its bus, and meets the bus through a via2. Of the net's tracks it takes
   the one nearest the other blocks' exits of the net, so the bus runs no farther than it must. The

@@ -6,8 +6,9 @@ NMOS sinks, NMOS cascodes carry the signal to the outputs, and cascoded PMOS sou
 boosters drive the cascodes' gates and hold the folding nodes at a reference, which raises the
 output resistance where the headroom leaves each NMOS only about 0.2 V. A CMFB compares the
 midpoint of an averager across the outputs with VREF and steers part of the sinks. A bias branch
-from the IBIAS pin makes every current and bias voltage, so the cell holds no ideal source. The
-schematic is ``xschem/ota.sch``, and every size comes from the sizes source.
+from the IBIAS pin makes every current and bias voltage, so the cell holds no ideal source, and a
+start-up takes that branch out of its state at zero current at power-up. The schematic is
+``xschem/ota.sch``, and every size comes from the sizes source.
 
 Ports
 -----
@@ -33,7 +34,7 @@ bottom. The input pair and its tail stand in the middle, and each half's stack o
 cascode, boosted cascode and sinks stands beside it, the P half at the left as the mirror image of
 the N half. The pair's drains run as wires to the folding nodes, and each booster stands outside its
 half with its output wired to its cascode's gate. The CMFB stands under the pair, the averager at
-the right and the bias branch at the left. Labels carry the bias nets, the boosters' inputs and the
+the right and the bias branch at the left, with the start-up between it and the P half's booster. Labels carry the bias nets, the boosters' inputs and the
 bodies. ``make schematics`` draws it as ``build/schematic/ota.svg``, which this note shows, and test
 schematic-7.1 holds its netlist to the devices and nets of the earlier grid drawing. In CI on the
 commit that redrew it, lvs passed and the bench's figures moved by 0.02 % at most against the run
@@ -69,6 +70,9 @@ MNH, MPH                nfet 2/2, pfet 10/1    1       2      reference diode V1
 MPD, MPDC, MNP, MNPC    source, p-cascode,     1       4      the PMOS bias VBP
                         sink, n-cascode
 MPC, MNC                pfet 10/1, sink        1, 4    2      the load cascodes' gate VBPC
+MUP                     pfet 0.42/20           1       1      start-up, pulls START up
+MUS                     nfet 2/2               1       1      start-up, sinks START on V1
+MUK                     nfet 2/2               1       1      start-up, sinks VBP on START
 RAP, RAN                xhigh poly 0.35/500    1       2      averager, OUTP and OUTN to MID
 CAP, CAN                MiM 2.7 x 2.7          1       2      bypass of each averager resistor
 ======================  =====================  ======  =====  =================================
@@ -79,6 +83,14 @@ CAP, CAN                MiM 2.7 x 2.7          1       2      bypass of each ave
   under its cascode, so the loads carry their share at their own VSD. VBPC is the diode MPC at the
   current of the four units of MNC, so the loads keep the VSG of MPC at four times their current,
   less the VSG of their cascodes, across them.
+- **Start-up.** The branch has a second stable state, at zero current. With V1 low, MRC blocks
+  IBIAS, so the pin rises to VDD, MNPC leaves VBP near VDD and MPH stays off. MUP, with its gate on
+  VSS, pulls the node START up, and START turns on MUK, which pulls VBP down. MPH then feeds MNH
+  and V1 rises. MUS, a unit of MNH with its gate on V1, pulls START to within 15 mV of VSS once the
+  branch runs, and MUK turns off. MUP has the least W over L that the models reach. Hand sizing
+  checks that it draws under a tenth of the unit current at every corner of the configuration, and
+  its report gives 0.26 uA at ss_cold to 1.09 uA at ff_cold. MUK's gate then sits a few mV over VSS,
+  and MUK is off.
 - **Boosters.** Each is a PMOS pair with an NMOS mirror load. The folding node drives the
   inverting side and VFR the other, and the output drives its cascode's gate. The pair's units are
   eight times as wide as its loads', so that the booster's own pole stays well above the OTA's
@@ -98,7 +110,9 @@ Operating point
 ---------------
 
 The bench ``ota`` lists VDS less VDSAT of every transistor of the cell at the operating point of
-the coupler (``characterise/ota.tcl``, its table margins.txt in each run's folder). The table gives
+the coupler (``characterise/ota.tcl``, its table margins.txt in each run's folder). It leaves out
+the start-up's transistors, those with a terminal on START, since MUS works in the triode region and
+MUK is off once the branch runs (test ota-2.6). The table gives
 the least of each device's units in mV, from ``signoff sim signoff/accoupler.toml ota --schematic``
 on the commit that gave the OTA its fourth bias sink unit, on the schematic. Every device keeps
 50 mV or more at every corner. The booster pairs' output devices MBBN and MBBP are the closest, at
@@ -304,21 +318,28 @@ The configuration holds the OTA's gain, unity-gain frequency, phase margin and V
 fixed-seed mismatch samples at ff_hot_1v62_high, its slowest crossing. It holds the VDS margin on 30
 samples at ss_cold and at ss_hot as well, where the margin is least, and the output common mode on
 the samples at ff_hot_1v62_high and on 30 at tt. The table gives the extracted OTA's figures from
-``signoff sim signoff/accoupler.toml ota`` on the commit that gave the OTA its fourth bias sink unit,
-with the sigma of the 30 samples.
+``signoff sim signoff/accoupler.toml ota`` on the commit that added the start-up, with the sigma of
+the 30 samples.
 
 ==================  =================  =========  ==========  =======  =======
 figure              corner             least      greatest    mean     sigma
 ==================  =================  =========  ==========  =======  =======
-gain (dB)           ff_hot_1v62_high   64.1       65.3        64.9     0.3
-UGF (MHz)           ff_hot_1v62_high   217.0      248.4       233.5    8.3
-PM (deg)            ff_hot_1v62_high   75.4       75.8        75.5     0.1
-VDS margin (mV)     ff_hot_1v62_high   66.0       80.4        73.7     3.1
-VDS margin (mV)     ss_cold            55.5       74.8        68.1     5.1
-VDS margin (mV)     ss_hot             56.2       73.7        65.2     3.8
-CM - VREF (mV)      ff_hot_1v62_high   -3.99      8.49        1.26     3.31
-CM - VREF (mV)      tt                 -3.89      7.45        0.99     3.01
+gain (dB)           ff_hot_1v62_high   64.3       65.2        64.8     0.2
+UGF (MHz)           ff_hot_1v62_high   226.4      250.5       236.2    5.8
+PM (deg)            ff_hot_1v62_high   75.3       75.7        75.5     0.1
+VDS margin (mV)     ff_hot_1v62_high   66.3       80.4        73.3     3.3
+VDS margin (mV)     ss_cold            54.0       75.9        68.4     5.0
+VDS margin (mV)     ss_hot             56.5       70.8        64.2     3.4
+CM - VREF (mV)      ff_hot_1v62_high   -6.82      10.79       1.92     4.38
+CM - VREF (mV)      tt                 -6.48      9.87        1.60     4.04
 ==================  =================  =========  ==========  =======  =======
+
+The start-up's three devices changed the order in which the netlist draws each device's mismatch,
+so these are other samples than before it, with the same seeds. The row
+ota_output_common_mode_spread holds their 3-sigma at tt, 13.72 mV, against its 15 mV. The start-up
+itself moves no sample. With MUK's drain taken off VBP in
+copies of the extracted netlist, the 30 samples at tt gave the same common mode to six digits (9.87429
+mV on sample 7, runs of ``characterise/ota.tcl`` outside ``make``).
 
 - **Unity-gain frequency.** It follows the supply current, since the tail and the loads copy IBIAS
   through one unit each of MRS, MNP and MPD. On 30 schematic samples at ff_hot_1v62_high, four units
@@ -369,9 +390,9 @@ four units and booster pairs 20 um   60.6       74.8    0           sinks
   ss_cold. Their pole moves out with them, and the schematic's unity-gain frequency at ss_cold rose
   from 541 MHz to 590 MHz.
 
-We kept both. On the extracted OTA the samples at ss_cold now keep 55.5 mV at least (sample 11, a
-sink on FOLDP) with a mean of 68.1 mV, and those at ss_hot 56.2 mV (sample 28, a booster pair's
-output device), so the configuration holds both. Every other row of the OTA holds at the eleven
+We kept both. On the extracted OTA of that commit the samples at ss_cold kept 55.5 mV at least
+(sample 11, a sink on FOLDP) with a mean of 68.1 mV, and those at ss_hot 56.2 mV (sample 28, a
+booster pair's output device), so the configuration holds both. Every other row of the OTA holds at the eleven
 corners and at the 24 crossings (section Corner crossings).
 
 - The unity-gain frequency gained 3.6 MHz at ff_hot_1v62_high, to 234.6 MHz, and 6.2 MHz on the
@@ -405,6 +426,55 @@ Checks of the bench
   carry the midpoint's pole near 200 kHz besides the outputs' own, two poles far below the
   crossover.
 
+Start-up
+--------
+
+.. image:: ../build/schematic/startup_bench.svg
+
+The bench ``startup`` (``xschem/startup_bench.sch``, run by ``characterise/startup.tcl``) puts the
+OTA in the OTA bench's network without the probes and ramps VDD from 0 V to the corner's supply,
+with no initial condition and no nodeset. VREF, VTUNE and the inputs' bias ramp with VDD. IBIAS
+comes from a PMOS mirror of two source units, MFD and MFO, whose reference I_REF ramps to the unit
+current with VDD, so the pin can rise to VDD as a real feed lets it. The project rows give the ramp
+as 1 us, 10 us and 100 us, and the runner runs the bench on the extracted OTA and on its schematic
+netlist. It fails a deck that sets a node (tests startup-2.1 to 2.4).
+
+- **Figures.** 50 us after the ramp, the output common mode less VREF and the OTA's supply current,
+  which V_IDD carries without the mirror.
+- **Rows.** The common mode holds 15 mV of VREF. The supply holds 600 to 660 uA, the live OTA's
+  618 to 640 uA at the eleven corners in the OTA bench with 3 % on each side for the mirror that
+  feeds IBIAS here.
+- **Hand figures.** At tt the supply current agrees within 5 % with the 50 unit currents that the
+  OTA draws from VDD, 620 uA (test startup-5.1, 632.0 uA in the bench), and the common mode within
+  1 mV with the OTA bench's operating point (startup-5.2).
+- **Fault.** The fault ``ota_startup_kick_off`` ties MUK's gate to VSS in the layout, and the
+  extracted OTA then stays at zero current, 174 to 177 mV under VREF and 186 uA at tt.
+
+The table gives the figures of ``signoff sim signoff/accoupler.toml startup`` on the commit that
+added the start-up, over the three ramps, on the schematic and then on the extracted OTA.
+
+================  ==================  ==================  ==================
+corner            CM - VREF (mV)      CM - VREF (mV)      supply (uA)
+                  schematic           extracted           extracted
+================  ==================  ==================  ==================
+tt                -0.25 to -0.23      1.13                631.6
+tt_cold           -0.09 to -0.03      1.24                628.0
+tt_hot            -0.34 to -0.32      1.10                637.2
+ss_cold           0.23 to 0.95        1.50 to 1.53        611.5 to 620.1
+ss_hot            -0.64 to -0.26      1.05                626.1 to 627.0
+ff_cold           -0.17 to -0.07      1.32                639.2
+ff_hot            -0.39               1.20                646.0
+ff_hot_1v62_high  -0.30 to -0.16      1.42                630.4 to 630.6
+ff_hot_1v62_low   -0.16 to -0.15      1.41                630.6 to 630.7
+tt_hot_1v62_high  -0.43 to -0.23      1.20                628.7
+tt_hot_1v98_high  -0.44 to -0.39      1.01                644.3
+================  ==================  ==================  ==================
+
+The schematic draws 612.2 to 646.3 uA. After the 1 us ramp at ss_cold the outputs still ring with
+a period of about 40 us, under 1 mV and decaying, on both netlists. The extracted OTA's 620.1 uA
+there is part of it. A run of the same deck to 250 us gave 613.0 uA at 50 us and 612.3 uA at
+250 us.
+
 Layout
 ------
 
@@ -414,20 +484,22 @@ vertical axis, and every block is its own guard ring. Nets of the P half (INN, F
 LP, OUTP) take their spines and buses at the left and their N partners the mirror-image slots at
 the right.
 
-==========  ================  ==============================================  ====  =============
-tier        block             groups (devices)                                ring  size (um)
-==========  ================  ==============================================  ====  =============
-1           ota_sources       tail (MT), sources (MLP, MLN, MCT and the       VDD   29.48 x 134.12
-                              bias PMOS), load cascodes (MQP, MQN, MPDC)
-2           ota_pair          pair (M2, M1) as a checkerboard of 8 x 10       TAIL  22.30 x 75.70
-3           ota_booster_p     MBBP, MBAP                                      BTP   11.78 x 26.23
-3           ota_booster_n     MBAN, MBBN, the mirror image of the P side      BTN   11.78 x 26.23
-4           ota_sinks         booster loads, cascodes (MKP, MKN, MCAC, MCBC,  VSS   30.26 x 120.35
-                              MNPC, MRC), sinks (MSP, MSN, MCP, MCN, MCDA,
-                              MCDB, MNC), bias (MRS, MNP), MNH
-5           ota_averager      RAP, RAN, CAP, CAN                              VSS   22.18 x 50.65
-6           ota_cmfb          MCA, MCB                                        CT    19.32 x 50.44
-==========  ================  ==============================================  ====  =============
+==========  ==================  ============================================  ====  =============
+tier        block               groups (devices)                              ring  size (um)
+==========  ==================  ============================================  ====  =============
+1           ota_startup_source  MUP, under the buses                          VDD   67.44 x 5.65
+2           ota_startup_sinks   MUK, MUS                                      VSS   15.44 x 7.59
+3           ota_sources         tail (MT), sources (MLP, MLN, MCT and the     VDD   29.48 x 134.12
+                                bias PMOS), load cascodes (MQP, MQN, MPDC)
+4           ota_pair            pair (M2, M1) as a checkerboard of 8 x 10     TAIL  22.30 x 75.70
+5           ota_booster_p       MBBP, MBAP                                    BTP   11.78 x 26.23
+5           ota_booster_n       MBAN, MBBN, the mirror image of the P side    BTN   11.78 x 26.23
+6           ota_sinks           booster loads, cascodes (MKP, MKN, MCAC,      VSS   30.26 x 120.35
+                                MCBC, MNPC, MRC), sinks (MSP, MSN, MCP, MCN,
+                                MCDA, MCDB, MNC), bias (MRS, MNP), MNH
+7           ota_averager        RAP, RAN, CAP, CAN                            VSS   22.18 x 50.65
+8           ota_cmfb            MCA, MCB                                      CT    19.32 x 50.44
+==========  ==================  ============================================  ====  =============
 
 - **Matching.** Every matched group is a mirrored common centroid. The bias devices of one unit
   fill spare slots and are held to no centre. The booster tails MBTP and MBTN stand at the two ends
@@ -435,6 +507,11 @@ tier        block             groups (devices)                                ri
   hold MPC, MPD and MPH. The four units of MNC fill the middle column of the sinks, and MRS and
   MNP stand as mirror images in a row of their own. The units right of each row's middle stand
   flipped.
+- **Start-up.** MUP is 20 um long, so its row between two dummies is 67 um wide, and its block
+  stands at the top with the buses passing over it (the note Matched-layout primitives, section
+  Assembly of blocks). MUK and MUS take a ring of their own, since a spine of START in the NMOS
+  block would widen its ring and leave the diffusion of its middle column more than 15 um from the
+  p-tap (rule LU.2). START has the outermost bus at the right.
 - **Tracks.** P and N nets trade places in the channels from one row to the next. In the pair the
   dummies' gate track stands between INN and INP, and a body track between the inputs and the
   folding nodes.
@@ -444,12 +521,13 @@ tier        block             groups (devices)                                ri
 - **Averager.** Each resistor is a snake of 12 segments of 41.45 um, which Magic extracts as
   500.03 um, so the block is no wider than the NMOS block and the buses stand close to every block.
 
-The sizes are Magic's bounding boxes of the blocks, and the cell is 81.06 um by 472.19 um,
-38,276 um2, on the commit that gave the OTA its fourth bias sink unit. The wider booster pairs made
-their tier 10 um taller. On that commit ``signoff run signoff/accoupler.toml --only drc,lvs,pex``
-passes drc (the KLayout deck and Magic's full rules), lvs against the xschem netlist and pex, and
-``make structure`` passes with 295 units, 64 dummies, 31 rows, 7 guard rings and every centroid
-0.0000 um off its centre. The extracted netlist holds 2607 fF of wiring and 12,741 resistors.
+The sizes are Magic's bounding boxes of the blocks, and the cell is 82.26 um by 489.43 um,
+40,261 um2, on the commit that added the start-up. The start-up's two tiers made the cell 17.24 um
+taller, and START's bus 1.2 um wider. On that commit ``signoff run signoff/accoupler.toml --only
+drc,lvs,pex`` passes drc (the KLayout deck and Magic's full rules), lvs against the xschem netlist
+and pex, and ``make structure`` passes with 302 units, 68 dummies, 33 rows, 9 guard rings and every
+centroid 0.0000 um off its centre. The extracted netlist holds 2725 fF of wiring and 13,996
+resistors.
 
 What the extraction costs
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -647,4 +725,7 @@ What is not covered yet
   MPD, which the pair current's margin covers rather than removes.
 - ff at 125 C and 1.98 V with high passives keeps 2.8 MHz more than the slowest crossing and holds
   no samples.
-- The cell is 81.06 um wide and 472.19 um tall, as the tiers stand one under another.
+- The cell is 82.26 um wide and 489.43 um tall, as the tiers stand one under another.
+- The start-up bench runs at the eleven corners and holds no mismatch samples.
+- The start-up bench feeds IBIAS from a PMOS mirror that can pull the pin to VDD. The top cell's
+  bias network, which will feed the pin, is not drawn yet.

@@ -383,6 +383,14 @@ cascodes' gates. The report's table OTA NODES lists them at every corner. At tt 
 0.167, 0.657, 0.607, 0.399 and 0.905 V. A second sweep takes the reference mirror's units as diodes
 for its gates, which the mirror and held benches take as nodesets too.
 
+The OTA's start-up (the note OTA, section Devices and sizes) costs the current of its pull-up MUP
+once the branch runs. Each corner's run takes MUP with its gate and source as drawn and its drain
+at 0.02 V, where START sits, and hand sizing fails any corner of the configuration where MUP draws
+more than a tenth of the unit current (limit(ota_startup_share) in the plan). The OTA table of the
+report lists it at the seven corners of the specification, from 0.264 uA at ss_cold to 1.086 uA at
+ff_cold, 8.76 % of the unit current. These runs take the kit's corner models, which read 16 % under sign-off's at ss_cold and
+13 % over at ff_cold (tests sizing-15.1 to 15.13).
+
 Reference mirror
 ----------------
 

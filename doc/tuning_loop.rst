@@ -113,9 +113,8 @@ and the reference mirror take their schematic netlists until the top cell is lai
   s/H with a real quadratic in s and take its root nearest the origin, since the phase at one
   frequency carries the OTA's far poles (tests held-1.1 to 1.8).
 - **Operating points.** From hand sizing's nodesets, an operating point of the extracted OTA with
-  the Gm cell goes through gmin or source stepping, and at some corners and VF2 it ended on a false
-  state (IBIAS at 78 V at ss_cold in the loops bench) or did not end. So the runner solves the bench
-  in four ngspice runs (tests held-2.4 to 2.22).
+  the Gm cell goes through gmin or source stepping, and at some corners and VF2 it did not end. So
+  the runner solves the bench in four ngspice runs (tests held-2.4 to 2.22).
 
   1. It solves the point at the servo's first VF2, 0.75 V, with the OTA's schematic netlist, which
      converges at every corner. The OTA's nets start from hand sizing's voltages and the reference
@@ -249,13 +248,13 @@ VDS margin (mV)         264.3     302.4     281.5     9.4       7.9
   to the pair's weak-inversion gm is the likely remainder. We have not yet run the samples with the
   mirrors resized to tell the two apart, and the pending list holds the case.
 
-The OTA's fourth bias sink unit and its wider booster pairs (the note OTA, section Mismatch) came
-after these runs. With them, ``signoff sim signoff/accoupler.toml held`` on the extracted OTA gives
-29.12 to 31.90 ns at the eleven corners, VS 0.23 to 0.30 mV above MID and a least VDS margin of
-108.1 mV. ``signoff sim signoff/accoupler.toml loops`` gives a least margin of 59.5 degrees, at
-ff_cold with REC high. On the 30 samples tau's sigma is 5.31 % of the mean and that of VS less MID
-1.64 mV. The new units change the extracted netlist's device order, so these samples are not the
-earlier ones.
+The OTA's fourth bias sink unit, its wider booster pairs (the note OTA, section Mismatch) and its
+start-up came after these runs. With them, ``signoff sim signoff/accoupler.toml held`` on the
+extracted OTA of the commit that added the start-up gives 29.13 to 31.90 ns at the eleven corners,
+VS 0.23 to 0.30 mV above MID and a least VDS margin of 108.1 mV. ``signoff sim
+signoff/accoupler.toml loops`` gives a least margin of 59.5 degrees, at ff_cold with REC high. On
+the 30 samples tau's sigma is 7.06 % of the mean and that of VS less MID 1.77 mV. Each change of
+the extracted netlist's device order draws other samples with the same seeds.
 
 Faults
 ------

@@ -47,7 +47,7 @@ proc sizing::instances {name device units w l d g s b} {
 # Second, one unit of each candidate width of the Gm-cell PMOS source over VSG and VSD.
 # Third, the OTA's folding-node reference, the VDSAT of its sink and cascode units and the voltages of
 # its bias nodes over the unit current, the reference mirror's units as diodes over their current, then
-# the averager's resistance.
+# the averager's resistance and the current of the OTA's start-up pull-up.
 # Fourth, the capacitance of a square MiM capacitor of each probe side and the gate capacitance of a
 # PMOS device of the Gm cell's CMFB pair, on in strong inversion, at 1 MHz.
 proc sizing::deck {kit corner plan} {
@@ -116,8 +116,8 @@ proc sizing::deck {kit corner plan} {
     # both at the unit current, a cascode unit as a diode at its share of the folding current, once on
     # ground and once with its source on the stack's VFR, the PMOS bias as the OTA draws it (VBPC a
     # source unit's diode that bias_sink_units sink units on the stack's gate feed, and VBP a source
-    # unit under its cascode at the unit current), the averager's resistor, and a PMOS device of the Gm
-    # cell's CMFB pair area with source and drain tied.
+    # unit under its cascode at the unit current), the averager's resistor, the start-up's MUP as the
+    # running OTA holds it, and a PMOS device of the Gm cell's CMFB pair area with source and drain tied.
     set ota [dict get $plan ota]
     append text "iunit 0 vu 4e-6\nvunit vu v1 0\n"
     append text "xref v1 v1 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $ota reference_w] l=[dict get $ota reference_l]\n"
@@ -136,6 +136,10 @@ proc sizing::deck {kit corner plan} {
     append text [sizing::instances nc nfet_01v8 [dict get $ota bias_sink_units] [dict get $ota sink_w] [dict get $ota sink_l] bpc rb 0 0]
     append text "vres res 0 1\n"
     append text "xres res 0 0 sky130_fd_pr__res_xhigh_po w=[dict get $ota averager_w] l=[dict get $ota averager_l]\n"
+    # MUP's drain sits at 20 mV, just above the few mV at which MUS holds START in the running OTA, since
+    # at L 20 um MUP is far into saturation and its current moves by under 0.1 % over that range.
+    append text "vstart start 0 0.02\n"
+    append text "xstartup start 0 sup sup sky130_fd_pr__pfet_01v8 w=[dict get $ota startup_w] l=[dict get $ota startup_l]\n"
     set cmfb_l [dict get $plan choice gm_cmfb_l]
     # Two fingers, since one device of the whole area at this length is wider than the models reach.
     set cmfb_w [format %.3f [expr {[dict get $plan choice gm_cmfb_area] / $cmfb_l / 2.0}]]
@@ -162,13 +166,14 @@ proc sizing::deck {kit corner plan} {
     append text "xsmall small 0 sky130_fd_pr__cap_mim_m3_1 w=$small l=$small\nvsmall small 0 dc 0 ac 1\n"
 
     append text ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-    append text "save [join [concat $saves $source_saves $ota_saves $mirror_saves] " "] i(vcap) i(vsmall) i(vres) i(vcmfb)\n"
+    append text "save [join [concat $saves $source_saves $ota_saves $mirror_saves] " "] i(vcap) i(vsmall) i(vres) i(vstart) i(vcmfb)\n"
     append text "dc vg $vref $vdd 0.001\nwrdata gate.txt [join $saves " "]\n"
     append text "dc vsg 0.3 [format %.3f [expr {$vdd - 0.1}]] 0.004 vsd 0.05 [format %.2f [expr {$vdd - 0.6}]] 0.02\n"
     append text "wrdata source.txt [join $source_saves " "]\n"
     append text "dc iunit 4e-6 24e-6 0.1e-6\nwrdata ota.txt [join $ota_saves " "]\n"
     append text "dc imirror 5e-9 1e-6 1e-9\nwrdata mirror.txt [join $mirror_saves " "]\n"
     append text "op\nlet averager = 1/abs(i(vres))\necho \"averager = \$&averager\" > ota_values.txt\n"
+    append text "let startup_pull = abs(i(vstart))\necho \"startup_pull = \$&startup_pull\" >> ota_values.txt\n"
     append text "ac lin 1 1e6 1e6\nlet mim = abs(imag(vcap#branch))/(2*pi*1e6)\necho \"mim = \$&mim\" > mim.txt\n"
     append text "let gm_cmfb = abs(imag(vcmfb#branch))/(2*pi*1e6)\necho \"gm_cmfb = \$&gm_cmfb\" >> ota_values.txt\n"
     append text "let mim_small = abs(imag(vsmall#branch))/(2*pi*1e6)\necho \"mim_small = \$&mim_small\" >> mim.txt\n"

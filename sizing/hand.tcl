@@ -87,7 +87,7 @@ proc sizing::device_tables {folder plan corner} {
 
 # The OTA's table over the unit current: V1, VFR, the VDSAT of a sink and a cascode unit, the IBIAS
 # node, the PMOS bias diodes at one and at bias_sink_units units, and the gate of the cascode diode on
-# VFR, with the averager's resistance and the midpoint's load.
+# VFR, with the averager's resistance, the midpoint's load and the start-up's pull-up current.
 proc sizing::ota_table {path values_path} {
     set vdsat [lmap device {sink cd} {sizing::parameter $device nfet_01v8 vdsat}]
     set table [sizing::read_table $path [concat v(v1) v(vfr) $vdsat v(rb) v(bp) v(bpc) v(cgate)]]
@@ -95,7 +95,8 @@ proc sizing::ota_table {path values_path} {
         fold [dict get $table v(vfr)] sink_vdsat [dict get $table [lindex $vdsat 0]] \
         cascode_vdsat [dict get $table [lindex $vdsat 1]] bias_n [dict get $table v(rb)] \
         bias_p [dict get $table v(bp)] bias_p_cascode [dict get $table v(bpc)] cascode_gate [dict get $table v(cgate)] \
-        averager [sizing::read_value $values_path averager] midpoint_load [sizing::read_value $values_path gm_cmfb]]
+        averager [sizing::read_value $values_path averager] midpoint_load [sizing::read_value $values_path gm_cmfb] \
+        startup_pull [sizing::read_value $values_path startup_pull]]
 }
 
 # The reference mirror's table over one unit's current: the gates of an NMOS and a PMOS mirror unit and
@@ -783,7 +784,8 @@ proc sizing::check_mirror {mirror n} {
 # The unit current that IBIAS sets is twice the pair's current over the tail's units, and every branch
 # is a whole number of units of it. The folding node sits at the reference of the low-voltage stack,
 # and the table gives the VDSAT of a sink unit there and of a cascode unit at its share of the folding
-# current, with the averager's resistance and the load of the Gm cell's CMFB pair on the midpoint.
+# current, with the averager's resistance, the load of the Gm cell's CMFB pair on the midpoint and the
+# current that the start-up's MUP draws while MUS holds START low.
 # The bias nodes are the IBIAS node of the stack, VBP and VBPC of the PMOS bias, and the cascodes'
 # gates, the gate of a cascode diode at its share whose source sits on VFR, body effect and all.
 proc sizing::ota_point {table plan pair_current} {
@@ -793,12 +795,50 @@ proc sizing::ota_point {table plan pair_current} {
         ota_fold_current [expr {[dict get $ota load_units] * $unit}] \
         ota_booster_current [expr {[dict get $ota booster_tail_units] * $unit}] \
         ota_cmfb_current [expr {[dict get $ota cmfb_tail_units] * $unit}] \
-        ota_averager [dict get $table averager] ota_midpoint_load [dict get $table midpoint_load]]
+        ota_averager [dict get $table averager] ota_midpoint_load [dict get $table midpoint_load] \
+        ota_startup_pull [dict get $table startup_pull]]
     foreach {key column} {ota_reference reference ota_fold fold ota_sink_vdsat sink_vdsat ota_cascode_vdsat cascode_vdsat
         ota_bias_n bias_n ota_bias_p bias_p ota_bias_p_cascode bias_p_cascode ota_cascode_gate cascode_gate} {
         dict set result $key [sizing::interpolate [dict get $table current] [dict get $table $column] $unit "OTA $column"]
     }
     return $result
+}
+
+# START-UP OF THE OTA
+# MUP draws its current all the time, and MUS, which can sink the unit current, holds START low against
+# it. Each point's MUP current may be the share of its unit current or less. A figure that is missing or
+# not a current fails as a corner past the share does.
+proc sizing::check_startup {points share} {
+    set failures {}
+    foreach point $points {
+        set corner [dict get $point corner]
+        foreach {key what} {ota_startup_pull "MUP's current" ota_unit "the unit current"} {
+            if {![dict exists $point $key]} {
+                error "sizing: start-up: hand sizing gives no $what at $corner"
+            }
+            set value [dict get $point $key]
+            if {![string is double -strict $value] || [catch {expr {$value >= 0 && $value < Inf}} fine] || !$fine} {
+                error "sizing: start-up: $what at $corner is '$value', not a current"
+            }
+        }
+        set pull [dict get $point ota_startup_pull]
+        set unit [dict get $point ota_unit]
+        if {$pull > $share * $unit} {
+            lappend failures [format "MUP draws %.4g uA at %s, over %g of the %.4g uA unit current" \
+                [expr {1e6 * $pull}] $corner $share [expr {1e6 * $unit}]]
+        }
+    }
+    if {[llength $failures]} {
+        error "sizing: start-up: [join $failures {; }]"
+    }
+}
+
+# The corner whose MUP draws the greatest share of its unit current.
+proc sizing::worst_startup {points} {
+    return [sizing::worst [lmap point $points {
+        dict create corner [dict get $point corner] pull [dict get $point ota_startup_pull] \
+            value [expr {[dict get $point ota_startup_pull] / [dict get $point ota_unit]}]
+    }] value greatest]
 }
 
 # TOP WIRING

@@ -74,6 +74,11 @@ set limit(area_low) 8.0
 set limit(area_high) 12.0
 set limit(ota_vds_margin) 0.05
 set limit(averager) 2e6
+# The start-up's MUP draws its current all the time, and MUS, which can sink the unit current, holds
+# START a few mV over VSS against it, far under MUK's threshold. MUP may draw a tenth of the unit
+# current or less at every corner, so that MUS holds START with a tenfold margin and the start-up costs
+# under a tenth of a unit.
+set limit(ota_startup_share) 0.1
 
 # SHARE OF THE SPREAD ROW
 # The stretch row holds the 3-sigma spread of tau over 30 samples at 5 %, a sigma of 1.67 %, and draws
@@ -213,6 +218,13 @@ set ota(reference_l) 2.0
 set ota(averager_w) 0.35
 set ota(averager_l) 500.0
 set ota(bypass_side) 2.7
+# The bias branch has a stable state at zero current, in which V1 is low, MRC blocks IBIAS and VBP sits
+# near VDD. A start-up pulls VBP down while V1 is low: the long PMOS MUP pulls its node START up, and MUS,
+# a unit of the reference diode on V1, pulls START to VSS once the branch runs, which turns off MUK, a
+# reference unit from VBP to VSS. MUP has the least W over L that the models reach, so that it draws
+# under a tenth of the unit current at every corner.
+set ota(startup_w) 0.42
+set ota(startup_l) 20.0
 
 # GM CELL
 # Every bias of the Gm cell is a whole number of bias units at IBIAS over bias_units, one OTA unit

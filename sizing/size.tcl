@@ -162,6 +162,8 @@ proc size {config_path plan_path runs sizes_path report_path} {
 
     # OTA AND REFERENCE MIRROR
     sizing::check_ota [dict get $plan ota]
+    # The start-up is held at the added corners too, since the benches run the OTA there.
+    sizing::check_startup [concat $points $added_points] [dict get $plan limit ota_startup_share]
     sizing::check_mirror [dict get $plan mirror] [dict get $plan target n]
     foreach name {points added_points} {
         set $name [lmap point [set $name] {
@@ -525,15 +527,20 @@ proc sizing::write_report {path plan candidates sources chosen points rows range
         lappend lines "" "ROWS OF THE PLAN AT THE ADDED CORNERS (listed, not held)"
         lappend lines {*}[expr {[llength $added_failures] ? $added_failures : [list "every row holds"]}]
     }
-    lappend lines "" "OTA (currents in uA, voltages in V, averager in MOhm, midpoint load in fF)"
-    lappend lines [format "%-16s %7s %7s %7s %7s %7s %8s %8s %8s %8s" corner unit fold booster cmfb VFR sink_sat casc_sat averager midpoint]
+    lappend lines "" "OTA (currents in uA with startup the start-up's MUP, voltages in V, averager in MOhm, midpoint load in fF)"
+    lappend lines [format "%-16s %7s %7s %7s %7s %7s %8s %8s %8s %8s %8s" corner unit fold booster cmfb VFR sink_sat casc_sat averager midpoint startup]
     foreach point $points {
-        lappend lines [format "%-16s %7.2f %7.2f %7.2f %7.2f %7.4f %8.4f %8.4f %8.3f %8.1f" [dict get $point corner] \
+        lappend lines [format "%-16s %7.2f %7.2f %7.2f %7.2f %7.4f %8.4f %8.4f %8.3f %8.1f %8.3f" [dict get $point corner] \
             [expr {1e6 * [dict get $point ota_unit]}] [expr {1e6 * [dict get $point ota_fold_current]}] \
             [expr {1e6 * [dict get $point ota_booster_current]}] [expr {1e6 * [dict get $point ota_cmfb_current]}] \
             [dict get $point ota_fold] [dict get $point ota_sink_vdsat] [dict get $point ota_cascode_vdsat] \
-            [expr {1e-6 * [dict get $point ota_averager]}] [expr {1e15 * [dict get $point ota_midpoint_load]}]]
+            [expr {1e-6 * [dict get $point ota_averager]}] [expr {1e15 * [dict get $point ota_midpoint_load]}] \
+            [expr {1e6 * [dict get $point ota_startup_pull]}]]
     }
+    set startup [sizing::worst_startup $points]
+    lappend lines [format "greatest start-up share: MUP draws %.3f uA at %s, %.2f %% of the unit current (limit %g %%)" \
+        [expr {1e6 * [dict get $startup pull]}] [dict get $startup corner] [expr {100.0 * [dict get $startup value]}] \
+        [expr {100.0 * [dict get $plan limit ota_startup_share]}]]
     lappend lines "" "OTA NODES (V), which the benches take as nodesets; the outputs, MID and the inputs sit at VREF"
     lappend lines [format "%-16s %8s %8s %8s %8s %8s %8s %8s" corner V1 VFR IBIAS VBP VBPC GP TAIL]
     foreach point $points {

@@ -54,6 +54,29 @@ test assembly-1.7 {a group with both rows and slots fails} -body {
     assembly::check [dict set cell tiers [list [list $block]]]
 } -returnCodes error -result {common centroid: lower, group pair: a group has either rows or slots}
 
+test assembly-1.8 {an array block may stand under the buses, and an under_buses other than 0 or 1 fails} -body {
+    set cell [small_cell]
+    set block [lindex [dict get $cell tiers] 0 0]
+    list [assembly::check [dict replace $cell tiers [list [list [dict replace $block under_buses 1]]]]] \
+        [catch {assembly::check [dict replace $cell tiers [list [list [dict replace $block under_buses yes]]]]} message] \
+        $message
+} -result {{} 1 {assembly: small: under_buses is 'yes', not 0 or 1}}
+
+test assembly-1.9 {an averager block under the buses fails} -body {
+    foreach tier [dict get $ota_cell tiers] {
+        if {[dict get [lindex $tier 0] kind] eq "averager"} {
+            set averager [lindex $tier 0]
+        }
+    }
+    assembly::check [dict replace $ota_cell tiers [list [list [dict replace $averager under_buses 1]]]]
+} -returnCodes error -result {assembly: ota: a block of kind averager stands under the buses, which only an array may}
+
+test assembly-1.10 {a block under the buses beside another in its tier fails} -body {
+    set cell [small_cell]
+    set block [lindex [dict get $cell tiers] 0 0]
+    assembly::check [dict replace $cell tiers [list [list [dict replace $block under_buses 1] $block]]]
+} -returnCodes error -result {assembly: small: a block under the buses stands beside another in its tier}
+
 # NETLIST
 # The description netlist of the OTA holds the schematic's devices, dummies aside: every unit's nets,
 # model, width and length once.

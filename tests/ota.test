@@ -32,6 +32,10 @@ test ota-2.5 {a dummy on two pieces of one net is left out, and nets that only b
     ota::transistors [file join $cases ota_cell_pieces.spice] ota
 } -result {{instance x0 device pfet_01v8} {instance x2 device pfet_01v8}}
 
+test ota-2.6 {the start-up's transistors on START, or on a piece of it, are left out, and a net that only begins alike counts} -body {
+    ota::transistors [file join $cases ota_cell_startup.spice] ota
+} -result {{instance xmnh device nfet_01v8}}
+
 test ota-2.2 {a netlist without the cell fails} -body {
     ota::transistors [file join $cases ota_cell.spice] nocell
 } -returnCodes error -match glob -result {ota: *ota_cell.spice has no subcircuit nocell}

@@ -161,6 +161,9 @@ set ota_devices {
     MCA  p ota  cmfb_      cmfb_units         CDA   MID   CT    CT
     MCB  p ota  cmfb_      cmfb_units         VCMFB VREF  CT    CT
     MNH  n ota  reference_ 1                  V1    V1    VSS   VSS
+    MUP  p ota  startup_   1                  START VSS   VDD   VDD
+    MUS  n ota  reference_ 1                  START V1    VSS   VSS
+    MUK  n ota  reference_ 1                  VBP   START VSS   VSS
 }
 
 # The averager resistors and bypass capacitors as name, model, size keys in the group ota, and nets.
@@ -176,7 +179,7 @@ proc ota_sizes {sizes_path} {
     set pair [sizes::require $sizes pair {w l}]
     set ota [sizes::require $sizes ota {source_w source_l tail_w tail_l pcascode_w pcascode_l sink_w sink_l ncascode_w
         ncascode_l booster_w booster_l booster_load_w booster_load_l cmfb_w cmfb_l reference_w reference_l
-        averager_w averager_l bypass_side} {pair_units tail_units load_units booster_tail_units cmfb_tail_units load_cascode_units
+        startup_w startup_l averager_w averager_l bypass_side} {pair_units tail_units load_units booster_tail_units cmfb_tail_units load_cascode_units
         sink_units cmfb_sink_units cmfb_diode_units bias_sink_units ncascode_units cmfb_units}]
     return [dict create pair $pair ota $ota]
 }

@@ -89,4 +89,45 @@ test startup-4.3 {a run without its ramp fails before it simulates} -body {
     list [lindex [dict get $options -errorcode] 2] [lindex [split $output \n] 0] [file exists $folder]
 } -result {1 {startup: the run has no SIGNOFF_RAMP, which the bench's rows give with at} 0}
 
+# THE FIGURES AT TT
+# Once it runs, the OTA draws every unit current that IBIAS sets from VDD: the tail, both loads, both
+# booster tails and the CMFB tail, MPH, MPD and the bias sink units under MPC. The start-up adds under
+# a tenth of one unit. The output common mode is the OTA bench's own figure, which solves the same
+# network at its operating point from an ideal IBIAS.
+proc typical_run {} {
+    set header [typical_header [file join $::project build decks startup header_tt.spice]]
+    set channel [open $header a]
+    puts $channel ".param ramp=1e-6"
+    close $channel
+    set schematic [file join $::project build netlist ota.spice]
+    with_ramp 1e-6 {
+        bench::values [startup::measure $::bench $::points_file $::sizes_file ota tt $header $schematic \
+            [file join $::project build decks startup typical]] startup
+    }
+}
+
+test startup-5.1 {the supply current at tt agrees with the unit currents drawn from VDD within 5 %, on both runs} -body {
+    set values [typical_run]
+    set ota [dict get [sizes::read $sizes_file] ota]
+    set units [expr {[dict get $ota tail_units] + 2 * [dict get $ota load_units] + 2 * [dict get $ota booster_tail_units] \
+        + [dict get $ota cmfb_tail_units] + 2 + [dict get $ota bias_sink_units]}]
+    set hand [expr {1e6 * $units * [dict get $ota ibias]}]
+    puts [format "startup-5.1: %.1f uA and %.1f uA in the bench against %d units of %.2f uA, %.1f uA" \
+        [dict get $values idd_ua] [dict get $values schematic_idd_ua] $units [expr {1e6 * [dict get $ota ibias]}] $hand]
+    lmap name {idd_ua schematic_idd_ua} {expr {abs([dict get $values $name] / $hand - 1) < 0.05}}
+} -result {1 1}
+
+test startup-5.2 {the output common mode at tt agrees with the OTA bench's within 1 mV} -body {
+    set values [typical_run]
+    set header [typical_header [file join $project build decks startup header_tt.spice]]
+    set params [ota::parameters $sizes_file $points_file tt]
+    set deck [bench::deck "OTA bench" $header [file join $project build netlist ota.spice] \
+        [file join $project build bench ota_bench.spice] $params startup]
+    set deck [bench::control $deck "op\nlet common = 1000*((v(outp)+v(outn))/2 - vref)\necho output_cm_mv = \$&common" startup]
+    set ota [bench::values [ngspice::run [file join $project build decks startup ota] $deck startup $bench::init] startup]
+    puts [format "startup-5.2: %.3f mV after the ramp against %.3f mV at the OTA bench's operating point" \
+        [dict get $values output_cm_mv] [dict get $ota output_cm_mv]]
+    expr {abs([dict get $values output_cm_mv] - [dict get $ota output_cm_mv]) < 1}
+} -result 1
+
 cleanupTests

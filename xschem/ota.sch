@@ -13,12 +13,14 @@ T {N half} 560 -660 0 0 0.5 0.5 {}
 T {booster} -1000 -660 0 0 0.4 0.4 {}
 T {booster} 900 -660 0 0 0.4 0.4 {}
 T {bias} -1900 -660 0 0 0.5 0.5 {}
+T {start-up} -1160 -660 0 0 0.4 0.4 {}
 T {CMFB} 140 -160 0 0 0.4 0.4 {}
 T {averager} 1180 -340 0 0 0.4 0.4 {}
 N -2000 -700 -1680 -700 {}
 N -1680 -700 -1480 -700 {}
 N -1480 -700 -1280 -700 {}
-N -1280 -700 -850 -700 {}
+N -1280 -700 -1080 -700 {}
+N -1080 -700 -850 -700 {}
 N -850 -700 -380 -700 {}
 N -380 -700 0 -700 {}
 N 0 -700 380 -700 {}
@@ -28,7 +30,9 @@ N -2000 300 -1880 300 {}
 N -1880 300 -1680 300 {}
 N -1680 300 -1480 300 {}
 N -1480 300 -1280 300 {}
-N -1280 300 -680 300 {}
+N -1280 300 -1080 300 {}
+N -1080 300 -940 300 {}
+N -940 300 -680 300 {}
 N -680 300 -380 300 {}
 N -380 300 -80 300 {}
 N -80 300 80 300 {}
@@ -248,6 +252,21 @@ N -1320 -160 -1280 -160 {}
 N -1280 -620 -1240 -620 {}
 N -1280 -100 -1240 -100 {}
 N -1360 -620 -1320 -620 {}
+N -1080 -700 -1080 -650 {}
+N -1080 -590 -1080 -400 {}
+N -1080 -400 -1080 -220 {}
+N -1080 -220 -1080 -130 {}
+N -1080 -70 -1080 300 {}
+N -1280 -160 -1140 -160 {}
+N -1140 -160 -1140 -100 {}
+N -1140 -100 -1120 -100 {}
+N -1080 -220 -980 -220 {}
+N -980 -220 -980 -100 {}
+N -940 -130 -940 -160 {}
+N -940 -70 -940 300 {}
+N -1080 -620 -1040 -620 {}
+N -1080 -100 -1040 -100 {}
+N -940 -100 -900 -100 {}
 C {sky130_fd_pr/pfet_01v8.sym} 120 -470 0 1 {name=M1[39:0]
 L="tcleval([sizes::value pair l])"
 W="tcleval([sizes::value pair w])"
@@ -594,6 +613,30 @@ MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -620 0 0 {name=MUP
+L="tcleval([sizes::value ota startup_l])"
+W="tcleval([sizes::value ota startup_w])"
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -1100 -100 0 0 {name=MUS
+L="tcleval([sizes::value ota reference_l])"
+W="tcleval([sizes::value ota reference_w])"
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -960 -100 0 0 {name=MUK
+L="tcleval([sizes::value ota reference_l])"
+W="tcleval([sizes::value ota reference_w])"
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
 C {devices/ipin.sym} -2300 -600 0 0 {name=pINP lab=INP}
 C {devices/ipin.sym} -2300 -540 0 0 {name=pINN lab=INN}
 C {devices/opin.sym} -2300 -480 0 0 {name=pOUTP lab=OUTP}
@@ -704,3 +747,9 @@ C {devices/lab_pin.sym} -1240 -620 0 1 {name=l98 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -1240 -100 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -1360 -620 0 0 {name=l100 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} -1280 -400 0 1 {name=l101 sig_type=std_logic lab=V1}
+C {devices/lab_pin.sym} -1120 -620 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -1040 -620 0 1 {name=l103 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -1080 -400 0 1 {name=l104 sig_type=std_logic lab=START}
+C {devices/lab_pin.sym} -1040 -100 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -940 -160 0 1 {name=l106 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} -900 -100 0 1 {name=l107 sig_type=std_logic lab=VSS}

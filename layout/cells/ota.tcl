@@ -1,10 +1,12 @@
 # The OTA: a folded cascode with a PMOS input pair, boosted NMOS cascodes, cascoded PMOS loads, a CMFB
-# pair steering part of the folding sinks, the common-mode averager and the bias branch from IBIAS.
-# Tiers from the top: the PMOS sources (tail, loads and bias PMOS, then the loads' cascodes) in an n-well
-# on VDD, the input pair in its own n-well on TAIL, the boosters' PMOS pairs in two n-wells on their
-# sources, every NMOS in one p-tap ring with the boosters and the cascodes at its top, the averager, and
-# the CMFB pair in an n-well on CT. The outputs and the folding nodes thus run the shortest way between
-# their tiers.
+# pair steering part of the folding sinks, the common-mode averager, and the bias branch from IBIAS with
+# its start-up.
+# Tiers from the top: the start-up's long PMOS in an n-well on VDD under the buses, the start-up's NMOS
+# in a p-tap ring of their own, the PMOS sources (tail, loads and bias PMOS, then the loads' cascodes) in
+# an n-well on VDD, the input pair in its own n-well on TAIL, the boosters' PMOS pairs in two n-wells on
+# their sources, every other NMOS in one p-tap ring with the boosters and the cascodes at its top, the
+# averager, and the CMFB pair in an n-well on CT. The outputs and the folding nodes thus run the shortest
+# way between their tiers.
 # Nets of the P half (INN, FOLDP, GP, BAP, BTP, LP, OUTP) take their spines and buses at the left and
 # those of the N half at the right, each in the slot that mirrors its partner's. Every matched group is
 # a mirrored common centroid, in which each device of a P and N pair is the other's mirror image. Bias
@@ -19,7 +21,7 @@ proc cell::ota {sizes} {
     set ota [sizes::require $sizes ota {
         tail_w tail_l source_w source_l pcascode_w pcascode_l sink_w sink_l ncascode_w ncascode_l
         booster_w booster_l booster_load_w booster_load_l cmfb_w cmfb_l reference_w reference_l
-        averager_w averager_l bypass_side
+        startup_w startup_l averager_w averager_l bypass_side
     } {
         pair_units tail_units load_units load_cascode_units sink_units cmfb_sink_units cmfb_diode_units
         ncascode_units cmfb_units cmfb_tail_units bias_sink_units booster_tail_units
@@ -32,6 +34,33 @@ proc cell::ota {sizes} {
         error "ota: the layout places two booster tail units and four bias sink units, not\
             [dict get $ota booster_tail_units] and [dict get $ota bias_sink_units]"
     }
+
+    # START-UP
+    # MUP is 20 um long, so its row between two dummies is more than twice as wide as any other block.
+    # Its block stands at the top under the buses, so that it costs the cell no width.
+    set startup_source [dict create \
+        name ota_startup_source \
+        device pfet_01v8 \
+        mirrored 1 \
+        body VDD \
+        ports {START VSS VDD} \
+        right {START} \
+        groups [list [dict create name startup w [dict get $ota startup_w] l [dict get $ota startup_l] \
+            slots {{MUP}} devices [dict create MUP [dict create units 1 d START g VSS s VDD]]]]]
+
+    # MUS and MUK take a block of their own, since a spine of START in the NMOS block would widen its ring
+    # at one side and leave the N-diffusion of its middle column more than 15 um from the p-tap (LU.2).
+    set startup_sinks [dict create \
+        name ota_startup_sinks \
+        device nfet_01v8 \
+        mirrored 1 \
+        body VSS \
+        ports {START V1 VBP VSS} \
+        right {START V1} \
+        groups [list [dict create name startup w [dict get $ota reference_w] l [dict get $ota reference_l] \
+            slots {{MUK MUS}} matched {} devices [dict create \
+            MUK [dict create units 1 d VBP g START s VSS] \
+            MUS [dict create units 1 d START g V1 s VSS]]]]]
 
     # PMOS SOURCES
     set load [dict get $ota load_units]
@@ -198,11 +227,13 @@ proc cell::ota {sizes} {
         ports {INP INN OUTP OUTN MID VREF IBIAS VDD VSS} \
         buses {
             left {VSS OUTP VDD TAIL FOLDP VBP GP BTP BAP VFR INN MID CT CDA VREF}
-            right {VSS OUTN VDD TAIL FOLDN V1 GN BTN BAN VFR INP MID IBIAS VBPC VCMFB}
+            right {VSS OUTN VDD TAIL FOLDN V1 GN BTN BAN VFR INP MID IBIAS VBPC VCMFB START}
         } \
         bus_pitch 1.2 \
         bus_widths {VDD 4.0 VSS 4.0} \
         tiers [list \
+            [list [dict create kind array description $startup_source body_exits {left right} under_buses 1]] \
+            [list [dict create kind array description $startup_sinks body_exits {left right}]] \
             [list [dict create kind array description $sources body_exits {left right}]] \
             [list [dict create kind array description $input body_exits {left right}]] \
             [list [dict create kind array description $booster_p body_exits {left}] \

@@ -35,6 +35,11 @@ namespace eval assembly {
 # inside the block. Every port has a bus. bus_pitch, where given, spaces the buses wider than the least
 # pitch, and bus_widths gives the nets whose buses are wider than the least, such as the supplies, with
 # their widths; the space between two buses stays the pitch less the least width.
+# An array block alone in its tier may set under_buses to 1. The channels then stand off the other blocks
+# alone, and the buses pass over the block where it is wider than they are, so that a long and low row
+# costs the cell no width. Only an array may, since it draws no metal3 and each of its exits runs to its
+# bus along a track of its own net, and only alone, since the exits of a block beside it would cross its
+# tracks.
 proc assembly::check {cell} {
     variable bus_pitch
     variable bus_width
@@ -105,6 +110,19 @@ proc assembly::check {cell} {
                 }
                 default {
                     error "assembly: $name: block kind '[dict get $block kind]' is neither array nor averager"
+                }
+            }
+            if {[dict exists $block under_buses]} {
+                set under [dict get $block under_buses]
+                if {$under ni {0 1}} {
+                    error "assembly: $name: under_buses is '$under', not 0 or 1"
+                }
+                if {$under && [dict get $block kind] ne "array"} {
+                    error "assembly: $name: a block of kind [dict get $block kind] stands under the buses,\
+                        which only an array may"
+                }
+                if {$under && [llength $tier] > 1} {
+                    error "assembly: $name: a block under the buses stands beside another in its tier"
                 }
             }
         }
@@ -257,6 +275,7 @@ proc assembly::draw {cell} {
                 set result [averager::draw [dict get $block spec]]
                 dict set result axis 0.0
             }
+            dict set result under_buses [expr {[dict exists $block under_buses] && [dict get $block under_buses]}]
             lappend drawn $result
         }
 
@@ -286,6 +305,9 @@ proc assembly::draw {cell} {
     # CHANNELS
     set reach 0.0
     foreach result $placed {
+        if {[dict get $result under_buses]} {
+            continue
+        }
         lassign [dict get $result box] x0 y0 x1 y1
         set reach [expr {max($reach, abs($x0 + [dict get $result dx]), abs($x1 + [dict get $result dx]))}]
     }

@@ -33,6 +33,8 @@ set ota(sink_units) 4
 set ota(sink_w) 12.0
 set ota(source_l) 1.0
 set ota(source_w) 10.0
+set ota(startup_l) 20.0
+set ota(startup_w) 0.42
 set ota(tail_l) 1.0
 set ota(tail_units) 20
 set ota(tail_w) 10.0
