@@ -187,10 +187,23 @@ proc bench::replaced {deck netlist replacement what} {
     return [string map [list $included ".include \"[file normalize $replacement]\"\n"] $deck]
 }
 
-# The node voltages of the deck's operating point.
+# The node voltages of the deck's operating point. Gmin stepping can also end with a node off the
+# rails, as the held bench with M1' doubled did at tt_hot_1v62_high, MID at -5e8 V. So a solve off the
+# rails is taken again in the folder source_stepping with gmin stepping off, which sends ngspice to
+# source stepping, and that solve must hold the rails.
 proc bench::solved {deck folder what} {
+    if {![catch {bench::solve $deck $folder "" $what} voltages options]} {
+        return $voltages
+    }
+    if {[dict get $options -errorcode] ne {BENCH RAILS}} {
+        return -options $options $voltages
+    }
+    return [bench::solve $deck [file join $folder source_stepping] "option gminsteps=0\n" $what]
+}
+
+proc bench::solve {deck folder options what} {
     file delete [file join $folder start.ic]
-    ngspice::run $folder [bench::control $deck "set num_threads=1\nop\nwrnodev start.ic" $what] $what $bench::init
+    ngspice::run $folder [bench::control $deck "set num_threads=1\n${options}op\nwrnodev start.ic" $what] $what $bench::init
     return [bench::written [file join $folder start.ic] $what]
 }
 
@@ -325,7 +338,7 @@ proc bench::voltages {text path what} {
     set supply [dict get $values vdd]
     dict for {node value} $values {
         if {$value < -0.1 || $value > $supply + 0.1} {
-            error "$what: node $node of $path sits at $value V, off the rails of 0 and $supply V"
+            return -code error -errorcode {BENCH RAILS} "$what: node $node of $path sits at $value V, off the rails of 0 and $supply V"
         }
     }
     return $values

@@ -671,8 +671,16 @@ point fails the bench. The held, loops and reference mirror benches print the sa
 rows of their own hold. Each window is twice the largest distance that the bench's eleven corners
 and 60 samples showed on the OTA before its fourth bias sink unit, 20 mV on MID to 130 mV on the
 cascodes' gates. On the OTA with that unit, the 131 runs of ``signoff sim signoff/accoupler.toml
-ota`` came within half of each window but for TAIL, at 32.2 mV of 60 mV (sample 1 at ss_cold). A
-node off the rails still fails the run at once.
+ota`` came within half of each window but for TAIL, at 32.2 mV of 60 mV (sample 1 at ss_cold).
+
+A solve that ends with a node off the rails is taken again with gmin stepping off, which sends
+ngspice to source stepping, and the run fails if that solve is off the rails too (tests ota-9.4 to
+9.6). In CI on the commit that added the start-up, the held bench's schematic solve with M1'
+doubled at tt_hot_1v62_high ended after gmin stepping with MID at -5.2e8 V, so the fault
+m1_prime_width_doubled could not be judged. The same deck reached its true point by source
+stepping, MID 0.47 V, and with the second solve the faulted bench read 14.55 ns there (``signoff
+sim signoff/accoupler.toml held --corner tt_hot_1v62_high --samples 0`` on a copy with the fault's
+patch).
 
 A first version failed the run itself on a net past its window. In CI on that commit the fault of
 the tail device halved, a true point with the outputs 41 to 79 mV under VREF and TAIL up to 123 mV

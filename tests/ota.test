@@ -231,6 +231,35 @@ test ota-9.3 {a false point inside the rails, with the folding node at 0.6 V, ta
     list [dict get $worst net] [dict get $worst window] [expr {[dict get $worst share] > 1}]
 } -result {FOLDP 0.08 1}
 
+proc rails_deck {current} {
+    return "* rails\nvdd vdd 0 1.8\ni1 0 x $current\nr1 x 0 10k\n.control\nop\n.endc\n.end\n"
+}
+
+test ota-9.4 {a solve off the rails is taken again with gmin stepping off, and fails when that one is off the rails too} -body {
+    set folder [file join $runs start_rails_off]
+    file delete -force $folder
+    set failed [catch {bench::solved [rails_deck 1m] $folder ota} message]
+    set channel [open [file join $folder source_stepping deck.sp] r]
+    set deck [read $channel]
+    close $channel
+    list $failed [string match "ota: node x of *source_stepping/start.ic sits at 10.0 V, off the rails*" $message] \
+        [regexp -line {^option gminsteps=0$} $deck]
+} -result {1 1 1}
+
+test ota-9.5 {a solve within the rails takes one try} -body {
+    set folder [file join $runs start_rails_on]
+    file delete -force $folder
+    set voltages [bench::solved [rails_deck 0.1m] $folder ota]
+    list [format %.3f [dict get $voltages x]] [file exists [file join $folder source_stepping]]
+} -result {1.000 0}
+
+test ota-9.6 {a solve that fails for another reason is not taken again} -body {
+    set folder [file join $runs start_no_supply]
+    file delete -force $folder
+    set failed [catch {bench::solved "* no supply\ni1 0 x 0.1m\nr1 x 0 10k\n.control\nop\n.endc\n.end\n" $folder ota} message]
+    list $failed [string match "*holds no VDD" $message] [file exists [file join $folder source_stepping]]
+} -result {1 1 0}
+
 # THE PROGRAM
 test ota-4.1 {the program fails without sign-off's environment} -body {
     catch {exec env -u SIGNOFF_CORNER -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_DIR \
