@@ -89,8 +89,7 @@ CAP, CAN                MiM 2.7 x 2.7          1       2      bypass of each ave
   and V1 rises. MUS, a unit of MNH with its gate on V1, pulls START to within 15 mV of VSS once the
   branch runs, and MUK turns off. MUP has the least W over L that the models reach. Hand sizing
   checks that it draws under a tenth of the unit current at every corner of the configuration, and
-  its report gives 0.26 uA at ss_cold to 1.09 uA at ff_cold. MUK's gate then sits a few mV over VSS,
-  and MUK is off.
+  its report gives 0.26 uA at ss_cold to 1.09 uA at ff_cold.
 - **Boosters.** Each is a PMOS pair with an NMOS mirror load. The folding node drives the
   inverting side and VFR the other, and the output drives its cascode's gate. The pair's units are
   eight times as wide as its loads', so that the booster's own pole stays well above the OTA's
@@ -472,8 +471,8 @@ tt_hot_1v98_high  -0.44 to -0.39      1.01                644.3
 
 The schematic draws 612.2 to 646.3 uA. After the 1 us ramp at ss_cold the outputs still ring with
 a period of about 40 us, under 1 mV and decaying, on both netlists. The extracted OTA's 620.1 uA
-there is part of it. A run of the same deck to 250 us gave 613.0 uA at 50 us and 612.3 uA at
-250 us.
+there depends on the transient's steps, since a run of the same deck to 250 us gave 613.0 uA at
+50 us and 612.3 uA at 250 us.
 
 Layout
 ------
