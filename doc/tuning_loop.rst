@@ -253,7 +253,8 @@ start-up came after these runs. With them, ``signoff sim signoff/accoupler.toml 
 extracted OTA of the commit that added the start-up gives 29.13 to 31.90 ns at the eleven corners,
 VS 0.23 to 0.30 mV above MID and a least VDS margin of 108.1 mV. ``signoff sim
 signoff/accoupler.toml loops`` gives a least margin of 59.5 degrees, at ff_cold with REC high. On
-the 30 samples tau's sigma is 7.06 % of the mean and that of VS less MID 1.77 mV. Each change of
+the 30 samples tau's sigma is 7.06 % of the mean and that of VS less MID 1.77 mV, and 6.91 % and
+1.66 mV on the schematic (``signoff sim signoff/accoupler.toml held --schematic``). Each change of
 the extracted netlist's device order draws other samples with the same seeds.
 
 Faults
