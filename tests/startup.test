@@ -94,16 +94,20 @@ test startup-4.3 {a run without its ramp fails before it simulates} -body {
 # booster tails and the CMFB tail, MPH, MPD and the bias sink units under MPC. The start-up adds under
 # a tenth of one unit. The output common mode is the OTA bench's own figure, which solves the same
 # network at its operating point from an ideal IBIAS.
+# The two tests share one run of the bench.
 proc typical_run {} {
+    if {[info exists ::typical_values]} {
+        return $::typical_values
+    }
     set header [typical_header [file join $::project build decks startup header_tt.spice]]
     set channel [open $header a]
     puts $channel ".param ramp=1e-6"
     close $channel
     set schematic [file join $::project build netlist ota.spice]
-    with_ramp 1e-6 {
+    set ::typical_values [with_ramp 1e-6 {
         bench::values [startup::measure $::bench $::points_file $::sizes_file ota tt $header $schematic \
             [file join $::project build decks startup typical]] startup
-    }
+    }]
 }
 
 test startup-5.1 {the supply current at tt agrees with the unit currents drawn from VDD within 5 %, on both runs} -body {
